@@ -1,0 +1,53 @@
+RTL := rtl/acquire.sv
+COSIM_RTL := rtl/acquire_cosim.sv
+BUILD := build
+COSIM_DIR := $(BUILD)/cosim
+COSIM_LIBRARY := $(COSIM_DIR)/acquire_cosim.so
+LOGIC_TEST := $(BUILD)/tests/acquire_test.vvp
+CONFIG := signoff/assilo.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PYTHON ?= python3
+
+.PHONY: all cosim lint logic-test unit demo test clean
+
+all: cosim
+
+cosim: $(COSIM_LIBRARY)
+
+# vlnggen names its output after the first argument ending in .v and ignores .sv names,
+# so the wrapper is linked in under a .v name and Verilator is told that .v is SystemVerilog.
+$(COSIM_LIBRARY): $(COSIM_RTL) $(RTL)
+	rm -rf $(COSIM_DIR)
+	mkdir -p $(COSIM_DIR)
+	ln -s ../../$(COSIM_RTL) $(COSIM_DIR)/acquire_cosim.v
+	cd $(COSIM_DIR) && ngspice vlnggen -- +systemverilogext+v --top-module acquire_cosim \
+		acquire_cosim.v ../../$(RTL) > vlnggen.log 2>&1 || (tail -40 vlnggen.log; exit 1)
+	test -f $(COSIM_LIBRARY) || (tail -40 $(COSIM_DIR)/vlnggen.log; exit 1)
+
+lint:
+	yosys -q -p "read_slang $(RTL); synth -top acquire"
+	verilator --lint-only -Wall $(RTL)
+	verilator --lint-only -Wall --top-module acquire_cosim $(COSIM_RTL) $(RTL)
+
+$(LOGIC_TEST): tests/acquire_test.sv $(RTL)
+	mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -o $@ -s acquire_test tests/acquire_test.sv $(RTL)
+
+logic-test: $(LOGIC_TEST)
+	vvp -n $< | tee $(BUILD)/tests/acquire_test.log
+	grep -q "^failures = 0$$" $(BUILD)/tests/acquire_test.log
+
+unit:
+	$(PYTHON) -m unittest discover -s tests -p "test_*.py"
+
+demo: cosim
+	signoff sim $(CONFIG) system --corner tt
+
+test: cosim lint logic-test unit
+	@status=0; \
+	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "open items (signoff/pending):"; cat signoff/pending; \
+	exit $$status
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,46 @@
+ASSILO trim characteristic
+.include ../spice/assilo_core.spice
+.include ../spice/assilo.spice
+.include fixture.inc
+
+* Codes count up from 0 to 31, one every 0.7 us after a 0.5 us lead.
+.param slot=0.7u
+.param lead=0.5u
+
+vsupply vdd 0 {vdd}
+vmacro vdd vdd_macro 0
+vlogic vddl 0 {vdd}
+xbias vdd ibias bias_source
+vvref vref_source 0 {vref}
+rvref vref_source vref 2k
+
+vref refs 0 pulse(0 {vdd} 0 0.5n 0.5n 30.75n 62.5n)
+vrefb refbs 0 pulse({vdd} 0 0 0.5n 0.5n 30.75n 62.5n)
+rref refs ref 500
+rrefb refbs refb 500
+rinj 0 inj_en 500
+vpd pds 0 pwl(0 {vdd} 100n {vdd} 100.5n 0)
+rpd pds pd 500
+
+* trim count
+vt0 t0s 0 pulse(0 {vdd} {lead+slot} 0.5n 0.5n {slot-0.5n} {2*slot})
+vt1 t1s 0 pulse(0 {vdd} {lead+2*slot} 0.5n 0.5n {2*slot-0.5n} {4*slot})
+vt2 t2s 0 pulse(0 {vdd} {lead+4*slot} 0.5n 0.5n {4*slot-0.5n} {8*slot})
+vt3 t3s 0 pulse(0 {vdd} {lead+8*slot} 0.5n 0.5n {8*slot-0.5n} {16*slot})
+vt4 t4s 0 pulse(0 {vdd} {lead+16*slot} 0.5n 0.5n {16*slot-0.5n} {32*slot})
+rt0 t0s trim0 500
+rt1 t1s trim1 500
+rt2 t2s trim2 500
+rt3 t3s trim3 500
+rt4 t4s trim4 500
+
+xmacro vdd_macro 0 vref ibias ref refb pd trim4 trim3 trim2 trim1 trim0 inj_en out assilo
+xload out vddl out_buffered out_load
+
+.control
+set num_threads=1
+save v(out) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+tran 1n 22.9u
+write dac.raw v(out) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+.endc
+.end

@@ -1,0 +1,30 @@
+* bias current source
+* A cascoded PMOS mirror on the macro's supply sources IBIAS, as the microcontroller's bias block would.
+.subckt bias_source VDD IBIAS
+iref b 0 {ibias}
+xm1 a a VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm2 b b a VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm3 c a VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm4 IBIAS b c VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.ends
+
+* output load
+.subckt out_load OUT VDDL BUFFERED
+xbuf OUT 0 0 VDDL VDDL BUFFERED sky130_fd_sc_hd__clkbuf_4
+cout OUT 0 50f
+cbuffered BUFFERED 0 20f
+.ends
+
+* static trim code through 500 ohm
+.subckt trim_drive TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 code=16 level=1.8
+v4 s4 0 {level*floor(code/16)}
+v3 s3 0 {level*(floor(code/8)-2*floor(code/16))}
+v2 s2 0 {level*(floor(code/4)-2*floor(code/8))}
+v1 s1 0 {level*(floor(code/2)-2*floor(code/4))}
+v0 s0 0 {level*(code-2*floor(code/2))}
+r4 s4 TRIM4 500
+r3 s3 TRIM3 500
+r2 s2 TRIM2 500
+r1 s1 TRIM1 500
+r0 s0 TRIM0 500
+.ends

@@ -1,0 +1,50 @@
+ASSILO locked with supply ripple
+.include ../spice/assilo_core.spice
+.include ../spice/assilo.spice
+.include fixture.inc
+
+.param tcode=16
+.param fref=16e6
+.param injection=0
+.csparam half={vdd/2}
+
+* supplies and bias
+vsupply vdd_clean 0 {vdd}
+* 100 mV peak to peak, 1 MHz, 1 ns edges, from 5 us to 10 us
+vripple vdd vdd_clean pwl(0 0 5u 0 5.001u 0.05 5.500u 0.05
++ 5.501u -0.05 6.000u -0.05 6.001u 0.05 6.500u 0.05
++ 6.501u -0.05 7.000u -0.05 7.001u 0.05 7.500u 0.05
++ 7.501u -0.05 8.000u -0.05 8.001u 0.05 8.500u 0.05
++ 8.501u -0.05 9.000u -0.05 9.001u 0.05 9.500u 0.05
++ 9.501u -0.05 10.000u -0.05 10.001u 0)
+vmacro vdd vdd_macro 0
+vlogic vddl 0 {vdd}
+xbias vdd ibias bias_source
+vvref vref_source 0 {vref}
+rvref vref_source vref 2k
+
+* reference, enable and power-down
+vref refs 0 pulse(0 {vdd} 0 0.5n 0.5n {0.5/fref-0.5n} {1/fref})
+vrefb refbs 0 pulse({vdd} 0 0 0.5n 0.5n {0.5/fref-0.5n} {1/fref})
+rref refs ref 500
+rrefb refbs refb 500
+vinj injs 0 {vdd*injection}
+rinj injs inj_en 500
+vpd pds 0 pwl(0 {vdd} 100n {vdd} 100.5n 0)
+rpd pds pd 500
+xtrim trim4 trim3 trim2 trim1 trim0 trim_drive code={tcode} level={vdd}
+
+xmacro vdd_macro 0 vref ibias ref refb pd trim4 trim3 trim2 trim1 trim0 inj_en out assilo
+xload out vddl out_buffered out_load
+
+.include trim_search.ctl
+
+.control
+set num_threads=1
+save v(out) v(ref)
+alterparam injection=1
+reset
+tran 1n 10.2u
+write ripple.raw v(out) v(ref)
+.endc
+.end

@@ -1,0 +1,128 @@
+Design notes
+============
+
+Each note records a failure met while the first cut was designed: what failed, its cause and
+its fix. Figures are from schematic runs at the corner named.
+
+Comparator delay twice the budget
+---------------------------------
+
+The loop delay came out near 5 ns at tt against the 2.5 ns budget, and the comparator alone takes
+4.5 ns. With 6 uA per side the short PMOS pair has an effective gm near 93 uS, and the charge that
+the first stage must move, together with the mirror pole, sets the delay. Every cut in area that
+would speed it up raises the offset sigma above 3 mV, and a 24 uA tail would cost 24 uA more in
+the power budget. The 12 uA tail stays, and the timing capacitors are re-centred for code 16 at
+tt with the measured delay. The longer delay dilutes the trim step a little more, which helps the
+1.2% step limit, and the trim range is checked at every corner by the dac bench.
+
+Low first-stage gain
+--------------------
+
+Without cascodes the 0.15 um input pair has an intrinsic gain of only 6 to 13. The gap between the
+inverter's trip and the balance point then became an offset of -20 to -50 mV that moved with VDD.
+PMOS cascodes with their gates at VSS now sit between the pair and the NMOS mirror.
+
+Comparator offset above 3 mV
+----------------------------
+
+The offset sigma was 4.4 mV. The NMOS mirror works in moderate inversion and refers its mismatch
+to the input almost one to one, and the small cascodes added about 2.5 mV. The pair was widened to
+100 um, the mirror made 2 um by 2 um and the cascodes 4 um wide, which gives 2.75 mV at tt.
+
+Comparator tail short of 12 uA
+------------------------------
+
+A single 48 um tail device mirroring an 8 um diode gave 6.8 uA, because the kit's threshold
+depends on width. The tail is now six copies of the diode device.
+
+Body effect on the switches
+---------------------------
+
+With their bodies at VDD the steering switches needed 1.035 V of VSG at ss, -40 C and 1.62 V for
+44 uA, and widening them gained only about 20 mV per doubling. That left the cascoded tail legs
+0.585 V against the 0.65 V planned. Each switch pair (steering and injection) now sits in an
+n-well tied to its common source, and the steering VSG at ss, -40 C fell to 0.95 V.
+
+Power-down leakage of short PMOS devices
+----------------------------------------
+
+The first assembled macro drew 325 nA in power-down at ff, 85 C and 1.98 V, against the 500 nA
+limit. pfet_01v8 at 0.15 um leaks about 52 nA per um of width at that corner, against well under
+0.01 nA per um at 0.25 um, and the latch, its output buffer and several inverters held such
+devices off for the whole power-down. Every PMOS that is off in power-down and is not in the
+timing path of the oscillator is now 0.25 um long, and the power-down current fell to 10 nA at
+the same corner. The longer PMOS devices in the latch added about 0.2 ns to the loop delay.
+
+Narrow PMOS tiles
+-----------------
+
+A pfet_01v8 tile 0.8 um wide conducted about 2.3 times more current per um of width than the
+3.2 um tile, so narrow devices could not serve as fractions of a unit. Narrow tiles are now used
+only for the injection slices, five 0.42 um tiles in series making about 0.19 of a unit, which
+holds within 8% over the corners.
+
+Tail DAC leakage and NMOS mirror error
+--------------------------------------
+
+The first tail DAC drew 357 nA in power-down at ff, 85 C, because its 0.15 um logic leaked 50 to
+95 nA per gate and the IBIAS switch passed 94 nA from the bench. All of its logic and pull devices
+are now 0.5 um long. The NMOS mirror also ran 6.5% low, because the input diode's VDS was 0.68 V
+against 0.18 V at the outputs. The input is now self-cascoded with a wide top device, which holds
+the mirror within 1% over the corners.
+
+Cascode bias line
+-----------------
+
+A separate cascode bias line for the PMOS legs was slow to settle on wake and was kicked when the
+restart ended. The PMOS cascodes are now 0.15 um devices with their gates on VBP itself, whose
+lower threshold still leaves 0.2 to 0.4 V across the legs at every corner.
+
+Restart glitches
+----------------
+
+During the restart vbn was briefly shorted when the pass switches and the pull-downs overlapped,
+and the bias-ready timer raced whenever vbn overshot. The pull-down now switches one gate later,
+half-size dummies cancel the switches' charge, and the timer ramps are discharged by a degenerated
+current behind a cascode on vbnc.
+
+Tail current against the supply
+-------------------------------
+
+The tail current first moved 0.8 to 1.5% across the supply range, because the NMOS cascodes were
+short and the drain of the sink that sets their bias followed the supply. The NMOS cascodes are
+now 0.3 um long and that sink is cascoded, which brought the change to 0.26 to 0.37%.
+
+Copies made with m
+------------------
+
+Devices copied with m took one mismatch draw of a single copy's size, which overstated the
+mismatch of the wide legs. Every copied device now also passes mult, which the kit's mismatch
+expression divides by.
+
+Time step error in the period
+-----------------------------
+
+With ngspice's default truncation tolerance (trtol of 7) and a 1 ns maximum step, the free-running
+period at code 16 came out 1.7% shorter than in a run with a 0.25 ns step, enough to move the
+searched code by several steps. The comparator's first stage and the latch switch between time
+points that the default error control accepts. Every simulation now runs with trtol=1, which
+keeps the period within 0.02% of the fine-step run at about twice the cost, and with device bypass,
+which saves about 20% of the time and moves the period by under 0.01%.
+
+Trim search lost its state between analyses
+-------------------------------------------
+
+The benches' trim search first ran as a sourced control file, and ngspice's source command loaded
+it as a new circuit, so the search parameters vanished. Vectors made with let also belong to the
+plot of the latest analysis and vanish from view after the next one. The search is now a second
+.control block included ahead of each bench's own block, and it keeps its state in control
+variables.
+
+Acquisition logic
+-----------------
+
+Yosys's SystemVerilog front end refused a flop with both an asynchronous reset and an asynchronous
+PD set ("multiple asynchronous loads"). The abort flag now has one asynchronous set, driven by PD
+or the reset. The cosimulation build named its library after a hidden file when given only .sv
+sources, because vlnggen takes the output name from the first argument ending in .v, so the build
+links the wrapper under a .v name and tells Verilator that .v files are SystemVerilog.

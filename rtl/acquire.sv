@@ -1,0 +1,279 @@
+`timescale 1ns / 1ps
+
+module acquire (
+    input  logic       reference_clock,
+    input  logic       oscillator_clock,
+    input  logic       power_down,
+    input  logic       reset_n,
+    output logic [4:0] trim,
+    output logic       injection_enable,
+    output logic       ready
+);
+
+  localparam int unsigned WindowCycles = 256;
+  localparam logic [8:0] TargetCount = 9'd256;
+
+  typedef enum logic [2:0] {
+    RECOVER,
+    SETTLE,
+    COUNT,
+    CLOSE,
+    DONE
+  } state_t;
+
+  typedef enum logic [1:0] {
+    SEARCH,
+    LOWER,
+    UPPER
+  } phase_t;
+
+  logic ref_enable;
+  logic ref_enable_latched;
+  logic ref_clock;
+
+  logic out_enable;
+  logic out_enable_latched;
+  logic out_clock;
+
+  logic count_enable_latched;
+  logic count_clock;
+
+  logic ref_reset_meta;
+  logic ref_reset_n;
+  logic out_reset_meta;
+  logic out_reset_n;
+
+  state_t state;
+  phase_t phase;
+  logic [7:0] window_timer;
+  logic [4:0] test_bit;
+  logic [8:0] lower_count;
+  logic window_open;
+  logic window_seen;
+  logic settle_request;
+  logic suspended;
+  logic suspend_set;
+
+  logic window_meta;
+  logic window_sync;
+  logic window_previous;
+  logic settle_meta;
+  logic settle_sync;
+  logic [4:0] settle_count;
+  logic [8:0] count;
+
+  logic window_ack_meta;
+  logic window_ack;
+  logic settle_ack_meta;
+  logic settle_ack;
+  logic settled_meta;
+  logic settled;
+
+  logic [8:0] count_distance;
+  logic [8:0] lower_distance;
+  logic upper_is_nearer;
+  logic [4:0] kept_code;
+
+  // reference clock gate
+  // PD gates the clock without a synchroniser because no flop may be clocked in power-down.
+  assign ref_enable = ~(ready | power_down);
+
+  always_latch begin
+    if (!reference_clock) ref_enable_latched = ref_enable;
+  end
+
+  assign ref_clock = reference_clock & ref_enable_latched;
+
+  // oscillator clock gates
+  assign out_enable = ~(ready | power_down);
+
+  always_latch begin
+    if (!oscillator_clock) out_enable_latched = out_enable;
+  end
+
+  assign out_clock = oscillator_clock & out_enable_latched;
+
+  always_latch begin
+    if (!out_clock) count_enable_latched = window_sync;
+  end
+
+  assign count_clock = out_clock & count_enable_latched;
+
+  // reset release per domain
+  always_ff @(posedge ref_clock or negedge reset_n) begin
+    if (!reset_n) begin
+      ref_reset_meta <= 1'b0;
+      ref_reset_n    <= 1'b0;
+    end else begin
+      ref_reset_meta <= 1'b1;
+      ref_reset_n    <= ref_reset_meta;
+    end
+  end
+
+  always_ff @(posedge out_clock or negedge reset_n) begin
+    if (!reset_n) begin
+      out_reset_meta <= 1'b0;
+      out_reset_n    <= 1'b0;
+    end else begin
+      out_reset_meta <= 1'b1;
+      out_reset_n    <= out_reset_meta;
+    end
+  end
+
+  // requests into the oscillator domain
+  always_ff @(posedge out_clock or negedge out_reset_n) begin
+    if (!out_reset_n) begin
+      window_meta     <= 1'b0;
+      window_sync     <= 1'b0;
+      window_previous <= 1'b0;
+      settle_meta     <= 1'b0;
+      settle_sync     <= 1'b0;
+    end else begin
+      window_meta     <= window_open;
+      window_sync     <= window_meta;
+      window_previous <= window_sync;
+      settle_meta     <= settle_request;
+      settle_sync     <= settle_meta;
+    end
+  end
+
+  // settling edge counter
+  always_ff @(posedge out_clock or negedge out_reset_n) begin
+    if (!out_reset_n) settle_count <= '0;
+    else if (!settle_sync) settle_count <= '0;
+    else if (!settle_count[4]) settle_count <= settle_count + 5'd1;
+  end
+
+  // window counter
+  // The first gated edge of a window loads one, so a count left by an aborted window is never added to.
+  always_ff @(posedge count_clock or negedge out_reset_n) begin
+    if (!out_reset_n) count <= '0;
+    else if (!window_previous) count <= 9'd1;
+    else if (count != '1) count <= count + 9'd1;
+  end
+
+  // acknowledgements into the reference domain
+  always_ff @(posedge ref_clock or negedge ref_reset_n) begin
+    if (!ref_reset_n) begin
+      window_ack_meta <= 1'b0;
+      window_ack      <= 1'b0;
+      settle_ack_meta <= 1'b0;
+      settle_ack      <= 1'b0;
+      settled_meta    <= 1'b0;
+      settled         <= 1'b0;
+    end else begin
+      window_ack_meta <= window_sync;
+      window_ack      <= window_ack_meta;
+      settle_ack_meta <= settle_sync;
+      settle_ack      <= settle_ack_meta;
+      settled_meta    <= settle_count[4];
+      settled         <= settled_meta;
+    end
+  end
+
+  // power-down record
+  // PD sets the flag while the reference clock is stopped, and the controller clears it after wake.
+  // Reset sets it as well, so a search starts as a recovery from power-down does.
+  assign suspend_set = power_down | ~ref_reset_n;
+
+  always_ff @(posedge ref_clock or posedge suspend_set) begin
+    if (suspend_set) suspended <= 1'b1;
+    else if (state == RECOVER) suspended <= 1'b0;
+  end
+
+  // search decisions
+  assign kept_code = (count > TargetCount) ? trim & ~test_bit : trim;
+
+  assign count_distance = (count > TargetCount) ? count - TargetCount : TargetCount - count;
+  assign lower_distance = (lower_count > TargetCount) ? lower_count - TargetCount
+                                                      : TargetCount - lower_count;
+  assign upper_is_nearer = count_distance < lower_distance;
+
+  // search controller
+  always_ff @(posedge ref_clock or negedge ref_reset_n) begin
+    if (!ref_reset_n) begin
+      state            <= RECOVER;
+      phase            <= SEARCH;
+      trim             <= 5'd16;
+      test_bit         <= 5'b10000;
+      lower_count      <= '0;
+      window_timer     <= '0;
+      window_open      <= 1'b0;
+      window_seen      <= 1'b0;
+      settle_request   <= 1'b0;
+      injection_enable <= 1'b0;
+      ready            <= 1'b0;
+    end else if (suspended && state != RECOVER && state != DONE) begin
+      state          <= RECOVER;
+      window_open    <= 1'b0;
+      settle_request <= 1'b0;
+    end else begin
+      case (state)
+        RECOVER: begin
+          if (!window_ack && !settle_ack && !settled) begin
+            settle_request <= 1'b1;
+            state          <= SETTLE;
+          end
+        end
+
+        SETTLE: begin
+          if (settled) begin
+            settle_request <= 1'b0;
+            window_open    <= 1'b1;
+            window_seen    <= 1'b0;
+            window_timer   <= '0;
+            state          <= COUNT;
+          end
+        end
+
+        COUNT: begin
+          if (window_ack) window_seen <= 1'b1;
+          window_timer <= window_timer + 8'd1;
+          if (window_timer == 8'(WindowCycles - 1)) begin
+            window_open <= 1'b0;
+            state       <= CLOSE;
+          end
+        end
+
+        CLOSE: begin
+          if (window_ack) window_seen <= 1'b1;
+          if (window_seen && !window_ack) begin
+            state <= RECOVER;
+            case (phase)
+              SEARCH: begin
+                test_bit <= test_bit >> 1;
+                if (!test_bit[0]) trim <= kept_code | (test_bit >> 1);
+                else begin
+                  trim  <= kept_code;
+                  phase <= LOWER;
+                  if (kept_code == 5'd31) state <= DONE;
+                end
+              end
+
+              LOWER: begin
+                lower_count <= count;
+                trim        <= trim + 5'd1;
+                phase       <= UPPER;
+              end
+
+              UPPER: begin
+                if (!upper_is_nearer) trim <= trim - 5'd1;
+                state <= DONE;
+              end
+
+              default: state <= RECOVER;
+            endcase
+          end
+        end
+
+        DONE: begin
+          injection_enable <= 1'b1;
+          ready            <= 1'b1;
+        end
+
+        default: state <= RECOVER;
+      endcase
+    end
+  end
+
+endmodule

@@ -1,0 +1,458 @@
+import array
+import bisect
+import io
+import math
+import os
+import shutil
+import subprocess
+import sys
+import tempfile
+import unittest
+from contextlib import redirect_stderr, redirect_stdout
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
+import measure  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
+VDD = 1.8
+EDGE = 0.1e-9
+
+
+# signal builders
+
+def square_points(edges, start_high=False, high=VDD, low=0.0):
+    level = high if start_high else low
+    points = [(0.0, level)]
+    for moment in edges:
+        points.append((moment, level))
+        level = low if level == high else high
+        points.append((moment + EDGE, level))
+    return points
+
+
+def periodic_edges(frequency, begin, end, phase=0.0):
+    half = 0.5 / frequency
+    edges = []
+    moment = begin + phase
+    while moment < end:
+        edges.append(moment)
+        moment += half
+    return edges
+
+
+def sample(points, grid):
+    times = [point[0] for point in points]
+    values = []
+    for moment in grid:
+        index = bisect.bisect_right(times, moment) - 1
+        if index < 0:
+            values.append(points[0][1])
+        elif index + 1 >= len(points):
+            values.append(points[-1][1])
+        else:
+            (left, low), (right, high) = points[index], points[index + 1]
+            share = 0.0 if right == left else (moment - left) / (right - left)
+            values.append(low + share * (high - low))
+    return values
+
+
+def build_plot(signals, end, step=1e-9):
+    grid = set()
+    moment = 0.0
+    while moment <= end:
+        grid.add(round(moment, 15))
+        moment += step
+    for points in signals.values():
+        grid.update(point[0] for point in points if point[0] <= end)
+    grid = sorted(grid)
+    return grid, {name: sample(points, grid) for name, points in signals.items()}
+
+
+def write_raw(path, grid, columns):
+    names = ["time"] + list(columns)
+    header = [
+        "Title: test signal",
+        "Date: none",
+        "Plotname: Transient Analysis",
+        "Flags: real",
+        f"No. Variables: {len(names)}",
+        f"No. Points: {len(grid)}",
+        "Variables:",
+    ]
+    header += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    header.append("Binary:")
+    values = array.array("d")
+    for index, moment in enumerate(grid):
+        values.append(moment)
+        for name in columns:
+            values.append(columns[name][index])
+    with open(path, "wb") as handle:
+        handle.write(("\n".join(header) + "\n").encode("ascii"))
+        handle.write(values.tobytes())
+
+
+def constant(level):
+    return [(0.0, level)]
+
+
+def step(moment, before, after):
+    return [(0.0, before), (moment, before), (moment + EDGE, after)]
+
+
+class Folder(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.mkdtemp()
+
+    def tearDown(self):
+        shutil.rmtree(self.folder)
+
+    def write(self, name, signals, end, step_size=1e-9):
+        grid, columns = build_plot(signals, end, step_size)
+        write_raw(os.path.join(self.folder, name), grid, columns)
+
+
+# raw reader
+
+class RawReader(Folder):
+    def test_ngspice_binary_and_ascii(self):
+        if shutil.which("ngspice") is None:
+            self.fail("ngspice is not installed")
+        deck = os.path.join(CASES, "pulse.cir")
+        subprocess.run(["ngspice", "-b", deck], cwd=self.folder, check=True, capture_output=True, timeout=60)
+        for name in ("pulse_binary.raw", "pulse_ascii.raw"):
+            plot = measure.read_raw(os.path.join(self.folder, name))[-1]
+            time, level = plot["time"], plot["v(a)"]
+            rises = measure.crossings(time, level, 0.9, "rise")
+            falls = measure.crossings(time, level, 0.9, "fall")
+            self.assertAlmostEqual(rises[0], 10.5e-9, delta=1e-12)
+            self.assertAlmostEqual(falls[0], 30.5e-9, delta=1e-12)
+            self.assertAlmostEqual(measure.mean_period(rises), 62.5e-9, delta=1e-12)
+
+    def test_truncated_file_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.read_raw(os.path.join(CASES, "truncated_waveform.dat"))
+
+    def test_garbled_header_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.read_raw(os.path.join(CASES, "garbled_waveform.dat"))
+
+    def test_missing_file_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.read_raw(os.path.join(self.folder, "absent.raw"))
+
+    def test_missing_vector_fails(self):
+        self.write("wake.raw", {"v(pd)": step(10e-9, VDD, 0.0)}, 100e-9)
+        with self.assertRaises(measure.MeasureError):
+            measure.wake(self.folder, VDD)
+
+
+# edges
+
+class Edges(unittest.TestCase):
+    def test_rise_and_fall_are_told_apart(self):
+        time = [0.0, 1.0, 2.0, 3.0]
+        level = [0.0, 1.0, 1.0, 0.0]
+        self.assertEqual(measure.crossings(time, level, 0.25, "rise"), [0.25])
+        self.assertEqual(measure.crossings(time, level, 0.25, "fall"), [2.75])
+
+    def test_period_of_16_mhz(self):
+        edges = periodic_edges(16e6, 0.0, 2e-6)[::2]
+        self.assertAlmostEqual(measure.mean_period(edges), 62.5e-9, delta=1e-15)
+
+
+# system search
+
+def search_signals(windows, ready_at, injection_from=None):
+    signals = {}
+    trims = {bit: [] for bit in range(5)}
+    output_edges = []
+    for begin, end, code, frequency in windows:
+        for bit in range(5):
+            trims[bit].append((begin, VDD if code >> bit & 1 else 0.0))
+            trims[bit].append((end - EDGE, VDD if code >> bit & 1 else 0.0))
+        output_edges += periodic_edges(frequency, begin + 20e-9, end)
+    for bit in range(5):
+        signals[f"v(trim{bit})"] = trims[bit]
+    signals["v(out)"] = square_points(output_edges)
+    signals["v(ready)"] = step(ready_at, 0.0, VDD)
+    signals["v(inj_en)"] = constant(0.0) if injection_from is None else step(injection_from, 0.0, VDD)
+    return signals
+
+
+class Search(unittest.TestCase):
+    def figures(self, windows, ready_at, injection_from=None):
+        end = windows[-1][1]
+        grid, columns = build_plot(search_signals(windows, ready_at, injection_from), end, 5e-9)
+        plot = dict(columns)
+        plot["time"] = grid
+        return measure.search_figures(plot, VDD)
+
+    def test_stored_code_in_last_window(self):
+        windows = [
+            (0.0, 8e-6, 20, 16.9e6),
+            (8e-6, 30e-6, 19, 16.4e6),
+        ]
+        figures = self.figures(windows, 24e-6)
+        self.assertEqual(figures["searched_code"], 19)
+        self.assertAlmostEqual(figures["search_error_pct"], 2.5, delta=0.01)
+
+    def test_stored_code_in_earlier_window(self):
+        windows = [
+            (0.0, 8e-6, 18, 15.8e6),
+            (8e-6, 16e-6, 19, 16.3e6),
+            (16e-6, 30e-6, 18, 16.8e6),
+        ]
+        figures = self.figures(windows, 16e-6)
+        self.assertEqual(figures["searched_code"], 18)
+        self.assertAlmostEqual(figures["search_error_pct"], 1.25, delta=0.01)
+
+    def test_injection_in_window_fails(self):
+        windows = [(0.0, 8e-6, 18, 15.8e6), (8e-6, 20e-6, 18, 16.0e6)]
+        with self.assertRaises(measure.MeasureError):
+            self.figures(windows, 12e-6, injection_from=6e-6)
+
+    def test_ready_missing_fails(self):
+        windows = [(0.0, 8e-6, 18, 15.8e6)]
+        with self.assertRaises(measure.MeasureError):
+            self.figures(windows, 9e-6)
+
+
+# lock
+
+def wobbling_edges(frequency, begin, count, amplitude_deg, peak_cycle, offset_deg=30.0):
+    period = 1.0 / frequency
+    edges = []
+    for cycle in range(count):
+        wobble = amplitude_deg * math.exp(-((cycle - peak_cycle) / 3.0) ** 2)
+        edges.append(begin + (cycle + (offset_deg + wobble) / 360.0) * period)
+    return edges
+
+
+class Lock(unittest.TestCase):
+    def reference(self, frequency=16e6):
+        return [cycle / frequency for cycle in range(200)]
+
+    def test_known_span_both_orders(self):
+        for peak in (70, 130):
+            span, slips = measure.lock_phase(self.reference(), wobbling_edges(16e6, 0.0, 200, 12.0, peak), 0.0)
+            self.assertAlmostEqual(span, 12.0, delta=0.01)
+            self.assertEqual(slips, 0)
+
+    def test_negative_wobble(self):
+        span, slips = measure.lock_phase(self.reference(), wobbling_edges(16e6, 0.0, 200, -7.0, 90), 0.0)
+        self.assertAlmostEqual(span, 7.0, delta=0.01)
+
+    def test_early_cycles_are_not_judged(self):
+        span, slips = measure.lock_phase(self.reference(), wobbling_edges(16e6, 0.0, 200, 90.0, 20), 0.0)
+        self.assertLess(span, 0.01)
+
+    def test_free_running_output_slips(self):
+        output = [0.2e-9 + cycle / 16.2e6 for cycle in range(210)]
+        span, slips = measure.lock_phase(self.reference(), output, 0.0)
+        self.assertEqual(slips, 1)
+        self.assertGreater(span, 360.0)
+
+    def test_short_run_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.lock_phase(self.reference()[:100], wobbling_edges(16e6, 0.0, 100, 0.0, 0), 0.0)
+
+
+# wake
+
+class Wake(Folder):
+    def run_wake(self, edges):
+        signals = {"v(pd)": step(100e-9, VDD, 0.0), "v(out)": square_points(edges)}
+        self.write("wake.raw", signals, edges[-1] + 100e-9, 0.05e-9)
+        return measure.wake(self.folder, VDD)
+
+    def test_known_wake_and_pulse(self):
+        edges = periodic_edges(16e6, 400e-9, 1.8e-6)
+        figures = self.run_wake(edges)
+        self.assertAlmostEqual(figures["wake_ns"], 300.04, delta=0.01)
+        self.assertAlmostEqual(figures["min_pulse_pct"], 50.0, delta=0.01)
+
+    def test_short_pulse_both_orders(self):
+        for index in (1, 12):
+            edges = periodic_edges(16e6, 400e-9, 1.8e-6)
+            edges[index] -= 10e-9
+            figures = self.run_wake(edges)
+            self.assertAlmostEqual(figures["min_pulse_pct"], 100.0 * 21.25e-9 * 16e6, delta=0.01)
+
+    def test_no_output_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            self.run_wake([5e-6])
+
+
+# power-down and power
+
+class Currents(Folder):
+    def test_powerdown_known_values_both_orders(self):
+        for first, second in ((0.03, 0.01), (0.01, 0.03)):
+            signals = {
+                "v(ref)": square_points(periodic_edges(16.6e6, 0.0, 1.2e-6)),
+                "i(vmacro)": constant(-220e-9),
+                "v(out)": constant(0.004),
+                "v(c1)": constant(first),
+                "v(c2)": constant(second),
+            }
+            self.write("powerdown.raw", signals, 1.2e-6, 0.5e-9)
+            figures = measure.powerdown(self.folder, VDD)
+            self.assertAlmostEqual(figures["current_na"], 220.0, delta=0.01)
+            self.assertAlmostEqual(figures["out_mv"], 4.0, delta=0.001)
+            self.assertAlmostEqual(figures["cap_mv"], 30.0, delta=0.001)
+
+    def test_average_over_whole_cycles(self):
+        edges = periodic_edges(16e6, 0.0, 5e-6)
+        pulse = []
+        for moment in edges[::2]:
+            pulse += [(moment, -40e-6), (moment + 1e-9, -240e-6), (moment + 2e-9, -240e-6), (moment + 3e-9, -40e-6)]
+        signals = {"v(ref)": square_points(edges), "i(vmacro)": [(0.0, -40e-6)] + pulse}
+        self.write("power.raw", signals, 5e-6, 0.25e-9)
+        figures = measure.power(self.folder, VDD)
+        expected = (40e-6 + 200e-6 * 2e-9 * 16e6) * VDD * 1e6
+        self.assertAlmostEqual(figures["supply_uw"], expected, delta=0.05)
+
+
+# frequency benches
+
+class Frequencies(Folder):
+    def test_pushing_both_orders(self):
+        for frequencies in ((15.9e6, 16.0e6, 16.08e6), (16.08e6, 16.0e6, 15.9e6)):
+            for label, supply, frequency in zip(("1v62", "1v80", "1v98"), (1.62, 1.80, 1.98), frequencies):
+                signals = {"v(out)": square_points(periodic_edges(frequency, 10e-9, 2e-6), high=supply)}
+                self.write(f"pushing_{label}.raw", signals, 2e-6)
+            figures = measure.pushing(self.folder, VDD)
+            self.assertAlmostEqual(figures["change_pct"], 100.0 * 0.18 / 16.0, delta=0.001)
+
+    def test_ripple_known_deviation(self):
+        edges = []
+        moment = 1e-6
+        for cycle in range(120):
+            period = 62.5e-9 + (0.9e-9 if cycle == 40 else 0.0) - (0.6e-9 if cycle == 75 else 0.0)
+            edges += [moment, moment + period / 2]
+            moment += period
+        self.write("ripple.raw", {"v(out)": square_points(edges)}, moment)
+        figures = measure.ripple(self.folder, VDD, 1e-6, moment)
+        self.assertAlmostEqual(figures["period_dev_pct"], 100.0 * 1.5e-9 / 62.5e-9, delta=0.01)
+
+    def dac_signals(self, frequency_of):
+        trims = {bit: [] for bit in range(5)}
+        output_edges = []
+        slot = 0.8e-6
+        for code in range(32):
+            begin = code * slot
+            for bit in range(5):
+                trims[bit] += [(begin, VDD if code >> bit & 1 else 0.0), (begin + slot - EDGE, VDD if code >> bit & 1 else 0.0)]
+            output_edges += periodic_edges(frequency_of(code), begin + 20e-9, begin + slot - 10e-9)
+        signals = {f"v(trim{bit})": trims[bit] for bit in range(5)}
+        signals["v(out)"] = square_points(output_edges)
+        return signals, 32 * slot
+
+    def test_dac_known_steps_both_orders(self):
+        for wide in (3, 27):
+            def frequency_of(code):
+                return 13.5e6 * (1 + 0.011 * code + (0.006 if code > wide else 0.0))
+            signals, end = self.dac_signals(frequency_of)
+            self.write("dac.raw", signals, end, 2e-9)
+            figures = measure.dac(self.folder, VDD)
+            expected = 100.0 * (frequency_of(wide + 1) - frequency_of(wide)) / frequency_of(wide)
+            self.assertAlmostEqual(figures["max_step_pct"], expected, delta=0.002)
+            self.assertAlmostEqual(figures["f_code0_mhz"], 13.5, delta=0.001)
+            self.assertAlmostEqual(figures["f_code31_mhz"], frequency_of(31) / 1e6, delta=0.001)
+            self.assertAlmostEqual(figures["untrimmed_error_pct"], 100.0 * abs(frequency_of(16) - 16e6) / 16e6, delta=0.002)
+
+    def test_dac_backward_step(self):
+        def frequency_of(code):
+            return 13.5e6 * (1 + 0.011 * code - (0.03 if code > 9 else 0.0))
+        signals, end = self.dac_signals(frequency_of)
+        self.write("dac.raw", signals, end, 2e-9)
+        figures = measure.dac(self.folder, VDD)
+        self.assertAlmostEqual(figures["min_step_pct"], 100.0 * (frequency_of(10) / frequency_of(9) - 1), delta=0.002)
+        self.assertAlmostEqual(figures["max_step_pct"], -figures["min_step_pct"], delta=0.002)
+
+
+# lock range
+
+class LockRange(Folder):
+    ranges = {"double": (15.0e6, 17.2e6), "single": (14.6e6, 15.8e6)}
+    free = {"double": 16.1e6, "single": 15.2e6}
+
+    def output_edges(self, variant, reference):
+        low, high = self.ranges[variant]
+        frequency = reference if low <= reference <= high else self.free[variant]
+        return periodic_edges(frequency, 0.12e-6, 5.5e-6, phase=3e-9)
+
+    def write_trial(self, name, double_reference, single_reference):
+        signals = {
+            "v(pd)": step(100e-9, VDD, 0.0),
+            "v(ref)": square_points(periodic_edges(double_reference, 0.0, 5.5e-6)),
+            "v(ref_single)": square_points(periodic_edges(single_reference, 0.0, 5.5e-6)),
+            "v(out)": square_points(self.output_edges("double", double_reference)),
+            "v(out_single)": square_points(self.output_edges("single", single_reference)),
+        }
+        self.write(name, signals, 5.5e-6, 2e-9)
+
+    def write_free(self):
+        signals = {
+            "v(out)": square_points(periodic_edges(self.free["double"], 0.3e-6, 1.6e-6)),
+            "v(out_single)": square_points(periodic_edges(self.free["single"], 0.3e-6, 1.6e-6)),
+        }
+        self.write("lockratio_free.raw", signals, 1.6e-6, 1e-9)
+
+    def test_known_ranges(self):
+        self.write_free()
+        trials = [(16.9e6, 15.6e6), (17.5e6, 16.0e6), (15.3e6, 14.8e6), (14.6e6, 14.4e6)]
+        for index, (double, single) in enumerate(trials):
+            self.write_trial(f"lockratio_trial_{index}.raw", double, single)
+        figures = measure.lockratio(self.folder, VDD)
+        double = ((16.9e6 + 17.5e6) / 2 - (15.3e6 + 14.6e6) / 2) / 16.1e6
+        single = ((15.6e6 + 16.0e6) / 2 - (14.8e6 + 14.4e6) / 2) / 15.2e6
+        self.assertAlmostEqual(figures["range_double_pct"], 100.0 * double, delta=0.01)
+        self.assertAlmostEqual(figures["range_single_pct"], 100.0 * single, delta=0.01)
+        self.assertAlmostEqual(figures["ratio"], double * 16.1e6 / (single * 15.2e6), delta=0.002)
+
+    def test_unresolved_edge_fails(self):
+        self.write_free()
+        self.write_trial("lockratio_trial_0.raw", 16.9e6, 15.6e6)
+        self.write_trial("lockratio_trial_1.raw", 14.2e6, 14.4e6)
+        with self.assertRaises(measure.MeasureError):
+            measure.lockratio(self.folder, VDD)
+
+    def test_edges_in_both_orders(self):
+        for lower, upper in ((-1, +1), (+1, -1)):
+            self.assertEqual(measure.lock_edge(16e6, [(16e6 + upper * 1e6, True), (16e6 + upper * 2e6, False)], upper),
+                             (16e6 + upper * 1.5e6, 0.5e6))
+            with self.assertRaises(measure.MeasureError):
+                measure.lock_edge(16e6, [(16e6 + lower * 1e6, False), (16e6 + lower * 2e6, True)], lower)
+
+
+# command line
+
+class CommandLine(Folder):
+    def test_garbled_input_exits_nonzero(self):
+        shutil.copy(os.path.join(CASES, "garbled_waveform.dat"), os.path.join(self.folder, "wake.raw"))
+        error = io.StringIO()
+        with redirect_stderr(error), redirect_stdout(io.StringIO()):
+            status = measure.main(["wake", "--dir", self.folder, "--vdd", "1.8"])
+        self.assertEqual(status, 1)
+        self.assertIn("measure wake", error.getvalue())
+
+    def test_missing_folder_exits_nonzero(self):
+        with redirect_stderr(io.StringIO()), redirect_stdout(io.StringIO()):
+            status = measure.main(["power", "--dir", os.path.join(self.folder, "absent"), "--vdd", "1.8"])
+        self.assertEqual(status, 1)
+
+    def test_prints_name_equals_number(self):
+        edges = periodic_edges(16e6, 400e-9, 1.8e-6)
+        signals = {"v(pd)": step(100e-9, VDD, 0.0), "v(out)": square_points(edges)}
+        self.write("wake.raw", signals, 1.9e-6, 0.05e-9)
+        output = io.StringIO()
+        with redirect_stdout(output):
+            status = measure.main(["wake", "--dir", self.folder, "--vdd", "1.8"])
+        self.assertEqual(status, 0)
+        lines = output.getvalue().splitlines()
+        self.assertEqual([line.split(" = ")[0] for line in lines], ["wake_ns", "min_pulse_pct"])
+
+
+if __name__ == "__main__":
+    unittest.main()
