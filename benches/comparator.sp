@@ -76,6 +76,8 @@ let pd_trip_n_1v98 = pdmin
 print delay_ns_1v98 fs_margin_mv_1v98 pd_trip_n_1v98
 
 * slow ramp at the low supply, for the offset and the quiescent tail current
+* The supply current is read at 150 ns, with IN about 0.1 V below VREF, where the first stage is low and
+* the inverter draws no crossover current.
 alterparam vsup=1.62
 alterparam tsw=20n
 alterparam islow=100n
@@ -85,8 +87,8 @@ tran 1n 8u
 let half = 0.5*v(vdd)[0]
 meas tran vin find v(in) when v(trip_n)=$&half fall=1
 meas tran vr find v(vref) when v(trip_n)=$&half fall=1
-meas tran idd find vdd#branch when v(in)=0.48 rise=1
-meas tran isink find vicmp#branch when v(in)=0.48 rise=1
+meas tran idd find vdd#branch at=150n
+meas tran isink find vicmp#branch at=150n
 let offset_mv = (vin - vr)*1e3
 let tail_ua_1v62 = (-idd - isink)*1e6
 print offset_mv tail_ua_1v62
@@ -98,8 +100,8 @@ tran 1n 8u
 let half = 0.5*v(vdd)[0]
 meas tran vin find v(in) when v(trip_n)=$&half fall=1
 meas tran vr find v(vref) when v(trip_n)=$&half fall=1
-meas tran idd find vdd#branch when v(in)=0.48 rise=1
-meas tran isink find vicmp#branch when v(in)=0.48 rise=1
+meas tran idd find vdd#branch at=150n
+meas tran isink find vicmp#branch at=150n
 let offset_mv_1v98 = (vin - vr)*1e3
 let tail_ua_1v98 = (-idd - isink)*1e6
 print offset_mv_1v98 tail_ua_1v98

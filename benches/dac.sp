@@ -3,8 +3,9 @@ ASSILO trim characteristic
 .include ../spice/assilo.spice
 .include fixture.inc
 
-* Codes count up from 0 to 31, one every 0.7 us after a 0.5 us lead.
-.param slot=0.7u
+* Codes count up from 0 to 31, one every 1.1 us after a 0.5 us lead, so that each holds for
+* 0.5 us of tail settling and about seven periods of measurement.
+.param slot=1.1u
 .param lead=0.5u
 
 vsupply vdd 0 {vdd}
@@ -40,7 +41,7 @@ xload out vddl out_buffered out_load
 .control
 set num_threads=1
 save v(out) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
-tran 1n 22.9u
+tran 1n 35.7u
 write dac.raw v(out) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 .endc
 .end

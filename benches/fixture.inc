@@ -1,11 +1,15 @@
 * bias current source
-* A cascoded PMOS mirror on the macro's supply sources IBIAS, as the microcontroller's bias block would.
+* A low-voltage cascoded PMOS mirror on the macro's supply sources IBIAS, as the microcontroller's
+* bias block would. The cascode gate has a diode of its own, because two stacked diodes would need
+* more than the 1.62 V supply.
 .subckt bias_source VDD IBIAS
-iref b 0 {ibias}
-xm1 a a VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm2 b b a VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm3 c a VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm4 IBIAS b c VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+iref gate 0 {ibias}
+icascode cascode 0 {ibias}
+xbias cascode cascode VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm1 n1 gate VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm2 gate cascode n1 VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm3 n3 gate VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm4 IBIAS cascode n3 VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 .ends
 
 * output load

@@ -20,6 +20,7 @@ xbias VDD VSS IBIAS PD TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 ITAIL IINJ ICMP1 ICMP2 BIAS
 xcore VDD VSS VREF ITAIL IINJ ICMP1 ICMP2 BIAS_READY REF REFB INJ_EN PD OUT single_core
 .ends
 
+* The trim stays at code 16, which the benches' own search returns at tt, the one corner of this row.
 .param tcode=16
 .param injection=0
 .param fdouble=16e6
@@ -57,14 +58,11 @@ xsingle vdd 0 vref_single ibias_single ref_single refb_single pd trim4 trim3 tri
 xload out vddl out_buffered out_load
 xload_single out_single vddl out_single_buffered out_load
 
-.include trim_search.ctl
-
 .control
 set num_threads=1
 save v(out) v(ref) v(out_single) v(ref_single) v(pd)
 
-* free-running frequencies at the trimmed code
-reset
+* free-running frequencies
 tran 1n 1.6u
 meas tran free_first when v(out)=$&half rise=5
 meas tran free_last when v(out)=$&half rise=13
@@ -78,17 +76,19 @@ set free_single = "$&free_single"
 
 * lock edges by bisection
 * Each trial runs both variants, each at the middle of its own bracket, and writes its waveforms
-* for the post. A variant counts as locked here when its phase against the reference moves less
-* than a quarter cycle from reference cycle 32 to cycle 72.
+* for the post. The brackets leave room beyond the edges that the first design showed
+* (-7% and over +9% with complementary injection, -3% and +6% with a single one).
+* A variant counts as locked here when its phase against the reference moves less
+* than a quarter cycle from reference cycle 27 to cycle 62.
 alterparam injection=1
-foreach side up down
-  if $side eq up
-    let bound = 1.11
+foreach side 1 2
+  if $side = 1
+    let edge_double = $free_double * 1.18
+    let edge_single = $free_single * 1.09
   else
-    let bound = 0.89
+    let edge_double = $free_double * 0.9
+    let edge_single = $free_single * 0.94
   end
-  let edge_double = $free_double * bound
-  let edge_single = $free_single * bound
   set locked_double = $free_double
   set locked_single = $free_single
   set open_double = "$&edge_double"
@@ -102,18 +102,18 @@ foreach side up down
     alterparam fdouble = $try_double
     alterparam fsingle = $try_single
     reset
-    tran 1n 5.5u
-    meas tran double_ref_a when v(ref)=$&half rise=32
-    meas tran double_ref_b when v(ref)=$&half rise=72
+    tran 1n 4.6u
+    meas tran double_ref_a when v(ref)=$&half rise=27
+    meas tran double_ref_b when v(ref)=$&half rise=62
     meas tran double_out_a when v(out)=$&half rise=1 td=$&double_ref_a
-    meas tran double_out_b when v(out)=$&half rise=41 td=$&double_ref_a
-    meas tran single_ref_a when v(ref_single)=$&half rise=32
-    meas tran single_ref_b when v(ref_single)=$&half rise=72
+    meas tran double_out_b when v(out)=$&half rise=36 td=$&double_ref_a
+    meas tran single_ref_a when v(ref_single)=$&half rise=27
+    meas tran single_ref_b when v(ref_single)=$&half rise=62
     meas tran single_out_a when v(out_single)=$&half rise=1 td=$&single_ref_a
-    meas tran single_out_b when v(out_single)=$&half rise=41 td=$&single_ref_a
+    meas tran single_out_b when v(out_single)=$&half rise=36 td=$&single_ref_a
     write lockratio_{$side}_{$trial}.raw v(out) v(ref) v(out_single) v(ref_single) v(pd)
-    let drift_double = abs((double_out_b - double_ref_b) - (double_out_a - double_ref_a)) * 40 / (double_ref_b - double_ref_a)
-    let drift_single = abs((single_out_b - single_ref_b) - (single_out_a - single_ref_a)) * 40 / (single_ref_b - single_ref_a)
+    let drift_double = abs((double_out_b - double_ref_b) - (double_out_a - double_ref_a)) * 35 / (double_ref_b - double_ref_a)
+    let drift_single = abs((single_out_b - single_ref_b) - (single_out_a - single_ref_a)) * 35 / (single_ref_b - single_ref_a)
     if drift_double < 0.25
       set locked_double = $try_double
     else

@@ -387,15 +387,15 @@ def ripple(folder, vdd, begin, end, nominal=NOMINAL_HZ):
     return {"period_dev_pct": 100.0 * (max(periods) - min(periods)) * nominal}
 
 
-def dac(folder, vdd, settle=0.15e-6, nominal=NOMINAL_HZ):
+def dac(folder, vdd, settle=0.5e-6, nominal=NOMINAL_HZ):
     plot = run_file(folder, "dac.raw")
     time = vector(plot, "time")
     bits = [vector(plot, f"v(trim{bit})") for bit in (4, 3, 2, 1, 0)]
     output = vector(plot, "v(out)")
     frequency = {}
     for begin, end, code in code_intervals(time, bits, vdd / 2):
-        if end - begin > settle + 0.2e-6:
-            frequency[code] = settled_frequency(time, output, vdd / 2, begin, end, settle)
+        if end - begin > settle + 0.4e-6:
+            frequency[code] = settled_frequency(time, output, vdd / 2, begin, end, settle, skip=0)
     missing = [code for code in range(32) if code not in frequency]
     if missing:
         raise MeasureError(f"no settled frequency for codes {missing}")
@@ -423,7 +423,7 @@ def lock_edge(free, trials, side):
     return free + side * (inner + outer) / 2, (outer - inner) / 2
 
 
-def lockratio(folder, vdd, first_cycle=30, last_cycle=70):
+def lockratio(folder, vdd, first_cycle=25, last_cycle=60):
     free = run_file(folder, "lockratio_free.raw")
     time = vector(free, "time")
     centre = {}

@@ -99,6 +99,17 @@ Devices copied with m took one mismatch draw of a single copy's size, which over
 mismatch of the wide legs. Every copied device now also passes mult, which the kit's mismatch
 expression divides by.
 
+Bench bias source without a working cascode
+-------------------------------------------
+
+The benches first fed IBIAS from a mirror whose cascode took its gate from a second diode stacked
+on the first. Two stacked PMOS diodes need more than the supply, so the ideal reference drove that
+node below ground and the cascode became a closed switch. The source's current then moved 1.7%
+per 100 mV of supply, which inflated the supply pushing, and a 100 mV supply step with 1 ns edges
+pushed 5.4 fC into IBIAS and the NMOS gate line, so the oscillator took one period 3.6 ns short.
+The cascode gate now has a diode of its own, sized so that the mirror holds 2 uA within 0.06%
+from 1.6 V to 2 V at ss, -40 C and at ff, 85 C.
+
 Time step error in the period
 -----------------------------
 

@@ -338,7 +338,7 @@ class Frequencies(Folder):
     def dac_signals(self, frequency_of):
         trims = {bit: [] for bit in range(5)}
         output_edges = []
-        slot = 0.8e-6
+        slot = 1.1e-6
         for code in range(32):
             begin = code * slot
             for bit in range(5):
