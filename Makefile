@@ -1,4 +1,4 @@
-RTL := rtl/acquire.sv
+RTL := rtl/acquire.sv rtl/clock_gate.sv rtl/reset_release.sv
 COSIM_RTL := rtl/acquire_cosim.sv
 BUILD := build
 COSIM_DIR := $(BUILD)/cosim
@@ -21,12 +21,12 @@ $(COSIM_LIBRARY): $(COSIM_RTL) $(RTL)
 	mkdir -p $(COSIM_DIR)
 	ln -s ../../$(COSIM_RTL) $(COSIM_DIR)/acquire_cosim.v
 	cd $(COSIM_DIR) && ngspice vlnggen -- +systemverilogext+v --top-module acquire_cosim \
-		acquire_cosim.v ../../$(RTL) > vlnggen.log 2>&1 || (tail -40 vlnggen.log; exit 1)
+		acquire_cosim.v $(addprefix ../../,$(RTL)) > vlnggen.log 2>&1 || (tail -40 vlnggen.log; exit 1)
 	test -f $(COSIM_LIBRARY) || (tail -40 $(COSIM_DIR)/vlnggen.log; exit 1)
 
 lint:
 	yosys -q -p "read_slang $(RTL); synth -top acquire"
-	verilator --lint-only -Wall $(RTL)
+	verilator --lint-only -Wall --top-module acquire $(RTL)
 	verilator --lint-only -Wall --top-module acquire_cosim $(COSIM_RTL) $(RTL)
 
 $(LOGIC_TEST): tests/acquire_test.sv $(RTL)

@@ -332,13 +332,17 @@ def window_peak(time, values, begin, end):
     return max(abs(value) for value in inside)
 
 
-def powerdown(folder, vdd, cycles=10):
-    plot = run_file(folder, "powerdown.raw")
-    time = vector(plot, "time")
+def last_reference_cycles(time, plot, vdd, cycles):
     edges = crossings(time, vector(plot, "v(ref)"), vdd / 2, "rise")
     if len(edges) < cycles + 1:
         raise MeasureError(f"{len(edges)} reference edges, {cycles + 1} needed to average over")
-    begin, end = edges[-cycles - 1], edges[-1]
+    return edges[-cycles - 1], edges[-1]
+
+
+def powerdown(folder, vdd, cycles=10):
+    plot = run_file(folder, "powerdown.raw")
+    time = vector(plot, "time")
+    begin, end = last_reference_cycles(time, plot, vdd, cycles)
     current = window_average(time, vector(plot, "i(vmacro)"), begin, end)
     return {
         "current_na": abs(current) * 1e9,
@@ -350,10 +354,8 @@ def powerdown(folder, vdd, cycles=10):
 def power(folder, vdd, cycles=64):
     plot = run_file(folder, "power.raw")
     time = vector(plot, "time")
-    edges = crossings(time, vector(plot, "v(ref)"), vdd / 2, "rise")
-    if len(edges) < cycles + 1:
-        raise MeasureError(f"{len(edges)} reference edges, {cycles + 1} needed to average over")
-    current = window_average(time, vector(plot, "i(vmacro)"), edges[-cycles - 1], edges[-1])
+    begin, end = last_reference_cycles(time, plot, vdd, cycles)
+    current = window_average(time, vector(plot, "i(vmacro)"), begin, end)
     return {"supply_uw": abs(current) * vdd * 1e6}
 
 

@@ -5,6 +5,7 @@ ASSILO wake from power-down
 
 .param tcode=16
 .param fref=16e6
+.param injection=0
 .csparam half={vdd/2}
 
 * supplies and bias
@@ -20,7 +21,7 @@ vref refs 0 pulse(0 {vdd} 0 0.5n 0.5n {0.5/fref-0.5n} {1/fref})
 vrefb refbs 0 pulse({vdd} 0 0 0.5n 0.5n {0.5/fref-0.5n} {1/fref})
 rref refs ref 500
 rrefb refbs refb 500
-vinj injs 0 {vdd}
+vinj injs 0 {vdd*injection}
 rinj injs inj_en 500
 vpd pds 0 pwl(0 {vdd} 100n {vdd} 100.5n 0)
 rpd pds pd 500
@@ -29,9 +30,13 @@ xtrim trim4 trim3 trim2 trim1 trim0 trim_drive code={tcode} level={vdd}
 xmacro vdd_macro 0 vref ibias ref refb pd trim4 trim3 trim2 trim1 trim0 inj_en out assilo
 xload out vddl out_buffered out_load
 
+.include trim_search.ctl
+
 .control
 set num_threads=1
 save v(out) v(pd)
+alterparam injection=1
+reset
 tran 1n 2.2u
 write wake.raw v(out) v(pd)
 .endc

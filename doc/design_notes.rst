@@ -117,8 +117,27 @@ With ngspice's default truncation tolerance (trtol of 7) and a 1 ns maximum step
 period at code 16 came out 1.7% shorter than in a run with a 0.25 ns step, enough to move the
 searched code by several steps. The comparator's first stage and the latch switch between time
 points that the default error control accepts. Every simulation now runs with trtol=1, which
-keeps the period within 0.02% of the fine-step run at about twice the cost, and with device bypass,
-which saves about 20% of the time and moves the period by under 0.01%.
+keeps the period within 0.02% of the fine-step run at about twice the cost. Device bypass saved
+about 20% of the time and moved the period by under 0.01%, but it put the tail current 5.7% off
+its final value when BIAS_READY rose at ff, 85 C, against 1.4% without it, so it stays off.
+
+Trim steps read before the tail had settled
+-------------------------------------------
+
+The dac bench first held each code for 0.7 us and measured from 0.15 us after the change. The
+steps it reported scattered by about 0.2% from code to code, and one step at ss, -40 C read 1.197%
+against the 1.2% limit, because the tail current was still settling from the switched cascode
+gates' charge on VBP. Each code now holds for 1.1 us and is measured from 0.5 us after the change,
+as the acquisition logic itself waits 16 oscillator cycles, and the largest step at ss, -40 C
+reads 1.05%.
+
+Comparator tail read with the inverter's crossover current
+----------------------------------------------------------
+
+The comparator bench first took the tail current from the supply current with IN 20 mV below
+VREF. There the first stage sits near the inverter's trip, so the figure included the inverter's
+crossover current and read 18 uA at ff, 85 C and 1.98 V. The supply current is now read with IN
+about 0.13 V below VREF, where the first stage is low, and the tail reads 11.7 to 12.1 uA.
 
 Trim search lost its state between analyses
 -------------------------------------------

@@ -27,20 +27,12 @@ module acquire (
     UPPER
   } phase_t;
 
-  logic ref_enable;
-  logic ref_enable_latched;
+  logic clocks_enabled;
   logic ref_clock;
-
-  logic out_enable;
-  logic out_enable_latched;
   logic out_clock;
-
-  logic count_enable_latched;
   logic count_clock;
 
-  logic ref_reset_meta;
   logic ref_reset_n;
-  logic out_reset_meta;
   logic out_reset_n;
 
   state_t state;
@@ -74,51 +66,40 @@ module acquire (
   logic upper_is_nearer;
   logic [4:0] kept_code;
 
-  // reference clock gate
-  // PD gates the clock without a synchroniser because no flop may be clocked in power-down.
-  assign ref_enable = ~(ready | power_down);
+  // clock gates
+  // PD gates the clocks without a synchroniser because no flop may be clocked in power-down.
+  assign clocks_enabled = ~(ready | power_down);
 
-  always_latch begin
-    if (!reference_clock) ref_enable_latched = ref_enable;
-  end
+  clock_gate reference_gate (
+      .clock        (reference_clock),
+      .enable       (clocks_enabled),
+      .gated_clock  (ref_clock)
+  );
 
-  assign ref_clock = reference_clock & ref_enable_latched;
+  clock_gate oscillator_gate (
+      .clock        (oscillator_clock),
+      .enable       (clocks_enabled),
+      .gated_clock  (out_clock)
+  );
 
-  // oscillator clock gates
-  assign out_enable = ~(ready | power_down);
-
-  always_latch begin
-    if (!oscillator_clock) out_enable_latched = out_enable;
-  end
-
-  assign out_clock = oscillator_clock & out_enable_latched;
-
-  always_latch begin
-    if (!out_clock) count_enable_latched = window_sync;
-  end
-
-  assign count_clock = out_clock & count_enable_latched;
+  clock_gate count_gate (
+      .clock        (out_clock),
+      .enable       (window_sync),
+      .gated_clock  (count_clock)
+  );
 
   // reset release per domain
-  always_ff @(posedge ref_clock or negedge reset_n) begin
-    if (!reset_n) begin
-      ref_reset_meta <= 1'b0;
-      ref_reset_n    <= 1'b0;
-    end else begin
-      ref_reset_meta <= 1'b1;
-      ref_reset_n    <= ref_reset_meta;
-    end
-  end
+  reset_release reference_release (
+      .clock       (ref_clock),
+      .reset_n     (reset_n),
+      .released_n  (ref_reset_n)
+  );
 
-  always_ff @(posedge out_clock or negedge reset_n) begin
-    if (!reset_n) begin
-      out_reset_meta <= 1'b0;
-      out_reset_n    <= 1'b0;
-    end else begin
-      out_reset_meta <= 1'b1;
-      out_reset_n    <= out_reset_meta;
-    end
-  end
+  reset_release oscillator_release (
+      .clock       (out_clock),
+      .reset_n     (reset_n),
+      .released_n  (out_reset_n)
+  );
 
   // requests into the oscillator domain
   always_ff @(posedge out_clock or negedge out_reset_n) begin
