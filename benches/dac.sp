@@ -3,10 +3,10 @@ ASSILO trim characteristic
 .include ../spice/assilo.spice
 .include fixture.inc
 
-* Codes count up from 0 to 31, one every 1.1 us after a 0.5 us lead, so that each holds for
+* Codes count up from 0 to 31, one every 1.1 us after the first 0.5 us, so that each holds for
 * 0.5 us of tail settling and about seven periods of measurement.
 .param slot=1.1u
-.param lead=0.5u
+.param offset=0.5u
 
 vsupply vdd 0 {vdd}
 vmacro vdd vdd_macro 0
@@ -24,11 +24,11 @@ vpd pds 0 pwl(0 {vdd} 100n {vdd} 100.5n 0)
 rpd pds pd 500
 
 * trim count
-vt0 t0s 0 pulse(0 {vdd} {lead+slot} 0.5n 0.5n {slot-0.5n} {2*slot})
-vt1 t1s 0 pulse(0 {vdd} {lead+2*slot} 0.5n 0.5n {2*slot-0.5n} {4*slot})
-vt2 t2s 0 pulse(0 {vdd} {lead+4*slot} 0.5n 0.5n {4*slot-0.5n} {8*slot})
-vt3 t3s 0 pulse(0 {vdd} {lead+8*slot} 0.5n 0.5n {8*slot-0.5n} {16*slot})
-vt4 t4s 0 pulse(0 {vdd} {lead+16*slot} 0.5n 0.5n {16*slot-0.5n} {32*slot})
+vt0 t0s 0 pulse(0 {vdd} {offset+slot} 0.5n 0.5n {slot-0.5n} {2*slot})
+vt1 t1s 0 pulse(0 {vdd} {offset+2*slot} 0.5n 0.5n {2*slot-0.5n} {4*slot})
+vt2 t2s 0 pulse(0 {vdd} {offset+4*slot} 0.5n 0.5n {4*slot-0.5n} {8*slot})
+vt3 t3s 0 pulse(0 {vdd} {offset+8*slot} 0.5n 0.5n {8*slot-0.5n} {16*slot})
+vt4 t4s 0 pulse(0 {vdd} {offset+16*slot} 0.5n 0.5n {16*slot-0.5n} {32*slot})
 rt0 t0s trim0 500
 rt1 t1s trim1 500
 rt2 t2s trim2 500

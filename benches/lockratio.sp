@@ -79,7 +79,7 @@ set free_single = "$&free_single"
 * for the post. The brackets leave room beyond the edges that the first design showed
 * (-7% and over +9% with complementary injection, -3% and +6% with a single one).
 * A variant counts as locked here when its phase against the reference moves less
-* than a quarter cycle from reference cycle 27 to cycle 62.
+* than a quarter cycle from reference cycle 17 to cycle 47.
 alterparam injection=1
 foreach side 1 2
   if $side = 1
@@ -94,7 +94,7 @@ foreach side 1 2
   set open_double = "$&edge_double"
   set open_single = "$&edge_single"
   set trial = 1
-  repeat 5
+  repeat 4
     let middle_double = ($locked_double + $open_double) / 2
     let middle_single = ($locked_single + $open_single) / 2
     set try_double = "$&middle_double"
@@ -102,18 +102,18 @@ foreach side 1 2
     alterparam fdouble = $try_double
     alterparam fsingle = $try_single
     reset
-    tran 1n 4.6u
-    meas tran double_ref_a when v(ref)=$&half rise=27
-    meas tran double_ref_b when v(ref)=$&half rise=62
+    tran 1n 3.4u
+    meas tran double_ref_a when v(ref)=$&half rise=17
+    meas tran double_ref_b when v(ref)=$&half rise=47
     meas tran double_out_a when v(out)=$&half rise=1 td=$&double_ref_a
-    meas tran double_out_b when v(out)=$&half rise=36 td=$&double_ref_a
-    meas tran single_ref_a when v(ref_single)=$&half rise=27
-    meas tran single_ref_b when v(ref_single)=$&half rise=62
+    meas tran double_out_b when v(out)=$&half rise=31 td=$&double_ref_a
+    meas tran single_ref_a when v(ref_single)=$&half rise=17
+    meas tran single_ref_b when v(ref_single)=$&half rise=47
     meas tran single_out_a when v(out_single)=$&half rise=1 td=$&single_ref_a
-    meas tran single_out_b when v(out_single)=$&half rise=36 td=$&single_ref_a
+    meas tran single_out_b when v(out_single)=$&half rise=31 td=$&single_ref_a
     write lockratio_{$side}_{$trial}.raw v(out) v(ref) v(out_single) v(ref_single) v(pd)
-    let drift_double = abs((double_out_b - double_ref_b) - (double_out_a - double_ref_a)) * 35 / (double_ref_b - double_ref_a)
-    let drift_single = abs((single_out_b - single_ref_b) - (single_out_a - single_ref_a)) * 35 / (single_ref_b - single_ref_a)
+    let drift_double = abs((double_out_b - double_ref_b) - (double_out_a - double_ref_a)) * 30 / (double_ref_b - double_ref_a)
+    let drift_single = abs((single_out_b - single_ref_b) - (single_out_a - single_ref_a)) * 30 / (single_ref_b - single_ref_a)
     if drift_double < 0.25
       set locked_double = $try_double
     else

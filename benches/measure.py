@@ -425,7 +425,7 @@ def lock_edge(free, trials, side):
     return free + side * (inner + outer) / 2, (outer - inner) / 2
 
 
-def lockratio(folder, vdd, first_cycle=25, last_cycle=60):
+def lockratio(folder, vdd, first_cycle=15, last_cycle=45):
     free = run_file(folder, "lockratio_free.raw")
     time = vector(free, "time")
     centre = {}

@@ -116,10 +116,12 @@ Time step error in the period
 With ngspice's default truncation tolerance (trtol of 7) and a 1 ns maximum step, the free-running
 period at code 16 came out 1.7% shorter than in a run with a 0.25 ns step, enough to move the
 searched code by several steps. The comparator's first stage and the latch switch between time
-points that the default error control accepts. Every simulation now runs with trtol=1, which
-keeps the period within 0.02% of the fine-step run at about twice the cost. Device bypass saved
-about 20% of the time and moved the period by under 0.01%, but it put the tail current 5.7% off
-its final value when BIAS_READY rose at ff, 85 C, against 1.4% without it, so it stays off.
+points that the default error control accepts. Every simulation now runs with trtol=2, which
+keeps the period within 0.2% of the fine-step run at about 1.5 times the cost. Against trtol=1,
+which came within 0.02% for another 30% of time, it moved the wake time at ss, -40 C by 0.2 ns
+and the tail's error at bias-ready at ff, 85 C by 0.003 points. Device bypass saved about 20% of the time and moved the period by under 0.01%, but it put
+the tail current 5.7% off its final value when BIAS_READY rose at ff, 85 C, against 1.4% without
+it, so it stays off.
 
 Trim steps read before the tail had settled
 -------------------------------------------
