@@ -41,7 +41,7 @@ unit:
 	$(PYTHON) -m unittest discover -s tests -p "test_*.py"
 
 demo: cosim
-	signoff sim $(CONFIG) system --corner tt
+	signoff sim $(CONFIG) system --corner tt --samples 0
 
 test: cosim lint logic-test unit
 	@status=0; \

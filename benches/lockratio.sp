@@ -76,25 +76,30 @@ set free_single = "$&free_single"
 
 * lock edges by bisection
 * Each trial runs both variants, each at the middle of its own bracket, and writes its waveforms
-* for the post. The brackets leave room beyond the edges that the first design showed
-* (-7% and over +9% with complementary injection, -3% and +6% with a single one).
+* for the post. Three trials a side keep this stretch row inside the CI budget, so the brackets
+* sit around the edges that the first design showed (-7% and over +9% with complementary
+* injection, -3% and +6% with a single one), and the post fails if an edge falls outside them.
 * A variant counts as locked here when its phase against the reference moves less
 * than a quarter cycle from reference cycle 17 to cycle 47.
 alterparam injection=1
 foreach side 1 2
   if $side = 1
-    let edge_double = $free_double * 1.18
-    let edge_single = $free_single * 1.09
+    let inner_double = $free_double * 1.06
+    let inner_single = $free_single * 1.03
+    let outer_double = $free_double * 1.16
+    let outer_single = $free_single * 1.08
   else
-    let edge_double = $free_double * 0.9
-    let edge_single = $free_single * 0.94
+    let inner_double = $free_double * 0.96
+    let inner_single = $free_single * 0.98
+    let outer_double = $free_double * 0.9
+    let outer_single = $free_single * 0.95
   end
-  set locked_double = $free_double
-  set locked_single = $free_single
-  set open_double = "$&edge_double"
-  set open_single = "$&edge_single"
+  set locked_double = "$&inner_double"
+  set locked_single = "$&inner_single"
+  set open_double = "$&outer_double"
+  set open_single = "$&outer_single"
   set trial = 1
-  repeat 4
+  repeat 3
     let middle_double = ($locked_double + $open_double) / 2
     let middle_single = ($locked_single + $open_single) / 2
     set try_double = "$&middle_double"

@@ -418,7 +418,9 @@ def lock_edge(free, trials, side):
     lost = [abs(frequency - free) for frequency, held in outward if not held]
     if not lost:
         raise MeasureError("no trial lost lock on this side, so the edge lies beyond the bracket")
-    inner = max(locked, default=0.0)
+    if not locked:
+        raise MeasureError("no trial held lock on this side, so the edge may lie inside the bracket")
+    inner = max(locked)
     outer = min(lost)
     if inner > outer:
         raise MeasureError(f"lock held {inner:g} Hz out but was lost {outer:g} Hz out")

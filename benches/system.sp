@@ -31,18 +31,17 @@ abridge_in [rst_n pd out_buffered ref] [rst_n_d pd_d out_d ref_d] to_logic
 alogic [rst_n_d pd_d out_d ref_d] [ready_d inj_en_d trim4_d trim3_d trim2_d trim1_d trim0_d] acquire
 .model acquire d_cosim simulation="$ROOT/build/cosim/acquire_cosim.so" delay=10p
 abridge_out [ready_d inj_en_d trim4_d trim3_d trim2_d trim1_d trim0_d]
-+ [ready_a inj_en_a trim4_a trim3_a trim2_a trim1_a trim0_a] to_analog
++ [ready inj_en_a trim4_a trim3_a trim2_a trim1_a trim0_a] to_analog
 .model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=10p t_fall=10p)
 
 * logic output cells
-xbuffer_ready ready_a 0 0 vddl vddl ready sky130_fd_sc_hd__buf_2
+* READY only reaches the bench, so it is read at its bridge.
 xbuffer_inj_en inj_en_a 0 0 vddl vddl inj_en sky130_fd_sc_hd__buf_2
 xbuffer_trim4 trim4_a 0 0 vddl vddl trim4 sky130_fd_sc_hd__buf_2
 xbuffer_trim3 trim3_a 0 0 vddl vddl trim3 sky130_fd_sc_hd__buf_2
 xbuffer_trim2 trim2_a 0 0 vddl vddl trim2 sky130_fd_sc_hd__buf_2
 xbuffer_trim1 trim1_a 0 0 vddl vddl trim1 sky130_fd_sc_hd__buf_2
 xbuffer_trim0 trim0_a 0 0 vddl vddl trim0 sky130_fd_sc_hd__buf_2
-cready ready 0 5f
 
 .control
 set num_threads=1

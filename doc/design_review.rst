@@ -47,8 +47,8 @@ and S1 to S3 from a second reading of the plan.
      - high
      - No decoupling capacitor on the gate lines, a boosted restart and a bias-ready timer that
        holds both capacitors in reset until the bias has settled.
-     - wake bench at every corner; tail_dac bench, tail current error when the bias is declared
-       ready
+     - wake bench at every corner; tail_dac_wake bench, tail current error when the bias is
+       declared ready
    * - R5
      - The NMOS mirror's output sits one PMOS VSG below VDD, so its drain voltage follows the
        supply and the tail current moves by 1.6 to 2.3% across the supply range. An uncascoded

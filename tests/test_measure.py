@@ -425,6 +425,11 @@ class LockRange(Folder):
             with self.assertRaises(measure.MeasureError):
                 measure.lock_edge(16e6, [(16e6 + lower * 1e6, False), (16e6 + lower * 2e6, True)], lower)
 
+    def test_edge_inside_bracket_fails(self):
+        for side in (+1, -1):
+            with self.assertRaises(measure.MeasureError):
+                measure.lock_edge(16e6, [(16e6 + side * 1e6, False), (16e6 + side * 2e6, False)], side)
+
 
 # command line
 
