@@ -117,11 +117,68 @@ With ngspice's default truncation tolerance (trtol of 7) and a 1 ns maximum step
 period at code 16 came out 1.7% shorter than in a run with a 0.25 ns step, enough to move the
 searched code by several steps. The comparator's first stage and the latch switch between time
 points that the default error control accepts. Every simulation now runs with trtol=2, which
-keeps the period within 0.2% of the fine-step run at about 1.5 times the cost. Against trtol=1,
-which came within 0.02% for another 30% of time, it moved the wake time at ss, -40 C by 0.2 ns
-and the tail's error at bias-ready at ff, 85 C by 0.003 points. Device bypass saved about 20% of the time and moved the period by under 0.01%, but it put
-the tail current 5.7% off its final value when BIAS_READY rose at ff, 85 C, against 1.4% without
-it, so it stays off.
+keeps the period within 0.2% of the 0.25 ns run at about 1.5 times the cost. Against a finer
+reference at a 0.05 ns step it reads 0.26% short (see the next note). Against trtol=1, which came
+within 0.02% of the 0.25 ns run for another 30% of time, it moved the wake time at ss, -40 C by
+0.2 ns and the tail's error at bias-ready at ff, 85 C by 0.003 points. Device bypass saved about
+20% of the time and moved the period by under 0.01%, but it put the tail current 5.7% off its
+final value when BIAS_READY rose at ff, 85 C, against 1.4% without it, so it stays off.
+
+Simulation cost over the CI budget
+----------------------------------
+
+One clean-clone CI run took 65 minutes on 8 cores against the 60-minute limit, and the plan's
+4.6 CPU seconds per simulated microsecond proved two to three times too low. Runs of the
+free-running macro at code 16 and tt (3.2 us, with ngspice's `rusage all`) show where the time
+goes. Device evaluation takes about three quarters of each run, at 0.72 ms per Newton iteration
+and about 4.2 iterations per time point. With the tail DAC replaced by ideal sources, in that
+study deck only, an iteration took 0.30 ms, so the DAC's 165 devices cost 58% of the load even
+though they barely move while the oscillator runs. Device bypass skipped too few of them to save
+more than 23%, and it stays off for the restart error given in the previous note.
+
+The system bench costs 12 to 13 CPU seconds per microsecond against 7 to 10 for the other
+benches. Over 4 us of that deck, the bridges into the logic added 39% more time points and 28%
+more Newton iterations than the same deck with static trim sources. A deck that kept the bridges
+but replaced the Verilator model by digital buffers cost the same as the full one, so the extra
+cost follows the bridges' analog crossings and not the logic.
+
+Integration settings moved the period as follows, against a reference run at trtol=7 and a
+0.05 ns maximum step (62.741 ns, 173,665 iterations).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Period error
+     - Newton iterations
+   * - trtol=1, 0.1 ns maximum step
+     - -0.01%
+     - 105,106
+   * - trtol=1, 1 ns
+     - -0.04%
+     - 45,242
+   * - trtol=2, 1 ns (in use)
+     - -0.26%
+     - 36,349
+   * - trtol=2, 1 ns, Gear integration
+     - -0.19%
+     - 47,802
+   * - trtol=2, 1 ns, reltol=2e-3
+     - -0.42%
+     - 27,392
+   * - trtol=2, 1 ns, abstol=1e-10 and vntol=1e-5
+     - -0.23%
+     - 35,458
+   * - trtol=2, 4 ns
+     - -0.52%
+     - 42,325
+
+A longer maximum step costs more iterations at the switching edges than it saves on the ramps,
+and no tolerance cut saves more than a quarter of the time without moving the period further,
+so the setting in use was kept. The lock-range bisection of the stretch row was cut to three
+trials a side. A later clean-clone CI run took 46 minutes and 312 CPU minutes, of which the six
+system runs took 181. The cost per simulated microsecond is still two to three times the plan's,
+and most of it lies in the device count of the tail DAC.
 
 Trim steps read before the tail had settled
 -------------------------------------------

@@ -35,13 +35,54 @@ cap_mim_m3_1 devices.
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from one clean-clone run of `.ci/run` on commit e3ea26a, on an 8-core
+machine. Every figure is from the schematic, because the core is not drawn yet. Each row gives
+its worst value over the three corners (tt; ss at -40 C and 1.62 V; ff at 85 C and 1.98 V) and
+over its mismatch samples, where it has them. The margin is the distance from the worst value to
+the limit, as a share of the limit.
+
+| Row | Figure | Limit | Worst | Where | Margin | Source |
+|---|---|---|---|---|---|---|
+| freq_trimmed | Free-running error at the searched code | at most 2% | 0.36% | ff_hot | 82% | schematic |
+| freq_trimmed_mismatch | The same with mismatch, 3 samples | at most 2% | 0.29% | tt sample 3 | 85% | schematic |
+| function_tt, function | Lock after wake with the stored code, phase span | at most 20 deg | 0.041 deg | tt | 99.8% | schematic |
+| lock_15p4 | Phase span locked to 15.4 MHz | at most 20 deg | 1.65 deg | tt | 92% | schematic |
+| lock_16p6 | Phase span locked to 16.6 MHz | at most 20 deg | 0.93 deg | tt | 95% | schematic |
+| lock_15p4_slips, lock_16p6_slips | Cycle slips at 15.4 and 16.6 MHz | none | none | every corner | not applicable | schematic |
+| lock_15p4_mismatch | Phase span at 15.4 MHz, 5 samples | at most 20 deg | 1.61 deg | tt sample 4 | 92% | schematic |
+| lock_16p6_mismatch | Phase span at 16.6 MHz, 5 samples | at most 20 deg | 1.05 deg | tt sample 5 | 95% | schematic |
+| wake | Power-down release to the first full-swing edge | at most 400 ns | 390.8 ns | ss_cold | 2.3% | schematic |
+| wake_pulse | Shortest pulse after wake, share of 62.5 ns | at least 40% | 49.7% | ff_hot | 24% | schematic |
+| pd_current | Analog supply current in power-down | at most 500 nA | 7.0 nA | ff_hot | 99% | schematic |
+| pd_output, pd_caps | OUT and the timing capacitors in power-down | at most 50 mV | 0.0004 mV | ff_hot | 100% | schematic |
+| pushing | Free-running change from 1.62 V to 1.98 V | at most 1.5% | 0.88% | ss_cold | 42% | schematic |
+| ripple | Locked period deviation under supply ripple | at most 3% | 2.37% | tt | 21% | schematic |
+| power | Supply power, locked at 16 MHz | at most 230 uW | 187.4 uW | tt | 19% | schematic |
+| dac_step | Largest step between adjacent codes | at most 1.2% | 1.09% | tt | 9.0% | schematic |
+| dac_step_mismatch | The same with mismatch, 10 samples | at most 1.2% | 1.14% | tt sample 2 | 4.8% | schematic |
+| dac_range_low | Free-running frequency at code 0 | at most 16 MHz | 15.30 MHz | ff_hot | 4.4% | schematic |
+| dac_range_high | Free-running frequency at code 31 | at least 16 MHz | 16.35 MHz | ss_cold | 2.2% | schematic |
+| untrimmed | Error at code 16 before trim, reported | none | 11.6% | ff_hot | not applicable | schematic |
+| range_ratio | Lock range, complementary over single injection | at least 1.8 (stretch) | 2.08 | tt | 15% | schematic |
+| comparator_tail_low, comparator_tail_high | Comparator tail current at 1.62 and 1.98 V | 9.6 to 14.4 uA | 11.56 to 12.06 uA | every corner | 16% | schematic |
+| comparator_delay_low, comparator_delay_high | Comparator delay at 1.62 and 1.98 V | at most 5 ns | 4.46 ns | tt, 1.62 V | 11% | schematic |
+| comparator_margin_low, comparator_margin_high | First-stage high level above the inverter's trip | at least 100 mV | 644 mV | ss_cold, 1.62 V | 544% | schematic |
+| comparator_offset | Comparator offset sigma, 10 samples | at most 3 mV | 2.76 mV | tt | 8.0% | schematic |
+| tail_supply | Tail current change across the supply | at most 0.3% | 0.37% | ss_cold | missed by 23% | schematic |
+| tail_unit_sigma | Code 0 to 1 current step, sigma over mean | at most 1% | 1.34% | tt | missed by 34% | schematic |
+| tail_ready_error | Tail current error when BIAS_READY rises | at most 1% | 1.43% | ff_hot | missed by 43% | schematic |
+
+The rows from comparator_tail_low down are the project's own block rows, and the three tail rows
+that miss stand in signoff/pending with their reasons. The model rows (model_search, model_lock_edges), the logic's
+own bench and reset test (logic_bench, logic_reset) and its flow (flow_setup, flow_hold,
+flow_route, retention_leakage) have no bench yet and are not measured. They stand in
+signoff/pending too.
 
 ## Commands
 
 | Command | What it does |
 |---|---|
-| `make demo` | Builds the acquisition logic for ngspice and runs the whole circuit at the typical corner: the search against a 16 MHz reference, power-down, wake with the stored code and lock. It prints the searched code, the search error and the lock's phase span. |
+| `make demo` | Builds the acquisition logic for ngspice and runs the whole circuit at the typical corner: the search against a 16 MHz reference, power-down, wake with the stored code and lock. It prints the searched code, the search error and the lock's phase span when the run ends, after about 30 minutes of one core. |
 | `make test` | Builds everything from source, lints the logic, runs the logic testbench and the measurement code's own tests, then runs `signoff run` on every configuration in signoff/ and prints the open items. `.ci/run` calls it. |
 
 The project needs `signoff`, the sign-off command of this design flow, with ngspice 45 (with
@@ -99,7 +140,32 @@ with 0.5 ns edges, IBIAS comes from a cascoded PMOS mirror, and OUT drives a clk
 In the system bench the logic runs inside ngspice through d_cosim, built from `rtl/` by Verilator,
 and reaches the macro through kit buffer cells.
 
-CPU_TABLE
+The table below gives the simulation cost of each bench in the same CI run, which took 46
+minutes on 8 cores and 312 CPU minutes in all. Each run is one ngspice process on one thread.
+One simulation outside CI shared the machine for the first four minutes, and otherwise no more
+runs than cores were active, so the wall time of a run stands for its CPU time. The
+trim search that several benches run first (six trials of 1.6 us) is counted in their simulated
+time.
+
+| Bench | Simulated time per run | Runs per CI | CPU seconds per run | CPU seconds per simulated us | CPU minutes per CI |
+|---|---|---|---|---|---|
+| system | 139 us | 6 | 1,814 | 13.0 | 181.4 |
+| dac | 35.7 us | 13 | 285 | 8.0 | 61.8 |
+| lock | 29.5 us | 8 | 294 | 10.0 | 39.2 |
+| lockratio | 22.0 us, two oscillators | 1 | 611 | 27.8 | 10.2 |
+| pushing | 15.6 us | 3 | 113 | 7.2 | 5.6 |
+| wake | 11.8 us | 3 | 89 | 7.6 | 4.5 |
+| ripple | 19.8 us | 1 | 167 | 8.4 | 2.8 |
+| power | 15.6 us | 1 | 127 | 8.2 | 2.1 |
+| tail_dac | operating points | 13 | 9 | not applicable | 1.9 |
+| comparator | 16.2 us, comparator alone | 13 | 7 | 0.4 | 1.5 |
+| tail_dac_wake | 3.5 us, tail DAC alone | 3 | 15 | 4.3 | 0.8 |
+| powerdown | 1.5 us | 3 | 5 | 3.2 | 0.2 |
+
+The six system runs start first and take 30 minutes each, so they set the critical path. The
+lock-range bench starts last and runs alone for its final six minutes. The planted fault reruns the
+powerdown bench once at ff_hot (8 seconds). The design notes record where the CPU time per
+simulated microsecond goes.
 
 Design failures met on the way are kept in the Design notes, and the findings of the plan's
 review with the test that covers each in the Design review, both under doc/.
