@@ -8,9 +8,9 @@ CONFIG := signoff/assilo.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all cosim lint logic-test unit demo test clean
+.PHONY: all cosim layout lint logic-test unit demo test clean
 
-all: cosim
+all: cosim layout
 
 cosim: $(COSIM_LIBRARY)
 
@@ -23,6 +23,15 @@ $(COSIM_LIBRARY): $(COSIM_RTL) $(RTL)
 	cd $(COSIM_DIR) && ngspice vlnggen -- +systemverilogext+v --top-module acquire_cosim \
 		acquire_cosim.v $(addprefix ../../,$(RTL)) > vlnggen.log 2>&1 || (tail -40 vlnggen.log; exit 1)
 	test -f $(COSIM_LIBRARY) || (tail -40 $(COSIM_DIR)/vlnggen.log; exit 1)
+
+LAYOUT := $(BUILD)/layout/assilo_core.gds
+PYTHON_EXE ?= python3
+
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/core.py
+	mkdir -p $(dir $@)
+	$(PYTHON_EXE) layout/core.py $@
 
 lint:
 	yosys -q -p "read_slang $(RTL); synth -top acquire"

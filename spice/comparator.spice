@@ -41,13 +41,4 @@ xpdp PD_N PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.63 l=0.25 ad=0.1827 as=0.1827 p
 xpullup ICMP PD_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xclamp STAGE PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* estimated wire loads
-cwire_icmp ICMP VSS 3f
-cwire_tail TAIL VSS 2f
-cwire_ina INA VSS 1f
-cwire_inb INB VSS 1f
-cwire_mirror MIRROR VSS 1f
-cwire_stage STAGE VSS 1f
-cwire_pd_n PD_N VSS 1f
-cwire_trip_n TRIP_N VSS 5f
 .ends

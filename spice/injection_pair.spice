@@ -33,13 +33,4 @@ xg2n g2 g2n VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.2
 xm1 C1 g1 IINJ IINJ sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ wide and short to keep VSG low at ss and -40 C
 xm2 C2 g2 IINJ IINJ sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matched to xm1 for an even split when disabled
 
-* estimated wire loads
-cwire_pdn pdn VSS 1f
-cwire_enn enn VSS 1f
-cwire_en en VSS 2f
-cwire_g1n g1n VSS 1f
-cwire_g2n g2n VSS 1f
-cwire_g1 g1 VSS 2f
-cwire_g2 g2 VSS 2f
-cwire_iinj IINJ VSS 5f
 .ends

@@ -32,13 +32,4 @@ xbufpa OUT_N Q VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436
 xbufnb OUT OUT_N VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xbufpb OUT OUT_N VDD VDD sky130_fd_pr__pfet_01v8 w=4.5 l=0.25 ad=1.305 as=1.305 pd=9.58 ps=9.58
 
-* estimated wire loads
-cwire_pd_n PD_N VSS 1f
-cwire_set_x SET_X VSS 0.5f
-cwire_reset_x RESET_X VSS 0.5f
-cwire_reset_y RESET_Y VSS 0.5f
-cwire_q Q VSS 4f
-cwire_qb QB VSS 4f
-cwire_out_n OUT_N VSS 1f
-cwire_out OUT VSS 5f
 .ends

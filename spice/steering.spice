@@ -39,15 +39,4 @@ xrst2na RST2 QB RST2_X VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.43
 xrst2nb RST2_X PD_N RST2_Y VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xrst2nc RST2_Y BIAS_READY VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
-* estimated wire loads
-cwire_pd_n PD_N VSS 1f
-cwire_gate1 GATE1 VSS 2f
-cwire_gate2 GATE2 VSS 2f
-cwire_itail ITAIL VSS 3f
-cwire_rst1_x RST1_X VSS 0.5f
-cwire_rst1_y RST1_Y VSS 0.5f
-cwire_rst2_x RST2_X VSS 0.5f
-cwire_rst2_y RST2_Y VSS 0.5f
-cwire_rst1 RST1 VSS 3f
-cwire_rst2 RST2 VSS 3f
 .ends

@@ -23,10 +23,4 @@ xm2 C2 RST2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 * 1 pF against the 2 kOhm source filters comparator kickback on VREF
 xcref VREF VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
-* estimated wire loads
-cwire_c1 C1 VSS 6f
-cwire_c2 C2 VSS 6f
-cwire_vref VREF VSS 8f
-cwire_rst1 RST1 VSS 2f
-cwire_rst2 RST2 VSS 2f
 .ends
