@@ -36,20 +36,22 @@ def column(start, stop, pitch, size):
 
 
 # rows and channel
-# The PMOS row sits above the channel and the NMOS row below it. PMOS terminals drop to their
-# channel track in metal 1, and NMOS terminals climb in metal 3 from a landing row under the
-# tracks, so drops from the two rows never share a layer.
-PMOS_SD, NMOS_SD = 0.7, 1.25
+# Most PMOS devices sit in the top row and most NMOS devices in the bottom row, with the channel
+# of metal 2 tracks between them. Terminals of the top row drop to their track in metal 1, and
+# those of the bottom row climb in metal 3 from a landing row under the tracks, so the two never
+# share a layer. Each comparator's NMOS mirror, inverter and clamp sit in a p-type island of the
+# top row beside its cascodes, which keeps STAGE and MIRROR short.
+TOP_PITCH, BOTTOM_PITCH = 0.425, 0.7
 PAD_OFFSET = 0.5
 TRACK_PITCH, TRACK_WIDTH = 0.5, 0.32
-STRIP_GAP, WELL_GAP = 0.8, 2.2
+STRIP_GAP, WELL_GAP, ISLAND_GAP = 0.8, 2.2, 1.2
 
 TRACKS = [
-    ["VSS"], ["ICMP1", "ICMP2"], ["TAIL1", "TAIL2"], ["INA1", "INA2"], ["INB1", "INB2"],
-    ["MIRROR1", "MIRROR2"], ["STAGE1", "STAGE2"], ["PDN1", "PDN2"], ["VREF"], ["C1"], ["C2"],
-    ["TRIP1"], ["TRIP2"], ["PD"], ["Q"], ["QB"], ["OUTN"], ["OUT"], ["PDNL"], ["GATE1"], ["GATE2"],
-    ["PDNS"], ["RST1"], ["RST2"], ["BIAS_READY"], ["ITAIL"], ["pdn"], ["enn"], ["en"], ["INJ_EN"],
-    ["REF"], ["REFB"], ["g1n"], ["g2n"], ["g1"], ["g2"], ["IINJ"],
+    ["STAGE1", "STAGE2"], ["MIRROR1", "MIRROR2"], ["VSS1", "VSS2"], ["INA1", "INA2"],
+    ["INB1", "INB2"], ["TAIL1", "TAIL2"], ["ICMP1", "ICMP2"], ["PDN1", "PDN2"], ["TRIP1"], ["TRIP2"],
+    ["Q"], ["QB"], ["OUTN"], ["OUT"], ["PDNL"], ["GATE1"], ["GATE2"], ["PDNS"], ["RST1"], ["RST2"],
+    ["BIAS_READY"], ["ITAIL"], ["pdn"], ["enn"], ["en"], ["INJ_EN"], ["REF"], ["REFB"], ["g1n"],
+    ["g2n"], ["g1"], ["g2"], ["IINJ"], ["PD"], ["VREF"], ["C1"], ["C2"],
 ]
 
 
@@ -63,83 +65,103 @@ def pair(width, length, pattern, source, first, second):
 
 def comparator(k):
     c, icmp, tail, ina, inb = f"C{k}", f"ICMP{k}", f"TAIL{k}", f"INA{k}", f"INB{k}"
-    mirror, stage, trip, pdn = f"MIRROR{k}", f"STAGE{k}", f"TRIP{k}", f"PDN{k}"
-    pmos = [
+    mirror, stage, trip, pdn, ground = f"MIRROR{k}", f"STAGE{k}", f"TRIP{k}", f"PDN{k}", f"VSS{k}"
+    outer = [
+        (0.63, 0.25, [pdn, "PD", "VDD"]),
+        (0.42, 0.15, ["VDD", pdn, icmp]),
         (8, 1, [icmp, icmp, "VDD"] + [icmp, tail, icmp, "VDD"] * 3),
         pair(12.5, 0.15, "ABBABAAB", tail, (c, ina), ("VREF", inb)),
-        (4, 0.18, [mirror, "VSS", ina]),
-        (4, 0.18, [inb, "VSS", stage]),
-        (0.42, 0.5, [trip, stage, "VDD"]),
-        (0.63, 0.25, [pdn, "PD", "VDD"]),
-        (0.42, 0.15, [icmp, pdn, "VDD"]),
+        (4, 0.18, [mirror, ground, ina]),
+        (4, 0.18, [inb, ground, stage]),
     ]
-    nmos = [
-        (2, 2, [mirror, mirror, "VSS", mirror, stage]),
-        (1, 0.15, [trip, stage, "VSS"]),
-        (0.42, 0.15, [pdn, "PD", "VSS", "PD", stage]),
+    island = [
+        (2, 2, [mirror, mirror, ground, mirror, stage]),
+        (1, 0.15, [ground, stage, trip]),
+        (0.42, 0.15, [pdn, "PD", ground, "PD", stage]),
     ]
-    return pmos, nmos
+    inverter = (0.42, 0.5, [trip, stage, "VDD"])
+    return outer, island, inverter
 
 
-comparator1_pmos, comparator1_nmos = comparator(1)
-comparator2_pmos, comparator2_nmos = comparator(2)
+outer1, island1, inverter1 = comparator(1)
+outer2, island2, inverter2 = comparator(2)
 
-PMOS_SEGMENTS = [
-    ("VDD", comparator1_pmos + [
-        (2.25, 0.25, ["Q", "TRIP2", "VDD", "TRIP1", "QB"]),
-        (1.26, 0.25, ["Q", "QB", "VDD", "Q", "QB"]),
-        (0.63, 0.25, ["QB", "PDNL", "VDD", "PD", "PDNL"]),
-        (0.84, 0.15, ["OUTN", "Q", "VDD"]),
-        (4.5, 0.25, ["OUT", "OUTN", "VDD"]),
-        (0.63, 0.25, ["PDNS", "PD", "VDD"]),
-        (1.5, 0.25, ["GATE1", "Q", "VDD", "QB", "GATE2"]),
-        (0.84, 0.15, ["RST1", "Q", "VDD", "PDNS", "RST1", "BIAS_READY", "VDD",
-                      "BIAS_READY", "RST2", "PDNS", "VDD", "QB", "RST2"]),
-    ]),
-    ("ITAIL", [pair(6, 0.15, "ABBABAAB", "ITAIL", ("GATE1", "C1"), ("GATE2", "C2"))]),
-    ("VDD", [
-        (1.26, 0.25, ["pdn", "PD", "VDD", "INJ_EN", "enn", "pdn", "VDD", "enn", "en"]),
-        (1.26, 0.25, ["g1n", "REF", "VDD", "en", "g1n"]),
-        (1.26, 0.25, ["g2n", "REFB", "VDD", "en", "g2n"]),
-        (2.52, 0.25, ["g1", "g1n", "VDD", "g2n", "g2"]),
-    ]),
-    ("IINJ", [pair(3, 0.15, "AB", "IINJ", ("g1", "C1"), ("g2", "C2"))]),
-    ("VDD", comparator2_pmos[::-1]),
+INJECTION_PMOS = [
+    (1.26, 0.25, ["pdn", "PD", "VDD", "INJ_EN", "enn", "pdn", "VDD", "enn", "en"]),
+    (1.26, 0.25, ["g1n", "REF", "VDD", "en", "g1n"]),
+    (1.26, 0.25, ["g2n", "REFB", "VDD", "en", "g2n"]),
+    (2.52, 0.25, ["g1", "g1n", "VDD", "g2n", "g2"]),
+]
+LATCH_PMOS = [
+    (2.25, 0.25, ["Q", "TRIP2", "VDD", "TRIP1", "QB"]),
+    (1.26, 0.25, ["Q", "QB", "VDD", "Q", "QB"]),
+    (0.63, 0.25, ["QB", "PDNL", "VDD", "PD", "PDNL"]),
+    (0.84, 0.15, ["OUTN", "Q", "VDD"]),
+    (4.5, 0.25, ["OUT", "OUTN", "VDD"]),
+]
+STEERING_PMOS = [
+    (0.63, 0.25, ["PDNS", "PD", "VDD"]),
+    (1.5, 0.25, ["GATE1", "Q", "VDD", "QB", "GATE2"]),
+    (0.84, 0.15, ["RST1", "Q", "VDD", "PDNS", "RST1", "BIAS_READY", "VDD",
+                  "BIAS_READY", "RST2", "PDNS", "VDD", "QB", "RST2"]),
 ]
 
-NMOS_STRIPS = comparator1_nmos + [
-    (2, 0.15, ["C1", "RST1", "VSS", "RST2", "C2"]),
-    (1, 0.15, ["Q", "TRIP2", "SET_X", "QB", "VSS"]),
-    (1.5, 0.15, ["QB", "TRIP1", "RESET_X", "Q", "RESET_Y", "PDNL", "VSS", "OUTN", "OUT"]),
-    (0.42, 0.15, ["PDNL", "PD", "VSS", "Q", "OUTN"]),
-    (0.42, 0.15, ["PDNS", "PD", "VSS"]),
-    (1.5, 0.15, ["GATE1", "Q", "VSS", "QB", "GATE2"]),
-    (1.5, 0.15, ["RST1", "Q", "RST1_X", "PDNS", "RST1_Y", "BIAS_READY", "VSS",
-                 "BIAS_READY", "RST2_Y", "PDNS", "RST2_X", "QB", "RST2"]),
-    (0.42, 0.15, ["pdn", "PD", "VSS", "enn", "en"]),
-    (0.84, 0.15, ["enn", "INJ_EN", "enx", "pdn", "VSS", "en", "r1x", "REF", "g1n"]),
-    (0.84, 0.15, ["g2n", "REFB", "r2x", "en", "VSS", "g1n", "g1"]),
-    (0.84, 0.15, ["g2", "g2n", "VSS"]),
-] + comparator2_nmos[::-1]
+# top row
+# The latch and the steering drivers sit between the comparators, whose inverters face them.
+# The switch pairs have n-wells of their own, tied to their common sources.
+TOP_SEGMENTS = [
+    ("p", "VDD", INJECTION_PMOS),
+    ("p", "IINJ", [pair(3, 0.15, "AB", "IINJ", ("g1", "C1"), ("g2", "C2"))]),
+    ("p", "VDD", outer1),
+    ("n", "VSS1", island1),
+    ("p", "VDD", [inverter1] + LATCH_PMOS + STEERING_PMOS + [inverter2]),
+    ("n", "VSS2", island2[::-1]),
+    ("p", "VDD", outer2[::-1]),
+    ("p", "ITAIL", [pair(6, 0.15, "AABBBBAA", "ITAIL", ("GATE1", "C1"), ("GATE2", "C2"))]),
+]
+
+# bottom row
+# A strap takes each comparator's island ground to the VSS rail.
+BOTTOM_GROUPS = [
+    (None, [
+        (0.42, 0.15, ["pdn", "PD", "VSS", "enn", "en"]),
+        (0.84, 0.15, ["enn", "INJ_EN", "enx", "pdn", "VSS", "en", "r1x", "REF", "g1n"]),
+        (0.84, 0.15, ["g2n", "REFB", "r2x", "en", "VSS", "g1n", "g1"]),
+        (0.84, 0.15, ["g2", "g2n", "VSS"]),
+    ]),
+    (island1[0], [("strap", "VSS1")]),
+    (LATCH_PMOS[0], [
+        (1, 0.15, ["Q", "TRIP2", "SET_X", "QB", "VSS"]),
+        (1.5, 0.15, ["QB", "TRIP1", "RESET_X", "Q", "RESET_Y", "PDNL", "VSS", "OUTN", "OUT"]),
+        (0.42, 0.15, ["PDNL", "PD", "VSS", "Q", "OUTN"]),
+        (0.42, 0.15, ["PDNS", "PD", "VSS"]),
+        (1.5, 0.15, ["GATE1", "Q", "VSS", "QB", "GATE2"]),
+        (1.5, 0.15, ["RST1", "Q", "RST1_X", "PDNS", "RST1_Y", "BIAS_READY", "VSS",
+                     "BIAS_READY", "RST2_Y", "PDNS", "RST2_X", "QB", "RST2"]),
+        (2, 0.15, ["C1", "RST1", "VSS", "RST2", "C2"]),
+    ]),
+    (island2[0], [("strap", "VSS2")]),
+]
 
 # nets met by a single diffusion column join two series devices and need no wire
 uses = {}
-for _, strips in PMOS_SEGMENTS:
-    for _, _, nets in strips:
-        for net in nets:
-            uses[net] = uses.get(net, 0) + 1
-for _, _, nets in NMOS_STRIPS:
-    for net in nets:
+for strip in [strip for _, _, strips in TOP_SEGMENTS for strip in strips] + [strip for _, strips in BOTTOM_GROUPS for strip in strips]:
+    for net in strip[2] if strip[0] != "strap" else []:
         uses[net] = uses.get(net, 0) + 1
 
 drops = []
 
 
-def mos(kind, x, edge, width, length, nets):
+def diffusion(row, length):
+    pitch = TOP_PITCH if row == "top" else BOTTOM_PITCH
+    return max(0.36, round((2 * pitch - length) * 200) / 200)
+
+
+def mos(row, x, edge, width, length, nets):
     """One diffusion strip of fingers; returns its right edge. edge is the diffusion side facing the channel."""
-    sd = PMOS_SD if kind == "p" else NMOS_SD
-    away = 1 if kind == "p" else -1
-    rail = "VDD" if kind == "p" else "VSS"
+    sd = diffusion(row, length)
+    away = 1 if row == "top" else -1
+    rail = "VDD" if row == "top" else "VSS"
     far = edge + away * width
     low, high = min(edge, far), max(edge, far)
     right = x + (len(nets) + 1) // 2 * sd + len(nets) // 2 * length
@@ -155,13 +177,18 @@ def mos(kind, x, edge, width, length, nets):
             li_low, li_high = contacts[0] - 0.165, contacts[-1] + 0.165
             box(LI, centre - 0.115, li_low, centre + 0.115, li_high)
             if uses[net] > 1 or net == rail:
-                for y in column(li_low, li_high, 0.36, 0.17):
+                # Metal 1 covers only the end of the column where its wire leaves, which keeps
+                # the coupling between neighbouring columns of a wide strip low.
+                leaves_up = (net == rail) == (row == "top")
+                end_low = max(li_low, li_high - 1.1) if leaves_up else li_low
+                end_high = li_high if leaves_up else min(li_high, li_low + 1.1)
+                for y in column(end_low, end_high, 0.36, 0.17):
                     square(MCON, centre, y, 0.17)
-                box(MET1, centre - 0.13, li_low - 0.06, centre + 0.13, li_high + 0.06)
+                box(MET1, centre - 0.13, end_low - 0.06, centre + 0.13, end_high + 0.06)
                 if net == rail:
-                    drops.append((rail, centre, (low + high) / 2, "rail"))
+                    drops.append((rail, centre, (end_low + end_high) / 2, "rail"))
                 else:
-                    drops.append((net, centre, li_low - 0.06 if kind == "p" else li_high + 0.06, kind))
+                    drops.append((net, centre, end_low - 0.06 if row == "top" else end_high + 0.06, row))
             position += sd
         else:
             centre = position + length / 2
@@ -171,34 +198,41 @@ def mos(kind, x, edge, width, length, nets):
                 square(POLY, centre, pad, 0.37)
             else:
                 box(POLY, position, pad - 0.185, position + length, pad + 0.185)
+            if index > 2 and nets[index - 2] == net:
+                # a gate next to one of its own net joins it by a poly bar and needs no wire
+                box(POLY, previous_gate, pad - 0.185, position + length, pad + 0.185)
+                previous_gate = position
+                position += length
+                continue
+            previous_gate = position
             square(LICON, centre, pad, 0.17)
             square(NPC, centre, pad, 0.37)
             square(LI, centre, pad, 0.33)
             square(MCON, centre, pad, 0.17)
             box(MET1, centre - 0.13, pad - 0.145, centre + 0.13, pad + 0.145)
-            drops.append((net, centre, pad - away * 0.145, kind))
+            drops.append((net, centre, pad - away * 0.145, row))
             position += length
     return right
 
 
-def tap_column(x, low, high, net):
+def tap_column(x, low, high, net, implant):
     box(TAP, x, low, x + 0.53, high)
-    box(NSDM, x - 0.125, low - 0.125, x + 0.655, high + 0.125)
+    box(implant, x - 0.125, low - 0.125, x + 0.655, high + 0.125)
     centre = x + 0.265
     contacts = column(low + 0.12, high - 0.12, 0.34, 0.17)
     for y in contacts:
         square(LICON, centre, y, 0.17)
     li_low, li_high = contacts[0] - 0.165, contacts[-1] + 0.165
     box(LI, centre - 0.115, li_low, centre + 0.115, li_high)
-    for y in column(li_low, li_high, 0.36, 0.17):
+    for y in column(li_low, min(li_high, li_low + 1.1), 0.36, 0.17):
         square(MCON, centre, y, 0.17)
-    box(MET1, centre - 0.13, li_low - 0.06, centre + 0.13, li_high + 0.06)
-    drops.append((net, centre, li_low - 0.06, "p"))
+    box(MET1, centre - 0.13, li_low - 0.06, centre + 0.13, min(li_high, li_low + 1.1) + 0.06)
+    drops.append((net, centre, li_low - 0.06, "top"))
 
 
-def tap_row(kind, x0, x1, y):
+def tap_row(implant, x0, x1, y):
     box(TAP, x0, y - 0.265, x1, y + 0.265)
-    box(NSDM if kind == "n" else PSDM, x0 - 0.125, y - 0.39, x1 + 0.125, y + 0.39)
+    box(implant, x0 - 0.125, y - 0.39, x1 + 0.125, y + 0.39)
     for x in column(x0 + 0.12, x1 - 0.12, 0.34, 0.17):
         square(LICON, x, y, 0.17)
     box(LI, x0 + 0.035, y - 0.165, x1 - 0.035, y + 0.165)
@@ -212,56 +246,72 @@ ARRAY_Y = 2.5
 ARRAY_TOP = ARRAY_Y + 2 * UNIT + UNIT_GAP
 NORTH_BUS = ARRAY_TOP + 0.8
 VSS_RAIL = NORTH_BUS + 2.0
-NMOS_EDGE = VSS_RAIL + 1.0 + 0.6 + 2.0
-LANDING = NMOS_EDGE + 1.3
+BOTTOM_EDGE = VSS_RAIL + 1.0 + 0.6 + 2.0
+LANDING = BOTTOM_EDGE + 1.3
 TRACK_Y = {}
 for row, nets in enumerate(reversed(TRACKS)):
     for net in nets:
         TRACK_Y[net] = LANDING + 0.6 + row * TRACK_PITCH
-PMOS_EDGE = LANDING + 0.6 + (len(TRACKS) - 1) * TRACK_PITCH + 1.3
-PMOS_HEIGHT = max(width for _, strips in PMOS_SEGMENTS for width, _, _ in strips)
-NTAP_Y = PMOS_EDGE + PMOS_HEIGHT + 0.9
+TOP_EDGE = LANDING + 0.6 + (len(TRACKS) - 1) * TRACK_PITCH + 1.3
+TOP_HEIGHT = max(strip[0] for _, _, strips in TOP_SEGMENTS for strip in strips)
+NTAP_Y = TOP_EDGE + TOP_HEIGHT + 0.9
 VDD_RAIL = NTAP_Y - 0.5
 
-# pmos row
+# top row
 x = 0.5
-segments = []
-for body, strips in PMOS_SEGMENTS:
-    if body != "VDD":
-        x += WELL_GAP
-        tap_column(x, PMOS_EDGE, PMOS_EDGE + strips[0][0], body)
+placed = {}
+for kind, body, strips in TOP_SEGMENTS:
+    if kind == "n":
+        x += ISLAND_GAP - STRIP_GAP
+        tap_column(x, TOP_EDGE, TOP_EDGE + 1.0, body, PSDM)
+        x += 0.53 + 0.6
+    elif body != "VDD":
+        x += WELL_GAP - STRIP_GAP
+        tap_column(x, TOP_EDGE, TOP_EDGE + strips[0][0], body, NSDM)
         x += 0.53 + 0.6
     start, tallest = x, 0
-    for width, length, nets in strips:
-        x = mos("p", x, PMOS_EDGE, width, length, nets) + STRIP_GAP
-        tallest = max(tallest, width)
+    for strip in strips:
+        left = x
+        x = mos("top", x, TOP_EDGE, *strip) + STRIP_GAP
+        placed[tuple(strip[2])] = (left, x - STRIP_GAP)
+        tallest = max(tallest, strip[0])
     end = x - STRIP_GAP
-    box(PSDM, start - 0.125, PMOS_EDGE - 0.125, end + 0.125, PMOS_EDGE + tallest + 0.125)
-    if body == "VDD":
-        box(NWELL, start - 0.28, PMOS_EDGE - 0.28, end + 0.28, NTAP_Y)
+    box(PSDM if kind == "p" else NSDM, start - 0.125, TOP_EDGE - 0.125, end + 0.125, TOP_EDGE + tallest + 0.125)
+    if kind == "n":
+        x += ISLAND_GAP - STRIP_GAP
+    elif body == "VDD":
+        box(NWELL, start - 0.28, TOP_EDGE - 0.28, end + 0.28, NTAP_Y)
     else:
-        tap_column(end + 0.6, PMOS_EDGE, PMOS_EDGE + tallest, body)
-        box(NWELL, start - 1.13 - 0.28, PMOS_EDGE - 0.28, end + 1.13 + 0.28, PMOS_EDGE + tallest + 0.28)
+        tap_column(end + 0.6, TOP_EDGE, TOP_EDGE + tallest, body, NSDM)
+        box(NWELL, start - 1.13 - 0.28, TOP_EDGE - 0.28, end + 1.13 + 0.28, TOP_EDGE + tallest + 0.28)
         x += 1.13 + WELL_GAP - STRIP_GAP
-    segments.append((body, start, end))
-pmos_end = x - STRIP_GAP
+top_end = x - STRIP_GAP
 
-# nmos row
+# bottom row
 x = 0.5
-nmos_start = x
-nmos_tallest = max(width for width, _, _ in NMOS_STRIPS)
-for width, length, nets in NMOS_STRIPS:
-    x = mos("n", x, NMOS_EDGE, width, length, nets) + STRIP_GAP
-nmos_end = x - STRIP_GAP
-box(NSDM, nmos_start - 0.125, NMOS_EDGE - nmos_tallest - 0.125, nmos_end + 0.125, NMOS_EDGE + 0.125)
-row_end = max(pmos_end, nmos_end)
+bottom_start = x
+tallest = 0
+for anchor, strips in BOTTOM_GROUPS:
+    if anchor is not None:
+        x = max(x, placed[tuple(anchor[2])][0])
+    for strip in strips:
+        if strip[0] == "strap":
+            box(MET1, x + 0.05, VSS_RAIL + 0.5, x + 0.31, BOTTOM_EDGE)
+            drops.append((strip[1], x + 0.18, BOTTOM_EDGE, "bottom"))
+            x += 0.36 + STRIP_GAP
+        else:
+            x = mos("bottom", x, BOTTOM_EDGE, *strip) + STRIP_GAP
+            tallest = max(tallest, strip[0])
+bottom_end = x - STRIP_GAP
+box(NSDM, bottom_start - 0.125, BOTTOM_EDGE - tallest - 0.125, bottom_end + 0.125, BOTTOM_EDGE + 0.125)
+row_end = max(top_end, bottom_end)
 
 # supply rails
-tap_row("n", 0.0, row_end, NTAP_Y)
+tap_row(NSDM, 0.0, row_end, NTAP_Y)
 box(NWELL, -0.5, NTAP_Y - 0.6, row_end + 0.5, NTAP_Y + 0.6)
 box(MET1, -0.5, VDD_RAIL, row_end + 0.5, VDD_RAIL + 1.0)
 label(MET1, "VDD", 0.0, VDD_RAIL + 0.5)
-tap_row("p", -1.5, row_end, VSS_RAIL + 0.5)
+tap_row(PSDM, -1.5, row_end, VSS_RAIL + 0.5)
 box(MET1, -1.5, VSS_RAIL, row_end + 0.5, VSS_RAIL + 1.0)
 label(MET1, "VSS", 2.0, VSS_RAIL + 0.5)
 
@@ -278,17 +328,16 @@ def unit_box(row, col):
     return x0, y0, x0 + UNIT, y0 + UNIT
 
 
-def mim(x0, y0, x1, y1):
+def mim(x0, y0, x1, y1, x, y):
+    # The top plate is contacted by one patch of metal 4 where its wire arrives, rather than by
+    # a full plate, because the extraction counts metal 4 over the bottom plate as wiring
+    # capacitance even where the MIM layer lies between them.
     box(CAPM, x0, y0, x1, y1)
-    box(MET4, x0, y0, x1, y1)
-    for x in column(x0 + 0.5, x1 - 0.5, 1.5, 0.2):
-        for y in column(y0 + 0.5, y1 - 0.5, 1.5, 0.2):
-            square(VIA3, x, y, 0.2)
+    square(MET4, x, y, 2.4)
+    for dx in (-0.6, 0, 0.6):
+        for dy in (-0.6, 0, 0.6):
+            square(VIA3, x + dx, y + dy, 0.2)
 
-
-for row in range(2):
-    for col in range(4):
-        mim(*unit_box(row, col))
 
 lane = [(col + 1) * pitch - UNIT_GAP / 2 for col in range(3)]
 south_bus = ARRAY_Y - 1.6
@@ -300,19 +349,21 @@ for row in range(2):
         centre = (x0 + x1) / 2
         if (row, col) in STUB:
             side = lane[STUB[row, col]]
-            edge = x0 if side < x0 else x1
-            box(MET4, side, row_middle[row] - 0.4, edge, row_middle[row] + 0.4)
+            inside = x0 + 1.2 if side < x0 else x1 - 1.2
+            mim(x0, y0, x1, y1, inside, row_middle[row])
+            box(MET4, side, row_middle[row] - 0.4, inside, row_middle[row] + 0.4)
         elif row == 0:
-            box(MET4, centre - 0.4, y1, centre + 0.4, NORTH_BUS)
+            mim(x0, y0, x1, y1, centre, y1 - 1.2)
+            box(MET4, centre - 0.4, y1 - 1.2, centre + 0.4, NORTH_BUS)
         else:
-            box(MET4, centre - 0.4, south_bus, centre + 0.4, y0)
+            mim(x0, y0, x1, y1, centre, y0 + 1.2)
+            box(MET4, centre - 0.4, south_bus, centre + 0.4, y0 + 1.2)
 box(MET4, lane[1] - 0.4, row_middle[1] - 0.4, lane[1] + 0.4, NORTH_BUS + 0.8)
 for side in (lane[0], lane[2]):
     box(MET4, side - 0.4, south_bus, side + 0.4, row_middle[0] + 0.4)
 
 # reference decoupling west of the array
 reference = (-4.0 - REF_UNIT, ARRAY_Y, -4.0, ARRAY_Y + REF_UNIT)
-mim(*reference)
 
 # bottom plate, tied to the VSS rail
 plate_left, plate_right = reference[0] - 0.5, 4 * pitch - UNIT_GAP + 0.5
@@ -324,10 +375,11 @@ for x in column(0.5, plate_right - 0.5, 2.0, 0.4):
     square(VIA2, x, VSS_RAIL + 0.5, 0.2)
 
 # plate risers to the channel ends
-C1_RISER, REF_RISER, C2_RISER, VSS_STRAP = -2.0, -7.0, row_end + 2.0, -1.0
+C1_RISER, REF_RISER, C2_RISER = -2.0, -7.0, row_end + 2.0
 box(MET4, C1_RISER - 0.4, NORTH_BUS, 3 * pitch + UNIT / 2 + 0.4, NORTH_BUS + 0.8)
 box(MET4, C1_RISER - 0.4, NORTH_BUS, C1_RISER + 0.4, TRACK_Y["C1"] + 0.4)
-box(MET4, REF_RISER - 0.4, reference[3], REF_RISER + 0.4, TRACK_Y["VREF"] + 0.4)
+mim(*reference, REF_RISER, reference[3] - 1.2)
+box(MET4, REF_RISER - 0.4, reference[3] - 1.2, REF_RISER + 0.4, TRACK_Y["VREF"] + 0.4)
 box(MET4, UNIT / 2 - 0.4, south_bus, C2_RISER + 0.4, south_bus + 0.8)
 box(MET4, C2_RISER - 0.4, south_bus, C2_RISER + 0.4, TRACK_Y["C2"] + 0.4)
 for net, x in (("C1", C1_RISER), ("VREF", REF_RISER), ("C2", C2_RISER)):
@@ -335,9 +387,6 @@ for net, x in (("C1", C1_RISER), ("VREF", REF_RISER), ("C2", C2_RISER)):
     square(MET3, x, TRACK_Y[net], 0.5)
     square(VIA2, x, TRACK_Y[net], 0.2)
     drops.append((net, x, None, "end"))
-box(MET1, VSS_STRAP - 0.13, VSS_RAIL, VSS_STRAP + 0.13, TRACK_Y["VSS"] + 0.16)
-square(VIA1, VSS_STRAP, TRACK_Y["VSS"], 0.15)
-drops.append(("VSS", VSS_STRAP, None, "end"))
 
 # drops and tracks
 reach = {}
@@ -349,7 +398,7 @@ for net, x, y, kind in drops:
     if kind == "end":
         continue
     track = TRACK_Y[net]
-    if kind == "p":
+    if kind == "top":
         box(MET1, x - 0.13, track - 0.16, x + 0.13, y)
         square(VIA1, x, track, 0.15)
     else:
@@ -369,6 +418,9 @@ for nets in TRACKS:
     ordered = sorted(spans[net] for net in nets)
     if any(left[1] + 0.14 > right[0] for left, right in zip(ordered, ordered[1:])):
         sys.exit(f"tracks {nets} overlap")
+if "--spans" in sys.argv:
+    for net, (x0, x1) in sorted(spans.items(), key=lambda item: item[1]):
+        print(f"{net:12s} {x0:7.2f} {x1:7.2f}")
 for net, (x0, x1) in spans.items():
     box(MET2, x0, TRACK_Y[net] - TRACK_WIDTH / 2, x1, TRACK_Y[net] + TRACK_WIDTH / 2)
 missing = sorted(net for net in reach if net not in spans)

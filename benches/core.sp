@@ -1,0 +1,68 @@
+free-running period of the oscillator core on bench currents
+.include ../spice/assilo_core.spice
+.include fixture.inc
+
+* current source
+* The cascoded PMOS mirror of bias_source with its output pair copied ratio times, so that the
+* core sees a source of the same kind and compliance as the tail DAC's legs.
+.subckt source_mirror VDD OUT ratio=1
+iref gate 0 {ibias}
+icascode cascode 0 {ibias}
+xbias cascode cascode VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm1 n1 gate VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm2 gate cascode n1 VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm3 n3 gate VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 m={ratio} ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm4 OUT cascode n3 VDD sky130_fd_pr__pfet_01v8 w=8 l=1 m={ratio} ad=2.32 as=2.32 pd=16.58 ps=16.58
+.ends
+
+* current sink
+* the low-voltage cascoded NMOS mirror of the comparator bench
+.subckt sink_mirror VDD OUT
+iref VDD nref {ibias}
+icascode VDD nbc {ibias}
+xmc1 nref nbc nx1 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm1 nx1 nref 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm2 nx2 nref 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmc2 OUT nbc nx2 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmbc nbc nbc 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+.ends
+
+* supplies and reference
+vsupply vdd 0 {vdd}
+vlogic vddl 0 {vdd}
+vvref vref_source 0 {vref}
+rvref vref_source vref 2k
+
+* bias currents: the code-16 tail, a fifth of it for injection, and each comparator's 2 uA
+xtail vdd itail source_mirror ratio=20
+xinject vdd iinj source_mirror ratio=4
+xcompare1 vdd icmp1 sink_mirror
+xcompare2 vdd icmp2 sink_mirror
+
+* controls through 500 ohm
+* The core wakes as in the macro: power-down holds both capacitors discharged and the latch at
+* Q = 0, then falls, and BIAS_READY releases the capacitors. Injection stays off and the
+* reference inputs rest low.
+vpd pd_source 0 pwl(0 {vdd} 20n {vdd} 20.5n 0)
+rpd pd_source pd 500
+vready ready_source 0 pwl(0 0 40n 0 40.5n {vdd})
+rready ready_source bias_ready 500
+rinj 0 inj_en 500
+rref 0 ref 500
+rrefb 0 refb 500
+
+xcore vdd 0 vref itail iinj icmp1 icmp2 bias_ready ref refb inj_en pd out assilo_core
+xload out vddl out_buffered out_load
+
+.control
+set num_threads=1
+save v(out) v(vdd)
+tran 0.25n 1u
+let half = 0.5*v(vdd)[0]
+meas tran first when v(out)=$&half rise=3
+meas tran last when v(out)=$&half rise=9
+let period_ns = (last - first)/6*1e9
+let freq_mhz = 1e3/period_ns
+print period_ns freq_mhz
+.endc
+.end
