@@ -47,11 +47,22 @@ TRACK_PITCH, TRACK_WIDTH = 0.5, 0.32
 STRIP_GAP, WELL_GAP, ISLAND_GAP = 0.8, 2.2, 1.2
 
 TRACKS = [
-    ["STAGE1", "STAGE2"], ["MIRROR1", "MIRROR2"], ["VSS1", "VSS2"], ["INA1", "INA2"],
-    ["INB1", "INB2"], ["TAIL1", "TAIL2"], ["ICMP1", "ICMP2"], ["PDN1", "PDN2"], ["TRIP1"], ["TRIP2"],
-    ["Q"], ["QB"], ["OUTN"], ["OUT"], ["PDNL"], ["GATE1"], ["GATE2"], ["PDNS"], ["RST1"], ["RST2"],
-    ["BIAS_READY"], ["ITAIL"], ["pdn"], ["enn"], ["en"], ["INJ_EN"], ["REF"], ["REFB"], ["g1n"],
-    ["g2n"], ["g1"], ["g2"], ["IINJ"], ["PD"], ["VREF"], ["C1"], ["C2"],
+    ["pdn", "STAGE1", "GATE2", "STAGE2"],
+    ["enn", "MIRROR1", "OUTN", "RST1", "MIRROR2"],
+    ["INJ_EN", "VSS1", "OUT", "RST2", "VSS2"],
+    ["REF", "INA1", "PDNL", "GATE1", "INA2"],
+    ["REFB", "INB1", "BIAS_READY", "INB2"],
+    ["en", "TAIL1", "TRIP1", "TAIL2"],
+    ["g1n", "ICMP1", "PDNS", "IINJ", "ICMP2"],
+    ["PDN1", "ITAIL", "PDN2"],
+    ["g2n", "C1"],
+    ["Q", "C2"],
+    ["g1"],
+    ["g2"],
+    ["VREF"],
+    ["PD"],
+    ["TRIP2"],
+    ["QB"],
 ]
 
 
@@ -110,24 +121,26 @@ STEERING_PMOS = [
 # The latch and the steering drivers sit between the comparators, whose inverters face them.
 # The switch pairs have n-wells of their own, tied to their common sources.
 TOP_SEGMENTS = [
-    ("p", "VDD", INJECTION_PMOS),
-    ("p", "IINJ", [pair(3, 0.15, "AB", "IINJ", ("g1", "C1"), ("g2", "C2"))]),
-    ("p", "VDD", outer1),
+    ("p", "VDD", INJECTION_PMOS + outer1),
     ("n", "VSS1", island1),
-    ("p", "VDD", [inverter1] + LATCH_PMOS + STEERING_PMOS + [inverter2]),
+    ("p", "VDD", [inverter1] + LATCH_PMOS + STEERING_PMOS),
+    ("p", "ITAIL", [pair(6, 0.15, "AABBBBAA", "ITAIL", ("GATE1", "C1"), ("GATE2", "C2"))]),
+    ("p", "IINJ", [pair(3, 0.15, "AB", "IINJ", ("g1", "C1"), ("g2", "C2"))]),
+    ("p", "VDD", [inverter2]),
     ("n", "VSS2", island2[::-1]),
     ("p", "VDD", outer2[::-1]),
-    ("p", "ITAIL", [pair(6, 0.15, "AABBBBAA", "ITAIL", ("GATE1", "C1"), ("GATE2", "C2"))]),
 ]
 
 # bottom row
-# A strap takes each comparator's island ground to the VSS rail.
+# A strap takes each comparator's island ground to the VSS rail, and the capacitor plates rise
+# to their tracks through gaps left in the row.
 BOTTOM_GROUPS = [
     (None, [
         (0.42, 0.15, ["pdn", "PD", "VSS", "enn", "en"]),
         (0.84, 0.15, ["enn", "INJ_EN", "enx", "pdn", "VSS", "en", "r1x", "REF", "g1n"]),
         (0.84, 0.15, ["g2n", "REFB", "r2x", "en", "VSS", "g1n", "g1"]),
         (0.84, 0.15, ["g2", "g2n", "VSS"]),
+        ("riser", "VREF"),
     ]),
     (island1[0], [("strap", "VSS1")]),
     (LATCH_PMOS[0], [
@@ -139,6 +152,8 @@ BOTTOM_GROUPS = [
         (1.5, 0.15, ["RST1", "Q", "RST1_X", "PDNS", "RST1_Y", "BIAS_READY", "VSS",
                      "BIAS_READY", "RST2_Y", "PDNS", "RST2_X", "QB", "RST2"]),
         (2, 0.15, ["C1", "RST1", "VSS", "RST2", "C2"]),
+        ("riser", "C1"),
+        ("riser", "C2"),
     ]),
     (island2[0], [("strap", "VSS2")]),
 ]
@@ -146,7 +161,7 @@ BOTTOM_GROUPS = [
 # nets met by a single diffusion column join two series devices and need no wire
 uses = {}
 for strip in [strip for _, _, strips in TOP_SEGMENTS for strip in strips] + [strip for _, strips in BOTTOM_GROUPS for strip in strips]:
-    for net in strip[2] if strip[0] != "strap" else []:
+    for net in strip[2] if strip[0] not in ("strap", "riser") else []:
         uses[net] = uses.get(net, 0) + 1
 
 drops = []
@@ -290,6 +305,7 @@ top_end = x - STRIP_GAP
 # bottom row
 x = 0.5
 bottom_start = x
+risers = {}
 tallest = 0
 for anchor, strips in BOTTOM_GROUPS:
     if anchor is not None:
@@ -299,6 +315,10 @@ for anchor, strips in BOTTOM_GROUPS:
             box(MET1, x + 0.05, VSS_RAIL + 0.5, x + 0.31, BOTTOM_EDGE)
             drops.append((strip[1], x + 0.18, BOTTOM_EDGE, "bottom"))
             x += 0.36 + STRIP_GAP
+        elif strip[0] == "riser":
+            x += 1.2
+            risers[strip[1]] = x
+            x += 1.2 + STRIP_GAP
         else:
             x = mos("bottom", x, BOTTOM_EDGE, *strip) + STRIP_GAP
             tallest = max(tallest, strip[0])
@@ -311,8 +331,8 @@ tap_row(NSDM, 0.0, row_end, NTAP_Y)
 box(NWELL, -0.5, NTAP_Y - 0.6, row_end + 0.5, NTAP_Y + 0.6)
 box(MET1, -0.5, VDD_RAIL, row_end + 0.5, VDD_RAIL + 1.0)
 label(MET1, "VDD", 0.0, VDD_RAIL + 0.5)
-tap_row(PSDM, -1.5, row_end, VSS_RAIL + 0.5)
-box(MET1, -1.5, VSS_RAIL, row_end + 0.5, VSS_RAIL + 1.0)
+tap_row(PSDM, 0.0, row_end, VSS_RAIL + 0.5)
+box(MET1, -0.5, VSS_RAIL, row_end + 0.5, VSS_RAIL + 1.0)
 label(MET1, "VSS", 2.0, VSS_RAIL + 0.5)
 
 # capacitor array
@@ -320,10 +340,11 @@ label(MET1, "VSS", 2.0, VSS_RAIL + 0.5)
 # one centroid. C1 leaves by a bus on the north side and C2 by one on the south side, and the
 # units of the inner columns reach their bus through the lanes between columns.
 pitch = UNIT + UNIT_GAP
+ARRAY_X = risers["C2"] - 2.0 - (4 * pitch - UNIT_GAP)
 
 
 def unit_box(row, col):
-    x0 = col * pitch
+    x0 = ARRAY_X + col * pitch
     y0 = ARRAY_Y + (1 - row) * pitch
     return x0, y0, x0 + UNIT, y0 + UNIT
 
@@ -339,7 +360,7 @@ def mim(x0, y0, x1, y1, x, y):
             square(VIA3, x + dx, y + dy, 0.2)
 
 
-lane = [(col + 1) * pitch - UNIT_GAP / 2 for col in range(3)]
+lane = [ARRAY_X + (col + 1) * pitch - UNIT_GAP / 2 for col in range(3)]
 south_bus = ARRAY_Y - 1.6
 row_middle = [unit_box(row, 0)[1] + UNIT / 2 for row in range(2)]
 STUB = {(0, 1): 0, (0, 2): 2, (1, 1): 1, (1, 2): 1}
@@ -363,26 +384,30 @@ for side in (lane[0], lane[2]):
     box(MET4, side - 0.4, south_bus, side + 0.4, row_middle[0] + 0.4)
 
 # reference decoupling west of the array
-reference = (-4.0 - REF_UNIT, ARRAY_Y, -4.0, ARRAY_Y + REF_UNIT)
+reference = (ARRAY_X - 4.0 - REF_UNIT, ARRAY_Y, ARRAY_X - 4.0, ARRAY_Y + REF_UNIT)
+if not reference[0] + 1.2 <= risers["VREF"] <= reference[2] - 1.2:
+    sys.exit("the VREF riser misses its capacitor")
+mim(*reference, risers["VREF"], reference[3] - 1.2)
 
-# bottom plate, tied to the VSS rail
-plate_left, plate_right = reference[0] - 0.5, 4 * pitch - UNIT_GAP + 0.5
+# bottom plate
+# Two tabs under the row 0 units that have no north stub tie the plate to the VSS rail.
+plate_left, plate_right = reference[0] - 0.5, ARRAY_X + 4 * pitch - UNIT_GAP + 0.5
 box(MET3, plate_left, ARRAY_Y - 0.5, plate_right, ARRAY_TOP + 0.5)
-box(MET3, 0.0, ARRAY_TOP, plate_right, VSS_RAIL + 1.0)
-for x in column(0.5, plate_right - 0.5, 2.0, 0.4):
-    square(VIA1, x, VSS_RAIL + 0.5, 0.15)
-    square(MET2, x, VSS_RAIL + 0.5, 0.4)
-    square(VIA2, x, VSS_RAIL + 0.5, 0.2)
+for col in (1, 2):
+    centre = (unit_box(0, col)[0] + unit_box(0, col)[2]) / 2
+    box(MET3, centre - 1.0, ARRAY_TOP, centre + 1.0, VSS_RAIL + 1.0)
+    for x in (centre - 0.5, centre + 0.5):
+        square(VIA1, x, VSS_RAIL + 0.5, 0.15)
+        square(MET2, x, VSS_RAIL + 0.5, 0.4)
+        square(VIA2, x, VSS_RAIL + 0.5, 0.2)
 
-# plate risers to the channel ends
-C1_RISER, REF_RISER, C2_RISER = -2.0, -7.0, row_end + 2.0
-box(MET4, C1_RISER - 0.4, NORTH_BUS, 3 * pitch + UNIT / 2 + 0.4, NORTH_BUS + 0.8)
-box(MET4, C1_RISER - 0.4, NORTH_BUS, C1_RISER + 0.4, TRACK_Y["C1"] + 0.4)
-mim(*reference, REF_RISER, reference[3] - 1.2)
-box(MET4, REF_RISER - 0.4, reference[3] - 1.2, REF_RISER + 0.4, TRACK_Y["VREF"] + 0.4)
-box(MET4, UNIT / 2 - 0.4, south_bus, C2_RISER + 0.4, south_bus + 0.8)
-box(MET4, C2_RISER - 0.4, south_bus, C2_RISER + 0.4, TRACK_Y["C2"] + 0.4)
-for net, x in (("C1", C1_RISER), ("VREF", REF_RISER), ("C2", C2_RISER)):
+# plate risers
+box(MET4, unit_box(0, 0)[0] + UNIT / 2 - 0.4, NORTH_BUS, risers["C1"] + 0.4, NORTH_BUS + 0.8)
+box(MET4, risers["C1"] - 0.4, NORTH_BUS, risers["C1"] + 0.4, TRACK_Y["C1"] + 0.4)
+box(MET4, risers["VREF"] - 0.4, reference[3] - 1.2, risers["VREF"] + 0.4, TRACK_Y["VREF"] + 0.4)
+box(MET4, unit_box(1, 0)[0] + UNIT / 2 - 0.4, south_bus, risers["C2"] + 0.4, south_bus + 0.8)
+box(MET4, risers["C2"] - 0.4, south_bus, risers["C2"] + 0.4, TRACK_Y["C2"] + 0.4)
+for net, x in risers.items():
     square(VIA3, x, TRACK_Y[net], 0.2)
     square(MET3, x, TRACK_Y[net], 0.5)
     square(VIA2, x, TRACK_Y[net], 0.2)
