@@ -52,7 +52,7 @@ unit:
 demo: cosim
 	signoff sim $(CONFIG) system --corner tt --samples 0
 
-test: cosim lint logic-test unit
+test: cosim layout lint logic-test unit
 	@status=0; \
 	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "open items (signoff/pending):"; cat signoff/pending; \

@@ -215,3 +215,50 @@ PD set ("multiple asynchronous loads"). The abort flag now has one asynchronous 
 or the reset. The cosimulation build named its library after a hidden file when given only .sv
 sources, because vlnggen takes the output name from the first argument ending in .v, so the build
 links the wrapper under a .v name and tells Verilator that .v files are SystemVerilog.
+
+Drawn core slower than the schematic
+------------------------------------
+
+The first drawn core ran its bench period at 80.2 ns at tt against 64.4 ns for the schematic
+without wire loads. Each comparator's NMOS mirror, inverter and clamp sat in the bottom row, so
+the first-stage output crossed the whole 18 um channel and carried 12 to 22 fF of wiring, and
+the comparator delay doubled. The first stage integrates its differential current, so the delay
+grows with the square root of that node's capacitance, about 0.2 ns per fF at tt. Removing the
+wiring capacitance of single nets from the extracted netlist showed that node to be the most
+sensitive by a factor of ten. Those three devices now sit in a p-type island of the top row beside
+their cascodes, the channel tracks are shared between blocks (37 rows became 16), and the plate
+risers land beside the switch pairs. The period is 69.3 ns at tt, 6.2% above the schematic with
+its estimated wire loads.
+
+MIM top plates counted twice
+----------------------------
+
+With a full metal 4 plate over each MIM unit, the extraction gave C1 and C2 about 130 fF each to
+VSS, because Magic counts metal 4 over the metal 3 bottom plate as wiring capacitance even where
+the MIM layer lies between them. Each unit is now contacted by one 2.4 um metal 4 patch of nine
+vias where its wire arrives, and the wiring on C1 and C2 fell to about 54 fF.
+
+Coupling between wide source and drain columns
+----------------------------------------------
+
+Metal 1 over the full height of each 12.5 um column of the comparator input pair coupled TAIL to
+INA and INB by 12 fF each. Metal 1 now covers only the end of a column where its wire leaves, and
+local interconnect carries the current along the column.
+
+Core bench stuck at its operating point
+---------------------------------------
+
+The first core bench held BIAS_READY high and PD low from time zero. Its operating point had both
+capacitors charged to VDD, both comparators tripped and both latch outputs high, and the core
+never started. The bench now wakes the core as the macro does, with PD high for 20 ns and
+BIAS_READY rising 20 ns later.
+
+Blocks still listed beside the drawn core
+-----------------------------------------
+
+The comparator bench and the single-injection core of the lockratio bench instantiate the core's
+blocks directly. With the blocks no longer listed in the configuration, ngspice found no
+timing_caps subcircuit in the comparator bench. The blocks therefore stay listed as schematics
+for those two benches, and every bench that instantiates assilo_core takes the whole extracted
+core. Since the blocks lost their estimated wire loads for LVS, those two benches now simulate
+the blocks without wire loads.
