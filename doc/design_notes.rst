@@ -242,8 +242,8 @@ Coupling between wide source and drain columns
 ----------------------------------------------
 
 Metal 1 over the full height of each 12.5 um column of the comparator input pair coupled TAIL to
-INA and INB by 12 fF each. Metal 1 now covers only the end of a column where its wire leaves, and
-local interconnect carries the current along the column.
+INA and INB by 11 to 12 fF each. Metal 1 now covers only the end of a column where its wire
+leaves, and local interconnect carries the current along the column. About 7 fF each remain.
 
 Core bench stuck at its operating point
 ---------------------------------------
