@@ -46,6 +46,8 @@ PAD_OFFSET = 0.5
 TRACK_PITCH, TRACK_WIDTH = 0.5, 0.32
 STRIP_GAP, WELL_GAP, ISLAND_GAP = 0.8, 2.2, 1.2
 
+# track rows, top first
+# Nets that share a row must not overlap along it; the extents print with --spans.
 TRACKS = [
     ["pdn", "STAGE1", "GATE2", "STAGE2"],
     ["enn", "MIRROR1", "OUTN", "RST1", "MIRROR2"],
@@ -66,6 +68,8 @@ TRACKS = [
 ]
 
 
+# A strip is (finger width, gate length, nets), its diffusion and gate nets alternating from the
+# left, and adjacent fingers share their diffusion.
 def pair(width, length, pattern, source, first, second):
     nets = [source]
     for unit in pattern:
