@@ -50,8 +50,8 @@ STRIP_GAP, WELL_GAP, ISLAND_GAP = 0.8, 2.2, 1.2
 # Nets that share a row must not overlap along it; the extents print with --spans.
 TRACKS = [
     ["pdn", "STAGE1", "GATE2", "STAGE2"],
-    ["enn", "MIRROR1", "OUTN", "RST1", "MIRROR2"],
     ["INJ_EN", "VSS1", "OUT", "RST2", "VSS2"],
+    ["enn", "MIRROR1", "OUTN", "RST1", "MIRROR2"],
     ["REF", "INA1", "PDNL", "GATE1", "INA2"],
     ["REFB", "INB1", "BIAS_READY", "INB2"],
     ["en", "TAIL1", "TRIP1", "TAIL2"],
@@ -92,7 +92,7 @@ def comparator(k):
     island = [
         (2, 2, [mirror, mirror, ground, mirror, stage]),
         (1, 0.15, [ground, stage, trip]),
-        (0.42, 0.15, [pdn, "PD", ground, "PD", stage]),
+        (0.42, 0.15, [ground, "PD", stage]),
     ]
     inverter = (0.42, 0.5, [trip, stage, "VDD"])
     return outer, island, inverter
@@ -146,7 +146,7 @@ BOTTOM_GROUPS = [
         (0.84, 0.15, ["g2", "g2n", "VSS"]),
         ("riser", "VREF"),
     ]),
-    (island1[0], [("strap", "VSS1")]),
+    (island1[0], [("strap", "VSS1"), (0.42, 0.15, ["PDN1", "PD", "VSS"])]),
     (LATCH_PMOS[0], [
         (1, 0.15, ["Q", "TRIP2", "SET_X", "QB", "VSS"]),
         (1.5, 0.15, ["QB", "TRIP1", "RESET_X", "Q", "RESET_Y", "PDNL", "VSS", "OUTN", "OUT"]),
@@ -159,7 +159,7 @@ BOTTOM_GROUPS = [
         ("riser", "C1"),
         ("riser", "C2"),
     ]),
-    (island2[0], [("strap", "VSS2")]),
+    (island2[0], [("strap", "VSS2"), (0.42, 0.15, ["PDN2", "PD", "VSS"])]),
 ]
 
 # nets met by a single diffusion column join two series devices and need no wire
@@ -261,6 +261,7 @@ def tap_row(implant, x0, x1, y):
 
 # vertical plan
 UNIT, UNIT_GAP, REF_UNIT = 16.7, 2.0, 22.0
+STRAP = 0.25
 ARRAY_Y = 2.5
 ARRAY_TOP = ARRAY_Y + 2 * UNIT + UNIT_GAP
 NORTH_BUS = ARRAY_TOP + 0.8
@@ -376,16 +377,16 @@ for row in range(2):
             side = lane[STUB[row, col]]
             inside = x0 + 1.2 if side < x0 else x1 - 1.2
             mim(x0, y0, x1, y1, inside, row_middle[row])
-            box(MET4, side, row_middle[row] - 0.4, inside, row_middle[row] + 0.4)
+            box(MET4, side, row_middle[row] - STRAP, inside, row_middle[row] + STRAP)
         elif row == 0:
             mim(x0, y0, x1, y1, centre, y1 - 1.2)
-            box(MET4, centre - 0.4, y1 - 1.2, centre + 0.4, NORTH_BUS)
+            box(MET4, centre - STRAP, y1 - 1.2, centre + STRAP, NORTH_BUS)
         else:
             mim(x0, y0, x1, y1, centre, y0 + 1.2)
-            box(MET4, centre - 0.4, south_bus, centre + 0.4, y0 + 1.2)
-box(MET4, lane[1] - 0.4, row_middle[1] - 0.4, lane[1] + 0.4, NORTH_BUS + 0.8)
+            box(MET4, centre - STRAP, south_bus, centre + STRAP, y0 + 1.2)
+box(MET4, lane[1] - STRAP, row_middle[1] - STRAP, lane[1] + STRAP, NORTH_BUS + 2 * STRAP)
 for side in (lane[0], lane[2]):
-    box(MET4, side - 0.4, south_bus, side + 0.4, row_middle[0] + 0.4)
+    box(MET4, side - STRAP, south_bus, side + STRAP, row_middle[0] + STRAP)
 
 # reference decoupling west of the array
 reference = (ARRAY_X - 4.0 - REF_UNIT, ARRAY_Y, ARRAY_X - 4.0, ARRAY_Y + REF_UNIT)
@@ -406,11 +407,11 @@ for col in (1, 2):
         square(VIA2, x, VSS_RAIL + 0.5, 0.2)
 
 # plate risers
-box(MET4, unit_box(0, 0)[0] + UNIT / 2 - 0.4, NORTH_BUS, risers["C1"] + 0.4, NORTH_BUS + 0.8)
-box(MET4, risers["C1"] - 0.4, NORTH_BUS, risers["C1"] + 0.4, TRACK_Y["C1"] + 0.4)
-box(MET4, risers["VREF"] - 0.4, reference[3] - 1.2, risers["VREF"] + 0.4, TRACK_Y["VREF"] + 0.4)
-box(MET4, unit_box(1, 0)[0] + UNIT / 2 - 0.4, south_bus, risers["C2"] + 0.4, south_bus + 0.8)
-box(MET4, risers["C2"] - 0.4, south_bus, risers["C2"] + 0.4, TRACK_Y["C2"] + 0.4)
+box(MET4, unit_box(0, 0)[0] + UNIT / 2 - STRAP, NORTH_BUS, risers["C1"] + STRAP, NORTH_BUS + 2 * STRAP)
+box(MET4, risers["C1"] - STRAP, NORTH_BUS, risers["C1"] + STRAP, TRACK_Y["C1"] + STRAP)
+box(MET4, risers["VREF"] - STRAP, reference[3] - 1.2, risers["VREF"] + STRAP, TRACK_Y["VREF"] + STRAP)
+box(MET4, unit_box(1, 0)[0] + UNIT / 2 - STRAP, south_bus, risers["C2"] + STRAP, south_bus + 2 * STRAP)
+box(MET4, risers["C2"] - STRAP, south_bus, risers["C2"] + STRAP, TRACK_Y["C2"] + STRAP)
 for net, x in risers.items():
     square(VIA3, x, TRACK_Y[net], 0.2)
     square(MET3, x, TRACK_Y[net], 0.5)
