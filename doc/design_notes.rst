@@ -227,7 +227,7 @@ grows with the square root of that node's capacitance, about 0.2 ns per fF at tt
 wiring capacitance of single nets from the extracted netlist showed that node to be the most
 sensitive by a factor of ten. Those three devices now sit in a p-type island of the top row beside
 their cascodes, the channel tracks are shared between blocks (37 rows became 16), and the plate
-risers land beside the switch pairs. The period is 69.3 ns at tt, 6.2% above the schematic with
+risers land beside the switch pairs. The period is 69.2 ns at tt, 6.0% above the schematic with
 its estimated wire loads.
 
 MIM top plates counted twice
@@ -236,7 +236,7 @@ MIM top plates counted twice
 With a full metal 4 plate over each MIM unit, the extraction gave C1 and C2 about 130 fF each to
 VSS, because Magic counts metal 4 over the metal 3 bottom plate as wiring capacitance even where
 the MIM layer lies between them. Each unit is now contacted by one 2.4 um metal 4 patch of nine
-vias where its wire arrives, and the wiring on C1 and C2 fell to about 54 fF.
+vias where its wire arrives, and the wiring on C1 and C2 fell to about 52 fF.
 
 Coupling between wide source and drain columns
 ----------------------------------------------
