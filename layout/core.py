@@ -47,9 +47,11 @@ TRACK_PITCH, TRACK_WIDTH = 0.5, 0.32
 STRIP_GAP, WELL_GAP, ISLAND_GAP = 0.8, 2.2, 1.2
 
 # track rows, top first
-# Nets that share a row must not overlap along it; the extents print with --spans.
+# Nets that share a row must not overlap along it; the extents print with --spans. The row under
+# STAGE is left empty, because every femtofarad there costs the comparator about 0.2 ns.
 TRACKS = [
     ["pdn", "STAGE1", "GATE2", "STAGE2"],
+    [],
     ["INJ_EN", "VSS1", "OUT", "RST2", "VSS2"],
     ["enn", "MIRROR1", "OUTN", "RST1", "MIRROR2"],
     ["REF", "INA1", "PDNL", "GATE1", "INA2"],
