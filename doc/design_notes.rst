@@ -227,7 +227,7 @@ grows with the square root of that node's capacitance, about 0.2 ns per fF at tt
 wiring capacitance of single nets from the extracted netlist showed that node to be the most
 sensitive by a factor of ten. Those three devices now sit in a p-type island of the top row beside
 their cascodes, the channel tracks are shared between blocks (37 rows became 16), and the plate
-risers land beside the switch pairs. The period is 69.2 ns at tt, 6.0% above the schematic with
+risers land beside the switch pairs. The period is 69.1 ns at tt, 5.8% above the schematic with
 its estimated wire loads.
 
 MIM top plates counted twice
