@@ -11,10 +11,12 @@ vdut vdd_dut 0 {vsup}
 vbench vddb 0 {vsup}
 
 * bias current from a cascoded mirror
+* The mirror pair is 128 um2 a side, so that the bench source holds 2 uA to about 0.6% sigma
+* and the samples show the mismatch of the tail DAC itself.
 iref g1 0 2u
-xm1 n1 g1 vddb vddb sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm1 n1 g1 vddb vddb sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xm2 g1 gc n1 vddb sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm3 n3 g1 vddb vddb sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm3 n3 g1 vddb vddb sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xm4 ibias gc n3 vddb sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xm5 gc gc vddb vddb sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 icas gc 0 2u
@@ -96,8 +98,8 @@ while code < 32
   let const.it[const.code] = i(vitd)
   let const.ij[const.code] = i(viid)
   if const.code = 31
-    let const.vsd_leg = v(xdut.pt4_1) - v(xdut.ut4)
-    let const.sat_leg = @m.xdut.xpt4c.msky130_fd_pr__pfet_01v8[vdsat]
+    let const.vsd_leg = v(vdd_dut) - v(xdut.ut4)
+    let const.sat_leg = @m.xdut.xpt4.msky130_fd_pr__pfet_01v8[vdsat]
     let const.vsd_casc = v(xdut.ut4) - v(itail)
     let const.sat_casc = @m.xdut.xkt4.msky130_fd_pr__pfet_01v8[vdsat]
     let const.vds_nc = v(xdut.vbp) - v(xdut.yr)

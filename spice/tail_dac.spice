@@ -68,102 +68,66 @@ xpbx xp boostb vbp VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 
 * base leg
 xpb nb vbp VDD VDD sky130_fd_pr__pfet_01v8 w=3.2 l=2.8 m=26 mult=26 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ 26 parallel tiles, the base leg is built from the trim unit's tile
-xpbua pbu_0 vbp VDD VDD sky130_fd_pr__pfet_01v8 w=3.2 l=2.8 m=2 mult=2 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ two unit stacks trim the base to 84 units
-xpbub pbu_1 vbp pbu_0 VDD sky130_fd_pr__pfet_01v8 w=3.2 l=2.8 m=2 mult=2 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ two unit stacks trim the base to 84 units
-xpbuc nb vbp pbu_1 VDD sky130_fd_pr__pfet_01v8 w=3.2 l=2.8 m=2 mult=2 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ two unit stacks trim the base to 84 units
+xpbu nb vbp VDD VDD sky130_fd_pr__pfet_01v8 w=3.2 l=8.4 m=2 mult=2 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ two units trim the base to 84 units
 xpbc ITAIL vbp nb VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=85 mult=85 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cascode, one finger per 0.4 uA
 
 * injection base leg
 xpi ni vbp VDD VDD sky130_fd_pr__pfet_01v8 w=3.2 l=2.8 m=5 mult=5 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ five tiles
-xpiua piu_0 vbp VDD VDD sky130_fd_pr__pfet_01v8 w=3.2 l=2.8 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ one unit stack
-xpiub piu_1 vbp piu_0 VDD sky130_fd_pr__pfet_01v8 w=3.2 l=2.8 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ one unit stack
-xpiuc ni vbp piu_1 VDD sky130_fd_pr__pfet_01v8 w=3.2 l=2.8 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ one unit stack
-xpisa pis_0 vbp VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2.8 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ two slice stacks, a fifth of the base in all
-xpisb pis_1 vbp pis_0 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2.8 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ two slice stacks, a fifth of the base in all
-xpisc pis_2 vbp pis_1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2.8 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ two slice stacks, a fifth of the base in all
-xpisd pis_3 vbp pis_2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2.8 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ two slice stacks, a fifth of the base in all
-xpise ni vbp pis_3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2.8 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ two slice stacks, a fifth of the base in all
+xpiu ni vbp VDD VDD sky130_fd_pr__pfet_01v8 w=3.2 l=8.4 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ one unit
+xpisa xpis_0 vbp VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=5.2 m=2 mult=2 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ slice
+xpisb xpis_1 vbp xpis_0 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=5.2 m=2 mult=2 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ slice
+xpisc ni vbp xpis_1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=5.2 m=2 mult=2 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ slice
 xpic IINJ vbp ni VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=17 mult=17 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cascode, one finger per 0.4 uA
 
 * trim bit 0
-xpt0a pt0_0 vbp VDD VDD sky130_fd_pr__pfet_01v8 w=3.2 l=2.8 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ 1 unit stack of three tiles, 0.4 uA and 27 um2 each
-xpt0b pt0_1 vbp pt0_0 VDD sky130_fd_pr__pfet_01v8 w=3.2 l=2.8 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ 1 unit stack of three tiles, 0.4 uA and 27 um2 each
-xpt0c ut0 vbp pt0_1 VDD sky130_fd_pr__pfet_01v8 w=3.2 l=2.8 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ 1 unit stack of three tiles, 0.4 uA and 27 um2 each
+xpt0 ut0 vbp VDD VDD sky130_fd_pr__pfet_01v8 w=3.2 l=8.4 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ 1 unit of 0.4 uA, one 27 um2 device each
 xkt0 ITAIL cg0 ut0 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cascode, switched by its gate
-xps0a ps0_0 vbp VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ injection slice, five narrow tiles give a fifth of a unit
-xps0b ps0_1 vbp ps0_0 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ injection slice, five narrow tiles give a fifth of a unit
-xps0c ps0_2 vbp ps0_1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ injection slice, five narrow tiles give a fifth of a unit
-xps0d ps0_3 vbp ps0_2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ injection slice, five narrow tiles give a fifth of a unit
-xps0e us0 vbp ps0_3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ injection slice, five narrow tiles give a fifth of a unit
+xps0a xps0_0 vbp VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=5.2 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ slice
+xps0b xps0_1 vbp xps0_0 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=5.2 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ slice
+xps0c us0 vbp xps0_1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=5.2 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ slice
 xks0 IINJ cg0 us0 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slice cascode
-xncg0a cg0 TRIM0 cg0m VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes vbp when the bit is set
-xncg0b cg0m pdb vbp VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ and the block is awake
-xpcg0a cg0 TRIM0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ turns the leg off
-xpcg0b cg0 pdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ turns the leg off in power-down
+xncg0 cg0 TRIM0 vbp VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes vbp when the bit is set
+xpcg0 cg0 TRIM0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ turns the leg off
 
 * trim bit 1
-xpt1a pt1_0 vbp VDD VDD sky130_fd_pr__pfet_01v8 w=3.2 l=2.8 m=2 mult=2 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ 2 unit stacks of three tiles, 0.4 uA and 27 um2 each
-xpt1b pt1_1 vbp pt1_0 VDD sky130_fd_pr__pfet_01v8 w=3.2 l=2.8 m=2 mult=2 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ 2 unit stacks of three tiles, 0.4 uA and 27 um2 each
-xpt1c ut1 vbp pt1_1 VDD sky130_fd_pr__pfet_01v8 w=3.2 l=2.8 m=2 mult=2 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ 2 unit stacks of three tiles, 0.4 uA and 27 um2 each
+xpt1 ut1 vbp VDD VDD sky130_fd_pr__pfet_01v8 w=3.2 l=8.4 m=2 mult=2 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ 2 units of 0.4 uA, one 27 um2 device each
 xkt1 ITAIL cg1 ut1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cascode, switched by its gate
-xps1a ps1_0 vbp VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2.8 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ injection slice, five narrow tiles give a fifth of a unit
-xps1b ps1_1 vbp ps1_0 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2.8 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ injection slice, five narrow tiles give a fifth of a unit
-xps1c ps1_2 vbp ps1_1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2.8 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ injection slice, five narrow tiles give a fifth of a unit
-xps1d ps1_3 vbp ps1_2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2.8 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ injection slice, five narrow tiles give a fifth of a unit
-xps1e us1 vbp ps1_3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2.8 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ injection slice, five narrow tiles give a fifth of a unit
+xps1a xps1_0 vbp VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=5.2 m=2 mult=2 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ slice
+xps1b xps1_1 vbp xps1_0 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=5.2 m=2 mult=2 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ slice
+xps1c us1 vbp xps1_1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=5.2 m=2 mult=2 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ slice
 xks1 IINJ cg1 us1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slice cascode
-xncg1a cg1 TRIM1 cg1m VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes vbp when the bit is set
-xncg1b cg1m pdb vbp VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ and the block is awake
-xpcg1a cg1 TRIM1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ turns the leg off
-xpcg1b cg1 pdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ turns the leg off in power-down
+xncg1 cg1 TRIM1 vbp VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes vbp when the bit is set
+xpcg1 cg1 TRIM1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ turns the leg off
 
 * trim bit 2
-xpt2a pt2_0 vbp VDD VDD sky130_fd_pr__pfet_01v8 w=3.2 l=2.8 m=4 mult=4 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ 4 unit stacks of three tiles, 0.4 uA and 27 um2 each
-xpt2b pt2_1 vbp pt2_0 VDD sky130_fd_pr__pfet_01v8 w=3.2 l=2.8 m=4 mult=4 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ 4 unit stacks of three tiles, 0.4 uA and 27 um2 each
-xpt2c ut2 vbp pt2_1 VDD sky130_fd_pr__pfet_01v8 w=3.2 l=2.8 m=4 mult=4 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ 4 unit stacks of three tiles, 0.4 uA and 27 um2 each
+xpt2 ut2 vbp VDD VDD sky130_fd_pr__pfet_01v8 w=3.2 l=8.4 m=4 mult=4 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ 4 units of 0.4 uA, one 27 um2 device each
 xkt2 ITAIL cg2 ut2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=4 mult=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cascode, switched by its gate
-xps2a ps2_0 vbp VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2.8 m=4 mult=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ injection slice, five narrow tiles give a fifth of a unit
-xps2b ps2_1 vbp ps2_0 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2.8 m=4 mult=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ injection slice, five narrow tiles give a fifth of a unit
-xps2c ps2_2 vbp ps2_1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2.8 m=4 mult=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ injection slice, five narrow tiles give a fifth of a unit
-xps2d ps2_3 vbp ps2_2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2.8 m=4 mult=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ injection slice, five narrow tiles give a fifth of a unit
-xps2e us2 vbp ps2_3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2.8 m=4 mult=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ injection slice, five narrow tiles give a fifth of a unit
+xps2a xps2_0 vbp VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=5.2 m=4 mult=4 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ slice
+xps2b xps2_1 vbp xps2_0 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=5.2 m=4 mult=4 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ slice
+xps2c us2 vbp xps2_1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=5.2 m=4 mult=4 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ slice
 xks2 IINJ cg2 us2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=4 mult=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slice cascode
-xncg2a cg2 TRIM2 cg2m VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes vbp when the bit is set
-xncg2b cg2m pdb vbp VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ and the block is awake
-xpcg2a cg2 TRIM2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ turns the leg off
-xpcg2b cg2 pdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ turns the leg off in power-down
+xncg2 cg2 TRIM2 vbp VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes vbp when the bit is set
+xpcg2 cg2 TRIM2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ turns the leg off
 
 * trim bit 3
-xpt3a pt3_0 vbp VDD VDD sky130_fd_pr__pfet_01v8 w=3.2 l=2.8 m=8 mult=8 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ 8 unit stacks of three tiles, 0.4 uA and 27 um2 each
-xpt3b pt3_1 vbp pt3_0 VDD sky130_fd_pr__pfet_01v8 w=3.2 l=2.8 m=8 mult=8 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ 8 unit stacks of three tiles, 0.4 uA and 27 um2 each
-xpt3c ut3 vbp pt3_1 VDD sky130_fd_pr__pfet_01v8 w=3.2 l=2.8 m=8 mult=8 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ 8 unit stacks of three tiles, 0.4 uA and 27 um2 each
+xpt3 ut3 vbp VDD VDD sky130_fd_pr__pfet_01v8 w=3.2 l=8.4 m=8 mult=8 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ 8 units of 0.4 uA, one 27 um2 device each
 xkt3 ITAIL cg3 ut3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=8 mult=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cascode, switched by its gate
-xps3a ps3_0 vbp VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2.8 m=8 mult=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ injection slice, five narrow tiles give a fifth of a unit
-xps3b ps3_1 vbp ps3_0 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2.8 m=8 mult=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ injection slice, five narrow tiles give a fifth of a unit
-xps3c ps3_2 vbp ps3_1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2.8 m=8 mult=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ injection slice, five narrow tiles give a fifth of a unit
-xps3d ps3_3 vbp ps3_2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2.8 m=8 mult=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ injection slice, five narrow tiles give a fifth of a unit
-xps3e us3 vbp ps3_3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2.8 m=8 mult=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ injection slice, five narrow tiles give a fifth of a unit
+xps3a xps3_0 vbp VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=5.2 m=8 mult=8 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ slice
+xps3b xps3_1 vbp xps3_0 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=5.2 m=8 mult=8 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ slice
+xps3c us3 vbp xps3_1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=5.2 m=8 mult=8 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ slice
 xks3 IINJ cg3 us3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=8 mult=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slice cascode
-xncg3a cg3 TRIM3 cg3m VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes vbp when the bit is set
-xncg3b cg3m pdb vbp VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ and the block is awake
-xpcg3a cg3 TRIM3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ turns the leg off
-xpcg3b cg3 pdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ turns the leg off in power-down
+xncg3 cg3 TRIM3 vbp VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes vbp when the bit is set
+xpcg3 cg3 TRIM3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ turns the leg off
 
 * trim bit 4
-xpt4a pt4_0 vbp VDD VDD sky130_fd_pr__pfet_01v8 w=3.2 l=2.8 m=16 mult=16 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ 16 unit stacks of three tiles, 0.4 uA and 27 um2 each
-xpt4b pt4_1 vbp pt4_0 VDD sky130_fd_pr__pfet_01v8 w=3.2 l=2.8 m=16 mult=16 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ 16 unit stacks of three tiles, 0.4 uA and 27 um2 each
-xpt4c ut4 vbp pt4_1 VDD sky130_fd_pr__pfet_01v8 w=3.2 l=2.8 m=16 mult=16 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ 16 unit stacks of three tiles, 0.4 uA and 27 um2 each
+xpt4 ut4 vbp VDD VDD sky130_fd_pr__pfet_01v8 w=3.2 l=8.4 m=16 mult=16 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ 16 units of 0.4 uA, one 27 um2 device each
 xkt4 ITAIL cg4 ut4 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=16 mult=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cascode, switched by its gate
-xps4a ps4_0 vbp VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2.8 m=16 mult=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ injection slice, five narrow tiles give a fifth of a unit
-xps4b ps4_1 vbp ps4_0 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2.8 m=16 mult=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ injection slice, five narrow tiles give a fifth of a unit
-xps4c ps4_2 vbp ps4_1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2.8 m=16 mult=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ injection slice, five narrow tiles give a fifth of a unit
-xps4d ps4_3 vbp ps4_2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2.8 m=16 mult=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ injection slice, five narrow tiles give a fifth of a unit
-xps4e us4 vbp ps4_3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2.8 m=16 mult=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ injection slice, five narrow tiles give a fifth of a unit
+xps4a xps4_0 vbp VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=5.2 m=16 mult=16 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ slice
+xps4b xps4_1 vbp xps4_0 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=5.2 m=16 mult=16 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ slice
+xps4c us4 vbp xps4_1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=5.2 m=16 mult=16 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ slice
 xks4 IINJ cg4 us4 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=16 mult=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slice cascode
-xncg4a cg4 TRIM4 cg4m VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes vbp when the bit is set
-xncg4b cg4m pdb vbp VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ and the block is awake
-xpcg4a cg4 TRIM4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ turns the leg off
-xpcg4b cg4 pdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ turns the leg off in power-down
+xncg4 cg4 TRIM4 vbp VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes vbp when the bit is set
+xpcg4 cg4 TRIM4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ turns the leg off
 
 * restart slew
 * A wide pull-down drags vbp from VDD until one replica tile carries about 80 percent of its final current.
@@ -236,67 +200,24 @@ cwire_ybs ybs VSS 1f
 cwire_xp xp VSS 3f
 cwire_np np VSS 2f
 cwire_nb nb VSS 2f
-cwire_pbu_0 pbu_0 VSS 1f
-cwire_pbu_1 pbu_1 VSS 1f
 cwire_ITAIL ITAIL VSS 5f
 cwire_ni ni VSS 1f
-cwire_piu_0 piu_0 VSS 1f
-cwire_piu_1 piu_1 VSS 1f
-cwire_pis_0 pis_0 VSS 1f
-cwire_pis_1 pis_1 VSS 1f
-cwire_pis_2 pis_2 VSS 1f
-cwire_pis_3 pis_3 VSS 1f
 cwire_IINJ IINJ VSS 5f
-cwire_pt0_0 pt0_0 VSS 1f
-cwire_pt0_1 pt0_1 VSS 1f
 cwire_ut0 ut0 VSS 1f
 cwire_cg0 cg0 VSS 2f
-cwire_ps0_0 ps0_0 VSS 1f
-cwire_ps0_1 ps0_1 VSS 1f
-cwire_ps0_2 ps0_2 VSS 1f
-cwire_ps0_3 ps0_3 VSS 1f
 cwire_us0 us0 VSS 1f
-cwire_cg0m cg0m VSS 1f
-cwire_pt1_0 pt1_0 VSS 1f
-cwire_pt1_1 pt1_1 VSS 1f
 cwire_ut1 ut1 VSS 1f
 cwire_cg1 cg1 VSS 2f
-cwire_ps1_0 ps1_0 VSS 1f
-cwire_ps1_1 ps1_1 VSS 1f
-cwire_ps1_2 ps1_2 VSS 1f
-cwire_ps1_3 ps1_3 VSS 1f
 cwire_us1 us1 VSS 1f
-cwire_cg1m cg1m VSS 1f
-cwire_pt2_0 pt2_0 VSS 1f
-cwire_pt2_1 pt2_1 VSS 1f
 cwire_ut2 ut2 VSS 1f
 cwire_cg2 cg2 VSS 2f
-cwire_ps2_0 ps2_0 VSS 1f
-cwire_ps2_1 ps2_1 VSS 1f
-cwire_ps2_2 ps2_2 VSS 1f
-cwire_ps2_3 ps2_3 VSS 1f
 cwire_us2 us2 VSS 1f
-cwire_cg2m cg2m VSS 1f
-cwire_pt3_0 pt3_0 VSS 1f
-cwire_pt3_1 pt3_1 VSS 1f
 cwire_ut3 ut3 VSS 1f
 cwire_cg3 cg3 VSS 2f
-cwire_ps3_0 ps3_0 VSS 1f
-cwire_ps3_1 ps3_1 VSS 1f
-cwire_ps3_2 ps3_2 VSS 1f
-cwire_ps3_3 ps3_3 VSS 1f
 cwire_us3 us3 VSS 1f
-cwire_cg3m cg3m VSS 1f
-cwire_pt4_0 pt4_0 VSS 1f
-cwire_pt4_1 pt4_1 VSS 1f
 cwire_ut4 ut4 VSS 1f
 cwire_cg4 cg4 VSS 2f
-cwire_ps4_0 ps4_0 VSS 1f
-cwire_ps4_1 ps4_1 VSS 1f
-cwire_ps4_2 ps4_2 VSS 1f
-cwire_ps4_3 ps4_3 VSS 1f
 cwire_us4 us4 VSS 1f
-cwire_cg4m cg4m VSS 1f
 cwire_det det VSS 1f
 cwire_slewm slewm VSS 1f
 cwire_r1 r1 VSS 1f
