@@ -8,7 +8,7 @@ CONFIG := signoff/assilo.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all cosim lint logic-test unit demo test clean
+.PHONY: all cosim lint logic-test unit demo test mismatch-corners clean
 
 all: cosim
 
@@ -48,6 +48,27 @@ test: cosim lint logic-test unit
 	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "open items (signoff/pending):"; cat signoff/pending; \
 	exit $$status
+
+# The dac bench with ten mismatch samples at the slow and fast corners takes about 40 CPU
+# minutes, so it stays out of CI. Each sample's figures are listed from its own log.
+MISMATCH_DIR := $(BUILD)/mismatch_corners
+MISMATCH_FIGURES := f_code0_mhz f_code2_mhz f_code29_mhz f_code31_mhz max_step_pct
+
+mismatch-corners:
+	signoff sim $(CONFIG) dac --corner ss_cold,ff_hot --samples 10 -j 3 --out $(MISMATCH_DIR)
+	@rm -f $(MISMATCH_DIR)/samples.txt
+	@for run in $(MISMATCH_DIR)/spec/dac/*_sample_*; do \
+		line=$$(basename $$run); \
+		for name in $(MISMATCH_FIGURES); do \
+			value=$$(sed -n "s/^$$name = //p" $$run/post.log); \
+			test -n "$$value" || { echo "$$run: no $$name"; exit 1; }; \
+			line="$$line $$value"; \
+		done; \
+		echo "$$line" >> $(MISMATCH_DIR)/samples.txt; \
+	done
+	@test -s $(MISMATCH_DIR)/samples.txt
+	@echo "run $(MISMATCH_FIGURES)"
+	@sort -V $(MISMATCH_DIR)/samples.txt
 
 clean:
 	rm -rf $(BUILD)

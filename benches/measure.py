@@ -404,7 +404,9 @@ def dac(folder, vdd, settle=0.5e-6, nominal=NOMINAL_HZ):
     steps = [100.0 * (frequency[code + 1] - frequency[code]) / frequency[code] for code in range(31)]
     return {
         "f_code0_mhz": frequency[0] / 1e6,
+        "f_code2_mhz": frequency[2] / 1e6,
         "f_code16_mhz": frequency[16] / 1e6,
+        "f_code29_mhz": frequency[29] / 1e6,
         "f_code31_mhz": frequency[31] / 1e6,
         "max_step_pct": max(abs(step) for step in steps),
         "min_step_pct": min(steps),

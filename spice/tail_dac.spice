@@ -31,7 +31,7 @@ xnq yq vbn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.
 xnqc vbq vbn yq VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide cascode on vbn holds the sink drain off the supply
 xpqpu vbq pdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ power-down clamp
 xpvbnc vbnc vbq VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copy of the bias diode, 1 uA
-xnvbnc vbnc vbnc VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ strong inversion, sets the mirror drains near 0.2 V
+xnvbnc vbnc vbnc VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ strong inversion, sets the mirror drains 0.13 to 0.18 V above saturation
 xnvbncpd vbnc PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ power-down clamp
 
 * cascode bias restart
@@ -42,7 +42,7 @@ xnqx xq boost vbq VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 xpqbpu xq boost VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ parks the copies
 xpvbncb qn xq VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 m=16 mult=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sixteen copies of the vbnc feed
 xpvbncbs xn boostb qn VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch on the drain side so the copies keep their density
-xnvbncb xn xn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=6 m=16 mult=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sixteen copies of the vbnc diode
+xnvbncb xn xn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=6 m=16 mult=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sixteen diodes at 6 um, shorter than the main one, because full copies left the tail 3 to 4% off at bias-ready
 xnvbncx xn boost vbnc VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ joins the copies during the restart
 xnvbncd vbnc boostb vbnc VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ half-size dummy cancels the switch charge
 xnxnpd xn PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ power-down clamp
@@ -57,8 +57,8 @@ xpvbppu vbp pdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218
 * settles with three times the reference gm and is left untouched when the switch opens.
 xnbst ybs vbnb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=21 mult=21 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 21 tiles, three times the reference sink
 xnbstc xp xn ybs VSS sky130_fd_pr__nfet_01v8 w=4 l=0.3 m=21 mult=21 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode on the vbnc copy
-xnvbnbx vbnb boost vbn VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ connects the restart sinks to vbn
-xnvbnbd vbn boostb vbn VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ half-size dummy cancels the switch charge
+xnvbnbx vbnb boost vbn VSS sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ connects the restart sinks to vbn, wide enough that vbnb follows vbn within a few ns at ss and -40 C
+xnvbnbd vbn boostb vbn VSS sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ half-size dummy cancels the switch charge
 xnvbnbpd vbnb boostb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ parks the restart sinks
 xpbd np xp VDD VDD sky130_fd_pr__pfet_01v8 w=3.2 l=2.8 m=33 mult=33 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ 33 tiles, three times the reference diode
 xpbdc xp xp np VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=105 mult=105 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cascode at the same density as the reference
@@ -68,63 +68,65 @@ xpbx xp boostb vbp VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 
 * base leg
 xpb nb vbp VDD VDD sky130_fd_pr__pfet_01v8 w=3.2 l=2.8 m=26 mult=26 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ 26 parallel tiles, the base leg is built from the trim unit's tile
-xpbu nb vbp VDD VDD sky130_fd_pr__pfet_01v8 w=3.2 l=8.4 m=2 mult=2 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ two units trim the base to 84 units
+xpbu nb vbp VDD VDD sky130_fd_pr__pfet_01v8 w=3.33 l=8.4 m=2 mult=2 ad=0.9657 as=0.9657 pd=7.24 ps=7.24 $ two units trim the base to 84 units
 xpbc ITAIL vbp nb VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=85 mult=85 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cascode, one finger per 0.4 uA
 
 * injection base leg
 xpi ni vbp VDD VDD sky130_fd_pr__pfet_01v8 w=3.2 l=2.8 m=5 mult=5 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ five tiles
-xpiu ni vbp VDD VDD sky130_fd_pr__pfet_01v8 w=3.2 l=8.4 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ one unit
-xpisa xpis_0 vbp VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=5.2 m=2 mult=2 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ slice
-xpisb xpis_1 vbp xpis_0 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=5.2 m=2 mult=2 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ slice
-xpisc ni vbp xpis_1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=5.2 m=2 mult=2 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ slice
+xpiu ni vbp VDD VDD sky130_fd_pr__pfet_01v8 w=3.33 l=8.4 ad=0.9657 as=0.9657 pd=7.24 ps=7.24 $ one unit
+xpisa pis_0 vbp VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=5.2 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ two slices
+xpisb pis_1 vbp pis_0 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=5.2 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ two slices
+xpisc ni vbp pis_1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=5.2 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ two slices, a fifth of the base in all
 xpic IINJ vbp ni VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=17 mult=17 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cascode, one finger per 0.4 uA
 
 * trim bit 0
-xpt0 ut0 vbp VDD VDD sky130_fd_pr__pfet_01v8 w=3.2 l=8.4 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ 1 unit of 0.4 uA, one 27 um2 device each
+xpt0 ut0 vbp VDD VDD sky130_fd_pr__pfet_01v8 w=3.33 l=8.4 ad=0.9657 as=0.9657 pd=7.24 ps=7.24 $ one unit of 0.4 uA, a single 28 um2 device in the kit's 8 to 20 um length bin
 xkt0 ITAIL cg0 ut0 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cascode, switched by its gate
-xps0a xps0_0 vbp VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=5.2 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ slice
-xps0b xps0_1 vbp xps0_0 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=5.2 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ slice
-xps0c us0 vbp xps0_1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=5.2 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ slice
+xps0a ps0_0 vbp VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=5.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ injection slice
+xps0b ps0_1 vbp ps0_0 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=5.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ injection slice
+xps0c us0 vbp ps0_1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=5.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ injection slice, three narrow devices give a fifth of a unit
 xks0 IINJ cg0 us0 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slice cascode
+* The gate switch needs no power-down term, because vbp itself is pulled to VDD in power-down and
+* holds every leg off whatever the bit.
 xncg0 cg0 TRIM0 vbp VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes vbp when the bit is set
 xpcg0 cg0 TRIM0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ turns the leg off
 
 * trim bit 1
-xpt1 ut1 vbp VDD VDD sky130_fd_pr__pfet_01v8 w=3.2 l=8.4 m=2 mult=2 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ 2 units of 0.4 uA, one 27 um2 device each
+xpt1 ut1 vbp VDD VDD sky130_fd_pr__pfet_01v8 w=3.33 l=8.4 m=2 mult=2 ad=0.9657 as=0.9657 pd=7.24 ps=7.24 $ 2 units of 0.4 uA
 xkt1 ITAIL cg1 ut1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cascode, switched by its gate
-xps1a xps1_0 vbp VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=5.2 m=2 mult=2 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ slice
-xps1b xps1_1 vbp xps1_0 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=5.2 m=2 mult=2 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ slice
-xps1c us1 vbp xps1_1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=5.2 m=2 mult=2 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ slice
+xps1a ps1_0 vbp VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=5.2 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ injection slice
+xps1b ps1_1 vbp ps1_0 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=5.2 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ injection slice
+xps1c us1 vbp ps1_1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=5.2 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ injection slice, three narrow devices give a fifth of a unit
 xks1 IINJ cg1 us1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slice cascode
 xncg1 cg1 TRIM1 vbp VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes vbp when the bit is set
 xpcg1 cg1 TRIM1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ turns the leg off
 
 * trim bit 2
-xpt2 ut2 vbp VDD VDD sky130_fd_pr__pfet_01v8 w=3.2 l=8.4 m=4 mult=4 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ 4 units of 0.4 uA, one 27 um2 device each
+xpt2 ut2 vbp VDD VDD sky130_fd_pr__pfet_01v8 w=3.33 l=8.4 m=4 mult=4 ad=0.9657 as=0.9657 pd=7.24 ps=7.24 $ 4 units of 0.4 uA
 xkt2 ITAIL cg2 ut2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=4 mult=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cascode, switched by its gate
-xps2a xps2_0 vbp VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=5.2 m=4 mult=4 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ slice
-xps2b xps2_1 vbp xps2_0 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=5.2 m=4 mult=4 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ slice
-xps2c us2 vbp xps2_1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=5.2 m=4 mult=4 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ slice
+xps2a ps2_0 vbp VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=5.2 m=4 mult=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ injection slice
+xps2b ps2_1 vbp ps2_0 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=5.2 m=4 mult=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ injection slice
+xps2c us2 vbp ps2_1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=5.2 m=4 mult=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ injection slice, three narrow devices give a fifth of a unit
 xks2 IINJ cg2 us2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=4 mult=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slice cascode
 xncg2 cg2 TRIM2 vbp VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes vbp when the bit is set
 xpcg2 cg2 TRIM2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ turns the leg off
 
 * trim bit 3
-xpt3 ut3 vbp VDD VDD sky130_fd_pr__pfet_01v8 w=3.2 l=8.4 m=8 mult=8 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ 8 units of 0.4 uA, one 27 um2 device each
+xpt3 ut3 vbp VDD VDD sky130_fd_pr__pfet_01v8 w=3.33 l=8.4 m=8 mult=8 ad=0.9657 as=0.9657 pd=7.24 ps=7.24 $ 8 units of 0.4 uA
 xkt3 ITAIL cg3 ut3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=8 mult=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cascode, switched by its gate
-xps3a xps3_0 vbp VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=5.2 m=8 mult=8 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ slice
-xps3b xps3_1 vbp xps3_0 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=5.2 m=8 mult=8 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ slice
-xps3c us3 vbp xps3_1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=5.2 m=8 mult=8 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ slice
+xps3a ps3_0 vbp VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=5.2 m=8 mult=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ injection slice
+xps3b ps3_1 vbp ps3_0 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=5.2 m=8 mult=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ injection slice
+xps3c us3 vbp ps3_1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=5.2 m=8 mult=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ injection slice, three narrow devices give a fifth of a unit
 xks3 IINJ cg3 us3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=8 mult=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slice cascode
 xncg3 cg3 TRIM3 vbp VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes vbp when the bit is set
 xpcg3 cg3 TRIM3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ turns the leg off
 
 * trim bit 4
-xpt4 ut4 vbp VDD VDD sky130_fd_pr__pfet_01v8 w=3.2 l=8.4 m=16 mult=16 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ 16 units of 0.4 uA, one 27 um2 device each
+xpt4 ut4 vbp VDD VDD sky130_fd_pr__pfet_01v8 w=3.33 l=8.4 m=16 mult=16 ad=0.9657 as=0.9657 pd=7.24 ps=7.24 $ 16 units of 0.4 uA
 xkt4 ITAIL cg4 ut4 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=16 mult=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cascode, switched by its gate
-xps4a xps4_0 vbp VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=5.2 m=16 mult=16 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ slice
-xps4b xps4_1 vbp xps4_0 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=5.2 m=16 mult=16 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ slice
-xps4c us4 vbp xps4_1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=5.2 m=16 mult=16 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ slice
+xps4a ps4_0 vbp VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=5.2 m=16 mult=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ injection slice
+xps4b ps4_1 vbp ps4_0 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=5.2 m=16 mult=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ injection slice
+xps4c us4 vbp ps4_1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=5.2 m=16 mult=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ injection slice, three narrow devices give a fifth of a unit
 xks4 IINJ cg4 us4 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=16 mult=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slice cascode
 xncg4 cg4 TRIM4 vbp VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes vbp when the bit is set
 xpcg4 cg4 TRIM4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ turns the leg off
@@ -158,7 +160,7 @@ xnbstb boost PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218
 xibstp boostb boost VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long channel keeps leakage low in power-down
 xibstn boostb boost VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long channel keeps leakage low in power-down
 xpr2 r2 pdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ precharge in power-down
-xc2 r2 VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ about 72 fF, ready follows the end of the restart
+xc2 r2 VSS sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2 $ about 77 fF, ready follows the end of the restart
 xnr2 yt2 vbt sd2 VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half tile
 xnr2s sd2 pdb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ triode degeneration
 xnr2c r2 vbnc yt2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cascode
@@ -203,6 +205,18 @@ cwire_nb nb VSS 2f
 cwire_ITAIL ITAIL VSS 5f
 cwire_ni ni VSS 1f
 cwire_IINJ IINJ VSS 5f
+cwire_pis_0 pis_0 VSS 1f
+cwire_pis_1 pis_1 VSS 1f
+cwire_ps0_0 ps0_0 VSS 1f
+cwire_ps0_1 ps0_1 VSS 1f
+cwire_ps1_0 ps1_0 VSS 1f
+cwire_ps1_1 ps1_1 VSS 1f
+cwire_ps2_0 ps2_0 VSS 1f
+cwire_ps2_1 ps2_1 VSS 1f
+cwire_ps3_0 ps3_0 VSS 1f
+cwire_ps3_1 ps3_1 VSS 1f
+cwire_ps4_0 ps4_0 VSS 1f
+cwire_ps4_1 ps4_1 VSS 1f
 cwire_ut0 ut0 VSS 1f
 cwire_cg0 cg0 VSS 2f
 cwire_us0 us0 VSS 1f

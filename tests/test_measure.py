@@ -359,7 +359,27 @@ class Frequencies(Folder):
             self.assertAlmostEqual(figures["max_step_pct"], expected, delta=0.002)
             self.assertAlmostEqual(figures["f_code0_mhz"], 13.5, delta=0.001)
             self.assertAlmostEqual(figures["f_code31_mhz"], frequency_of(31) / 1e6, delta=0.001)
+            self.assertAlmostEqual(figures["f_code2_mhz"], frequency_of(2) / 1e6, delta=0.001)
+            self.assertAlmostEqual(figures["f_code29_mhz"], frequency_of(29) / 1e6, delta=0.001)
             self.assertAlmostEqual(figures["untrimmed_error_pct"], 100.0 * abs(frequency_of(16) - 16e6) / 16e6, delta=0.002)
+
+    def test_dac_spare_codes_are_not_their_neighbours(self):
+        def frequency_of(code):
+            return 13.0e6 + 0.1e6 * code + (0.05e6 if code in (2, 29) else 0.0)
+        signals, end = self.dac_signals(frequency_of)
+        self.write("dac.raw", signals, end, 2e-9)
+        figures = measure.dac(self.folder, VDD)
+        self.assertAlmostEqual(figures["f_code2_mhz"], 13.25, delta=0.001)
+        self.assertAlmostEqual(figures["f_code29_mhz"], 15.95, delta=0.001)
+
+    def test_dac_missing_code_fails(self):
+        def frequency_of(code):
+            return 13.5e6 * (1 + 0.011 * code)
+        signals, end = self.dac_signals(frequency_of)
+        signals["v(trim1)"] = [(0.0, 0.0)]
+        self.write("dac.raw", signals, end, 2e-9)
+        with self.assertRaises(measure.MeasureError):
+            measure.dac(self.folder, VDD)
 
     def test_dac_backward_step(self):
         def frequency_of(code):
