@@ -55,9 +55,10 @@ MISMATCH_DIR := $(BUILD)/mismatch_corners
 MISMATCH_FIGURES := f_code0_mhz f_code2_mhz f_code29_mhz f_code31_mhz max_step_pct
 
 mismatch-corners:
-	signoff sim $(CONFIG) dac --corner ss_cold,ff_hot --samples 10 -j 3 --out $(MISMATCH_DIR)
 	@rm -f $(MISMATCH_DIR)/samples.txt
-	@for run in $(MISMATCH_DIR)/spec/dac/*_sample_*; do \
+	@status=0; \
+	signoff sim $(CONFIG) dac --corner ss_cold,ff_hot --samples 10 -j 3 --out $(MISMATCH_DIR) || status=1; \
+	for run in $(MISMATCH_DIR)/spec/dac/*_sample_*; do \
 		line=$$(basename $$run); \
 		for name in $(MISMATCH_FIGURES); do \
 			value=$$(sed -n "s/^$$name = //p" $$run/post.log); \
@@ -65,10 +66,11 @@ mismatch-corners:
 			line="$$line $$value"; \
 		done; \
 		echo "$$line" >> $(MISMATCH_DIR)/samples.txt; \
-	done
-	@test -s $(MISMATCH_DIR)/samples.txt
-	@echo "run $(MISMATCH_FIGURES)"
-	@sort -V $(MISMATCH_DIR)/samples.txt
+	done; \
+	test -s $(MISMATCH_DIR)/samples.txt || exit 1; \
+	echo "run $(MISMATCH_FIGURES)"; \
+	sort -V $(MISMATCH_DIR)/samples.txt; \
+	exit $$status
 
 clean:
 	rm -rf $(BUILD)

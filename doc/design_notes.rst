@@ -215,3 +215,264 @@ PD set ("multiple asynchronous loads"). The abort flag now has one asynchronous 
 or the reset. The cosimulation build named its library after a hidden file when given only .sv
 sources, because vlnggen takes the output name from the first argument ending in .v, so the build
 links the wrapper under a .v name and tells Verilator that .v files are SystemVerilog.
+
+Trim range against mismatch
+---------------------------
+
+Ten mismatch samples of the dac bench at tt moved f(code 16) from -8.7% to +4.6% (sigma 3.8%), and
+at ss, -40 C four of them left f(code 31) below 16 MHz. The spread was split by operating points of
+the tail_dac bench at code 16 and tt, shifting each device's threshold by 10 mV and weighting the
+tail current's change by the kit's threshold sigma for that device. Within the macro the input
+diode (one 2 um by 2 um tile) gives 2.1%, the seven reference sinks 0.9%, the PMOS reference diode
+0.6% and the base leg 0.4%, 2.4% in all. The bench's own IBIAS mirror, a pair of 8 um2 PMOS
+devices, adds about 2.9%, so more than half of the measured spread is the bias source and not the
+macro. The tail_dac bench now feeds IBIAS from a 128 um2 pair, which holds the source to about
+0.6% sigma, so that its samples show the tail DAC itself. With it, ten samples at tt read a tail
+current sigma of 1.3% at code 16, below the 2.4% that the sensitivities give, which shows how
+loosely ten samples pin a sigma.
+
+An NMOS tile of 2 um by 6 um at the same current brings the macro's share to about 0.95%, and ten
+samples with a 512 um2 bench pair read 0.73% for the tail current at code 16. It was not kept. Its gate line carries about 1.7 times the charge, and the restart lands vbn by sharing a
+capacitor charged to VDD, so the landing moves with the supply. With only IBIAS to finish the
+settling, the tail was at least 4.6% off at its worst corner when BIAS_READY rose, for every size
+of the sharing capacitor and of the restart branch that was tried. A 2 um by 8 um tile also pushed the
+input switch to its threshold at ss, -40 C, where it took the bench source out of compliance. The
+mismatch row of the plan stays open until the restart lands vbn independently of the supply.
+
+Tail current against the supply
+-------------------------------
+
+The tail current moved 0.37% from 1.62 V to 1.98 V at ss, -40 C, against the 0.3% row. The NMOS
+mirror drains sat only 78 mV above saturation there, so the small movement of vbnc with the supply
+reached the reference current. The vbnc diode is now 9 um long instead of 6 um, which lifts the
+drains to 131 mV above saturation at ss, -40 C and leaves the cascodes 52 mV. The change is 0.21%
+at tt, 0.29% at ss, -40 C and 0.20% at ff, 85 C. The sixteen diodes that hold vbnc during the
+restart keep their 6 um length, because 9 um copies left the tail 3.6% off at bias-ready.
+
+Tail error at bias-ready
+------------------------
+
+The tail current was 1.33% off its final value at ss, -40 C and 1.43% at ff, 85 C when BIAS_READY
+rose. During the restart the boost sinks' gate line followed vbn through a 0.84 um switch, which
+lagged by several millivolts at ss, -40 C, so the boost branch pulled vbp low and the tail ran 5 to
+7% high for 100 ns. The switch is now 1.6 um wide with a 0.8 um dummy, and the ready ramp's
+capacitor grows from 6 um to 6.2 um square so that BIAS_READY follows the settling at tt. The error
+is 0.64% at tt, 0.20% at ss, -40 C and 0.56% at ff, 85 C.
+
+Tail legs as single devices
+---------------------------
+
+Each 0.4 uA unit was a stack of three 3.2 um by 2.8 um tiles and each injection slice a stack of
+five 0.42 um by 2.8 um tiles, which made 165 MOS devices in the tail DAC. Each stack is now one
+3.33 um by 8.4 um device, inside the kit's 8 to 20 um length bin, and 3.33 um restores the step at
+tt that 3.2 um left 4% short. A single 0.42 um by 14 um slice ran 11% high against its leg at
+ss, -40 C and two 7 um devices 7.6%, so each slice is three 0.42 um by 5.2 um devices, within
+1.8 to 2.5% of a fifth of its leg over the corners. The gate switches lost their power-down pair,
+because vbp is pulled to VDD in power-down and holds every leg off. The device count fell from 165
+to 129. The merged units track the base leg's 2.8 um tiles less closely: the code 0 step is
+1.14% at ff, 85 C, 1.17% at tt and 1.20% at ss, -40 C, against 1.17 to 1.19% before. The unit
+sigma over ten samples at tt fell from 1.34% to 0.98%, which meets the 1% row only just, and the
+threshold sensitivities give 1.2% for the true sigma.
+
+Wake time
+---------
+
+The wake bench took 391 ns at ss, -40 C against the 400 ns row, and the bias-ready timer alone
+took about 349 ns there. With the changes above the wake takes 282 ns at tt, 368 ns at ss, -40 C
+and 228 ns at ff, 85 C. The timeline below comes from the wake bench's deck at the code that its
+search found at each corner (15, 26 and 3), with the gate line and BIAS_READY saved. Times are
+from PD falling, and the first edge crosses half and 90% of the supply within 0.5 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VBP within 2 mV of its final value
+     - BIAS_READY
+     - First OUT edge
+   * - tt
+     - 227 ns
+     - 249 ns
+     - 280 ns
+   * - ss, -40 C
+     - 245 ns
+     - 337 ns
+     - 368 ns
+   * - ff, 85 C
+     - 178 ns
+     - 197 ns
+     - 228 ns
+
+The 300 ns aim is not met at ss, -40 C. There the shared capacitor lands vbn about 50 mV below
+its final value in the tail_dac_wake bench, because its charge follows the 1.62 V supply, so vbnc rises only about 120 ns
+after PD falls, and the ready ramps cannot start before vbnc is up. Pulling vbq down while vbp
+slews brought BIAS_READY to 267 ns at ss, -40 C but left the tail 2.4 to 8% off at bias-ready,
+so it was not kept. A landing of vbn that does not follow the supply would shorten this phase and
+would also let the larger NMOS tile of the mismatch note be used.
+
+Simulation cost of the tail DAC
+-------------------------------
+
+The free-running macro at code 16 and tt over 3.2 us (with ngspice's `rusage all`) took 23.3 s of
+analysis with the 165-device tail DAC and 21.7 s with the 129-device one, 7.3 and 6.8 CPU seconds
+per simulated microsecond. Device loading fell from 0.48 ms to 0.44 ms per Newton iteration, and
+the iteration count is unchanged within 3%. The saving is smaller than the device count suggests,
+because the remaining restart, timer and switch devices are evaluated at every iteration whether
+or not they move.
+
+Trim range over the corners with mismatch
+-----------------------------------------
+
+The codes must bracket 16 MHz with two codes to spare in every mismatch sample: f(code 2) at most
+16 MHz at ff, 85 C and f(code 29) at least 16 MHz at ss, -40 C, and a further 3% there for the
+capacitance that the extracted core will add. `make mismatch-corners` runs the dac bench at both
+corners with its ten fixed-seed samples (about 40 CPU minutes, outside CI). The table below is
+from one such run on the schematic, with the benches' own IBIAS mirror. Sample n draws the same
+device offsets at both corners. Frequencies are in MHz, and the step is the largest free-running
+frequency step between adjacent codes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - ss, -40 C: f(0)
+     - f(2)
+     - f(29)
+     - f(31)
+     - step
+     - ff, 85 C: f(0)
+     - f(2)
+     - f(29)
+     - f(31)
+     - step
+   * - 1
+     - 13.31
+     - 13.59
+     - 17.37
+     - 17.65
+     - 1.059%
+     - 16.26
+     - 16.60
+     - 20.88
+     - 21.20
+     - 1.088%
+   * - 2
+     - 12.08
+     - 12.35
+     - 15.82
+     - 16.06
+     - 1.110%
+     - 15.03
+     - 15.34
+     - 19.31
+     - 19.59
+     - 1.039%
+   * - 3
+     - 12.64
+     - 12.92
+     - 16.57
+     - 16.84
+     - 1.132%
+     - 15.57
+     - 15.89
+     - 20.05
+     - 20.35
+     - 1.056%
+   * - 4
+     - 12.35
+     - 12.61
+     - 16.16
+     - 16.42
+     - 1.087%
+     - 15.31
+     - 15.61
+     - 19.68
+     - 19.97
+     - 1.062%
+   * - 5
+     - 12.69
+     - 12.97
+     - 16.64
+     - 16.90
+     - 1.118%
+     - 15.70
+     - 16.03
+     - 20.21
+     - 20.51
+     - 1.082%
+   * - 6
+     - 11.82
+     - 12.07
+     - 15.46
+     - 15.70
+     - 1.164%
+     - 14.76
+     - 15.06
+     - 18.97
+     - 19.25
+     - 1.059%
+   * - 7
+     - 12.38
+     - 12.65
+     - 16.21
+     - 16.47
+     - 1.152%
+     - 15.35
+     - 15.66
+     - 19.74
+     - 20.03
+     - 1.049%
+   * - 8
+     - 11.32
+     - 11.57
+     - 14.82
+     - 15.06
+     - 1.118%
+     - 14.24
+     - 14.53
+     - 18.30
+     - 18.58
+     - 1.038%
+   * - 9
+     - 12.59
+     - 12.88
+     - 16.50
+     - 16.78
+     - 1.275%
+     - 15.56
+     - 15.88
+     - 20.01
+     - 20.31
+     - 1.023%
+   * - 10
+     - 12.62
+     - 12.90
+     - 16.53
+     - 16.78
+     - 1.136%
+     - 15.58
+     - 15.90
+     - 20.04
+     - 20.34
+     - 1.063%
+
+Without mismatch f(code 29) is 16.40 MHz at ss, -40 C and f(code 2) is 15.80 MHz at ff, 85 C, so
+the spare codes hold by 2.5% and 1.2%, but with the 3% allowance code 29 at ss, -40 C would read
+15.91 MHz. The range therefore covers the corners and the allowance with about 0.6% to spare in
+all, before any mismatch. Over the samples f(code 16) has a sigma of 4.3% at ss, -40 C and 3.6% at
+ff, 85 C, of which about 2.9% is the bench's IBIAS mirror and about 2.4% the macro. Code 29 reads
+below 16 MHz at ss, -40 C in samples 2, 6 and 8 (down to 14.82 MHz), and code 2 reads above 16 MHz
+at ff, 85 C in samples 1 and 5 (up to 16.60 MHz). The range was not re-centred, because no centre
+passes with this spread.
+
+Two changes are needed together. The frequency's mismatch sigma must come down to about 1% (see
+the mismatch note), and the range must grow by about 4%. The step limit applies to the relative
+step, which here falls from 1.08% at code 0 to as little as 0.73% higher up at ss, -40 C, because
+every code adds the same current. Legs sized so that every code adds the same fraction of the current before
+it would hold 1.08% at every code and widen code 2 to code 29 from a ratio of 1.28 to 1.34. That is
+a change to the binary weighting of the plan and is not made here.
+
+In sample 9 at ss, -40 C the period was still settling 0.5 us after wake (from 81.6 ns to 79.4 ns),
+so code 0 read low and its step 1.275%, above the 1.2% row. The cause within the restart was not
+traced. The tail error at bias-ready is judged without mismatch, so its row does not see such a
+sample.
