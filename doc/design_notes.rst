@@ -225,19 +225,20 @@ the tail_dac bench at code 16 and tt, shifting each device's threshold by 10 mV 
 tail current's change by the kit's threshold sigma for that device. Within the macro the input
 diode (one 2 um by 2 um tile) gives 2.1%, the seven reference sinks 0.9%, the PMOS reference diode
 0.6% and the base leg 0.4%, 2.4% in all. The bench's own IBIAS mirror, a pair of 8 um2 PMOS
-devices, adds about 2.9%, so more than half of the measured spread is the bias source and not the
-macro. The tail_dac bench now feeds IBIAS from a 128 um2 pair, which holds the source to about
-0.6% sigma, so that its samples show the tail DAC itself. With it, ten samples at tt read a tail
-current sigma of 1.3% at code 16, below the 2.4% that the sensitivities give, which shows how
-loosely ten samples pin a sigma.
+devices, adds about 2.9%, so the bias source and not the macro is the larger share of the
+measured spread. The tail_dac bench now feeds IBIAS from a 128 um2 pair, which holds the source to about 0.6%
+sigma, so that its samples show the tail DAC itself. With it, ten samples at tt read a tail current
+sigma of 1.3% at code 16, below the 2.4% that the sensitivities give, which shows how loosely ten
+samples pin a sigma.
 
 An NMOS tile of 2 um by 6 um at the same current brings the macro's share to about 0.95%, and ten
-samples with a 512 um2 bench pair read 0.73% for the tail current at code 16. It was not kept. Its gate line carries about 1.7 times the charge, and the restart lands vbn by sharing a
-capacitor charged to VDD, so the landing moves with the supply. With only IBIAS to finish the
-settling, the tail was at least 4.6% off at its worst corner when BIAS_READY rose, for every size
-of the sharing capacitor and of the restart branch that was tried. A 2 um by 8 um tile also pushed the
-input switch to its threshold at ss, -40 C, where it took the bench source out of compliance. The
-mismatch row of the plan stays open until the restart lands vbn independently of the supply.
+samples with a 512 um2 bench pair read 0.73% for the tail current at code 16. It was not kept. Its
+gate line carries about 1.7 times the charge, and the restart lands vbn by sharing a capacitor
+charged to VDD, so the landing moves with the supply. With only IBIAS to finish the settling, the
+tail was at least 4.6% off at its worst corner when BIAS_READY rose, for every size of the sharing
+capacitor and of the restart branch that was tried. A 2 um by 8 um tile also pushed the input
+switch to its threshold at ss, -40 C, where it took the bench source out of compliance. The
+mismatch target of about 1% stays open until the restart lands vbn independently of the supply.
 
 Tail current against the supply
 -------------------------------
@@ -265,23 +266,23 @@ Tail legs as single devices
 Each 0.4 uA unit was a stack of three 3.2 um by 2.8 um tiles and each injection slice a stack of
 five 0.42 um by 2.8 um tiles, which made 165 MOS devices in the tail DAC. Each stack is now one
 3.33 um by 8.4 um device, inside the kit's 8 to 20 um length bin, and 3.33 um restores the step at
-tt that 3.2 um left 4% short. A single 0.42 um by 14 um slice ran 11% high against its leg at
-ss, -40 C and two 7 um devices 7.6%, so each slice is three 0.42 um by 5.2 um devices, within
-1.8 to 2.5% of a fifth of its leg over the corners. The gate switches lost their power-down pair,
-because vbp is pulled to VDD in power-down and holds every leg off. The device count fell from 165
-to 129. The merged units track the base leg's 2.8 um tiles less closely: the code 0 step is
-1.14% at ff, 85 C, 1.17% at tt and 1.20% at ss, -40 C, against 1.17 to 1.19% before. The unit
-sigma over ten samples at tt fell from 1.34% to 0.98%, which meets the 1% row only just, and the
-threshold sensitivities give 1.2% for the true sigma.
+tt that 3.2 um left 4% short. A single 0.42 um by 14 um slice ran 11% high against its leg at ss,
+-40 C and two 7 um devices 7.6%, so each slice is three 0.42 um by 5.2 um devices, within 1.8 to
+2.5% of a fifth of its leg over the corners. The gate switches lost their power-down pair, because
+vbp is pulled to VDD in power-down and holds every leg off. The device count fell from 165 to 129.
+The merged units track the base leg's 2.8 um tiles less closely: the code 0 step is 1.14% at ff, 85
+C, 1.17% at tt and 1.20% at ss, -40 C, against 1.17 to 1.19% before. The unit sigma over ten
+samples at tt fell from 1.34% to 0.98%, which meets the 1% row only just, and the threshold
+sensitivities give 1.2% for the true sigma.
 
 Wake time
 ---------
 
-The wake bench took 391 ns at ss, -40 C against the 400 ns row, and the bias-ready timer alone
-took about 349 ns there. With the changes above the wake takes 282 ns at tt, 368 ns at ss, -40 C
-and 228 ns at ff, 85 C. The timeline below comes from the wake bench's deck at the code that its
-search found at each corner (15, 26 and 3), with the gate line and BIAS_READY saved. Times are
-from PD falling, and the first edge crosses half and 90% of the supply within 0.5 ns.
+The wake bench took 391 ns at ss, -40 C against the 400 ns row, and the bias-ready timer alone took
+about 349 ns there. With the changes above the wake takes 282 ns at tt, 368 ns at ss, -40 C and 228
+ns at ff, 85 C. The timeline below comes from the wake bench's deck at the code that its search
+found at each corner (15, 26 and 3), with the gate line and BIAS_READY saved. Times are from PD
+falling, and the first edge crosses half and 90% of the supply within 0.5 ns.
 
 .. list-table::
    :header-rows: 1
@@ -303,12 +304,12 @@ from PD falling, and the first edge crosses half and 90% of the supply within 0.
      - 197 ns
      - 228 ns
 
-The 300 ns aim is not met at ss, -40 C. There the shared capacitor lands vbn about 50 mV below
-its final value in the tail_dac_wake bench, because its charge follows the 1.62 V supply, so vbnc rises only about 120 ns
-after PD falls, and the ready ramps cannot start before vbnc is up. Pulling vbq down while vbp
-slews brought BIAS_READY to 267 ns at ss, -40 C but left the tail 2.4 to 8% off at bias-ready,
-so it was not kept. A landing of vbn that does not follow the supply would shorten this phase and
-would also let the larger NMOS tile of the mismatch note be used.
+The 300 ns aim is not met at ss, -40 C. There the shared capacitor lands vbn about 50 mV below its
+final value in the tail_dac_wake bench, because its charge follows the 1.62 V supply, so vbnc rises
+only about 120 ns after PD falls, and the ready ramps cannot start before vbnc is up. Pulling vbq
+down while vbp slews brought BIAS_READY to 267 ns at ss, -40 C but left the tail 2.4 to 8% off at
+bias-ready, so it was not kept. A landing of vbn that does not follow the supply would shorten this
+phase and would also let the larger NMOS tile of the mismatch note be used.
 
 Simulation cost of the tail DAC
 -------------------------------
@@ -317,8 +318,8 @@ The free-running macro at code 16 and tt over 3.2 us (with ngspice's `rusage all
 analysis with the 165-device tail DAC and 21.7 s with the 129-device one, 7.3 and 6.8 CPU seconds
 per simulated microsecond. Device loading fell from 0.48 ms to 0.44 ms per Newton iteration, and
 the iteration count is unchanged within 3%. The saving is smaller than the device count suggests,
-because the remaining restart, timer and switch devices are evaluated at every iteration whether
-or not they move.
+because the remaining restart, timer and switch devices are evaluated at every iteration whether or
+not they move.
 
 Trim range over the corners with mismatch
 -----------------------------------------
@@ -326,10 +327,10 @@ Trim range over the corners with mismatch
 The codes must bracket 16 MHz with two codes to spare in every mismatch sample: f(code 2) at most
 16 MHz at ff, 85 C and f(code 29) at least 16 MHz at ss, -40 C, and a further 3% there for the
 capacitance that the extracted core will add. `make mismatch-corners` runs the dac bench at both
-corners with its ten fixed-seed samples (about 40 CPU minutes, outside CI). The table below is
-from one such run on the schematic, with the benches' own IBIAS mirror. Sample n draws the same
-device offsets at both corners. Frequencies are in MHz, and the step is the largest free-running
-frequency step between adjacent codes.
+corners with its ten fixed-seed samples (about 40 CPU minutes, outside CI). The table below is from
+one such run on the schematic, with the benches' own IBIAS mirror. Sample n draws the same device
+offsets at both corners. Frequencies are in MHz, and the step is the largest free-running frequency
+step between adjacent codes.
 
 .. list-table::
    :header-rows: 1
@@ -465,12 +466,12 @@ below 16 MHz at ss, -40 C in samples 2, 6 and 8 (down to 14.82 MHz), and code 2 
 at ff, 85 C in samples 1 and 5 (up to 16.60 MHz). The range was not re-centred, because no centre
 passes with this spread.
 
-Two changes are needed together. The frequency's mismatch sigma must come down to about 1% (see
-the mismatch note), and the range must grow by about 4%. The step limit applies to the relative
-step, which here falls from 1.08% at code 0 to as little as 0.73% higher up at ss, -40 C, because
-every code adds the same current. Legs sized so that every code adds the same fraction of the current before
-it would hold 1.08% at every code and widen code 2 to code 29 from a ratio of 1.28 to 1.34. That is
-a change to the binary weighting of the plan and is not made here.
+Two changes are needed together. The frequency's mismatch sigma must come down to about 1% (see the
+mismatch note), and the range must grow by about 4%. The step limit applies to the relative step,
+which here falls from 1.08% at code 0 to as little as 0.73% higher up at ss, -40 C, because every
+code adds the same current. Legs sized so that every code adds the same fraction of the current
+before it would hold 1.08% at every code and widen code 2 to code 29 from a ratio of 1.28 to 1.34.
+That is a change to the binary weighting of the plan and is not made here.
 
 In sample 9 at ss, -40 C the period was still settling 0.5 us after wake (from 81.6 ns to 79.4 ns),
 so code 0 read low and its step 1.275%, above the 1.2% row. The cause within the restart was not
