@@ -8,7 +8,7 @@ CONFIG := signoff/assilo.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all cosim lint logic-test unit demo test clean
+.PHONY: all cosim lint logic-test unit demo crossings test clean
 
 all: cosim
 
@@ -40,8 +40,34 @@ logic-test: $(LOGIC_TEST)
 unit:
 	$(PYTHON) -m unittest discover -s tests -p "test_*.py"
 
+# ngspice writes its progress line only when the run ends, so the demo reports the minutes spent
+# against the expected total every 30 s, for at most four hours, and then waits for the run.
+DEMO_DIR := $(BUILD)/demo
+DEMO_UPDATES := 480
+DEMO_STOP := $(shell awk '$$1 == "tran" {print $$3}' benches/system.sp)
+DEMO_MINUTES := 25
+
 demo: cosim
-	signoff sim $(CONFIG) system --corner tt --samples 0
+	@echo "system bench at tt: $(DEMO_STOP)s of the whole circuit, about $(DEMO_MINUTES) minutes on one idle core"
+	@rm -rf $(DEMO_DIR); mkdir -p $(DEMO_DIR); start=$$(date +%s); \
+	signoff sim $(CONFIG) system --corner tt --samples 0 --out $(DEMO_DIR) > $(DEMO_DIR).log 2>&1 & run=$$!; \
+	for update in $$(seq $(DEMO_UPDATES)); do \
+		sleep 30; kill -0 $$run 2>/dev/null || break; \
+		echo "running for $$(( ($$(date +%s) - start) / 60 )) of about $(DEMO_MINUTES) minutes"; \
+	done; \
+	wait $$run; status=$$?; cat $(DEMO_DIR).log; \
+	echo "demo took $$(( ($$(date +%s) - start) / 60 )) minutes"; exit $$status
+
+# Each block's shortest bench at the crossings of the supply, temperature and passive ranges,
+# outside CI. The figures land in $(BUILD)/crossings/spec/table.md and values.csv.
+CROSSINGS_CONFIG := crossings/assilo_crossings.toml
+CROSSINGS_CORNERS := ss_cold_high,ff_hot_low,ss_passives_low,ff_passives_high
+CROSSINGS_BENCHES := comparator tail_dac tail_dac_wake powerdown wake pushing lock
+CROSSINGS_JOBS ?= 3
+
+crossings:
+	signoff sim $(CROSSINGS_CONFIG) $(CROSSINGS_BENCHES) --corner $(CROSSINGS_CORNERS) --samples 0 \
+		-j $(CROSSINGS_JOBS) --out $(BUILD)/crossings
 
 test: cosim lint logic-test unit
 	@status=0; \

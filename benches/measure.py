@@ -339,11 +339,27 @@ def last_reference_cycles(time, plot, vdd, cycles):
     return edges[-cycles - 1], edges[-1]
 
 
-def powerdown(folder, vdd, cycles=10):
+def powerdown(folder, vdd, cycles=10, settle=1e-6, drift=0.1, running_edges=16):
     plot = run_file(folder, "powerdown.raw")
     time = vector(plot, "time")
+    rises = crossings(time, vector(plot, "v(pd)"), vdd / 2, "rise")
+    if not rises:
+        raise MeasureError("PD never rose")
+    sleep = rises[-1]
+    before = [edge for edge in crossings(time, vector(plot, "v(out)"), vdd / 2, "rise") if edge < sleep]
+    if len(before) < running_edges:
+        raise MeasureError(f"{len(before)} output edges before power-down, {running_edges} needed")
+
     begin, end = last_reference_cycles(time, plot, vdd, cycles)
+    if begin < sleep + settle:
+        raise MeasureError(f"the current is read {(begin - sleep) * 1e9:.0f} ns after PD rose, {settle * 1e9:.0f} ns needed")
     current = window_average(time, vector(plot, "i(vmacro)"), begin, end)
+
+    # the current must have settled: the window before the last one may differ by a tenth at most
+    earlier_begin, _ = last_reference_cycles(time, plot, vdd, 2 * cycles)
+    earlier = window_average(time, vector(plot, "i(vmacro)"), earlier_begin, begin)
+    if earlier_begin < sleep or abs(earlier - current) > drift * abs(current):
+        raise MeasureError(f"the current still moves: {abs(earlier) * 1e9:.3g} nA, then {abs(current) * 1e9:.3g} nA")
     return {
         "current_na": abs(current) * 1e9,
         "out_mv": window_peak(time, vector(plot, "v(out)"), begin, end) * 1e3,

@@ -3,8 +3,15 @@ ASSILO power-down current with the reference running
 .include ../spice/assilo.spice
 .include fixture.inc
 
+* The macro wakes at 0.1 us with the searched code, locks to 16.6 MHz with injection enabled, and
+* PD rises again at 2.6 us, so every latch and gate line enters power-down from its running state.
+* Stack nodes of the tail legs are left above VDD by the gate lines' pull-up and leak back for
+* several microseconds, so the current is read over the last ten reference cycles, 6 us later.
 .param tcode=16
+.param reference=1
 .param fref=16.6e6
+.param injection=0
+.param sleep=2.6u
 .csparam half={vdd/2}
 
 * supplies and bias
@@ -16,25 +23,29 @@ vvref vref_source 0 {vref}
 rvref vref_source vref 2k
 
 * reference, enable and power-down
-vref refs 0 pulse(0 {vdd} 0 0.5n 0.5n {0.5/fref-0.5n} {1/fref})
-vrefb refbs 0 pulse({vdd} 0 0 0.5n 0.5n {0.5/fref-0.5n} {1/fref})
+vref refs 0 pulse(0 {vdd*reference} 0 0.5n 0.5n {0.5/fref-0.5n} {1/fref})
+vrefb refbs 0 pulse({vdd} {vdd*(1-reference)} 0 0.5n 0.5n {0.5/fref-0.5n} {1/fref})
 rref refs ref 500
 rrefb refbs refb 500
-vinj injs 0 {vdd}
+vinj injs 0 {vdd*injection}
 rinj injs inj_en 500
-vpd pds 0 {vdd}
+vpd pds 0 pwl(0 {vdd} 100n {vdd} 100.5n 0 {sleep} 0 {sleep+0.5n} {vdd})
 rpd pds pd 500
 xtrim trim4 trim3 trim2 trim1 trim0 trim_drive code={tcode} level={vdd}
 
 xmacro vdd_macro 0 vref ibias ref refb pd trim4 trim3 trim2 trim1 trim0 inj_en out assilo
 xload out vddl out_buffered out_load
 
+.include trim_search.ctl
+
 .control
 set num_threads=1
-save v(out) v(ref) i(vmacro) v(xmacro.xcore.c1) v(xmacro.xcore.c2)
-tran 1n 1.5u
+save v(out) v(ref) v(pd) i(vmacro) v(xmacro.xcore.c1) v(xmacro.xcore.c2)
+alterparam injection=1
+reset
+tran 1n 8.6u
 let c1 = v(xmacro.xcore.c1)
 let c2 = v(xmacro.xcore.c2)
-write powerdown.raw v(out) v(ref) i(vmacro) c1 c2
+write powerdown.raw v(out) v(ref) v(pd) i(vmacro) c1 c2
 .endc
 .end

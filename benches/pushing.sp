@@ -4,6 +4,7 @@ ASSILO free-running frequency across the supply range
 .include fixture.inc
 
 .param tcode=16
+.param reference=1
 .param fref=16e6
 .param supply={vdd}
 .csparam half={vdd/2}
@@ -17,8 +18,8 @@ vvref vref_source 0 {vref}
 rvref vref_source vref 2k
 
 * reference, enable and power-down
-vref refs 0 pulse(0 {supply} 0 0.5n 0.5n {0.5/fref-0.5n} {1/fref})
-vrefb refbs 0 pulse({supply} 0 0 0.5n 0.5n {0.5/fref-0.5n} {1/fref})
+vref refs 0 pulse(0 {supply*reference} 0 0.5n 0.5n {0.5/fref-0.5n} {1/fref})
+vrefb refbs 0 pulse({supply} {supply*(1-reference)} 0 0.5n 0.5n {0.5/fref-0.5n} {1/fref})
 rref refs ref 500
 rrefb refbs refb 500
 vinj injs 0 0
@@ -35,6 +36,7 @@ xload out vddl out_buffered out_load
 .control
 set num_threads=1
 save v(out)
+alterparam reference=0
 alterparam supply=1.62
 reset
 tran 1n 2u

@@ -4,6 +4,7 @@ ASSILO locked with supply ripple
 .include fixture.inc
 
 .param tcode=16
+.param reference=1
 .param fref=16e6
 .param injection=0
 .csparam half={vdd/2}
@@ -24,8 +25,8 @@ vvref vref_source 0 {vref}
 rvref vref_source vref 2k
 
 * reference, enable and power-down
-vref refs 0 pulse(0 {vdd} 0 0.5n 0.5n {0.5/fref-0.5n} {1/fref})
-vrefb refbs 0 pulse({vdd} 0 0 0.5n 0.5n {0.5/fref-0.5n} {1/fref})
+vref refs 0 pulse(0 {vdd*reference} 0 0.5n 0.5n {0.5/fref-0.5n} {1/fref})
+vrefb refbs 0 pulse({vdd} {vdd*(1-reference)} 0 0.5n 0.5n {0.5/fref-0.5n} {1/fref})
 rref refs ref 500
 rrefb refbs refb 500
 vinj injs 0 {vdd*injection}

@@ -1,9 +1,12 @@
 * free-running trim search
-* The deck includes this block ahead of its own, defines the parameter tcode and the vector half,
-* and holds injection off. Each trial wakes the macro and takes the mean of eight periods of OUT.
+* The deck includes this block ahead of its own, defines the parameters tcode and reference and the
+* vector half, and holds injection off. Each trial wakes the macro and takes the mean of eight
+* periods of OUT. The reference is held still during the search, because its edges only add time
+* points while injection is off, and it runs again from the deck's own analyses.
 .control
 set num_threads=1
 save v(out)
+alterparam reference = 0
 set search_code = 0
 set search_bit = 16
 set search_last_kept = 0
@@ -55,5 +58,6 @@ end
 let search_result = $search_code
 set trimmed_code = "$&search_result"
 alterparam tcode = $trimmed_code
+alterparam reference = 1
 echo "trimmed_code = $trimmed_code"
 .endc

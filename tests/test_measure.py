@@ -286,20 +286,48 @@ class Wake(Folder):
 # power-down and power
 
 class Currents(Folder):
+    def powerdown_signals(self, sleep, current, first=0.03, second=0.01, edges_before=20):
+        output = periodic_edges(16.6e6, 0.2e-6, sleep)[:2 * edges_before]
+        return {
+            "v(ref)": square_points(periodic_edges(16.6e6, 0.0, 3.2e-6)),
+            "v(pd)": step(sleep, 0.0, VDD),
+            "i(vmacro)": step(sleep, -150e-6, current),
+            "v(out)": square_points(output, low=0.004),
+            "v(c1)": step(sleep, 0.4, first),
+            "v(c2)": step(sleep, 0.4, second),
+        }
+
     def test_powerdown_known_values_both_orders(self):
         for first, second in ((0.03, 0.01), (0.01, 0.03)):
-            signals = {
-                "v(ref)": square_points(periodic_edges(16.6e6, 0.0, 1.2e-6)),
-                "i(vmacro)": constant(-220e-9),
-                "v(out)": constant(0.004),
-                "v(c1)": constant(first),
-                "v(c2)": constant(second),
-            }
-            self.write("powerdown.raw", signals, 1.2e-6, 0.5e-9)
+            self.write("powerdown.raw", self.powerdown_signals(1.5e-6, -220e-9, first, second), 3.2e-6, 0.5e-9)
             figures = measure.powerdown(self.folder, VDD)
             self.assertAlmostEqual(figures["current_na"], 220.0, delta=0.01)
             self.assertAlmostEqual(figures["out_mv"], 4.0, delta=0.001)
             self.assertAlmostEqual(figures["cap_mv"], 30.0, delta=0.001)
+
+    def test_powerdown_read_before_settling_fails(self):
+        self.write("powerdown.raw", self.powerdown_signals(2.4e-6, -220e-9), 3.2e-6, 0.5e-9)
+        with self.assertRaisesRegex(measure.MeasureError, "after PD rose"):
+            measure.powerdown(self.folder, VDD)
+
+    def test_powerdown_without_running_macro_fails(self):
+        self.write("powerdown.raw", self.powerdown_signals(1.5e-6, -220e-9, edges_before=4), 3.2e-6, 0.5e-9)
+        with self.assertRaisesRegex(measure.MeasureError, "before power-down"):
+            measure.powerdown(self.folder, VDD)
+
+    def test_powerdown_still_settling_fails(self):
+        signals = self.powerdown_signals(1.5e-6, -220e-9)
+        signals["i(vmacro)"] = [(0.0, -150e-6), (1.5e-6, -150e-6), (1.5e-6 + 1e-9, -400e-9), (3.2e-6, -200e-9)]
+        self.write("powerdown.raw", signals, 3.2e-6, 0.5e-9)
+        with self.assertRaisesRegex(measure.MeasureError, "still moves"):
+            measure.powerdown(self.folder, VDD)
+
+    def test_powerdown_without_pd_rise_fails(self):
+        signals = self.powerdown_signals(1.5e-6, -220e-9)
+        signals["v(pd)"] = constant(0.0)
+        self.write("powerdown.raw", signals, 3.2e-6, 0.5e-9)
+        with self.assertRaisesRegex(measure.MeasureError, "PD never rose"):
+            measure.powerdown(self.folder, VDD)
 
     def test_average_over_whole_cycles(self):
         edges = periodic_edges(16e6, 0.0, 5e-6)
