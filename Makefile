@@ -53,10 +53,10 @@ demo: cosim
 	signoff sim $(CONFIG) system --corner tt --samples 0 --out $(DEMO_DIR) > $(DEMO_DIR).log 2>&1 & run=$$!; \
 	for update in $$(seq $(DEMO_UPDATES)); do \
 		sleep 30; kill -0 $$run 2>/dev/null || break; \
-		echo "running for $$(( ($$(date +%s) - start) / 60 )) of about $(DEMO_MINUTES) minutes"; \
+		echo "running for $$(( ($$(date +%s) - start) / 60 )) of about $(DEMO_MINUTES) min"; \
 	done; \
 	wait $$run; status=$$?; cat $(DEMO_DIR).log; \
-	echo "demo took $$(( ($$(date +%s) - start) / 60 )) minutes"; exit $$status
+	echo "demo took $$(( ($$(date +%s) - start) / 60 )) min"; exit $$status
 
 # Each block's shortest bench at the crossings of the supply, temperature and passive ranges,
 # outside CI. The figures land in $(BUILD)/crossings/spec/table.md and values.csv.
