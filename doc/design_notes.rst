@@ -312,15 +312,18 @@ than the tolerance at each step. The system bench, whose figures are read long a
 was then tried with bypass at tt, and it stopped at 124.4 us with a time step too small, where
 the search ends and the code and injection enable change. Bypass therefore stays off everywhere.
 
-Time points added by the bridge into the logic
-----------------------------------------------
+Time points added by the logic
+------------------------------
 
-Over 4 us of the system deck at trtol=2, the whole circuit took 14,952 time points with the
-logic and bridges and 10,812 with static sources in their place. Removing the bridge on OUT, or
-the one on REF (with the reference fed to the logic by a digital oscillator), or the bridges out
-of the logic, each left the count within 1%. A deck with no logic and one adc_bridge on REF into
-a digital buffer took 14,925. One adc_bridge with a toggling input therefore costs the whole 38%,
-and further bridges add nothing. The OUT bridge cannot be removed, because the logic counts OUT.
+Over 4 us of the system deck at trtol=2, the whole circuit took 14,952 time points with the logic
+and bridges and 10,812 with static sources in their place. Removing the bridge on OUT, or the one
+on REF, or the bridges out of the logic, each left the count within 1%, and a deck with no logic
+and a single adc_bridge on a node held at 0 V took 14,919. The cause is in ngspice, which reduces
+trtol to 1 whenever the circuit holds an XSPICE device and says so in the run's log ("Reducing
+trtol to 1 for xspice 'A' devices"). An option command in the deck's control block does not undo
+it. The system bench therefore runs at trtol=1 whatever the configuration sets, which holds the
+period within 0.04% of the fine reference, and its figures and cost did not change with the move to
+trtol=1.5.
 
 Power-down current read from an operating point
 -----------------------------------------------
@@ -377,8 +380,8 @@ ran beside it, so each figure scatters by about 10%.
      - CPU s per us
    * - system
      - 139 us
-     - 1,765
-     - 12.7
+     - 1,765 to 2,170
+     - 12.7 to 15.6
    * - lockratio (two oscillators)
      - 22 us
      - 827
@@ -424,12 +427,14 @@ ran beside it, so each figure scatters by about 10%.
      - 8
      - 0.5
 
-Run side by side with the previous benches at trtol=2, the wake bench took 125 s against 132 s
-and the pushing bench 161 s against 152 s, with the same figures within 0.2 ns and 0.04%. SYSTEM_PAIR
-The cost per simulated microsecond is therefore unchanged within the scatter. The settings that
-hold the period cost as much as the one they replaced, device bypass fails the restart, and the
-bridge into the logic cannot be removed, so the 2.5-fold cut that the extracted core needs has
-to come from the circuit. With ideal sources in place of the tail DAC an iteration cost 0.30 ms
-against 0.72 ms. The DAC holds 168 devices, of which 70 sit in the five trim bits (a three-tile
-unit stack, a five-tile injection slice, two switched cascodes and four gate switches each) and
-about 30 in the restart, which works only for the first few hundred nanoseconds after a wake.
+Run side by side with the previous benches at trtol=2, the wake bench took 125 s against 132 s and
+the pushing bench 161 s against 152 s, with the wake figures within 0.2 ns of each other and the
+pushing figure 0.04 points lower (0.67% against 0.71%). The system bench took 2,170 s against 2,158
+s with identical figures, since ngspice holds it at trtol=1 either way. The cost per simulated
+microsecond is therefore unchanged within the scatter. The settings that hold the period cost as
+much as the one they replaced, device bypass fails the restart, and ngspice holds the system bench
+at trtol=1, so the 2.5-fold cut that the extracted core needs has to come from the circuit. With
+ideal sources in place of the tail DAC an iteration cost 0.30 ms against 0.72 ms. The DAC holds 168
+devices, of which 70 sit in the five trim bits (a three-tile unit stack, a five-tile injection
+slice, two switched cascodes and four gate switches each) and about 30 in the restart, which works
+only for the first few hundred nanoseconds after a wake.
