@@ -45,10 +45,10 @@ unit:
 DEMO_DIR := $(BUILD)/demo
 DEMO_UPDATES := 480
 DEMO_STOP := $(shell awk '$$1 == "tran" {print $$3}' benches/system.sp)
-DEMO_MINUTES := 25
+DEMO_MINUTES := 30
 
 demo: cosim
-	@echo "system bench at tt: $(DEMO_STOP)s of the whole circuit, about $(DEMO_MINUTES) minutes on one idle core"
+	@echo "system bench at tt: $(DEMO_STOP)s of the whole circuit, about $(DEMO_MINUTES) minutes on one core"
 	@rm -rf $(DEMO_DIR); mkdir -p $(DEMO_DIR); start=$$(date +%s); \
 	signoff sim $(CONFIG) system --corner tt --samples 0 --out $(DEMO_DIR) > $(DEMO_DIR).log 2>&1 & run=$$!; \
 	for update in $$(seq $(DEMO_UPDATES)); do \
