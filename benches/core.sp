@@ -6,8 +6,8 @@ free-running period of the oscillator core on bench currents
 * The cascoded PMOS mirror of bias_source with its output pair copied ratio times, so that the
 * core sees a source of the same kind and compliance as the tail DAC's legs.
 .subckt source_mirror VDD OUT ratio=1
-iref gate 0 {ibias}
-icascode cascode 0 {ibias}
+iref gate 0 {unit}
+icascode cascode 0 {unit}
 xbias cascode cascode VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm1 n1 gate VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm2 gate cascode n1 VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -18,8 +18,8 @@ xm4 OUT cascode n3 VDD sky130_fd_pr__pfet_01v8 w=8 l=1 m={ratio} ad=2.32 as=2.32
 * current sink
 * the low-voltage cascoded NMOS mirror of the comparator bench
 .subckt sink_mirror VDD OUT
-iref VDD nref {ibias}
-icascode VDD nbc {ibias}
+iref VDD nref {unit}
+icascode VDD nbc {unit}
 xmc1 nref nbc nx1 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm1 nx1 nref 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm2 nx2 nref 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -33,7 +33,11 @@ vlogic vddl 0 {vdd}
 vvref vref_source 0 {vref}
 rvref vref_source vref 2k
 
-* bias currents: the code-16 tail, a fifth of it for injection, and each comparator's 2 uA
+* bias currents
+* Each mirror copies 2.1 uA, so the core sees the tail DAC's code-16 currents at tt: 42 uA of tail,
+* a fifth of it for injection, and 2.1 uA for each comparator.
+.param unit={1.05*ibias}
+
 xtail vdd itail source_mirror ratio=20
 xinject vdd iinj source_mirror ratio=4
 xcompare1 vdd icmp1 sink_mirror
