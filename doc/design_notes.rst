@@ -239,6 +239,8 @@ tail was at least 4.6% off at its worst corner when BIAS_READY rose, for every s
 capacitor and of the restart branch that was tried. A 2 um by 8 um tile also pushed the input
 switch to its threshold at ss, -40 C, where it took the bench source out of compliance. The
 mismatch target of about 1% stays open until the restart lands vbn independently of the supply.
+With the changes of the following notes, ten dac bench samples at tt give f(code 16) from 14.73 to
+17.01 MHz (sigma 3.9%, with the benches' IBIAS mirror) and a largest step of 1.11%.
 
 Tail current against the supply
 -------------------------------

@@ -67,7 +67,7 @@ xnbx xp boost vbp VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 xpbx xp boostb vbp VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ joins the restart diode to vbp
 
 * base leg
-xpb nb vbp VDD VDD sky130_fd_pr__pfet_01v8 w=3.2 l=2.8 m=26 mult=26 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ 26 parallel tiles, the base leg is built from the trim unit's tile
+xpb nb vbp VDD VDD sky130_fd_pr__pfet_01v8 w=3.2 l=2.8 m=26 mult=26 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ 26 parallel tiles of about three units each
 xpbu nb vbp VDD VDD sky130_fd_pr__pfet_01v8 w=3.33 l=8.4 m=2 mult=2 ad=0.9657 as=0.9657 pd=7.24 ps=7.24 $ two units trim the base to 84 units
 xpbc ITAIL vbp nb VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=85 mult=85 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cascode, one finger per 0.4 uA
 
