@@ -225,11 +225,11 @@ the tail_dac bench at code 16 and tt, shifting each device's threshold by 10 mV 
 tail current's change by the kit's threshold sigma for that device. Within the macro the input
 diode (one 2 um by 2 um tile) gives 2.1%, the seven reference sinks 0.9%, the PMOS reference diode
 0.6% and the base leg 0.4%, 2.4% in all. The bench's own IBIAS mirror, a pair of 8 um2 PMOS
-devices, adds about 2.9%, so the bias source and not the macro is the larger share of the
-measured spread. The tail_dac bench now feeds IBIAS from a 128 um2 pair, which holds the source to about 0.6%
-sigma, so that its samples show the tail DAC itself. With it, ten samples at tt read a tail current
-sigma of 1.3% at code 16, below the 2.4% that the sensitivities give, which shows how loosely ten
-samples pin a sigma.
+devices, adds about 2.9%, so the bias source and not the macro is the larger share of the measured
+spread. The tail_dac bench now feeds IBIAS from a 128 um2 pair, which holds the source to about
+0.6% sigma, so that its samples show the tail DAC itself. With it, ten samples at tt read a tail
+current sigma of 1.3% at code 16, below the 2.4% that the sensitivities give, which shows how
+loosely ten samples pin a sigma.
 
 An NMOS tile of 2 um by 6 um at the same current brings the macro's share to about 0.95%, and ten
 samples with a 512 um2 bench pair read 0.73% for the tail current at code 16. It was not kept. Its
