@@ -74,7 +74,7 @@ CROSSINGS_CORNERS := ss_cold_high,ff_hot_low,ss_passives_low,ff_passives_high
 CROSSINGS_BENCHES := comparator tail_dac tail_dac_wake powerdown wake pushing lock
 CROSSINGS_JOBS ?= 3
 
-crossings:
+crossings: layout
 	signoff sim $(CROSSINGS_CONFIG) $(CROSSINGS_BENCHES) --corner $(CROSSINGS_CORNERS) --samples 0 \
 		-j $(CROSSINGS_JOBS) --out $(BUILD)/crossings
 
@@ -89,7 +89,7 @@ test: cosim layout lint logic-test unit
 MISMATCH_DIR := $(BUILD)/mismatch_corners
 MISMATCH_FIGURES := f_code0_mhz f_code2_mhz f_code29_mhz f_code31_mhz max_step_pct
 
-mismatch-corners:
+mismatch-corners: layout
 	@rm -f $(MISMATCH_DIR)/samples.txt
 	@status=0; \
 	signoff sim $(CONFIG) dac --corner ss_cold,ff_hot --samples 10 -j 3 --out $(MISMATCH_DIR) || status=1; \

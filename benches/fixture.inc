@@ -1,14 +1,15 @@
 * bias current source
 * A low-voltage cascoded PMOS mirror on the macro's supply sources IBIAS, as the microcontroller's
 * bias block would. The cascode gate has a diode of its own, because two stacked diodes would need
-* more than the 1.62 V supply.
+* more than the 1.62 V supply. The mirror pair is 128 um2 a device, about 0.6% of current sigma,
+* so that mismatch samples show the macro's own spread rather than the bench's.
 .subckt bias_source VDD IBIAS
 iref gate 0 {ibias}
 icascode cascode 0 {ibias}
 xbias cascode cascode VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm1 n1 gate VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm1 n1 gate VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xm2 gate cascode n1 VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm3 n3 gate VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm3 n3 gate VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xm4 IBIAS cascode n3 VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 .ends
 

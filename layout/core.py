@@ -262,7 +262,7 @@ def tap_row(implant, x0, x1, y):
 
 
 # vertical plan
-UNIT, UNIT_GAP, REF_UNIT = 16.1, 2.0, 22.0
+UNIT, UNIT_GAP, REF_UNIT = 16.2, 2.0, 22.0
 STRAP = 0.25
 ARRAY_Y = 2.5
 ARRAY_TOP = ARRAY_Y + 2 * UNIT + UNIT_GAP
