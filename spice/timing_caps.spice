@@ -1,8 +1,8 @@
 .subckt timing_caps VSS VREF C1 C2 RST1 RST2
 
 * timing capacitor 1, four units
-* 16.7 um square units give 2.28 pF per capacitor with the 0.15 um edge growth, which with the
-* comparator, switch and wire loads centres code 16 on 16 MHz at tt
+* 16.2 um square units give 2.14 pF per capacitor with the 0.15 um edge growth, which with the
+* comparator, the switch and the drawn core's wiring centres code 16 near 16 MHz at tt
 xc1a C1 VSS sky130_fd_pr__cap_mim_m3_1 w=16.2 l=16.2
 xc1b C1 VSS sky130_fd_pr__cap_mim_m3_1 w=16.2 l=16.2
 xc1c C1 VSS sky130_fd_pr__cap_mim_m3_1 w=16.2 l=16.2
