@@ -333,161 +333,6 @@ ns at ff, 85 C. The timeline below comes from the wake bench's deck at the code 
 found at each corner (15, 26 and 3), with the gate line and BIAS_READY saved. Times are from PD
 falling, and the first edge crosses half and 90% of the supply within 0.5 ns.
 
-Integration settings against a fine reference
----------------------------------------------
-
-The trtol=2 setting of the first study ran the free-running period 0.25% short of a run at a
-0.1 ns maximum step, outside the 0.2% that the period needs. The settings below were run on the
-free-running macro at code 16 and tt for 3.2 us (schematic, ngspice 45 with `rusage all`, one
-process of up to three on the shared 8-core machine, so the CPU figures scatter by about 10%).
-The reference is trtol=1 at a 0.1 ns maximum step, 62.735 ns. Every other run has a 1 ns maximum
-step.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Setting
-     - Period error
-     - Time points
-     - Newton iterations
-     - CPU s per us
-   * - trtol=1, 0.1 ns step (reference)
-     - 0
-     - 36,543
-     - 105,356
-     - 22.6
-   * - trtol=1
-     - -0.04%
-     - 11,798
-     - 45,242
-     - 6.9 to 7.8
-   * - trtol=1.5 (in use)
-     - -0.08%
-     - 10,021
-     - 39,945
-     - 7.0
-   * - trtol=1.5, reference held still
-     - -0.09%
-     - 9,579
-     - 38,386
-     - 6.2
-   * - trtol=2 (previous)
-     - -0.25%
-     - 8,632
-     - 36,349
-     - 6.1 to 6.9
-   * - trtol=1, abstol=1e-10, vntol=1e-5
-     - -0.03%
-     - 11,813
-     - 43,446
-     - 6.8
-   * - trtol=1, chgtol=1e-13
-     - -0.38%
-     - 6,623
-     - 28,922
-     - 4.7
-   * - trtol=1.5, xmu=0.4
-     - -0.27%
-     - 10,370
-     - 44,545
-     - 7.5
-   * - trtol=1, Gear integration
-     - -0.15%
-     - 15,094
-     - 52,471
-     - 8.7
-   * - trtol=1, bypass=1
-     - -0.08%
-     - 11,674
-     - 45,036
-     - 5.3
-   * - trtol=1.5, bypass=1
-     - -0.14%
-     - 10,057
-     - 41,407
-     - 5.2
-
-About 70% of the accepted points lie within 20 ns of an OUT edge, where the comparator, latch,
-steering and reset switch move in turn, and a fifth of all points are rejected by the
-truncation-error test. Raising itl4 to 30 changed nothing, so the rejections are not Newton
-failures. A larger charge tolerance saves a third of the points but moves the period by 0.38%, and a
-smaller one at trtol=2 (chgtol=3e-15) costs more points than trtol=1.5 for a larger error, so
-the small internal charges along the loop set the period's accuracy. Trapezoidal damping
-(xmu) and Gear integration both cost points and accuracy. No setting that holds the period within
-0.2% costs less than the setting it replaced, so the cost per simulated microsecond cannot fall
-2.5 times through the simulator's options.
-
-Device bypass and the wake restart
-----------------------------------
-
-With bypass=1 the tail current error at BIAS_READY in the tail_dac_wake bench rose from 0.21% to
-3.0% at tt, from 1.43% to 5.7% at ff and 85 C, and from 1.33% to 4.1% at ss and -40 C, and the
-time to settle within 1% grew from 183 to 379 ns at tt. The same runs at trtol=1 without bypass
-gave 0.21%, 1.42% and 1.33%, so bypass alone causes it. The restart nodes move slowly under small
-currents, and a bypassed device keeps its old current while its terminal voltages creep by less
-than the tolerance at each step. The system bench, whose figures are read long after each wake,
-was then tried with bypass at tt, and it stopped at 124.4 us with a time step too small, where
-the search ends and the code and injection enable change. Bypass therefore stays off everywhere.
-
-Time points added by the logic
-------------------------------
-
-Over 4 us of the system deck at trtol=2, the whole circuit took 14,952 time points with the logic
-and bridges and 10,812 with static sources in their place. Removing the bridge on OUT, or the one
-on REF, or the bridges out of the logic, each left the count within 1%, and a deck with no logic
-and a single adc_bridge on a node held at 0 V took 14,919. The cause is in ngspice, which reduces
-trtol to 1 whenever the circuit holds an XSPICE device and says so in the run's log ("Reducing
-trtol to 1 for xspice 'A' devices"). An option command in the deck's control block does not undo
-it. The system bench therefore runs at trtol=1 whatever the configuration sets, which holds the
-period within 0.04% of the fine reference, and its figures and cost did not change with the move to
-trtol=1.5.
-
-Power-down current read from an operating point
------------------------------------------------
-
-The powerdown bench held PD high from time zero, so its current came from an operating point,
-5.4 nA at tt and 7.0 nA at ff and 85 C. The bench now locks the macro to 16.6 MHz first and then
-raises PD. The gate lines then rise by about 1.1 V within 0.2 us, and their coupling lifts the
-floating nodes between the series tiles of the tail legs to 2.37 V, 0.39 V above the 1.98 V
-supply. They leak back over several microseconds, and the supply current falls from 886 nA in
-the first 0.3 us to 24 nA after 2 us and 8.9 nA after 6 us, at ff and 85 C. The current is now
-read 6 us after PD rises, and the measurement fails if it still moves by more than a tenth
-between the last two windows of ten reference cycles.
-
-Ripple kick and power margin
-----------------------------
-
-The ripple row holds with 2.37% against 3%, and nearly all of the deviation comes from the periods
-that contain a supply step. A locked run at tt, code 16 and trtol=1.5 with internal nodes saved
-showed the half period that contains the step 0.73 ns short at an upward step and 0.70 ns long at a
-downward one. The half periods that follow return to 31.25 ns within about 0.3 us, as the lock
-pulls the phase back. Of the 0.73 ns, 0.43 ns is the ramp and 0.23 ns the comparator, from the
-capacitor's crossing of VREF to the OUT edge. VBP follows a 100 mV step with a lag of 2.0 mV, so
-the tail's VSG and the ramp slope rise by about 2.2% for that half period, and the lag decays with
-a time constant of about 70 ns. The NMOS mirror gate VBN is kicked by 2.5 mV at the same time, and
-the comparator's bias line lags the supply by about 4 mV, which shortens its delay from 4.80 to
-4.57 ns at the step. VREF shows only the comparators' usual kickback of about 2 mV. The steady
-delay differs by only 0.07 ns between the two supply levels, so the kick is a transient of the bias
-lines and not a supply dependence. A larger share of the capacitance of VBP and ICMP to VDD would
-shrink it, at the cost of the charge that the wake restart must move.
-
-The supply power at tt, 187 uW or 104 uA, was split in a locked study run that fed the tail DAC and
-the core from separate sources. The tail DAC draws 67 uA: the 41.6 uA tail at code 16, 8.4 uA of
-injection tail, 14 uA in the reference diode and 2 uA in the cascode bias. The core draws 37 uA.
-Its comparators' tails and bias diodes take 28 uA by design, which leaves about 9 uA for the
-switching of the latch, the drivers, the steering gates and OUT. Against the plan's 86 uA, the
-reference diode (planned at 8 uA with the cascode bias) and the comparators' bias diodes make most
-of the difference. Halving the reference diode's current would add 13 uW to the 43 uW margin, at
-the cost of a slower VBP on wake.
-
-Bench cost after the settings change
-------------------------------------
-
-The benches now run at trtol=1.5, the trim search holds the reference still, and the wake bench
-stops at 1.4 us instead of 2.2 us. The table gives each bench's simulated time and CPU time from
-one run at tt with no mismatch samples (schematic), on the 8-core machine while other simulations
-ran beside it, so each figure scatters by about 10%.
-
 .. list-table::
    :header-rows: 1
 
@@ -681,6 +526,164 @@ In sample 9 at ss, -40 C the period was still settling 0.5 us after wake (from 8
 so code 0 read low and its step 1.275%, above the 1.2% row. The cause within the restart was not
 traced. The tail error at bias-ready is judged without mismatch, so its row does not see such a
 sample.
+
+Integration settings against a fine reference
+---------------------------------------------
+
+The trtol=2 setting of the first study ran the free-running period 0.25% short of a run at a
+0.1 ns maximum step, outside the 0.2% that the period needs. The settings below were run on the
+free-running macro at code 16 and tt for 3.2 us (schematic, ngspice 45 with `rusage all`, one
+process of up to three on the shared 8-core machine, so the CPU figures scatter by about 10%).
+The reference is trtol=1 at a 0.1 ns maximum step, 62.735 ns. Every other run has a 1 ns maximum
+step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Period error
+     - Time points
+     - Newton iterations
+     - CPU s per us
+   * - trtol=1, 0.1 ns step (reference)
+     - 0
+     - 36,543
+     - 105,356
+     - 22.6
+   * - trtol=1
+     - -0.04%
+     - 11,798
+     - 45,242
+     - 6.9 to 7.8
+   * - trtol=1.5 (in use)
+     - -0.08%
+     - 10,021
+     - 39,945
+     - 7.0
+   * - trtol=1.5, reference held still
+     - -0.09%
+     - 9,579
+     - 38,386
+     - 6.2
+   * - trtol=2 (previous)
+     - -0.25%
+     - 8,632
+     - 36,349
+     - 6.1 to 6.9
+   * - trtol=1, abstol=1e-10, vntol=1e-5
+     - -0.03%
+     - 11,813
+     - 43,446
+     - 6.8
+   * - trtol=1, chgtol=1e-13
+     - -0.38%
+     - 6,623
+     - 28,922
+     - 4.7
+   * - trtol=1.5, xmu=0.4
+     - -0.27%
+     - 10,370
+     - 44,545
+     - 7.5
+   * - trtol=1, Gear integration
+     - -0.15%
+     - 15,094
+     - 52,471
+     - 8.7
+   * - trtol=1, bypass=1
+     - -0.08%
+     - 11,674
+     - 45,036
+     - 5.3
+   * - trtol=1.5, bypass=1
+     - -0.14%
+     - 10,057
+     - 41,407
+     - 5.2
+
+About 70% of the accepted points lie within 20 ns of an OUT edge, where the comparator, latch,
+steering and reset switch move in turn, and a fifth of all points are rejected by the
+truncation-error test. Raising itl4 to 30 changed nothing, so the rejections are not Newton
+failures. A larger charge tolerance saves a third of the points but moves the period by 0.38%, and a
+smaller one at trtol=2 (chgtol=3e-15) costs more points than trtol=1.5 for a larger error, so
+the small internal charges along the loop set the period's accuracy. Trapezoidal damping
+(xmu) and Gear integration both cost points and accuracy. No setting that holds the period within
+0.2% costs less than the setting it replaced, so the cost per simulated microsecond cannot fall
+2.5 times through the simulator's options.
+
+Device bypass and the wake restart
+----------------------------------
+
+With bypass=1 the tail current error at BIAS_READY in the tail_dac_wake bench rose from 0.21% to
+3.0% at tt, from 1.43% to 5.7% at ff and 85 C, and from 1.33% to 4.1% at ss and -40 C, and the
+time to settle within 1% grew from 183 to 379 ns at tt. The same runs at trtol=1 without bypass
+gave 0.21%, 1.42% and 1.33%, so bypass alone causes it. The restart nodes move slowly under small
+currents, and a bypassed device keeps its old current while its terminal voltages creep by less
+than the tolerance at each step. The system bench, whose figures are read long after each wake,
+was then tried with bypass at tt, and it stopped at 124.4 us with a time step too small, where
+the search ends and the code and injection enable change. Bypass therefore stays off everywhere.
+
+Time points added by the logic
+------------------------------
+
+Over 4 us of the system deck at trtol=2, the whole circuit took 14,952 time points with the logic
+and bridges and 10,812 with static sources in their place. Removing the bridge on OUT, or the one
+on REF, or the bridges out of the logic, each left the count within 1%, and a deck with no logic
+and a single adc_bridge on a node held at 0 V took 14,919. The cause is in ngspice, which reduces
+trtol to 1 whenever the circuit holds an XSPICE device and says so in the run's log ("Reducing
+trtol to 1 for xspice 'A' devices"). An option command in the deck's control block does not undo
+it. The system bench therefore runs at trtol=1 whatever the configuration sets, which holds the
+period within 0.04% of the fine reference, and its figures and cost did not change with the move to
+trtol=1.5.
+
+Power-down current read from an operating point
+-----------------------------------------------
+
+The powerdown bench held PD high from time zero, so its current came from an operating point,
+5.4 nA at tt and 7.0 nA at ff and 85 C. The bench now locks the macro to 16.6 MHz first and then
+raises PD. The gate lines then rise by about 1.1 V within 0.2 us, and their coupling lifts the
+floating nodes between the series tiles of the tail legs to 2.37 V, 0.39 V above the 1.98 V
+supply. They leak back over several microseconds, and the supply current falls from 886 nA in
+the first 0.3 us to 24 nA after 2 us and 8.9 nA after 6 us, at ff and 85 C. The current is now
+read 6 us after PD rises, and the measurement fails if it still moves by more than a tenth
+between the last two windows of ten reference cycles.
+
+Ripple kick and power margin
+----------------------------
+
+The ripple row holds with 2.37% against 3%, and nearly all of the deviation comes from the periods
+that contain a supply step. A locked run at tt, code 16 and trtol=1.5 with internal nodes saved
+showed the half period that contains the step 0.73 ns short at an upward step and 0.70 ns long at a
+downward one. The half periods that follow return to 31.25 ns within about 0.3 us, as the lock
+pulls the phase back. Of the 0.73 ns, 0.43 ns is the ramp and 0.23 ns the comparator, from the
+capacitor's crossing of VREF to the OUT edge. VBP follows a 100 mV step with a lag of 2.0 mV, so
+the tail's VSG and the ramp slope rise by about 2.2% for that half period, and the lag decays with
+a time constant of about 70 ns. The NMOS mirror gate VBN is kicked by 2.5 mV at the same time, and
+the comparator's bias line lags the supply by about 4 mV, which shortens its delay from 4.80 to
+4.57 ns at the step. VREF shows only the comparators' usual kickback of about 2 mV. The steady
+delay differs by only 0.07 ns between the two supply levels, so the kick is a transient of the bias
+lines and not a supply dependence. A larger share of the capacitance of VBP and ICMP to VDD would
+shrink it, at the cost of the charge that the wake restart must move.
+
+The supply power at tt, 187 uW or 104 uA, was split in a locked study run that fed the tail DAC and
+the core from separate sources. The tail DAC draws 67 uA: the 41.6 uA tail at code 16, 8.4 uA of
+injection tail, 14 uA in the reference diode and 2 uA in the cascode bias. The core draws 37 uA.
+Its comparators' tails and bias diodes take 28 uA by design, which leaves about 9 uA for the
+switching of the latch, the drivers, the steering gates and OUT. Against the plan's 86 uA, the
+reference diode (planned at 8 uA with the cascode bias) and the comparators' bias diodes make most
+of the difference. Halving the reference diode's current would add 13 uW to the 43 uW margin, at
+the cost of a slower VBP on wake.
+
+Bench cost after the settings change
+------------------------------------
+
+The benches now run at trtol=1.5, the trim search holds the reference still, and the wake bench
+stops at 1.4 us instead of 2.2 us. The table gives each bench's simulated time and CPU time from
+one run at tt with no mismatch samples (schematic), on the 8-core machine while other simulations
+ran beside it, so each figure scatters by about 10%.
+
+.. list-table::
+   :header-rows: 1
 
    * - Bench
      - Simulated time

@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had the specification and the plan
 and nothing else. Each finding below gives the case that fails, its severity, the fix or the
 reason for none, and the test or run that covers it. Findings R1 to R9 come from the first round
-and S1 to S3 from a second reading of the plan.
+and S1 to S3 from a second reading of the plan. Findings F1 to F6 come from a reading of the first
+cut's netlists, benches and waveforms and from one clean-clone CI run, all on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -110,3 +111,62 @@ and S1 to S3 from a second reading of the plan.
      - The port table states that REF must be 16 MHz within 0.5% from RST_N rising until READY,
        and may then take any value from 15.4 to 16.6 MHz.
      - none beyond the port table; the system bench searches at 16 MHz
+   * - F1
+     - The wake bench read 391 ns at ss, -40 C against the 400 ns limit, and the bias-ready timer
+       alone took about 349 ns there. The capacitance that extraction adds to the gate lines, the
+       timer ramps and the timing capacitors would break the row on the drawn core.
+     - high
+     - The restart sink switch was widened so that the boost sinks follow vbn at ss, -40 C, and
+       the timing capacitors were reduced for the extracted core. The wake has about 16% margin at
+       ss, -40 C. The aim of 300 ns at every corner is not met there, because the restart lands
+       vbn by sharing a capacitor charged to VDD, so vbnc rises late at 1.62 V. Three attempts are
+       recorded in the design notes (Wake time).
+     - wake bench at every corner; tail_dac_wake bench, tail current error when BIAS_READY rises;
+       the wake timeline per corner in the design notes
+   * - F2
+     - A free-running run took 15 to 20 CPU seconds per simulated microsecond on a loaded machine,
+       against the 4.6 of R9, and the system bench needed 30 to 40 CPU minutes per run against
+       its 60-minute time-out. An extracted core costs more.
+     - high
+     - The simulator settings were studied against a 0.1 ns reference, and trtol=1.5 replaced
+       trtol=2, which ran the period 0.25% short. Device bypass, Gear integration, a larger charge
+       tolerance and trapezoidal damping each moved the period or the restart, and ngspice reduces
+       trtol to 1 in any deck with XSPICE devices, so the system bench cost cannot be changed from
+       the options. The tail DAC lost 36 devices and the trim search holds REF still. The cut is
+       about 10%, far from the 2.5 times asked, and CI time is held by the bench plan instead.
+     - the CPU time table in the README, from the CI run; the settings study in the design notes
+   * - F3
+     - At a fixed code the corners spread the free-running frequency by about plus and minus 10%,
+       and ten mismatch samples at tt moved f(code 16) by -8.7% to +4.6% (sigma 3.8%). At ss,
+       -40 C four samples left f(code 31) below 16 MHz, so the search would pin at 31, and CI ran
+       mismatch only at tt.
+     - high
+     - The spread was split by device. The bench's IBIAS mirror gave about 2.9% and now has 128 um2
+       devices. Inside the macro the input diode gives 2.1% of the remaining 2.4%. A larger input
+       tile halves it but breaks the restart's landing, so it waits for a restart that lands vbn
+       independently of the supply. The range with two codes to spare at ss, -40 C and ff, 85 C
+       is not met in every sample. Both stand open with their figures.
+     - make mismatch-corners (dac bench at ss_cold and ff_hot with ten samples), outside CI,
+       results in the design notes; dac bench at every corner in CI
+   * - F4
+     - The powerdown bench held PD high from time zero, so its current came from an operating
+       point that the circuit never reaches from running.
+     - medium
+     - The bench locks the macro to 16.6 MHz with INJ_EN high, then raises PD and reads the current
+       6 us later, and the measurement fails if the current is still moving.
+     - powerdown bench at every corner; the measurement's own tests
+   * - F5
+     - The README's results and CPU tables were placeholders, and the demo ran four system runs and
+       printed nothing for most of an hour.
+     - medium
+     - Both tables come from one named CI run, with a margin column. The demo runs the typical
+       corner alone, prints its progress every 30 seconds and states its expected time.
+     - README; make demo
+   * - F6
+     - Under supply ripple the locked period kicks by 0.7 ns at every supply step (2.37% against
+       3%), and the supply power is 187 uW against 230 uW.
+     - low
+     - VBP lags the supply step by about 2 mV, which raises the tail for one half period, and the
+       comparator's bias line lags by about 4 mV and shortens its delay. Both rows are kept on the
+       extracted core.
+     - ripple and power benches on the extracted core; the ripple analysis in the design notes

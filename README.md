@@ -82,8 +82,16 @@ signoff/pending too.
 
 | Command | What it does |
 |---|---|
-| `make demo` | Builds the acquisition logic for ngspice and runs the whole circuit at the typical corner: the search against a 16 MHz reference, power-down, wake with the stored code and lock. It prints the searched code, the search error and the lock's phase span when the run ends, after about 30 minutes of one core. |
-| `make test` | Builds everything from source, lints the logic, runs the logic testbench and the measurement code's own tests, then runs `signoff run` on every configuration in signoff/ and prints the open items. `.ci/run` calls it. |
+| `make demo` | Builds the acquisition logic for ngspice and runs the whole circuit at the typical corner: the search against a 16 MHz reference, power-down, wake with the stored code and lock. It prints its progress every 30 seconds and, when the run ends after about 30 minutes of one core, the searched code, the search error and the lock's phase span. |
+| `make test` | Builds everything from source (the logic for ngspice and the core's GDS), lints the logic, runs the logic testbench and the measurement code's own tests, then runs `signoff run` on every configuration in signoff/ and prints the open items. `.ci/run` calls it. |
+
+Three longer runs are make targets outside CI, and their results are recorded in doc/.
+
+| Command | What it does |
+|---|---|
+| `make layout` | Draws the oscillator core with `layout/core.py` into `build/layout/assilo_core.gds`. |
+| `make mismatch-corners` | Runs the trim characteristic at ss_cold and ff_hot with ten mismatch samples each and prints codes 0, 2, 29 and 31 of every sample (about 2 CPU hours). |
+| `make crossings` | Runs each block's shortest bench at the four crossings of the specification's ranges (about 1 CPU hour). |
 
 The project needs `signoff`, the sign-off command of this design flow, with ngspice 45 (with
 XSPICE and d_cosim), Verilator, Icarus Verilog, Yosys with read_slang, Python 3 and the sky130A
@@ -128,6 +136,17 @@ opened only after 16 OUT edges since the reset, the last power-down or the last 
 searches the five bits from the MSB, and then keeps whichever of the final code and its upper
 neighbour counts nearer 256. It then raises READY and INJ_EN and holds the code until RST_N falls.
 Its clocks are gated off while READY or PD is high.
+
+## Layout
+
+The oscillator core (timing capacitors, comparators, latch, steering and injection pair) is drawn
+by `layout/core.py` with klayout.db and checked in its own configuration, `signoff/core.toml`:
+Magic's full rules and the kit's KLayout deck, an LVS match in netgen, and a short bench on the
+extracted core at the three corners. Every bench of the whole circuit simulates the extracted
+core, with capacitance only. The tail DAC is not drawn and is simulated as its schematic. The
+floorplan and the core's figures are in `layout/README.rst`.
+
+![Oscillator core layout, 170 um by 68 um, plotted by doc/plot_layout.py](doc/core_layout.png)
 
 ## Verification
 
