@@ -49,11 +49,12 @@ stand for them: powerdown, wake and pushing for the core, and lock for the injec
 Results
 -------
 
-The figures come from one run of ``make crossings`` on commit 794ad13 with ``CROSSINGS_JOBS=1``,
-schematic netlists at trtol=1.5, one run of each bench at each corner and no mismatch samples.
-The run took about 45 CPU minutes.
-The comparator bench steps its own supply to 1.62 V and 1.98 V, and the pushing bench to 1.62,
-1.80 and 1.98 V, at the process and temperature of the corner.
+The figures come from one run of ``make crossings`` with ``CROSSINGS_JOBS=3`` on the design as
+committed with this table: the tail DAC as its schematic, the oscillator core as its extracted
+layout (capacitance only), trtol=1.5, one run of each bench at each corner and no mismatch
+samples. The run took about 40 CPU minutes. The comparator bench simulates the comparator's
+schematic alone and steps its own supply to 1.62 V and 1.98 V, and the pushing bench steps the
+supply to 1.62, 1.80 and 1.98 V, at the process and temperature of the corner.
 
 .. list-table::
    :header-rows: 1
@@ -66,76 +67,82 @@ The comparator bench steps its own supply to 1.62 V and 1.98 V, and the pushing 
      - ff_passives_high
    * - Comparator tail at 1.62 V and 1.98 V (uA)
      - 9.6 to 14.4
-     - 11.56, 11.80
+     - 11.55, 11.79
      - 11.87, 12.06
-     - 11.52, 11.77
+     - 11.50, 11.76
      - 11.88, 12.07
    * - Comparator delay at 1.62 V and 1.98 V (ns)
      - at most 5
-     - 4.42, 4.29
-     - 4.39, 4.34
-     - 4.17, 4.04
-     - 4.62, 4.57
+     - 4.03, 3.93
+     - 4.00, 3.97
+     - 3.82, 3.71
+     - 4.19, 4.18
    * - First-stage margin at 1.62 V and 1.98 V (mV)
      - at least 100
-     - 644, 801
-     - 674, 709
-     - 643, 944
-     - 517, 537
+     - 708, 899
+     - 757, 797
+     - 705, 1022
+     - 597, 614
    * - Tail current change across the supply (%)
      - at most 0.3
-     - 0.37
-     - 0.26
-     - 0.37
-     - 0.26
+     - 0.29
+     - 0.20
+     - 0.29
+     - 0.20
    * - Tail current error at BIAS_READY (%)
      - at most 1
-     - 0.02
-     - 1.92
-     - 1.38
-     - 3.87
+     - 0.16
+     - 2.82
+     - 0.54
+     - 3.26
+   * - BIAS_READY after PD falls (ns)
+     - none
+     - 287
+     - 218
+     - 316
+     - 185
    * - Power-down current (nA)
      - at most 500
-     - 10.7
-     - 8.5
-     - 10.5
-     - 11.0
+     - 7.9
+     - 9.8
+     - 9.1
+     - 11.1
    * - OUT and capacitors in power-down (mV)
      - at most 50
-     - 0.001
+     - 0.002
      - 0.001
      - 0.002
      - 0.001
    * - Trim code found by the benches' search
      - 0 to 31
+     - 26
+     - 4
+     - 5
      - 27
-     - 5
-     - 5
-     - 28
    * - Wake to the first full-swing edge (ns)
      - at most 400
-     - 315
-     - 249
-     - 375
-     - 219
+     - 291
+     - 223
+     - 317
+     - 190
    * - Shortest pulse after wake (% of 62.5 ns)
      - at least 40
-     - 45.4
-     - 45.8
-     - 45.1
-     - 49.8
+     - 49.7
+     - 49.9
+     - 45.0
+     - 41.4
    * - Free-running change from 1.62 V to 1.98 V (%)
      - at most 1.5
-     - 0.99
-     - 0.44
-     - 1.03
-     - 0.36
+     - 1.34
+     - 0.56
+     - 1.34
+     - 0.54
    * - Phase span locked at 15.4 and 16.6 MHz (deg)
      - at most 20
-     - 0.06, 0.07
-     - 0.08, 0.12
-     - 0.44, 0.24
-     - 0.24, 0.59
+     - 0.18, 0.38
+     - 0.02, 0.15
+     - 0.89, 0.61
+     - 0.37, 0.42
    * - Cycle slips at 15.4 and 16.6 MHz
      - none
      - none
@@ -144,16 +151,17 @@ The comparator bench steps its own supply to 1.62 V and 1.98 V, and the pushing 
      - none
 
 Every block works at every crossing, and every row of the specification that these benches measure
-holds there. Two of the project's own tail_dac rows miss, as they do at the signed-off corners. The
-tail current change across the supply is 0.37% at both ss crossings against 0.3%, as at ss and -40
-C. The tail current error at BIAS_READY is 1.92% at ff_hot_low, 1.38% at ss_passives_low and 3.87%
-at ff_passives_high against 1%. The restart shares the charge of a MIM capacitor, taken to the
-supply, onto the NMOS mirror's gate. That charge grows with the supply and with the capacitor
-corner while the gate's own load does not, which fits ff with high passives being the worst case
-found for this row. Both rows stand pending with their reasons.
+holds there. One of the project's own tail_dac rows misses. The tail current error at BIAS_READY is
+2.82% at ff_hot_low and 3.26% at ff_passives_high against 1%, with the tail running high. The
+restart shares the charge of a MIM capacitor, taken to the supply, onto the NMOS mirror's gate.
+That charge grows with the supply and with the capacitor corner while the gate's own load does not,
+and at 1.62 V the ready timer also runs early at ff and 85 C. The case stands in signoff/pending
+until the restart lands the gate independently of the supply.
 
-The trim codes found reach 5 and 28, so the crossings use most of the trim range, and the wake at
-ss_passives_low, 375 ns, has the least margin of the rows that hold.
+Three rows that hold have thin margins at the crossings. The shortest pulse after wake is 41.4% at
+ff_passives_high against 40%, because the tail is still 3.3% high when the first ramp starts. The
+free-running change across the supply is 1.34% at both ss crossings against 1.5%. The trim codes
+found reach 4 and 27, so the crossings use most of the trim range.
 
 The system, dac, ripple, power and lockratio benches and the mismatch samples were not run at the
 crossings.
