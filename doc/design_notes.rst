@@ -749,3 +749,13 @@ ideal sources in place of the tail DAC an iteration cost 0.30 ms against 0.72 ms
 devices, of which 70 sit in the five trim bits (a three-tile unit stack, a five-tile injection
 slice, two switched cascodes and four gate switches each) and about 30 in the restart, which works
 only for the first few hundred nanoseconds after a wake.
+
+Supply pushing on the extracted core
+------------------------------------
+
+At ss, -40 C the free-running change from 1.62 V to 1.98 V rose from 0.88% on the schematic to
+1.31% with the extracted core (pushing bench, one run each, trtol=1.5), against the 1.5% row. The
+benches' search lands on code 27 with the extracted core and on code 18 with the schematic, and
+the larger bias source of the benches changed the figure by less than 0.06%. Whether the code's
+higher tail current or the extracted comparator's delay carries the supply dependence was not
+separated. The row holds with about 12% margin, which is the thinnest of the corner rows.
