@@ -287,7 +287,9 @@ capacitor and of the restart branch that was tried. A 2 um by 8 um tile also pus
 switch to its threshold at ss, -40 C, where it took the bench source out of compliance. The
 mismatch target of about 1% stays open until the restart lands vbn independently of the supply.
 With the changes of the following notes, ten dac bench samples at tt give f(code 16) from 14.73 to
-17.01 MHz (sigma 3.9%, with the benches' IBIAS mirror) and a largest step of 1.11%.
+17.01 MHz (sigma 3.9%, with the benches' IBIAS mirror) and a largest step of 1.11%. With the 128 um2 bias
+source in every bench, f(code 16) still spreads by a sigma of about 3% over the samples at ss,
+-40 C and ff, 85 C (see the note on the trim range over the corners).
 
 Tail current against the supply
 -------------------------------
@@ -374,12 +376,12 @@ Trim range over the corners with mismatch
 -----------------------------------------
 
 The codes must bracket 16 MHz with two codes to spare in every mismatch sample: f(code 2) at most
-16 MHz at ff, 85 C and f(code 29) at least 16 MHz at ss, -40 C, and a further 3% there for the
-capacitance that the extracted core will add. `make mismatch-corners` runs the dac bench at both
-corners with its ten fixed-seed samples (about 40 CPU minutes, outside CI). The table below is from
-one such run on the schematic, with the benches' own IBIAS mirror. Sample n draws the same device
-offsets at both corners. Frequencies are in MHz, and the step is the largest free-running frequency
-step between adjacent codes.
+16 MHz at ff, 85 C and f(code 29) at least 16 MHz at ss, -40 C. `make mismatch-corners` runs the
+dac bench at both corners with its ten fixed-seed samples, outside CI. The table below is from one
+such run on the tail DAC's schematic and the extracted core, with the capacitors re-centred for the
+extraction and the benches' 128 um2 bias source. It took about 2 CPU hours. Sample n draws the same
+device offsets at both corners. Frequencies are in MHz, and the step is the largest free-running
+frequency step between adjacent codes.
 
 .. list-table::
    :header-rows: 1
@@ -396,136 +398,130 @@ step between adjacent codes.
      - f(31)
      - step
    * - 1
-     - 13.31
-     - 13.59
-     - 17.37
-     - 17.65
-     - 1.059%
-     - 16.26
-     - 16.60
-     - 20.88
-     - 21.20
-     - 1.088%
-   * - 2
-     - 12.08
-     - 12.35
-     - 15.82
-     - 16.06
-     - 1.110%
-     - 15.03
-     - 15.34
-     - 19.31
-     - 19.59
-     - 1.039%
-   * - 3
-     - 12.64
-     - 12.92
-     - 16.57
-     - 16.84
-     - 1.132%
-     - 15.57
-     - 15.89
-     - 20.05
-     - 20.35
-     - 1.056%
-   * - 4
-     - 12.35
-     - 12.61
-     - 16.16
-     - 16.42
-     - 1.087%
-     - 15.31
-     - 15.61
-     - 19.68
-     - 19.97
-     - 1.062%
-   * - 5
-     - 12.69
-     - 12.97
-     - 16.64
-     - 16.90
-     - 1.118%
-     - 15.70
-     - 16.03
-     - 20.21
-     - 20.51
-     - 1.082%
-   * - 6
-     - 11.82
-     - 12.07
-     - 15.46
-     - 15.70
-     - 1.164%
-     - 14.76
-     - 15.06
-     - 18.97
-     - 19.25
-     - 1.059%
-   * - 7
-     - 12.38
-     - 12.65
-     - 16.21
-     - 16.47
-     - 1.152%
-     - 15.35
-     - 15.66
-     - 19.74
-     - 20.03
+     - 12.91
+     - 13.18
+     - 16.72
+     - 16.97
      - 1.049%
-   * - 8
-     - 11.32
-     - 11.57
-     - 14.82
-     - 15.06
-     - 1.118%
-     - 14.24
-     - 14.53
-     - 18.30
-     - 18.58
-     - 1.038%
-   * - 9
-     - 12.59
-     - 12.88
-     - 16.50
-     - 16.78
-     - 1.275%
-     - 15.56
-     - 15.88
-     - 20.01
-     - 20.31
-     - 1.023%
-   * - 10
-     - 12.62
-     - 12.90
-     - 16.53
-     - 16.78
-     - 1.136%
-     - 15.58
-     - 15.90
-     - 20.04
+     - 15.91
+     - 16.22
+     - 20.29
+     - 20.58
+     - 0.979%
+   * - 2
+     - 12.12
+     - 12.37
+     - 15.71
+     - 15.96
+     - 1.070%
+     - 15.10
+     - 15.39
+     - 19.27
+     - 19.55
+     - 0.984%
+   * - 3
+     - 12.69
+     - 12.95
+     - 16.46
+     - 16.72
+     - 1.070%
+     - 15.70
+     - 16.00
+     - 20.05
      - 20.34
-     - 1.063%
+     - 0.996%
+   * - 4
+     - 12.39
+     - 12.66
+     - 16.09
+     - 16.34
+     - 1.071%
+     - 15.38
+     - 15.68
+     - 19.64
+     - 19.93
+     - 1.004%
+   * - 5
+     - 12.75
+     - 13.01
+     - 16.54
+     - 16.79
+     - 1.059%
+     - 15.70
+     - 16.00
+     - 20.05
+     - 20.34
+     - 1.001%
+   * - 6
+     - 12.06
+     - 12.31
+     - 15.62
+     - 15.85
+     - 1.124%
+     - 15.03
+     - 15.31
+     - 19.15
+     - 19.42
+     - 1.027%
+   * - 7
+     - 12.49
+     - 12.75
+     - 16.21
+     - 16.46
+     - 1.080%
+     - 15.43
+     - 15.72
+     - 19.72
+     - 20.00
+     - 0.994%
+   * - 8
+     - 11.47
+     - 11.72
+     - 14.89
+     - 15.12
+     - 1.095%
+     - 14.46
+     - 14.74
+     - 18.45
+     - 18.72
+     - 1.037%
+   * - 9
+     - 12.61
+     - 12.87
+     - 16.33
+     - 16.57
+     - 1.057%
+     - 15.54
+     - 15.84
+     - 19.82
+     - 20.10
+     - 1.025%
+   * - 10
+     - 12.68
+     - 12.94
+     - 16.45
+     - 16.69
+     - 1.041%
+     - 15.67
+     - 15.97
+     - 20.00
+     - 20.29
+     - 1.019%
 
-Without mismatch f(code 29) is 16.40 MHz at ss, -40 C and f(code 2) is 15.80 MHz at ff, 85 C, so
-the spare codes hold by 2.5% and 1.2%, but with the 3% allowance code 29 at ss, -40 C would read
-15.91 MHz. The range therefore covers the corners and the allowance with about 0.6% to spare in
-all, before any mismatch. Over the samples f(code 16) has a sigma of 4.3% at ss, -40 C and 3.6% at
-ff, 85 C, of which about 2.9% is the bench's IBIAS mirror and about 2.4% the macro. Code 29 reads
-below 16 MHz at ss, -40 C in samples 2, 6 and 8 (down to 14.82 MHz), and code 2 reads above 16 MHz
-at ff, 85 C in samples 1 and 5 (up to 16.60 MHz). The range was not re-centred, because no centre
-passes with this spread.
+Without mismatch f(code 29) is 16.22 MHz at ss, -40 C and f(code 2) is 15.78 MHz at ff, 85 C, so
+the spare codes hold by 1.4% at both corners. Over the samples f(code 16) has a sigma of 3.4% at
+ss, -40 C and 2.8% at ff, 85 C, although the bias source now adds only about 0.6%. Code 29 reads
+below 16 MHz at ss, -40 C in samples 2, 6 and 8, and in those three samples even code 31 stays
+below 16 MHz (down to 15.12 MHz), so the search would pin at 31 up to 5.5% off. Code 2 reads above
+16 MHz at ff, 85 C in samples 1, 3 and 5 (up to 16.22 MHz). The largest step is at most 1.124% in
+every sample, within the 1.2% row.
 
 Two changes are needed together. The frequency's mismatch sigma must come down to about 1% (see the
-mismatch note), and the range must grow by about 4%. The step limit applies to the relative step,
-which here falls from 1.08% at code 0 to as little as 0.73% higher up at ss, -40 C, because every
-code adds the same current. Legs sized so that every code adds the same fraction of the current
-before it would hold 1.08% at every code and widen code 2 to code 29 from a ratio of 1.28 to 1.34.
-That is a change to the binary weighting of the plan and is not made here.
-
-In sample 9 at ss, -40 C the period was still settling 0.5 us after wake (from 81.6 ns to 79.4 ns),
-so code 0 read low and its step 1.275%, above the 1.2% row. The cause within the restart was not
-traced. The tail error at bias-ready is judged without mismatch, so its row does not see such a
-sample.
+mismatch note and the restart note), and the range must grow by about 4%. The step limit applies
+to the relative step, which falls from about 1.07% at code 0 to 0.73% higher up at ss, -40 C,
+because every code of a binary-weighted DAC adds the same current. A smaller base leg would widen
+the range at the cost of the code 0 step, which has about 6% of its limit to spare over the
+samples.
 
 Integration settings against a fine reference
 ---------------------------------------------
@@ -759,3 +755,74 @@ benches' search lands on code 27 with the extracted core and on code 18 with the
 the larger bias source of the benches changed the figure by less than 0.06%. Whether the code's
 higher tail current or the extracted comparator's delay carries the supply dependence was not
 separated. The row holds with about 12% margin, which is the thinnest of the corner rows.
+
+Restart landing from the input tile
+-----------------------------------
+
+A restart that lands vbn independently of the supply was tried, so that the NMOS tiles could grow
+to 2 um by 6 um for the mismatch aim. The capacitor share was removed, and the input diode was
+opened for the whole boost: IBIAS flowed into the input tile's drain, eight sense devices on that
+node drove a PMOS mirror, and a driver node loaded by a 32-device replica diode joined vbn through
+one switch that carried no current at rest. The input switch became a transmission gate, because
+with 6 um tiles the NMOS switch alone starved IBIAS at ss, -40 C. On the schematic tail DAC, with
+the tail_dac_wake bench and the wake bench on the drawn core, it gave the figures below. It was
+not kept. At ff, 85 C the landing overshoots vbn to 1.23 V and vbnc to 1.44 V for about 20 ns,
+which discharges both ready ramps early, so the boost ends before vbp has settled. Ten samples of
+the tail_dac bench at tt also read a unit step sigma of 1.44% against 1% and a code-16 tail sigma
+of 1.78%, worse than the 0.99% and 1.33% of the circuit in use, and the cause was not traced. Of
+thirteen variants, the others failed on a kick when the pull-up released, on IBIAS starved by the
+input switch at ss, -40 C, on the tail supply row, or on a forward-biased well.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - BIAS_READY
+     - Tail error at BIAS_READY
+     - Wake
+   * - tt
+     - 142 ns
+     - 0.02%
+     - 150 ns
+   * - ss, -40 C
+     - 262 ns
+     - 0.13%
+     - 279 ns
+   * - ff, 85 C
+     - 99 ns
+     - 2.88%
+     - 106 ns
+
+The ramps must wait for the landing to converge, or the landing's overshoot must be limited,
+before this restart holds the tail error at every corner.
+
+Lock-range ratio against unlike cores
+-------------------------------------
+
+The lockratio bench read a ratio of 2.08 on the schematic and 1.71 once the core was drawn, against
+the 1.8 of the stretch row (CI run on commit 70c8a97). The complementary oscillator instantiates
+assilo_core and so takes the extracted core, with a free-running 15.97 MHz and a lock range of
+15.8%. The single-injection oscillator is built from the blocks themselves, which are listed as
+schematics and have lost their estimated wire loads, so it runs at 16.56 MHz with a range of 8.9%.
+The ratio therefore compares unlike cores. Both oscillators must be built on the same netlist,
+either both from the blocks or both from a drawn core with its own single-injection variant,
+before the figure means what its row says.
+
+First pulse after wake at ff and 85 C
+-------------------------------------
+
+The shortest pulse after wake fell from 49.7% on the schematic to 42.3% of the nominal period at
+ff, 85 C on the extracted core with the re-centred capacitors, and to 45.5% at tt (wake bench, CI
+run on commit 70c8a97). At the crossing of ff, 85 C, 1.98 V and high passives it reads 41.4%, where
+the tail is still 3.3% high when BIAS_READY rises. The row holds with 5.7% of margin at ff_hot.
+Which half period is short and why was not traced.
+
+CI time with the drawn core
+---------------------------
+
+The clean-clone CI run on commit 70c8a97 took 60 minutes on 8 cores and 349 CPU minutes, against
+46 minutes and 312 CPU minutes on the schematic. Four simulations outside CI shared the machine
+for its first 20 minutes, which stretched the six system runs from about 33 to 37 minutes each.
+The extracted core, the tighter time-step control and the powerdown bench's locked run before
+power-down each added CPU time. The lockratio bench starts last because its row comes late in the
+locked limits, and it ran alone for the last 8 of its 13 minutes.

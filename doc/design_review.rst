@@ -132,8 +132,10 @@ cut's netlists, benches and waveforms and from one clean-clone CI run, all on th
        trtol=2, which ran the period 0.25% short. Device bypass, Gear integration, a larger charge
        tolerance and trapezoidal damping each moved the period or the restart, and ngspice reduces
        trtol to 1 in any deck with XSPICE devices, so the system bench cost cannot be changed from
-       the options. The tail DAC lost 36 devices and the trim search holds REF still. The cut is
-       about 10%, far from the 2.5 times asked, and CI time is held by the bench plan instead.
+       the options. The tail DAC lost 36 devices and the trim search holds REF still, which
+       saved about 7% and 4% of a free-running run. The tighter setting and the extracted core
+       cost more than that, and the CI run took 349 CPU minutes against 312 before. The 2.5-fold
+       cut is not met and stands in signoff/pending.
      - the CPU time table in the README, from the CI run; the settings study in the design notes
    * - F3
      - At a fixed code the corners spread the free-running frequency by about plus and minus 10%,

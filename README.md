@@ -35,48 +35,55 @@ cap_mim_m3_1 devices.
 
 ## Results
 
-The figures below come from one clean-clone run of `.ci/run` on commit e3ea26a, on an 8-core
-machine. Every figure is from the schematic, because the core is not drawn yet. Each row gives
-its worst value over the three corners (tt; ss at -40 C and 1.62 V; ff at 85 C and 1.98 V) and
-over its mismatch samples, where it has them. The margin is the distance from the worst value to
-the limit, as a share of the limit.
+The figures below come from one clean-clone run of `.ci/run` on commit 70c8a97, on an 8-core
+machine. The oscillator core is simulated from its extracted layout (capacitance only) and the
+tail DAC from its schematic, so the macro rows are marked as extracted core. The block rows
+simulate a block's schematic alone. Each row gives its worst value over the three corners (tt; ss
+at -40 C and 1.62 V; ff at 85 C and 1.98 V) and over its mismatch samples, where it has them. The
+margin is the distance from the worst value to the limit, as a share of the limit.
 
 | Row | Figure | Limit | Worst | Where | Margin | Source |
 |---|---|---|---|---|---|---|
-| freq_trimmed | Free-running error at the searched code | at most 2% | 0.36% | ff_hot | 82% | schematic |
-| freq_trimmed_mismatch | The same with mismatch, 3 samples | at most 2% | 0.29% | tt sample 3 | 85% | schematic |
-| function_tt, function | Lock after wake with the stored code, phase span | at most 20 deg | 0.041 deg | tt | 99.8% | schematic |
-| lock_15p4 | Phase span locked to 15.4 MHz | at most 20 deg | 1.65 deg | tt | 92% | schematic |
-| lock_16p6 | Phase span locked to 16.6 MHz | at most 20 deg | 0.93 deg | tt | 95% | schematic |
-| lock_15p4_slips, lock_16p6_slips | Cycle slips at 15.4 and 16.6 MHz | none | none | every corner | not applicable | schematic |
-| lock_15p4_mismatch | Phase span at 15.4 MHz, 5 samples | at most 20 deg | 1.61 deg | tt sample 4 | 92% | schematic |
-| lock_16p6_mismatch | Phase span at 16.6 MHz, 5 samples | at most 20 deg | 1.05 deg | tt sample 5 | 95% | schematic |
-| wake | Power-down release to the first full-swing edge | at most 400 ns | 390.8 ns | ss_cold | 2.3% | schematic |
-| wake_pulse | Shortest pulse after wake, share of 62.5 ns | at least 40% | 49.7% | ff_hot | 24% | schematic |
-| pd_current | Analog supply current in power-down | at most 500 nA | 7.0 nA | ff_hot | 99% | schematic |
-| pd_output, pd_caps | OUT and the timing capacitors in power-down | at most 50 mV | 0.0004 mV | ff_hot | 100% | schematic |
-| pushing | Free-running change from 1.62 V to 1.98 V | at most 1.5% | 0.88% | ss_cold | 42% | schematic |
-| ripple | Locked period deviation under supply ripple | at most 3% | 2.37% | tt | 21% | schematic |
-| power | Supply power, locked at 16 MHz | at most 230 uW | 187.4 uW | tt | 19% | schematic |
-| dac_step | Largest step between adjacent codes | at most 1.2% | 1.09% | tt | 9.0% | schematic |
-| dac_step_mismatch | The same with mismatch, 10 samples | at most 1.2% | 1.14% | tt sample 2 | 4.8% | schematic |
-| dac_range_low | Free-running frequency at code 0 | at most 16 MHz | 15.30 MHz | ff_hot | 4.4% | schematic |
-| dac_range_high | Free-running frequency at code 31 | at least 16 MHz | 16.35 MHz | ss_cold | 2.2% | schematic |
-| untrimmed | Error at code 16 before trim, reported | none | 11.6% | ff_hot | not applicable | schematic |
-| range_ratio | Lock range, complementary over single injection | at least 1.8 (stretch) | 2.08 | tt | 15% | schematic |
-| comparator_tail_low, comparator_tail_high | Comparator tail current at 1.62 and 1.98 V | 9.6 to 14.4 uA | 11.56 to 12.06 uA | every corner | 16% | schematic |
-| comparator_delay_low, comparator_delay_high | Comparator delay at 1.62 and 1.98 V | at most 5 ns | 4.46 ns | tt, 1.62 V | 11% | schematic |
-| comparator_margin_low, comparator_margin_high | First-stage high level above the inverter's trip | at least 100 mV | 644 mV | ss_cold, 1.62 V | 544% | schematic |
-| comparator_offset | Comparator offset sigma, 10 samples | at most 3 mV | 2.76 mV | tt | 8.0% | schematic |
-| tail_supply | Tail current change across the supply | at most 0.3% | 0.37% | ss_cold | missed by 23% | schematic |
-| tail_unit_sigma | Code 0 to 1 current step, sigma over mean | at most 1% | 1.34% | tt | missed by 34% | schematic |
-| tail_ready_error | Tail current error when BIAS_READY rises | at most 1% | 1.43% | ff_hot | missed by 43% | schematic |
+| freq_trimmed | Free-running error at the searched code | at most 2% | 0.53% | ff_hot | 74% | extracted core |
+| freq_trimmed_mismatch | The same with mismatch, 3 samples | at most 2% | 0.53% | tt sample 2 | 73% | extracted core |
+| function_tt, function | Lock after wake with the stored code, phase span | at most 20 deg | 0.15 deg | ss_cold | 99% | extracted core |
+| lock_15p4 | Phase span locked to 15.4 MHz | at most 20 deg | 0.85 deg | ss_cold | 96% | extracted core |
+| lock_16p6 | Phase span locked to 16.6 MHz | at most 20 deg | 0.45 deg | ss_cold | 98% | extracted core |
+| lock_15p4_slips, lock_16p6_slips | Cycle slips at 15.4 and 16.6 MHz | none | none | every corner | not applicable | extracted core |
+| lock_15p4_mismatch | Phase span at 15.4 MHz, 5 samples | at most 20 deg | 0.68 deg | tt sample 2 | 97% | extracted core |
+| lock_16p6_mismatch | Phase span at 16.6 MHz, 5 samples | at most 20 deg | 1.28 deg | tt sample 4 | 94% | extracted core |
+| wake | Power-down release to the first full-swing edge | at most 400 ns | 334.5 ns | ss_cold | 16% | extracted core |
+| wake_pulse | Shortest pulse after wake, share of 62.5 ns | at least 40% | 42.3% | ff_hot | 5.7% | extracted core |
+| pd_current | Analog supply current in power-down, read after running locked | at most 500 nA | 11.4 nA | ff_hot | 98% | extracted core |
+| pd_output, pd_caps | OUT and the timing capacitors in power-down | at most 50 mV | 0.002 mV | ss_cold | 100% | extracted core |
+| pushing | Free-running change from 1.62 V to 1.98 V | at most 1.5% | 1.31% | ss_cold | 12% | extracted core |
+| ripple | Locked period deviation under supply ripple | at most 3% | 2.41% | tt | 20% | extracted core |
+| power | Supply power, locked at 16 MHz | at most 230 uW | 199.0 uW | tt | 13% | extracted core |
+| dac_step | Largest step between adjacent codes | at most 1.2% | 1.05% | ss_cold | 12% | extracted core |
+| dac_step_mismatch | The same with mismatch, 10 samples | at most 1.2% | 1.08% | tt sample 6 | 10% | extracted core |
+| dac_range_low | Free-running frequency at code 0 | at most 16 MHz | 15.48 MHz | ff_hot | 3.3% | extracted core |
+| dac_range_high | Free-running frequency at code 31 | at least 16 MHz | 16.47 MHz | ss_cold | 2.9% | extracted core |
+| untrimmed | Error at code 16 before trim, reported | none | 11.7% | ff_hot | not applicable | extracted core |
+| range_ratio | Lock range, complementary over single injection | at least 1.8 (stretch) | 1.71 | tt | missed by 4.9% | extracted core against a schematic one |
+| core_frequency | Core alone on the tail DAC's code-16 currents | 14.0 to 18.8 MHz | 14.50 MHz | ss_cold | 3.6% | extracted core |
+| comparator_tail_low, comparator_tail_high | Comparator tail current at 1.62 and 1.98 V | 9.6 to 14.4 uA | 11.55 to 12.06 uA | every corner | 16% | schematic |
+| comparator_delay_low, comparator_delay_high | Comparator delay at 1.62 and 1.98 V | at most 5 ns | 4.07 ns | tt, 1.62 V | 19% | schematic |
+| comparator_margin_low, comparator_margin_high | First-stage high level above the inverter's trip | at least 100 mV | 708 mV | ss_cold, 1.62 V | 608% | schematic |
+| comparator_offset | Comparator offset sigma, 10 samples | at most 3 mV | 2.75 mV | tt | 8.3% | schematic |
+| tail_supply | Tail current change across the supply | at most 0.3% | 0.294% | ss_cold | 1.9% | schematic |
+| tail_unit_sigma | Code 0 to 1 current step, sigma over mean | at most 1% | 0.985% | tt | 1.5% | schematic |
+| tail_ready_error | Tail current error when BIAS_READY rises | at most 1% | 0.64% | tt | 36% | schematic |
 
-The rows from comparator_tail_low down are the project's own block rows, and the three tail rows
-that miss stand in signoff/pending with their reasons. The model rows (model_search, model_lock_edges), the logic's
+The rows from core_frequency down are the project's own rows, and core_frequency is judged in the
+core's own configuration, `signoff/core.toml`, which also passes Magic's and KLayout's rules and
+netgen's LVS. The range_ratio row is a stretch row and gates nothing. Its single-injection core
+is a schematic without wire loads while the product's core is extracted, so the ratio compares
+unlike cores (see the design notes). The model rows (model_search, model_lock_edges), the logic's
 own bench and reset test (logic_bench, logic_reset) and its flow (flow_setup, flow_hold,
 flow_route, retention_leakage) have no bench yet and are not measured. They stand in
-signoff/pending too.
+signoff/pending, with the aims that are not met yet: the trim range against mismatch at ss_cold
+and ff_hot, the wake margin, the tail error at bias-ready at two crossings of the corners, and
+the simulation cost.
 
 ## Commands
 
@@ -119,8 +126,8 @@ reference, and a code searched at one end of the range cannot lock at the other.
 
 ## Operation
 
-The tail DAC sets the tail current to I_0(1 + 0.012 code) with I_0 = 33.6 uA, and an injection
-tail of 0.2 times that from a slice of every leg. The half period is the time for the charging
+The tail DAC sets the tail current to I_0(1 + 0.0117 code), with I_0 = 35.5 uA at tt, and an
+injection tail of 0.2 times that from a slice of every leg. The half period is the time for the charging
 capacitor to reach VREF plus the loop delay of the comparator, latch and steering. With injection
 disabled both injection switches are on and each capacitor receives a steady 0.1 times the tail,
 so enabling injection does not move the centre of the lock range.
@@ -159,32 +166,35 @@ with 0.5 ns edges, IBIAS comes from a cascoded PMOS mirror, and OUT drives a clk
 In the system bench the logic runs inside ngspice through d_cosim, built from `rtl/` by Verilator,
 and reaches the macro through kit buffer cells.
 
-The table below gives the simulation cost of each bench in the same CI run, which took 46
-minutes on 8 cores and 312 CPU minutes in all. Each run is one ngspice process on one thread.
-One simulation outside CI shared the machine for the first four minutes, and otherwise no more
-runs than cores were active, so the wall time of a run stands for its CPU time. The
-trim search that several benches run first (six trials of 1.6 us) is counted in their simulated
-time.
+The table below gives the simulation cost of each bench in the same CI run, which took 60
+minutes on 8 cores and 349 CPU minutes in all. Each run is one ngspice process on one thread, and
+the seconds per run are wall time, read from the run folders. For the first 20 minutes four
+simulations outside CI shared the machine, which stretched the six system runs and the first two
+lock runs, so their CPU seconds are estimates from the processes' own CPU time. Later runs had a
+core each. The trim search that several benches run first (six trials of 1.6 us with the reference
+held still) is counted in their simulated time.
 
 | Bench | Simulated time per run | Runs per CI | CPU seconds per run | CPU seconds per simulated us | CPU minutes per CI |
 |---|---|---|---|---|---|
-| system | 139 us | 6 | 1,814 | 13.0 | 181.4 |
-| dac | 35.7 us | 13 | 285 | 8.0 | 61.8 |
-| lock | 29.5 us | 8 | 294 | 10.0 | 39.2 |
-| lockratio | 22.0 us, two oscillators | 1 | 611 | 27.8 | 10.2 |
-| pushing | 15.6 us | 3 | 113 | 7.2 | 5.6 |
-| wake | 11.8 us | 3 | 89 | 7.6 | 4.5 |
-| ripple | 19.8 us | 1 | 167 | 8.4 | 2.8 |
-| power | 15.6 us | 1 | 127 | 8.2 | 2.1 |
-| tail_dac | operating points | 13 | 9 | not applicable | 1.9 |
-| comparator | 16.2 us, comparator alone | 13 | 7 | 0.4 | 1.5 |
-| tail_dac_wake | 3.5 us, tail DAC alone | 3 | 15 | 4.3 | 0.8 |
-| powerdown | 1.5 us | 3 | 5 | 3.2 | 0.2 |
+| system | 139 us | 6 | about 1,950 | 14.0 | 195 |
+| dac | 35.7 us | 13 | 293 to 398, mean 339 | 9.5 | 73.4 |
+| lock | 29.5 us | 8 | 300 to 318, about 310 | 10.5 | 41 |
+| lockratio | 22.0 us, two oscillators | 1 | 794 | 36.1 | 13.2 |
+| pushing | 15.6 us | 3 | 127 to 157 | 9.2 | 7.2 |
+| powerdown | 18.2 us | 3 | 112 to 124 | 6.4 | 5.8 |
+| wake | 11.0 us | 3 | 81 to 87 | 7.6 | 4.2 |
+| ripple | 19.8 us | 1 | 218 | 11.0 | 3.6 |
+| power | 15.6 us | 1 | 172 | 11.0 | 2.9 |
+| comparator | 16.2 us, comparator alone | 13 | 6 to 10 | 0.5 | 1.7 |
+| tail_dac | operating points | 13 | 6 to 12 | not applicable | 1.5 |
+| tail_dac_wake | 3.5 us, tail DAC alone | 3 | 12 | 3.4 | 0.6 |
+| core (core configuration) | 1 us, core alone | 3 | about 5 | about 5 | 0.3 |
 
-The six system runs start first and take 30 minutes each, so they set the critical path. The
-lock-range bench starts last and runs alone for its final six minutes. The planted fault reruns the
-powerdown bench once at ff_hot (8 seconds). The design notes record where the CPU time per
-simulated microsecond goes.
+The six system runs start first and took 37 minutes each on the shared machine, about 33 minutes of
+CPU, so they set the critical path. The lock-range bench starts last and ran alone for its final
+8 minutes. The planted faults rerun the powerdown bench once at ff_hot (136 seconds) and the core's
+LVS once (3 seconds). The design notes record where the CPU time per simulated microsecond goes,
+and why the options of the simulator cannot cut it further.
 
 Design failures met on the way are kept in the Design notes, and the findings of the plan's
 review with the test that covers each in the Design review, both under doc/.
