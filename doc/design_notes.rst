@@ -815,7 +815,17 @@ The shortest pulse after wake fell from 49.7% on the schematic to 42.3% of the n
 ff, 85 C on the extracted core with the re-centred capacitors, and to 45.5% at tt (wake bench, CI
 run on commit 70c8a97). At the crossing of ff, 85 C, 1.98 V and high passives it reads 41.4%, where
 the tail is still 3.3% high when BIAS_READY rises. The row holds with 5.7% of margin at ff_hot.
-Which half period is short and why was not traced.
+
+Two runs of the wake bench at ff_hot on commit 6f9931f, one as committed and one with injection held
+off in its main analysis, show where the time goes. Without injection the half periods after the
+first edge read 29.3, 29.95, 30.27, 30.64, 30.81 and 31.02 ns and settle at 31.3 ns only after
+about eight half periods, so the charging current is about 6% high for the first period although
+the tail_dac_wake bench reads the tail within 0.6% of its final value at BIAS_READY. With
+injection on, as the wake bench runs, the same half periods read 26.4, 27.2, 27.6, 28.5 and
+29.2 ns, because the reference then pulls the oscillator into lock from whatever phase it wakes at.
+The slow part without injection is not yet traced. A likely source is the injection tail, whose
+slices are stacks of three long narrow devices with internal nodes that the gate line's pull-up
+leaves above VDD in power-down, but this was not probed.
 
 CI time with the drawn core
 ---------------------------
