@@ -823,9 +823,11 @@ about eight half periods, so the charging current is about 6% high for the first
 the tail_dac_wake bench reads the tail within 0.6% of its final value at BIAS_READY. With
 injection on, as the wake bench runs, the same half periods read 26.4, 27.2, 27.6, 28.5 and
 29.2 ns, because the reference then pulls the oscillator into lock from whatever phase it wakes at.
-The slow part without injection is not yet traced. A likely source is the injection tail, whose
-slices are stacks of three long narrow devices with internal nodes that the gate line's pull-up
-leaves above VDD in power-down, but this was not probed.
+The slow part without injection is not yet traced. A copy of the tail_dac_wake bench at ff_hot and
+tt, with probes added on its output currents, reads the tail and the injection tail within 0.7% of
+their final values when BIAS_READY rises and within 0.33% 60 ns later, so the tail DAC's currents
+into a fixed 0.25 V do not explain a 6% fast first period. The comparators' bias lines, the
+ITAIL node under the steering switches and the core's own start were not probed.
 
 CI time with the drawn core
 ---------------------------
