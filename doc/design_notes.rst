@@ -826,8 +826,12 @@ injection on, as the wake bench runs, the same half periods read 26.4, 27.2, 27.
 The slow part without injection is not yet traced. A copy of the tail_dac_wake bench at ff_hot and
 tt, with probes added on its output currents, reads the tail and the injection tail within 0.7% of
 their final values when BIAS_READY rises and within 0.33% 60 ns later, so the tail DAC's currents
-into a fixed 0.25 V do not explain a 6% fast first period. The comparators' bias lines, the
-ITAIL node under the steering switches and the core's own start were not probed.
+into a fixed 0.25 V do not explain a 6% fast first period. That bench wakes at code 16, however,
+and the wake bench runs the searched code, 3 at ff_hot. A third wake run at ff_hot with injection
+off and the bias lines saved shows VBP 12.8 mV below its final 0.884 V when BIAS_READY rises and
+ICMP1 6.5 mV low, and both settle over about 250 ns. The restart therefore lands VBP worse at low
+codes, where fewer legs load it, and the tail_ready_error row, read at code 16 alone, does not see
+it. The row must be read at the ends of the code range as well as at code 16.
 
 CI time with the drawn core
 ---------------------------
