@@ -84,8 +84,8 @@ test: cosim layout lint logic-test unit
 	echo "open items (signoff/pending):"; cat signoff/pending; \
 	exit $$status
 
-# The dac bench with ten mismatch samples at the slow and fast corners takes about 40 CPU
-# minutes, so it stays out of CI. Each sample's figures are listed from its own log.
+# The dac bench with ten mismatch samples at the slow and fast corners takes about 2 CPU hours
+# (22 runs of 5 to 7 minutes), so it stays out of CI. Each sample's figures are listed from its own log.
 MISMATCH_DIR := $(BUILD)/mismatch_corners
 MISMATCH_FIGURES := f_code0_mhz f_code2_mhz f_code29_mhz f_code31_mhz max_step_pct
 
