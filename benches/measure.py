@@ -445,41 +445,47 @@ def lock_edge(free, trials, side):
     return free + side * (inner + outer) / 2, (outer - inner) / 2
 
 
-def lockratio(folder, vdd, first_cycle=15, last_cycle=45):
-    free = run_file(folder, "lockratio_free.raw")
-    time = vector(free, "time")
-    centre = {}
-    for variant, name in (("double", "v(out)"), ("single", "v(out_single)")):
-        edges = crossings(time, vector(free, name), vdd / 2, "rise")[4:]
-        centre[variant] = 1.0 / mean_period(edges)
-
-    trials = {"double": [], "single": []}
-    names = sorted(name for name in os.listdir(folder) if name.startswith("lockratio_") and name != "lockratio_free.raw")
-    if not names:
-        raise MeasureError("no lock trial was written")
-    for name in names:
-        plot = run_file(folder, name)
-        time = vector(plot, "time")
-        release = first_after(crossings(time, vector(plot, "v(pd)"), vdd / 2, "fall"), 0.0)
-        if release is None:
-            raise MeasureError(f"{name}: PD never fell")
-        for variant, suffix in (("double", ""), ("single", "_single")):
-            reference = crossings(time, vector(plot, f"v(ref{suffix})"), vdd / 2, "rise")
-            output = crossings(time, vector(plot, f"v(out{suffix})"), vdd / 2, "rise")
-            phases, slips = phase_track(reference, output, release, first_cycle, last_cycle)
-            drift = abs(phases[-1] - phases[0])
-            frequency = 1.0 / mean_period([edge for edge in reference if edge >= release])
-            trials[variant].append((frequency, slips == 0 and drift < 0.25))
-
+def lockratio(folder, vdd, first_cycle=15, last_cycle=45, agreement=1e-3):
     figures = {}
     ranges = {}
     for variant in ("double", "single"):
-        upper, upper_step = lock_edge(centre[variant], trials[variant], +1)
-        lower, lower_step = lock_edge(centre[variant], trials[variant], -1)
-        ranges[variant] = upper - lower
-        figures[f"free_{variant}_mhz"] = centre[variant] / 1e6
-        figures[f"range_{variant}_pct"] = 100.0 * ranges[variant] / centre[variant]
-        figures[f"resolution_{variant}_pct"] = 100.0 * (upper_step + lower_step) / centre[variant]
+        edges = {}
+        centres = []
+        steps = 0.0
+        for edge, side in (("upper", +1), ("lower", -1)):
+            run = os.path.join(folder, f"{variant}_{edge}")
+            free = run_file(run, "free.raw")
+            rises = crossings(vector(free, "time"), vector(free, "v(out)"), vdd / 2, "rise")[4:]
+            centre = 1.0 / mean_period(rises)
+            centres.append(centre)
+
+            names = sorted(name for name in os.listdir(run) if name.startswith("trial_") and name.endswith(".raw"))
+            if not names:
+                raise MeasureError(f"{variant} {edge}: no lock trial was written")
+            trials = []
+            for name in names:
+                plot = run_file(run, name)
+                time = vector(plot, "time")
+                release = first_after(crossings(time, vector(plot, "v(pd)"), vdd / 2, "fall"), 0.0)
+                if release is None:
+                    raise MeasureError(f"{variant} {edge} {name}: PD never fell")
+                reference = crossings(time, vector(plot, "v(ref)"), vdd / 2, "rise")
+                output = crossings(time, vector(plot, "v(out)"), vdd / 2, "rise")
+                phases, slips = phase_track(reference, output, release, first_cycle, last_cycle)
+                drift = abs(phases[-1] - phases[0])
+                frequency = 1.0 / mean_period([moment for moment in reference if moment >= release])
+                trials.append((frequency, slips == 0 and drift < 0.25))
+            edges[edge], step = lock_edge(centre, trials, side)
+            steps += step
+
+        # Both edge runs start with the same free-running simulation, so their centres must agree.
+        if abs(centres[0] - centres[1]) > agreement * centres[0]:
+            raise MeasureError(f"{variant}: free-running frequencies {centres[0]:g} and {centres[1]:g} Hz disagree")
+        centre = sum(centres) / 2
+        ranges[variant] = edges["upper"] - edges["lower"]
+        figures[f"free_{variant}_mhz"] = centre / 1e6
+        figures[f"range_{variant}_pct"] = 100.0 * ranges[variant] / centre
+        figures[f"resolution_{variant}_pct"] = 100.0 * steps / centre
     figures["ratio"] = ranges["double"] / ranges["single"]
     return figures
 

@@ -425,44 +425,76 @@ class LockRange(Folder):
     ranges = {"double": (15.0e6, 17.2e6), "single": (14.6e6, 15.8e6)}
     free = {"double": 16.1e6, "single": 15.2e6}
 
-    def output_edges(self, variant, reference):
-        low, high = self.ranges[variant]
-        frequency = reference if low <= reference <= high else self.free[variant]
-        return periodic_edges(frequency, 0.12e-6, 5.5e-6, phase=3e-9)
+    def edge_folder(self, variant, edge):
+        folder = os.path.join(variant + "_" + edge)
+        os.makedirs(os.path.join(self.folder, folder), exist_ok=True)
+        return folder
 
-    def write_trial(self, name, double_reference, single_reference):
+    def write_trial(self, variant, edge, index, reference):
+        low, high = self.ranges[variant]
+        output = reference if low <= reference <= high else self.free[variant]
         signals = {
             "v(pd)": step(100e-9, VDD, 0.0),
-            "v(ref)": square_points(periodic_edges(double_reference, 0.0, 5.5e-6)),
-            "v(ref_single)": square_points(periodic_edges(single_reference, 0.0, 5.5e-6)),
-            "v(out)": square_points(self.output_edges("double", double_reference)),
-            "v(out_single)": square_points(self.output_edges("single", single_reference)),
+            "v(ref)": square_points(periodic_edges(reference, 0.0, 5.5e-6)),
+            "v(out)": square_points(periodic_edges(output, 0.12e-6, 5.5e-6, phase=3e-9)),
         }
-        self.write(name, signals, 5.5e-6, 2e-9)
+        self.write(os.path.join(self.edge_folder(variant, edge), f"trial_{index}.raw"), signals, 5.5e-6, 2e-9)
 
-    def write_free(self):
+    def write_free(self, variant, edge, frequency=None):
         signals = {
-            "v(out)": square_points(periodic_edges(self.free["double"], 0.3e-6, 1.6e-6)),
-            "v(out_single)": square_points(periodic_edges(self.free["single"], 0.3e-6, 1.6e-6)),
+            "v(pd)": step(100e-9, VDD, 0.0),
+            "v(out)": square_points(periodic_edges(frequency or self.free[variant], 0.3e-6, 1.6e-6)),
         }
-        self.write("lockratio_free.raw", signals, 1.6e-6, 1e-9)
+        self.write(os.path.join(self.edge_folder(variant, edge), "free.raw"), signals, 1.6e-6, 1e-9)
+
+    def write_edges(self, trials):
+        for (variant, edge), references in trials.items():
+            self.write_free(variant, edge)
+            for index, reference in enumerate(references):
+                self.write_trial(variant, edge, index, reference)
 
     def test_known_ranges(self):
-        self.write_free()
-        trials = [(16.9e6, 15.6e6), (17.5e6, 16.0e6), (15.3e6, 14.8e6), (14.6e6, 14.4e6)]
-        for index, (double, single) in enumerate(trials):
-            self.write_trial(f"lockratio_trial_{index}.raw", double, single)
+        self.write_edges({
+            ("double", "upper"): [16.9e6, 17.5e6],
+            ("double", "lower"): [15.3e6, 14.6e6],
+            ("single", "upper"): [15.6e6, 16.0e6],
+            ("single", "lower"): [14.8e6, 14.4e6],
+        })
         figures = measure.lockratio(self.folder, VDD)
         double = ((16.9e6 + 17.5e6) / 2 - (15.3e6 + 14.6e6) / 2) / 16.1e6
         single = ((15.6e6 + 16.0e6) / 2 - (14.8e6 + 14.4e6) / 2) / 15.2e6
+        self.assertAlmostEqual(figures["free_double_mhz"], 16.1, delta=0.001)
         self.assertAlmostEqual(figures["range_double_pct"], 100.0 * double, delta=0.01)
         self.assertAlmostEqual(figures["range_single_pct"], 100.0 * single, delta=0.01)
         self.assertAlmostEqual(figures["ratio"], double * 16.1e6 / (single * 15.2e6), delta=0.002)
 
     def test_unresolved_edge_fails(self):
-        self.write_free()
-        self.write_trial("lockratio_trial_0.raw", 16.9e6, 15.6e6)
-        self.write_trial("lockratio_trial_1.raw", 14.2e6, 14.4e6)
+        self.write_edges({
+            ("double", "upper"): [16.9e6],
+            ("double", "lower"): [15.3e6, 14.6e6],
+            ("single", "upper"): [15.6e6, 16.0e6],
+            ("single", "lower"): [14.8e6, 14.4e6],
+        })
+        with self.assertRaises(measure.MeasureError):
+            measure.lockratio(self.folder, VDD)
+
+    def test_missing_edge_run_fails(self):
+        self.write_edges({
+            ("double", "upper"): [16.9e6, 17.5e6],
+            ("double", "lower"): [15.3e6, 14.6e6],
+            ("single", "upper"): [15.6e6, 16.0e6],
+        })
+        with self.assertRaises((measure.MeasureError, OSError)):
+            measure.lockratio(self.folder, VDD)
+
+    def test_disagreeing_free_runs_fail(self):
+        self.write_edges({
+            ("double", "upper"): [16.9e6, 17.5e6],
+            ("double", "lower"): [15.3e6, 14.6e6],
+            ("single", "upper"): [15.6e6, 16.0e6],
+            ("single", "lower"): [14.8e6, 14.4e6],
+        })
+        self.write_free("double", "lower", frequency=16.3e6)
         with self.assertRaises(measure.MeasureError):
             measure.lockratio(self.folder, VDD)
 
