@@ -3,12 +3,11 @@ COSIM_RTL := rtl/acquire_cosim.sv
 BUILD := build
 COSIM_DIR := $(BUILD)/cosim
 COSIM_LIBRARY := $(COSIM_DIR)/acquire_cosim.so
-LOGIC_TEST := $(BUILD)/tests/acquire_test.vvp
 CONFIG := signoff/assilo.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all cosim layout lint logic-test unit demo crossings test mismatch-corners clean
+.PHONY: all cosim layout lint logic flow unit demo crossings test mismatch-corners clean
 
 all: cosim layout
 
@@ -38,13 +37,12 @@ lint:
 	verilator --lint-only -Wall --top-module acquire $(RTL)
 	verilator --lint-only -Wall --top-module acquire_cosim $(COSIM_RTL) $(RTL)
 
-$(LOGIC_TEST): tests/acquire_test.sv $(RTL)
-	mkdir -p $(dir $@)
-	iverilog -g2012 -Wall -o $@ -s acquire_test tests/acquire_test.sv $(RTL)
+# The logic and flow benches of signoff/assilo.toml, on their own. signoff runs them in CI.
+logic:
+	tests/run_logic.sh
 
-logic-test: $(LOGIC_TEST)
-	vvp -n $< | tee $(BUILD)/tests/acquire_test.log
-	grep -q "^failures = 0$$" $(BUILD)/tests/acquire_test.log
+flow:
+	flow/run.sh
 
 unit:
 	$(PYTHON) -m unittest discover -s tests -p "test_*.py"
@@ -78,7 +76,7 @@ crossings: layout
 	signoff sim $(CROSSINGS_CONFIG) $(CROSSINGS_BENCHES) --corner $(CROSSINGS_CORNERS) --samples 0 \
 		-j $(CROSSINGS_JOBS) --out $(BUILD)/crossings
 
-test: cosim layout lint logic-test unit
+test: cosim layout lint unit
 	@status=0; \
 	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "open items (signoff/pending):"; cat signoff/pending; \

@@ -842,3 +842,34 @@ for its first 20 minutes, which stretched the six system runs from about 33 to 3
 The extracted core, the tighter time-step control and the powerdown bench's locked run before
 power-down each added CPU time. The lockratio bench starts last because its row comes late in the
 locked limits, and it ran alone for the last 8 of its 13 minutes.
+
+Hold repair of the count flops' reset release
+---------------------------------------------
+
+The first run of the logic's flow stopped after clock-tree synthesis with the resizer's buffer
+limit reached (RSZ-0060) after 104 hold buffers. The oscillator domain's reset release drives the
+reset pins of the window counter, whose clock comes one more clock gate later, and the slow
+library's removal time of 0.95 ns on dfrtp_1 made that path miss by 0.83 ns at the slow corner.
+A clock uncertainty of 0.5 ns, then applied to hold as well as setup, made the repair chase
+1.6 ns on every reset pin. The uncertainty is now 0.5 ns for setup and 0.1 ns for hold, and the
+repair inserts 17 hold buffers on the reset lines. The derated hold slack of the routed logic is
+0.118 ns at the fast corner (flow bench, sky130_fd_sc_hd ff_100C_1v95).
+
+Window count of a search that keeps code 31
+-------------------------------------------
+
+The logic bench expected six windows when the search keeps code 31. The logic ends such a search
+after its five bit windows, because code 31 has no upper neighbour to compare, so a search that
+keeps code 31 takes five windows and any other seven. The bench now expects five, and the first
+bench run with the model of the slow corner showed five.
+
+Nearest code against the count's resolution
+-------------------------------------------
+
+The window count resolves one count in 256, so two codes whose true counts lie about equally far
+from 256 can count the same distance, and the search then keeps the lower. A trial of the logic
+bench with test parameters chosen by hand (not a model bench run) met three such cases. At 15.4 MHz
+code 11 counted 255 and code 12 counted 257, whose true counts were 254.64 and 256.92, and the
+search kept code 11 where the model's nearest code is 12. The bench holds the search to the
+model's nearest code and prints both codes' true counts with every miss, so that a miss of this
+kind is told apart from a fault in the search.

@@ -1,6 +1,13 @@
 `timescale 1ns / 1ps
+`include "corners.svh"
 
 module acquire_test;
+
+  typedef enum int {
+    TT,
+    SS_COLD,
+    FF_HOT
+  } corner_t;
 
   logic       reference_clock;
   logic       oscillator_clock;
@@ -10,10 +17,16 @@ module acquire_test;
   logic       injection_enable;
   logic       ready;
 
+  corner_t    corner;
   real        reference_mhz;
   real        start_delay_ns;
-  real        wake_ns;
   bit         runs_in_power_down;
+  logic       oscillator_held;
+  logic [2:0] model_power_down;
+  logic [2:0] model_out;
+  real        supply_tt;
+  real        supply_ss_cold;
+  real        supply_ff_hot;
 
   int         failures;
   int         checks;
@@ -33,18 +46,65 @@ module acquire_test;
       .ready           (ready)
   );
 
-  function automatic real oscillator_mhz(input logic [4:0] code);
-    return 13.5 * (1.0 + 0.0115 * code);
+  // oscillator models, one for each corner
+  // Only the selected model runs. The others are held in power-down.
+  assilo_model `ASSILO_MODEL_TT model_tt (
+      .power_down      (model_power_down[TT]),
+      .trim            (trim),
+      .injection_enable(injection_enable),
+      .reference       (reference_clock),
+      .supply          (supply_tt),
+      .out             (model_out[TT])
+  );
+
+  assilo_model `ASSILO_MODEL_SS_COLD model_ss_cold (
+      .power_down      (model_power_down[SS_COLD]),
+      .trim            (trim),
+      .injection_enable(injection_enable),
+      .reference       (reference_clock),
+      .supply          (supply_ss_cold),
+      .out             (model_out[SS_COLD])
+  );
+
+  assilo_model `ASSILO_MODEL_FF_HOT model_ff_hot (
+      .power_down      (model_power_down[FF_HOT]),
+      .trim            (trim),
+      .injection_enable(injection_enable),
+      .reference       (reference_clock),
+      .supply          (supply_ff_hot),
+      .out             (model_out[FF_HOT])
+  );
+
+  initial begin
+    supply_tt = model_tt.NominalSupply;
+    supply_ss_cold = model_ss_cold.NominalSupply;
+    supply_ff_hot = model_ff_hot.NominalSupply;
+  end
+
+  always_comb begin
+    for (int index = 0; index < 3; index++)
+      model_power_down[index] = corner != corner_t'(index) || oscillator_held
+                                || (power_down && !runs_in_power_down);
+  end
+
+  assign oscillator_clock = model_out[corner];
+
+  function automatic real model_mhz(input corner_t at, input int code);
+    case (at)
+      SS_COLD: return model_ss_cold.frequency_mhz(code, supply_ss_cold);
+      FF_HOT:  return model_ff_hot.frequency_mhz(code, supply_ff_hot);
+      default: return model_tt.frequency_mhz(code, supply_tt);
+    endcase
   endfunction
 
-  function automatic logic [4:0] nearest_code(input real target_mhz);
+  function automatic logic [4:0] nearest_code(input corner_t at, input real target_mhz);
     real best_error;
     real error;
     logic [4:0] best;
     best = 0;
     best_error = 1.0e9;
     for (int code = 0; code < 32; code++) begin
-      error = oscillator_mhz(5'(code)) - target_mhz;
+      error = model_mhz(at, code) - target_mhz;
       if (error < 0.0) error = -error;
       if (error < best_error) begin
         best_error = error;
@@ -54,11 +114,20 @@ module acquire_test;
     return best;
   endfunction
 
+  function automatic real window_counts(input corner_t at, input int code, input real ref_mhz);
+    return 256.0 * model_mhz(at, code) / ref_mhz;
+  endfunction
+
+  // A search that keeps code 31 ends after its five bits, and any other after seven windows.
+  function automatic int search_windows(input corner_t at, input real target_mhz);
+    return (model_mhz(at, 31) < target_mhz) ? 5 : 7;
+  endfunction
+
   task automatic check(input bit condition, input string message);
     checks++;
     if (!condition) begin
       failures++;
-      $display("FAIL at %0t ns: %s", $realtime, message);
+      $display("FAIL at %0t: %s", $realtime, message);
     end
   endtask
 
@@ -68,23 +137,17 @@ module acquire_test;
     forever #(500.0 / reference_mhz) reference_clock = ~reference_clock;
   end
 
-  // oscillator model
-  // The frequency follows the trim code at every half period, and the oscillator stops low in
-  // power-down and restarts one wake time after it.
+  // oscillator start
+  // The selected model is held in power-down while RST_N is low and for the start delay after it
+  // rises, so that its first edge comes one wake time later.
   initial begin
-    oscillator_clock = 1'b0;
     forever begin
-      oscillator_clock = 1'b0;
+      oscillator_held = 1'b1;
       wait (reset_n === 1'b1);
       #(start_delay_ns);
-      while (reset_n === 1'b1) begin
-        if (power_down && !runs_in_power_down) begin
-          oscillator_clock = 1'b0;
-          wait (!power_down);
-          #(wake_ns);
-        end else begin
-          #(500.0 / oscillator_mhz(trim)) oscillator_clock = ~oscillator_clock;
-        end
+      if (reset_n === 1'b1) begin
+        oscillator_held = 1'b0;
+        wait (reset_n !== 1'b1);
       end
     end
   end
@@ -109,12 +172,14 @@ module acquire_test;
 
   always @(posedge ready) ready_time = $realtime;
 
-  task automatic apply_reset(input real ref_mhz, input real delay_ns, input bit keeps_running);
+  task automatic apply_reset(input corner_t at, input real ref_mhz, input real delay_ns,
+                             input bit keeps_running);
     reset_n = 1'b0;
     power_down = 1'b0;
     #(0.3);
     check(trim === 5'd16 && injection_enable === 1'b0 && ready === 1'b0,
           $sformatf("reset outputs trim %b injection %b ready %b", trim, injection_enable, ready));
+    corner = at;
     reference_mhz = ref_mhz;
     start_delay_ns = delay_ns;
     runs_in_power_down = keeps_running;
@@ -147,15 +212,23 @@ module acquire_test;
     power_down = 1'b0;
   endtask
 
+  task automatic check_gated_clocks(input string name);
+    check(gated_clock_edges == 0,
+          $sformatf("%s: %0d gated clock edges in power-down or after ready", name,
+                    gated_clock_edges));
+  endtask
+
   // one search with an optional power-down inside a window
-  task automatic run_search(input string name, input real ref_mhz, input real delay_ns,
-                            input int pd_window, input bit keeps_running, input int windows,
+  task automatic run_search(input string name, input corner_t at, input real ref_mhz,
+                            input real delay_ns, input int pd_window, input bit keeps_running,
                             output logic [4:0] code);
     logic [4:0] expected;
+    int windows;
     realtime start;
 
-    expected = nearest_code(ref_mhz);
-    apply_reset(ref_mhz, delay_ns, keeps_running);
+    expected = nearest_code(at, ref_mhz);
+    windows = search_windows(at, ref_mhz) + (pd_window > 0 ? 1 : 0);
+    apply_reset(at, ref_mhz, delay_ns, keeps_running);
     reset_n = 1'b1;
     start = $realtime;
 
@@ -174,7 +247,10 @@ module acquire_test;
 
     check(ready === 1'b1, {name, ": ready never rose"});
     check(injection_enable === 1'b1, {name, ": injection not enabled with ready"});
-    check(trim === expected, $sformatf("%s: code %0d, nearest code %0d", name, trim, expected));
+    check(trim === expected,
+          $sformatf("%s: code %0d (%.2f counts), nearest code %0d (%.2f counts)", name, trim,
+                    window_counts(at, trim, ref_mhz), expected,
+                    window_counts(at, expected, ref_mhz)));
     check(window_count == windows,
           $sformatf("%s: %0d windows opened, %0d expected", name, window_count, windows));
 
@@ -185,19 +261,18 @@ module acquire_test;
     check(trim === code && injection_enable === 1'b1 && ready === 1'b1,
           {name, ": code or injection lost after power-down"});
     check(short_settles == 0, $sformatf("%s: %0d windows opened early", name, short_settles));
-    check(gated_clock_edges == 0,
-          $sformatf("%s: %0d gated clock edges in power-down or after ready", name,
-                    gated_clock_edges));
+    check_gated_clocks(name);
 
-    $display("%-34s ref %6.3f MHz  code %2d  windows %0d  ready after %7.2f us", name, ref_mhz,
-             code, window_count, (ready_time - start) / 1000.0);
+    $display("%-8s %-34s ref %6.3f MHz  code %2d (%7.3f MHz)  windows %0d  ready after %7.2f us",
+             at.name(), name, ref_mhz, code, model_mhz(at, code), window_count,
+             (ready_time - start) / 1000.0);
   endtask
 
   // watchdog
   initial begin
-    #(4.0e6);
+    #(10.0e6);
     failures++;
-    $display("FAIL: the cases did not finish within 4 ms of simulated time");
+    $display("FAIL: the cases did not finish within 10 ms of simulated time");
     $display("failures = %0d", failures);
     $finish;
   end
@@ -207,11 +282,12 @@ module acquire_test;
   int         windows;
 
   initial begin
+    $timeformat(-9, 1, " ns", 0);
     failures = 0;
     checks = 0;
+    corner = TT;
     reference_mhz = 16.0;
     start_delay_ns = 0.0;
-    wake_ns = 200.0;
     runs_in_power_down = 1'b0;
     reset_n = 1'b0;
     power_down = 1'b0;
@@ -221,25 +297,25 @@ module acquire_test;
     short_settles = 0;
 
     // undisturbed search
-    windows = (nearest_code(16.0) == 5'd31) ? 6 : 7;
-    run_search("16 MHz", 16.0, 0.0, 0, 1'b0, windows, undisturbed);
+    windows = search_windows(TT, 16.0);
+    run_search("16 MHz", TT, 16.0, 0.0, 0, 1'b0, undisturbed);
 
     // late oscillator start
-    run_search("16 MHz, OUT 400 ns late", 16.0, 400.0, 0, 1'b0, windows, code);
+    run_search("16 MHz, OUT 400 ns late", TT, 16.0, 400.0, 0, 1'b0, code);
     check(code === undisturbed, "late start changed the code");
 
     // power-down in each window
     for (int window = 1; window <= windows; window++) begin
-      run_search($sformatf("16 MHz, PD in window %0d", window), 16.0, 0.0, window, 1'b0,
-                 windows + 1, code);
+      run_search($sformatf("16 MHz, PD in window %0d", window), TT, 16.0, 0.0, window, 1'b0,
+                 code);
       check(code === undisturbed, $sformatf("PD in window %0d changed the code", window));
     end
 
-    run_search("16 MHz, PD in window 4, OUT running", 16.0, 0.0, 4, 1'b1, windows + 1, code);
+    run_search("16 MHz, PD in window 4, OUT running", TT, 16.0, 0.0, 4, 1'b1, code);
     check(code === undisturbed, "PD with the oscillator running changed the code");
 
     // power-down while settling
-    apply_reset(16.0, 0.0, 1'b0);
+    apply_reset(TT, 16.0, 0.0, 1'b0);
     reset_n = 1'b1;
     wait_window(2, 100000.0);
     @(posedge dut.settle_request);
@@ -249,9 +325,10 @@ module acquire_test;
     check(ready === 1'b1 && trim === undisturbed && window_count == windows,
           "search after PD while settling");
     check(short_settles == 0, "window opened early after PD while settling");
+    check_gated_clocks("PD while settling");
 
     // power-down across the reset release
-    apply_reset(16.0, 0.0, 1'b0);
+    apply_reset(TT, 16.0, 0.0, 1'b0);
     power_down = 1'b1;
     #(500.0);
     reset_n = 1'b1;
@@ -262,9 +339,10 @@ module acquire_test;
     wait_ready(400000.0);
     check(ready === 1'b1 && trim === undisturbed && window_count == windows,
           "search after PD at the reset release");
+    check_gated_clocks("PD at the reset release");
 
     // reset during a search
-    apply_reset(16.0, 0.0, 1'b0);
+    apply_reset(TT, 16.0, 0.0, 1'b0);
     reset_n = 1'b1;
     wait_window(3, 100000.0);
     #(4000.0);
@@ -272,15 +350,21 @@ module acquire_test;
     #(0.2);
     check(trim === 5'd16 && injection_enable === 1'b0 && ready === 1'b0,
           "reset during a search did not clear the outputs at once");
-    run_search("16 MHz after a reset mid-search", 16.0, 0.0, 0, 1'b0, windows, code);
+    run_search("16 MHz after a reset mid-search", TT, 16.0, 0.0, 0, 1'b0, code);
 
     // reference range
-    windows = (nearest_code(15.4) == 5'd31) ? 6 : 7;
-    run_search("15.4 MHz", 15.4, 0.0, 0, 1'b0, windows, code);
-    run_search("15.4 MHz, PD in window 2", 15.4, 0.0, 2, 1'b0, windows + 1, code);
-    windows = (nearest_code(16.6) == 5'd31) ? 6 : 7;
-    run_search("16.6 MHz", 16.6, 0.0, 0, 1'b0, windows, code);
-    run_search("16.6 MHz, OUT 400 ns late", 16.6, 400.0, 0, 1'b0, windows, code);
+    run_search("15.4 MHz", TT, 15.4, 0.0, 0, 1'b0, code);
+    run_search("15.4 MHz, PD in window 2", TT, 15.4, 0.0, 2, 1'b0, code);
+    run_search("16.6 MHz", TT, 16.6, 0.0, 0, 1'b0, code);
+    run_search("16.6 MHz, OUT 400 ns late", TT, 16.6, 400.0, 0, 1'b0, code);
+
+    // slow and fast corners
+    run_search("16 MHz", SS_COLD, 16.0, 0.0, 0, 1'b0, code);
+    run_search("15.4 MHz", SS_COLD, 15.4, 0.0, 0, 1'b0, code);
+    run_search("16.6 MHz", SS_COLD, 16.6, 0.0, 0, 1'b0, code);
+    run_search("16 MHz", FF_HOT, 16.0, 0.0, 0, 1'b0, code);
+    run_search("15.4 MHz", FF_HOT, 15.4, 0.0, 0, 1'b0, code);
+    run_search("16.6 MHz", FF_HOT, 16.6, 0.0, 0, 1'b0, code);
 
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);

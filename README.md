@@ -90,7 +90,7 @@ the simulation cost.
 | Command | What it does |
 |---|---|
 | `make demo` | Builds the acquisition logic for ngspice and runs the whole circuit at the typical corner: the search against a 16 MHz reference, power-down, wake with the stored code and lock. It prints its progress every 30 seconds and, when the run ends after about 30 minutes of one core, the searched code, the search error and the lock's phase span. |
-| `make test` | Builds everything from source (the logic for ngspice and the core's GDS), lints the logic, runs the logic testbench and the measurement code's own tests, then runs `signoff run` on every configuration in signoff/ and prints the open items. `.ci/run` calls it. |
+| `make test` | Builds everything from source (the logic for ngspice and the core's GDS), lints the logic, runs the measurement code's own tests, then runs `signoff run` on every configuration in signoff/ and prints the open items. `.ci/run` calls it. |
 
 Three longer runs are make targets outside CI, and their results are recorded in doc/.
 
