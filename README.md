@@ -166,6 +166,16 @@ with 0.5 ns edges, IBIAS comes from a cascoded PMOS mirror, and OUT drives a clk
 In the system bench the logic runs inside ngspice through d_cosim, built from `rtl/` by Verilator,
 and reaches the macro through kit buffer cells.
 
+The acquisition logic has two Icarus tests of its own, which `tests/run_logic.sh` runs as the
+logic bench. `tests/acquire_test.sv` drives the logic with the real-number model at the parameters
+of each corner and checks the searched code against the model's nearest code at 15.4, 16 and
+16.6 MHz, power-down in every window, a late oscillator start and a reset during a search, and
+that no flop clock toggles in power-down or after READY. `tests/reset_test.sv` counts every
+unknown output bit from the assertion of reset on. The flow bench, `flow/run.sh`, takes the logic
+through the kit's OpenROAD flow for sky130hd in about 3 minutes on two threads, with each clock
+gate mapped onto the kit's integrated clock-gate cell, and times the routed block at the slow and
+fast corners with a 5% derate.
+
 The table below gives the simulation cost of each bench in the same CI run, which took 60
 minutes on 8 cores and 349 CPU minutes in all. Each run is one ngspice process on one thread, and
 the seconds per run are wall time, read from the run folders. For the first 20 minutes four
