@@ -872,4 +872,5 @@ bench with test parameters chosen by hand (not a model bench run) met three such
 code 11 counted 255 and code 12 counted 257, whose true counts were 254.64 and 256.92, and the
 search kept code 11 where the model's nearest code is 12. The bench holds the search to the
 model's nearest code and prints both codes' true counts with every miss, so that a miss of this
-kind is told apart from a fault in the search.
+kind is told apart from a fault in the search. With the parameters of the model bench run that
+model/corners.svh names, all 21 searches of the bench land on the model's nearest code.
