@@ -20,8 +20,9 @@ test -n "${PDK_ROOT:-}" && test -d "$PDK_ROOT/sky130A" || fail "PDK_ROOT does no
 # The flow runs with an empty home folder, so no user setting reaches it.
 rm -rf "$build"
 mkdir -p "$build/home"
+mkdir -m 700 "$build/runtime"
 flow() {
-  env HOME="$build/home" PROJECT_ROOT="$root" NUM_CORES=2 \
+  env HOME="$build/home" XDG_RUNTIME_DIR="$build/runtime" PROJECT_ROOT="$root" NUM_CORES=2 \
     make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$build" "$@"
 }
 setting() {
