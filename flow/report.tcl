@@ -7,7 +7,8 @@ read_sdc $::env(ACQUIRE_SDC)
 read_spef $::env(RESULTS_DIR)/6_final.spef
 
 # constraints check
-# Any finding fails the run, because an unclocked or unconstrained register would show no slack.
+# flow/figures.py refuses a report with any finding, because an unclocked or unconstrained
+# register would show no slack.
 check_setup -verbose
 
 # derated slack
@@ -18,6 +19,8 @@ report_worst_slack -min -digits 4
 report_checks -path_delay max -digits 3
 report_checks -path_delay min -digits 3
 
-# leakage with the clocks stopped
+# power
+# The held code leaves every register still, so the signals' activity is set to zero, and only
+# the leakage column is read.
 set_power_activity -global -activity 0
 report_power -digits 6
