@@ -90,7 +90,7 @@ the simulation cost.
 | Command | What it does |
 |---|---|
 | `make demo` | Builds the acquisition logic for ngspice and runs the whole circuit at the typical corner: the search against a 16 MHz reference, power-down, wake with the stored code and lock. It prints its progress every 30 seconds and, when the run ends after about 30 minutes of one core, the searched code, the search error and the lock's phase span. |
-| `make test` | Builds everything from source (the logic for ngspice and the core's GDS), lints the logic, runs the logic testbench and the measurement code's own tests, then runs `signoff run` on every configuration in signoff/ and prints the open items. `.ci/run` calls it. |
+| `make test` | Builds everything from source (the logic for ngspice and the core's GDS), lints the logic, runs the measurement code's own tests, then runs `signoff run` on every configuration in signoff/ and prints the open items. `.ci/run` calls it. |
 
 Three longer runs are make targets outside CI, and their results are recorded in doc/.
 
@@ -165,6 +165,16 @@ period-based search (`benches/trim_search.ctl`). Bench sources drive the macro t
 with 0.5 ns edges, IBIAS comes from a cascoded PMOS mirror, and OUT drives a clkbuf_4 and 50 fF.
 In the system bench the logic runs inside ngspice through d_cosim, built from `rtl/` by Verilator,
 and reaches the macro through kit buffer cells.
+
+The acquisition logic has two Icarus tests of its own, which `tests/run_logic.sh` runs as the
+logic bench. `tests/acquire_test.sv` drives the logic with the real-number model at the parameters
+of each corner and checks the searched code against the model's nearest code at 15.4, 16 and
+16.6 MHz, power-down in every window, a late oscillator start and a reset during a search, and
+that no flop clock toggles in power-down or after READY. `tests/reset_test.sv` counts every
+unknown output bit from the assertion of reset on. The flow bench, `flow/run.sh`, takes the logic
+through the kit's OpenROAD flow for sky130hd in about 3 minutes on two threads, with each clock
+gate mapped onto the kit's integrated clock-gate cell, and times the routed block at the slow and
+fast corners with a 5% derate.
 
 The table below gives the simulation cost of each bench in the same CI run, which took 60
 minutes on 8 cores and 349 CPU minutes in all. Each run is one ngspice process on one thread, and
