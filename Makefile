@@ -8,7 +8,7 @@ CONFIG := signoff/assilo.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all cosim layout lint logic-test unit demo crossings test mismatch-corners clean
+.PHONY: all cosim layout lint logic-test unit demo crossings test mismatch-corners datasheet clean
 
 all: cosim layout
 
@@ -105,6 +105,25 @@ mismatch-corners: layout
 	test -s $(MISMATCH_DIR)/samples.txt || exit 1; \
 	echo "run $(MISMATCH_FIGURES)"; \
 	sort -V $(MISMATCH_DIR)/samples.txt; \
+	exit $$status
+
+# The datasheet's curves, outside CI: the dac, wake and pushing benches at the three corners (about
+# 25 CPU minutes), then one plot from each bench's run folder and one from the model's lock-range
+# records, which the model's own target writes into $(MODEL_RECORDS). A missing run or record fails.
+DATASHEET_DIR := $(BUILD)/datasheet
+DATASHEET_JOBS ?= 3
+MODEL_RECORDS := $(BUILD)/model_records
+
+datasheet: layout
+	@status=0; \
+	for bench in dac wake pushing; do \
+		signoff sim $(CONFIG) $$bench --corner tt,ss_cold,ff_hot --samples 0 -j $(DATASHEET_JOBS) \
+			--out $(DATASHEET_DIR)/$$bench || status=1; \
+	done; \
+	$(PYTHON) doc/plot_trim.py $(DATASHEET_DIR)/dac doc/trim_frequency.png || status=1; \
+	$(PYTHON) doc/plot_wake.py $(DATASHEET_DIR)/wake doc/wake.png || status=1; \
+	$(PYTHON) doc/plot_pushing.py $(DATASHEET_DIR)/pushing doc/supply_pushing.png || status=1; \
+	$(PYTHON) doc/plot_lock_range.py $(MODEL_RECORDS) doc/lock_range.png || status=1; \
 	exit $$status
 
 clean:

@@ -405,7 +405,7 @@ def ripple(folder, vdd, begin, end, nominal=NOMINAL_HZ):
     return {"period_dev_pct": 100.0 * (max(periods) - min(periods)) * nominal}
 
 
-def dac(folder, vdd, settle=0.5e-6, nominal=NOMINAL_HZ):
+def dac_frequencies(folder, vdd, settle=0.5e-6):
     plot = run_file(folder, "dac.raw")
     time = vector(plot, "time")
     bits = [vector(plot, f"v(trim{bit})") for bit in (4, 3, 2, 1, 0)]
@@ -417,6 +417,11 @@ def dac(folder, vdd, settle=0.5e-6, nominal=NOMINAL_HZ):
     missing = [code for code in range(32) if code not in frequency]
     if missing:
         raise MeasureError(f"no settled frequency for codes {missing}")
+    return frequency
+
+
+def dac(folder, vdd, settle=0.5e-6, nominal=NOMINAL_HZ):
+    frequency = dac_frequencies(folder, vdd, settle)
     steps = [100.0 * (frequency[code + 1] - frequency[code]) / frequency[code] for code in range(31)]
     return {
         "f_code0_mhz": frequency[0] / 1e6,

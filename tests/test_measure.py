@@ -391,6 +391,16 @@ class Frequencies(Folder):
             self.assertAlmostEqual(figures["f_code29_mhz"], frequency_of(29) / 1e6, delta=0.001)
             self.assertAlmostEqual(figures["untrimmed_error_pct"], 100.0 * abs(frequency_of(16) - 16e6) / 16e6, delta=0.002)
 
+    def test_dac_frequency_at_every_code(self):
+        def frequency_of(code):
+            return 12.5e6 + 0.15e6 * code + (0.07e6 if code % 3 == 1 else 0.0)
+        signals, end = self.dac_signals(frequency_of)
+        self.write("dac.raw", signals, end, 2e-9)
+        frequencies = measure.dac_frequencies(self.folder, VDD)
+        self.assertEqual(sorted(frequencies), list(range(32)))
+        for code in range(32):
+            self.assertAlmostEqual(frequencies[code], frequency_of(code), delta=1e3)
+
     def test_dac_spare_codes_are_not_their_neighbours(self):
         def frequency_of(code):
             return 13.0e6 + 0.1e6 * code + (0.05e6 if code in (2, 29) else 0.0)
