@@ -21,7 +21,7 @@ def ticks(low, high, count=6):
         raise ChartError(f"no axis spans {low} to {high}")
     raw = (high - low) / count
     power = 10 ** math.floor(math.log10(raw))
-    step = next(power * factor for factor in (1, 2, 2.5, 5, 10) if power * factor >= raw)
+    step = min((power * factor for factor in (1, 2, 2.5, 5, 10)), key=lambda size: abs(math.log(size / raw)))
     first = math.ceil(low / step - 1e-9)
     last = math.floor(high / step + 1e-9)
     return [round(index * step, 10) for index in range(first, last + 1)]
@@ -45,10 +45,11 @@ def quoted(text):
 
 
 class Panel:
-    def __init__(self, y_label, title=None, legend="upper left"):
+    def __init__(self, y_label, title=None, legend="upper left", legend_x=None):
         self.y_label = y_label
         self.title = title
         self.legend = legend
+        self.legend_x = legend_x
         self.lines = []
         self.levels = []
         self.marks = []
@@ -165,6 +166,8 @@ class Figure:
                 box_width = 52 + 7.5 * max(len(entry[1]) for entry in entries)
                 box_height = 8 + 17 * len(entries)
                 box_left = plot_left + 6 if "left" in panel.legend else plot_right - 6 - box_width
+                if panel.legend_x is not None:
+                    box_left = plot_left + panel.legend_x * (plot_right - plot_left)
                 box_top = panel_top + 6 if "upper" in panel.legend else panel_bottom - 6 - box_height
                 commands += ["stroke #c0c0c0", "stroke-width 1", "fill white",
                              f"rectangle {box_left:.1f},{box_top:.1f} {box_left + box_width:.1f},{box_top + box_height:.1f}"]

@@ -8,7 +8,7 @@ import runs  # noqa: E402
 
 
 def plot(records, png):
-    panel = chart.Panel("Reference frequency (MHz)", legend="upper left")
+    panel = chart.Panel("Reference frequency (MHz)", legend="lower right")
     for corner in runs.CORNERS:
         rows = runs.read_lock_range(os.path.join(records, f"{corner}_lock_range.csv"))
         codes = [row[0] for row in rows]

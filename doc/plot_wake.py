@@ -26,9 +26,9 @@ def plot(out, png):
             raise runs.RunError(f"{folder}: the run ends before {AFTER * 1e9:g} ns after wake")
         moments = [(time[index] - release) * 1e9 for index in shown]
 
-        title = f"{runs.legend(folder, corner)}, code {runs.trimmed_code(folder)}: first full-swing edge " \
-                f"{figures['wake_ns']:.1f} ns after PD falls, shortest pulse {figures['min_pulse_pct']:.1f}% of 62.5 ns"
-        panel = chart.Panel("Voltage (V)", title=title, legend="lower right")
+        title = f"{runs.legend(folder, corner)}, code {runs.trimmed_code(folder)}: wake {figures['wake_ns']:.1f} ns, " \
+                f"shortest pulse {figures['min_pulse_pct']:.1f}% of {1e3 / runs.NOMINAL_MHZ:g} ns"
+        panel = chart.Panel("Voltage (V)", title=title, legend="upper", legend_x=BEFORE / (BEFORE + AFTER) + 0.04)
         panel.y_range = (-0.15, 2.15)
         panel.line(moments, [measure.vector(trace, "v(pd)")[index] for index in shown], "#808080", legend="PD",
                    dashed=True, width=1.5)

@@ -138,8 +138,9 @@ class LockRange(Folder):
 
 class Charts(Folder):
     def test_ticks(self):
-        self.assertEqual(chart.ticks(0, 31), [0, 10, 20, 30])
-        self.assertEqual(chart.ticks(12.3, 20.4), [14, 16, 18, 20])
+        self.assertEqual(chart.ticks(0, 31), [0, 5, 10, 15, 20, 25, 30])
+        self.assertEqual(chart.ticks(12.3, 20.4), [13, 14, 15, 16, 17, 18, 19, 20])
+        self.assertEqual(chart.ticks(15.81, 16.34, 5), [15.9, 16.0, 16.1, 16.2, 16.3])
         self.assertEqual(chart.ticks(-0.15, 2.15, 5), [0, 0.5, 1, 1.5, 2])
         with self.assertRaises(chart.ChartError):
             chart.ticks(2, 1)

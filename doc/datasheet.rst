@@ -1,0 +1,511 @@
+ASSILO datasheet
+================
+
+ASSILO is a 16 MHz relaxation-oscillator clock macro for a SKY130 microcontroller. It runs from the
+microcontroller's own 1.62 to 1.98 V supply and locks to any reference from 15.4 to 16.6 MHz by
+complementary square-wave injection. A 5-bit trim of its tail current centres the free-running
+frequency at every corner, and an acquisition search in the macro's logic finds that code against
+the reference at first power-up. In power-down the macro draws only leakage, and on wake its first
+output edge is full swing.
+
+The analog part is transistor-level SPICE on the kit's nfet_01v8, pfet_01v8 and cap_mim_m3_1
+devices. A trimmed PMOS tail current charges one of two MIM timing capacitors at a time while the
+other is held at ground. When the charging capacitor crosses VREF its comparator toggles a NAND
+latch, which swaps the capacitors and toggles OUT. Each half period is therefore the ramp time
+C·VREF/I plus the loop delay of the comparator, latch and steering switches. The acquisition logic
+is written in SystemVerilog and runs on the reference clock.
+
+Block diagram
+-------------
+
+::
+
+                IBIAS   TRIM[4:0]   PD
+                  │         │        │
+            ┌─────▼─────────▼────────▼─────┐
+            │           tail_dac           │
+            │  ITAIL  IINJ  ICMP1,2  READY │
+            └───┬──────┬──────┬───────┬────┘
+                │      │      │       │ BIAS_READY
+                │      │      │   ┌───▼──────┐  RST1, RST2  ┌─────────────┐
+                └──────┼──────┼──►│ steering ├─────────────►│ timing_caps │◄── VREF
+                       │      │   └───▲──────┘  C1, C2 ◄────┤ C1, C2      │
+     REF, REFB ──┐     │      │       │ Q, QB               └──┬──────┬───┘
+     INJ_EN ─────┼──►┌─▼──────┴───────┴──┐                      │ C1   │ C2
+                     │  injection_pair   ├──► C1, C2      ┌─────▼──┐ ┌─▼──────┐
+                     └───────────────────┘                │ comp 1 │ │ comp 2 │
+                                                          └───┬────┘ └───┬────┘
+                                                RESET_N       │          │  SET_N
+                                                          ┌───▼──────────▼───┐
+                                                          │     sr_latch     ├──► OUT
+                                                          └──────────────────┘
+
+     acquire (SystemVerilog): REF, OUT, PD, RST_N ──► TRIM[4:0], INJ_EN, READY
+
+The tail DAC holds the NMOS input mirror, the PMOS reference, the five binary-weighted PMOS legs
+with their cascodes, the injection tail, the comparators' bias, and the restart and bias-ready
+timer used on wake. Everything else in the analog part forms the oscillator core, which is drawn
+as one layout cell.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 14 68
+
+   * - Port
+     - Direction
+     - Description
+   * - VDD, VSS
+     - supply
+     - 1.62 to 1.98 V, shared with the microcontroller's logic
+   * - VREF
+     - input
+     - 0.5 V from outside through 2 kOhm, decoupled by 1 pF inside the core
+   * - IBIAS
+     - input
+     - 2 uA sunk by the macro, from a cascoded PMOS mirror. The path opens in power-down.
+   * - REF, REFB
+     - input
+     - complementary reference, full swing
+   * - PD
+     - input
+     - power-down, active high
+   * - TRIM[4:0]
+     - input
+     - tail trim, binary, from the acquisition logic
+   * - INJ_EN
+     - input
+     - injection enable, from the acquisition logic
+   * - OUT
+     - output
+     - full-swing clock, loaded in every bench by a sky130_fd_sc_hd__clkbuf_4 and 50 fF
+   * - RST_N
+     - input (logic)
+     - power-on reset of the acquisition logic. A search starts when it rises.
+   * - READY
+     - output (logic)
+     - search done, code held and injection enabled
+
+The benches drive every input through 500 Ohm with 0.5 ns edges, and feed IBIAS from a cascoded
+PMOS mirror on the macro's supply.
+
+Operation
+---------
+
+Acquisition search
+~~~~~~~~~~~~~~~~~~
+
+When RST_N rises the logic holds injection off and measures the free-running frequency. It counts
+OUT cycles in windows of 256 reference cycles and decides the five trim bits from the MSB down,
+keeping a bit while the count stays at or below 256. It then measures the final code and its upper
+neighbour and keeps whichever counts nearer 256. Each window opens only after 16 OUT edges since
+the reset, the last power-down or the last code change, so that the tail current has settled.
+At most seven windows are needed. The logic then raises READY and INJ_EN and holds the code until
+RST_N falls.
+
+From RST_N rising until READY the reference must be 16 MHz within 0.5%. The search trims the
+free-running frequency to the reference, and a code found at one end of the reference range
+cannot lock at the other.
+
+Lock
+~~~~
+
+With INJ_EN high, REF and REFB steer an injection current of 0.2 times the tail current into
+opposite timing capacitors, so each capacitor receives a square wave with an amplitude of 0.1
+times the tail. The injection tail is trimmed with the same code, so this ratio holds at every
+code. With INJ_EN low both injection switches are on and each capacitor receives a steady 0.1
+times the tail. The mean charging current is therefore the same in both states, and enabling
+injection does not move the centre of the lock range. After READY the reference may take any
+frequency from 15.4 to 16.6 MHz.
+
+Power-down and wake
+~~~~~~~~~~~~~~~~~~~
+
+While PD is high the bias path is open, every PMOS gate line is pulled to VDD, both timing
+capacitors are held at ground, the latch is forced to Q = 0 and OUT is low. REF and REFB meet the
+enable in the first gate of the injection pair, so a running reference toggles nothing inside the
+macro. The logic's clocks are gated off and the trim code is held. A search that PD interrupts
+repeats its current window after wake.
+
+When PD falls the tail DAC restarts its reference branch with a boosted current, and a bias-ready
+timer holds both capacitors in reset until the tail current has settled. C2 then charges first,
+so the first OUT edge is a rising, full-swing edge one ramp after BIAS_READY. With injection
+enabled the reference then pulls the oscillator into lock.
+
+Electrical characteristics
+--------------------------
+
+The macro is characterised at three corners, each of which moves process, supply, temperature and
+passives in the same direction.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistors
+     - Supply
+     - Temperature
+     - Resistors and capacitors
+   * - tt
+     - tt
+     - 1.80 V
+     - 27 C
+     - typical
+   * - ss_cold
+     - ss
+     - 1.62 V
+     - -40 C
+     - high
+   * - ff_hot
+     - ff
+     - 1.98 V
+     - 85 C
+     - low
+
+Every figure below comes from the clean-clone CI run on commit 70c8a97. The macro rows simulate
+the oscillator core from its extracted layout (capacitance only) and the tail DAC from its
+schematic, and are marked extracted core. Rows marked schematic simulate one block's schematic
+alone, and the core frequency row simulates the extracted core alone on bench mirrors. The typical
+value is the one at tt, and the minimum and maximum are taken over the three corners. Rows read at
+one corner only, or over mismatch samples, say so. The limit is the specification's where the row
+is one of its binding rows, and the project's own otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 8 8 7 17 18
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Limit
+     - Source
+   * - Free-running frequency at code 0
+     - 12.51
+     - 13.78
+     - 15.48
+     - MHz
+     - at most 16
+     - extracted core
+   * - Free-running frequency at code 31
+     - 16.47
+     - 17.96
+     - 20.05
+     - MHz
+     - at least 16
+     - extracted core
+   * - Frequency error at code 16 before trim
+     - 0.16
+     - 0.16
+     - 11.7
+     - %
+     - reported only
+     - extracted core
+   * - Largest frequency step between adjacent codes
+     - 0.99
+     - 1.01
+     - 1.05
+     - %
+     - at most 1.2
+     - extracted core
+   * - Largest step, tt, 10 mismatch samples
+     - 1.01
+     -
+     - 1.08
+     - %
+     - at most 1.2
+     - extracted core
+   * - Code found by the search
+     - 3
+     - 16
+     - 27
+     -
+     - none
+     - extracted core
+   * - Search time from RST_N rising to READY
+     - 122.9
+     - 122.9
+     - 123.2
+     - us
+     - none
+     - extracted core
+   * - Free-running error at the searched code
+     - 0.21
+     - 0.25
+     - 0.53
+     - %
+     - at most 2
+     - extracted core
+   * - Free-running error at the searched code, tt, 3 mismatch samples
+     - 0.05
+     -
+     - 0.53
+     - %
+     - at most 2
+     - extracted core
+   * - Phase span locked to 16 MHz after wake with the stored code, last 100 of 150 cycles
+     - 0.0001
+     - 0.14
+     - 0.15
+     - deg
+     - at most 20
+     - extracted core
+   * - Phase span locked to 15.4 MHz
+     - 0.15
+     - 0.15
+     - 0.85
+     - deg
+     - at most 20
+     - extracted core
+   * - Phase span locked to 16.6 MHz
+     - 0.11
+     - 0.26
+     - 0.45
+     - deg
+     - at most 20
+     - extracted core
+   * - Phase span locked to 15.4 MHz, tt, 5 mismatch samples
+     - 0.11
+     -
+     - 0.68
+     - deg
+     - at most 20
+     - extracted core
+   * - Phase span locked to 16.6 MHz, tt, 5 mismatch samples
+     - 0.07
+     -
+     - 1.28
+     - deg
+     - at most 20
+     - extracted core
+   * - Cycle slips at 15.4 and 16.6 MHz, every corner and sample
+     - 0
+     - 0
+     - 0
+     -
+     - none
+     - extracted core
+   * - Lock range with complementary injection, share of the free-running 15.97 MHz, tt only
+     -
+     - 15.8
+     -
+     - %
+     - none
+     - extracted core
+   * - Lock range over that of a single injection of equal amplitude, tt only
+     -
+     - 1.71
+     -
+     -
+     - at least 1.8 (stretch), not met
+     - extracted core against a schematic one
+   * - Wake time from PD falling to the first OUT edge at 90% of VDD
+     - 190.8
+     - 241.9
+     - 334.5
+     - ns
+     - at most 400
+     - extracted core
+   * - Shortest OUT pulse after wake, share of 62.5 ns
+     - 42.3
+     - 45.5
+     - 49.9
+     - %
+     - at least 40
+     - extracted core
+   * - Analog supply current in power-down, read after running locked
+     - 8.0
+     - 8.0
+     - 11.4
+     - nA
+     - at most 500 at ff_hot
+     - extracted core
+   * - OUT in power-down
+     - 0.0004
+     - 0.0004
+     - 0.0005
+     - mV
+     - at most 50
+     - extracted core
+   * - Timing capacitors in power-down
+     - 0.0013
+     - 0.0015
+     - 0.0017
+     - mV
+     - at most 50
+     - extracted core
+   * - Free-running change from 1.62 V to 1.98 V at the searched code
+     - 0.60
+     - 0.85
+     - 1.31
+     - %
+     - at most 1.5
+     - extracted core
+   * - Peak-to-peak period deviation, locked, 100 mV 1 MHz square supply ripple, tt only
+     -
+     - 2.41
+     -
+     - %
+     - at most 3
+     - extracted core
+   * - Supply power, locked at 16 MHz, tt only
+     -
+     - 199.0
+     -
+     - uW
+     - at most 230
+     - extracted core
+   * - Core alone on the tail DAC's code-16 currents at tt
+     - 14.50
+     - 15.92
+     - 17.85
+     - MHz
+     - 14.0 to 18.8
+     - extracted core
+   * - Comparator tail current at 1.62 V
+     - 11.55
+     - 11.73
+     - 11.87
+     - uA
+     - 9.6 to 14.4
+     - schematic
+   * - Comparator tail current at 1.98 V
+     - 11.79
+     - 11.93
+     - 12.06
+     - uA
+     - 9.6 to 14.4
+     - schematic
+   * - Comparator delay at 1.62 V
+     - 4.00
+     - 4.07
+     - 4.07
+     - ns
+     - at most 5
+     - schematic
+   * - Comparator delay at 1.98 V
+     - 3.93
+     - 4.01
+     - 4.01
+     - ns
+     - at most 5
+     - schematic
+   * - Comparator first-stage high level above the inverter's trip at 1.62 V
+     - 708
+     - 770
+     - 770
+     - mV
+     - at least 100
+     - schematic
+   * - Comparator first-stage high level above the inverter's trip at 1.98 V
+     - 797
+     - 864
+     - 899
+     - mV
+     - at least 100
+     - schematic
+   * - Comparator offset sigma, tt, 10 mismatch samples
+     -
+     - 2.75
+     -
+     - mV
+     - at most 3
+     - schematic
+   * - Tail current change from 1.62 V to 1.98 V at code 16
+     - 0.196
+     - 0.209
+     - 0.294
+     - %
+     - at most 0.3
+     - schematic
+   * - Code 0 to 1 tail current step, sigma over mean, tt, 10 mismatch samples
+     -
+     - 0.985
+     -
+     - %
+     - at most 1
+     - schematic
+   * - Tail current error when BIAS_READY rises, code 16
+     - 0.20
+     - 0.64
+     - 0.64
+     - %
+     - at most 1
+     - schematic
+
+The search time is read from READY in the system bench, less the 1 us at which its RST_N rises.
+The searched code, its error and the lock after wake come from the system bench, which runs the
+acquisition logic inside ngspice. The lock at 15.4 and 16.6 MHz and the supply change use the
+benches' own period-based search for the code, and the trim rows step through all 32 codes.
+
+Rows not met
+~~~~~~~~~~~~
+
+Every binding row of the specification that has been measured is met at the three corners. The
+following are not met or not yet measured.
+
+- The lock-range ratio of the stretch row is 1.71 against 1.8. The bench compares the extracted
+  core with a single-injection core built from the blocks' schematics, so the two oscillators are
+  unlike and the figure does not yet mean what the row says.
+- The trim range against mismatch at ss_cold and ff_hot does not hold. Of 20 mismatch samples of
+  the trim characteristic at those corners, 6 fail to keep two spare codes, and at ss_cold code 31
+  stays below 16 MHz in 3 samples, down to 15.12 MHz (Design notes, section Trim range over the
+  corners with mismatch). A part like those samples would search to code 31 and run up to 5.5% slow.
+- The tail current error when BIAS_READY rises is 2.82% and 3.26% at two crossings of the corners
+  (ff at 85 C with 1.62 V, and ff at 85 C with 1.98 V and high passives), against 1% (Corner
+  crossings, section Results). The first period after wake then runs fast.
+- The model rows (the search on the real-number model and its lock-range edges against the
+  transistors), the logic's self-checking bench and reset test, and its routed timing are not
+  measured yet.
+
+Curves
+------
+
+The trim, wake and supply curves come from one run of the dac, wake and pushing benches at the
+three corners, made as ``make datasheet`` makes them, on the circuits and benches of commit
+70c8a97. Every figure that these runs share with the table came out equal to it. Each curve is
+drawn by its own script in doc/ from the run folders named on its command line.
+
+Trim characteristic
+~~~~~~~~~~~~~~~~~~~
+
+.. image:: trim_frequency.png
+
+Free-running frequency against trim code with injection disabled (dac bench, extracted core,
+plotted by doc/plot_trim.py). Each code is held for 1.1 us and measured after 0.5 us of settling.
+The dashed lines mark 16 MHz and the ends of the reference range.
+
+Wake
+~~~~
+
+.. image:: wake.png
+
+OUT and PD after PD falls, at the code found by the bench's own search and with injection enabled
+and the reference running at 16 MHz (wake bench, extracted core, plotted by doc/plot_wake.py).
+
+Supply pushing
+~~~~~~~~~~~~~~
+
+.. image:: supply_pushing.png
+
+Free-running frequency at 1.62, 1.80 and 1.98 V, at the process and temperature of each corner and
+at the code that the bench's own search found at the corner's supply (pushing bench, extracted
+core, plotted by doc/plot_pushing.py).
+
+Lock range
+~~~~~~~~~~
+
+The lock range against reference frequency comes from the real-number model's long records, which
+doc/plot_lock_range.py draws as the free-running frequency and both lock edges against trim code.
+The model and its records are not built yet, so this curve is missing.
+
+Layout
+~~~~~~
+
+.. image:: core_layout.png
+
+The oscillator core, 170 um by 68 um (plotted by doc/plot_layout.py). The floorplan is described in
+Oscillator core layout, section Floorplan.

@@ -74,6 +74,9 @@ margin is the distance from the worst value to the limit, as a share of the limi
 | tail_unit_sigma | Code 0 to 1 current step, sigma over mean | at most 1% | 0.985% | tt | 1.5% | schematic |
 | tail_ready_error | Tail current error when BIAS_READY rises | at most 1% | 0.64% | tt | 36% | schematic |
 
+The datasheet (`doc/datasheet.rst`) gives the same figures from the same run at each corner, with
+the ports, the operation and the trim, wake and supply curves.
+
 The rows from core_frequency down are the project's own rows, and core_frequency is judged in the
 core's own configuration, `signoff/core.toml`, which also passes Magic's and KLayout's rules and
 netgen's LVS. The range_ratio row is a stretch row and gates nothing. Its single-injection core
@@ -92,16 +95,18 @@ the simulation cost.
 | `make demo` | Builds the acquisition logic for ngspice and runs the whole circuit at the typical corner: the search against a 16 MHz reference, power-down, wake with the stored code and lock. It prints its progress every 30 seconds and, when the run ends after about 30 minutes of one core, the searched code, the search error and the lock's phase span. |
 | `make test` | Builds everything from source (the logic for ngspice and the core's GDS), lints the logic, runs the logic testbench and the measurement code's own tests, then runs `signoff run` on every configuration in signoff/ and prints the open items. `.ci/run` calls it. |
 
-Three longer runs are make targets outside CI, and their results are recorded in doc/.
+Four longer runs are make targets outside CI, and their results are recorded in doc/.
 
 | Command | What it does |
 |---|---|
 | `make layout` | Draws the oscillator core with `layout/core.py` into `build/layout/assilo_core.gds`. |
 | `make mismatch-corners` | Runs the trim characteristic at ss_cold and ff_hot with ten mismatch samples each and prints codes 0, 2, 29 and 31 of every sample (about 2 CPU hours). |
 | `make crossings` | Runs each block's shortest bench at the four crossings of the specification's ranges (about 1 CPU hour). |
+| `make datasheet` | Runs the dac, wake and pushing benches at the three corners and redraws the datasheet's curves from their run folders and from the model's lock-range records. |
 
 The project needs `signoff`, the sign-off command of this design flow, with ngspice 45 (with
-XSPICE and d_cosim), Verilator, Icarus Verilog, Yosys with read_slang, Python 3 and the sky130A
+XSPICE and d_cosim), Verilator, Icarus Verilog, Yosys with read_slang, Python 3, ImageMagick 7 (the
+`magick` command, which draws the datasheet's curves and is used by their tests) and the sky130A
 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off.
 `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
