@@ -169,7 +169,9 @@ answers and on garbled input. Benches that need a trimmed code find it with thei
 period-based search (`benches/trim_search.ctl`). Bench sources drive the macro through 500 Ohm
 with 0.5 ns edges, IBIAS comes from a cascoded PMOS mirror, and OUT drives a clkbuf_4 and 50 fF.
 In the system bench the logic runs inside ngspice through d_cosim, built from `rtl/` by Verilator,
-and reaches the macro through kit buffer cells.
+and reaches the macro through kit buffer cells. The datasheet's curves are drawn by scripts in doc/
+from the same measurement code, and `tests/test_plots.py` tests their readers and drawing on known
+signals and on missing or garbled runs and records.
 
 The table below gives the simulation cost of each bench in the same CI run, which took 60
 minutes on 8 cores and 349 CPU minutes in all. Each run is one ngspice process on one thread, and
