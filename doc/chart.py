@@ -52,7 +52,6 @@ class Panel:
         self.legend_x = legend_x
         self.lines = []
         self.levels = []
-        self.marks = []
         self.y_range = None
 
     def line(self, xs, ys, colour, legend=None, dashed=False, markers=False, width=2):
@@ -65,9 +64,6 @@ class Panel:
 
     def level(self, value, text, colour="#707070"):
         self.levels.append((value, text, colour))
-
-    def mark(self, value, text, colour="#707070"):
-        self.marks.append((value, text, colour))
 
 
 class Figure:
@@ -92,6 +88,8 @@ class Figure:
             raise ChartError("the figure has no line")
         return min(values), max(values)
 
+    # The figure is drawn in ImageMagick's own vector language, because its SVG reader dropped
+    # polylines, dash patterns and rotated text.
     def render(self):
         x_low, x_high = self.x_span()
         x_ticks = ticks(x_low, x_high)
@@ -137,17 +135,12 @@ class Figure:
             commands += ["push graphic-context", f"translate 18,{middle:.1f}", "rotate -90", "text-anchor middle",
                          f"text 0,0 {quoted(panel.y_label)}", "pop graphic-context"]
 
-            # levels and marks
+            # levels
             for value, text, colour in panel.levels:
                 commands += ["fill transparent", f"stroke {colour}", "stroke-width 1", "stroke-dasharray 6 4",
                              f"line {plot_left},{y_of(value):.1f} {plot_right},{y_of(value):.1f}",
                              "stroke-dasharray none", "stroke transparent", f"fill {colour}", "text-anchor start",
                              f"text {plot_right + 5},{y_of(value) + 4:.1f} {quoted(text)}"]
-            for value, text, colour in panel.marks:
-                commands += ["fill transparent", f"stroke {colour}", "stroke-width 1", "stroke-dasharray 6 4",
-                             f"line {x_of(value):.1f},{panel_top} {x_of(value):.1f},{panel_bottom}",
-                             "stroke-dasharray none", "stroke transparent", f"fill {colour}", "text-anchor start",
-                             f"text {x_of(value) + 4:.1f},{panel_top + 14} {quoted(text)}"]
 
             # lines
             for xs, ys, colour, legend, dashed, markers, width in panel.lines:
@@ -202,7 +195,8 @@ class Figure:
             with open(image, "rb") as handle:
                 data = handle.read()
 
-        # provenance note as a text chunk after the header
+        # The note goes in as a text chunk after the header, because -strip, which keeps the file
+        # free of time stamps, also drops ImageMagick's own comment.
         header_end = 8 + 8 + 13 + 4
         if data[12:16] != b"IHDR":
             raise ChartError("magick wrote no PNG header")
