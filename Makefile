@@ -117,6 +117,7 @@ MODEL_RECORDS := $(BUILD)/model_records
 datasheet: layout
 	@status=0; \
 	for bench in dac wake pushing; do \
+		rm -rf $(DATASHEET_DIR)/$$bench; \
 		signoff sim $(CONFIG) $$bench --corner tt,ss_cold,ff_hot --samples 0 -j $(DATASHEET_JOBS) \
 			--out $(DATASHEET_DIR)/$$bench || status=1; \
 	done; \
