@@ -498,9 +498,15 @@ core, plotted by doc/plot_pushing.py).
 Lock range
 ~~~~~~~~~~
 
-The lock range against reference frequency comes from the real-number model's long records, which
-doc/plot_lock_range.py draws as the free-running frequency and both lock edges against trim code.
-The model and its records are not built yet, so this curve is missing.
+.. image:: lock_range.png
+
+Free-running frequency and both lock edges against trim code, at each corner's own supply, from
+the real-number model's long records (model, plotted by doc/plot_lock_range.py). A code locks to
+every reference between its two edges. The records were written by ``make model-records`` on the
+model's commit 156bf37, whose parameters come from transistor runs at each corner. The model's
+lock edges have not yet been compared with the transistors' (the model_lock_edges row), so this
+curve is the model's alone. At tt its range is as wide as the transistors' lock range in the
+table, and at the code nearest 16 MHz it covers the whole reference range at every corner.
 
 Layout
 ~~~~~~
