@@ -109,7 +109,7 @@ mismatch-corners: layout
 
 # The datasheet's curves, outside CI: the dac, wake and pushing benches at the three corners (about
 # 35 CPU minutes), then one plot from each bench's run folder and one from the model's lock-range
-# records, which the model's own target writes into $(MODEL_RECORDS). A missing run or record fails.
+# records, which `make model-records` writes into $(MODEL_RECORDS). A missing run or record fails.
 DATASHEET_DIR := $(BUILD)/datasheet
 DATASHEET_JOBS ?= 3
 MODEL_RECORDS := $(BUILD)/model_records

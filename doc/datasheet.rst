@@ -458,8 +458,8 @@ following are not met or not yet measured.
   (ff at 85 C with 1.62 V, and ff at 85 C with 1.98 V and high passives), against 1% (Corner
   crossings, section Results). The first period after wake then runs fast.
 - The model rows (the search on the real-number model and its lock-range edges against the
-  transistors), the logic's self-checking bench and reset test, and its routed timing are not
-  measured yet.
+  transistors), the logic's self-checking bench and reset test, and its routed timing were not
+  measured in that run.
 
 Curves
 ------
