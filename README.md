@@ -75,7 +75,7 @@ margin is the distance from the worst value to the limit, as a share of the limi
 | tail_ready_error | Tail current error when BIAS_READY rises | at most 1% | 0.64% | tt | 36% | schematic |
 
 The datasheet (`doc/datasheet.rst`) gives the same figures from the same run at each corner, with
-the ports, the operation and the trim, wake and supply curves.
+the ports, the operation and the trim, wake, supply and lock-range curves.
 
 The rows from core_frequency down are the project's own rows, and core_frequency is judged in the
 core's own configuration, `signoff/core.toml`, which also passes Magic's and KLayout's rules and
