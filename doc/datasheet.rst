@@ -453,7 +453,8 @@ following are not met or not yet measured.
 - The trim range against mismatch at ss_cold and ff_hot does not hold. Of 20 mismatch samples of
   the trim characteristic at those corners, 6 fail to keep two spare codes, and at ss_cold code 31
   stays below 16 MHz in 3 samples, down to 15.12 MHz (Design notes, section Trim range over the
-  corners with mismatch). A part like those samples would search to code 31 and run up to 5.5% slow.
+  corners with mismatch). A part like those samples would search to code 31 and run up to 5.5% slow, against the 2% of the
+  trimmed frequency row.
 - The tail current error when BIAS_READY rises is 2.82% and 3.26% at two crossings of the corners
   (ff at 85 C with 1.62 V, and ff at 85 C with 1.98 V and high passives), against 1% (Corner
   crossings, section Results). The first period after wake then runs fast.
