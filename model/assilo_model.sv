@@ -11,6 +11,7 @@ module assilo_model #(
     parameter real TailBit3,
     parameter real TailBit4,
     parameter real InjectionRatio,
+    parameter real IdleInjectionShare,
     parameter real PushingPerVolt,
     parameter real WakeNs
 ) (
@@ -47,22 +48,25 @@ module assilo_model #(
     return pushing(supply_v) * 1.0e3 / (2.0 * (ramp_ns(code) + LoopDelayNs));
   endfunction
 
+  // ramp charge over the tail current
+  // The injection tail carries InjectionRatio times the tail current. With injection off both
+  // switches of the pair are on, and the charging capacitor takes IdleInjectionShare of it while
+  // the capacitor in reset takes the rest, so the charge that ends a ramp is the tail current times
+  // charge_ns.
+  function automatic real charge_ns(input int code);
+    return ramp_ns(code) * (1.0 + InjectionRatio * IdleInjectionShare);
+  endfunction
+
   // lock range
-  // The injection tail adds InjectionRatio times the tail current to one capacitor at a time. With
-  // injection off each capacitor takes half of it steadily, so the charge that ends a ramp is
-  // ramp_ns * (1 + InjectionRatio / 2) times the tail current. Locked, the charging capacitor takes
-  // the injection for anything from none to all of its ramp, which sets the longest and shortest
-  // ramp. The loop delay does not scale and dilutes the range.
+  // Locked, the charging capacitor takes the whole injection tail for anything from none to all of
+  // its ramp, which sets the longest and the shortest ramp. The loop delay does not scale and
+  // dilutes the range.
   function automatic real lock_low_mhz(input int code, input real supply_v);
-    real longest_ramp_ns;
-    longest_ramp_ns = ramp_ns(code) * (1.0 + InjectionRatio / 2.0);
-    return pushing(supply_v) * 1.0e3 / (2.0 * (longest_ramp_ns + LoopDelayNs));
+    return pushing(supply_v) * 1.0e3 / (2.0 * (charge_ns(code) + LoopDelayNs));
   endfunction
 
   function automatic real lock_high_mhz(input int code, input real supply_v);
-    real shortest_ramp_ns;
-    shortest_ramp_ns = ramp_ns(code) * (1.0 + InjectionRatio / 2.0) / (1.0 + InjectionRatio);
-    return pushing(supply_v) * 1.0e3 / (2.0 * (shortest_ramp_ns + LoopDelayNs));
+    return pushing(supply_v) * 1.0e3 / (2.0 * (charge_ns(code) / (1.0 + InjectionRatio) + LoopDelayNs));
   endfunction
 
   // lead of a locked OUT edge
@@ -72,12 +76,10 @@ module assilo_model #(
   function automatic real locked_lead_ns(input int code, input real supply_v, input real period_ns);
     real scale;
     real locked_ramp_ns;
-    real charge_ns;
     real injected_ns;
     scale = 1.0 / pushing(supply_v);
     locked_ramp_ns = period_ns / 2.0 - LoopDelayNs * scale;
-    charge_ns = ramp_ns(code) * scale * (1.0 + InjectionRatio / 2.0);
-    injected_ns = (charge_ns - locked_ramp_ns) / InjectionRatio;
+    injected_ns = (charge_ns(code) * scale - locked_ramp_ns) / InjectionRatio;
     return locked_ramp_ns - injected_ns;
   endfunction
 

@@ -1,0 +1,487 @@
+import math
+import os
+import re
+import subprocess
+import sys
+import threading
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+NOMINAL_MHZ = 16.0
+TRIAL_CODE = 16
+TAIL_CODES = (0, 1, 2, 4, 8, 16)
+SPLIT_LEVELS = ("0.1", "0.3", "0.5", "0.7", "0.9")
+STANDARD_CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+RTL = ("rtl/acquire.sv", "rtl/clock_gate.sv", "rtl/reset_release.sv")
+
+# free-running runs
+# PD falls at 20 ns. The first four periods after wake are left out while the tail settles. At
+# code 16 the supply steps at 1.4 us and the frequency is read again from 0.3 us after the step,
+# and a second run at code 0 ends at 1.4 us.
+WAKE_SKIP_EDGES = 4
+STEP_TIME = 1.4e-6
+STEP_SETTLE = 0.3e-6
+FREE_RUN_TIME = 2.3e-6
+MIN_PERIODS = 5
+RAMP_LOW = 0.2
+RAMP_HIGH = 0.8
+
+# injection split
+
+def idle_injection_share(points):
+    """Mean share of the injection tail that reaches the charging capacitor over its ramp."""
+    if len(points) != len(SPLIT_LEVELS):
+        raise MeasureError(f"{len(points)} points of the injection split, {len(SPLIT_LEVELS)} needed")
+    shares = [point["charging"] / (point["charging"] + point["reset"]) for point in points]
+    return sum(shares) / len(shares)
+
+
+# lock trials
+# Near an edge the phase takes up to 20 reference cycles after wake to settle. A trial counts as
+# locked when OUT's phase against the reference then moves less than a tenth of a cycle from
+# reference cycle 22 to cycle 34 after wake, with no cycle slipped. The bracket spans the
+# offsets of the model's edge that the lock_edges row can accept, 1/1.2 to 1/0.8 of it, with some
+# room, so an edge outside it fails the row through its own figure.
+LOCK_FIRST_CYCLE = 22
+LOCK_LAST_CYCLE = 34
+LOCK_DRIFT = 0.1
+BRACKET_INNER = 0.8
+BRACKET_OUTER = 1.3
+BISECTION_STEPS = 3
+PD_FALL = 20e-9
+
+PARAMETER_ORDER = ("NominalSupply", "RampNs", "LoopDelayNs", "TailCode0", "TailBit0", "TailBit1",
+                   "TailBit2", "TailBit3", "TailBit4", "InjectionRatio", "IdleInjectionShare", "PushingPerVolt",
+                   "WakeNs")
+
+FIGURE_LINE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
+ERROR_LINE = re.compile(r"\berror\b|\baborted\b|\bfatal\b", re.IGNORECASE)
+
+
+# free-running run
+
+def step_supply(vdd):
+    return 1.98 if vdd < 1.8 else 1.62
+
+
+def window_frequency(time, output, level, begin, end, skip=0):
+    edges = [edge for edge in measure.crossings(time, output, level, "rise") if begin <= edge <= end][skip:]
+    if len(edges) < MIN_PERIODS + 1:
+        raise MeasureError(f"{len(edges)} rising OUT edges between {begin * 1e9:.0f} and {end * 1e9:.0f} ns, "
+                           f"{MIN_PERIODS + 1} needed")
+    return 1.0 / measure.mean_period(edges), edges[0], edges[-1]
+
+
+def ramp_time(time, capacitor, vref, begin, end):
+    lows = measure.crossings(time, capacitor, RAMP_LOW * vref, "rise")
+    highs = measure.crossings(time, capacitor, RAMP_HIGH * vref, "rise")
+    ramps = []
+    for high in highs:
+        if not begin <= high <= end:
+            continue
+        low = max((edge for edge in lows if edge < high), default=None)
+        if low is None:
+            continue
+        ramps.append((high - low) / (RAMP_HIGH - RAMP_LOW))
+    return ramps
+
+
+def release_time(time, plot, vdd):
+    release = measure.first_after(measure.crossings(time, measure.vector(plot, "v(pd)"), vdd / 2, "fall"), 0.0)
+    if release is None:
+        raise MeasureError("PD never fell")
+    return release
+
+
+def free_run_figures(plot, vdd, stepped_supply=None, step_time=STEP_TIME, settle=STEP_SETTLE):
+    time = measure.vector(plot, "time")
+    output = measure.vector(plot, "v(out)")
+    release = release_time(time, plot, vdd)
+    first = measure.first_after(measure.crossings(time, output, vdd / 2, "rise"), release)
+    if first is None:
+        raise MeasureError("OUT never rose after wake")
+
+    frequency, begin, end = window_frequency(time, output, vdd / 2, release, step_time, skip=WAKE_SKIP_EDGES)
+    vref = measure.window_average(time, measure.vector(plot, "v(vref)"), begin, end)
+    ramps = []
+    for name in ("v(xmacro.xcore.c1)", "v(xmacro.xcore.c2)"):
+        ramps += ramp_time(time, measure.vector(plot, name), vref, begin, end)
+    if len(ramps) < 2 * MIN_PERIODS:
+        raise MeasureError(f"{len(ramps)} capacitor ramps between the settled OUT edges, {2 * MIN_PERIODS} needed")
+    figures = {
+        "wake_ns": (first - release) * 1e9,
+        "frequency_mhz": frequency / 1e6,
+        "half_period_ns": 0.5e9 / frequency,
+        "slope_ramp_ns": 1e9 * sum(ramps) / len(ramps),
+    }
+    if stepped_supply is None:
+        return figures
+
+    supply = measure.vector(plot, "v(vdd)")
+    if abs(measure.level_at(time, supply, time[-1]) - stepped_supply) > 0.01:
+        raise MeasureError(f"the supply did not step to {stepped_supply} V")
+    stepped, _, _ = window_frequency(time, output, stepped_supply / 2, step_time + settle, time[-1])
+    figures["stepped_frequency_mhz"] = stepped / 1e6
+    figures["pushing_per_volt"] = (stepped / frequency - 1.0) / (stepped_supply - vdd)
+    return figures
+
+
+def split_half_period(half_period_16, half_period_0, tail_code0):
+    """Ramp at code 16 and loop delay from the half periods at codes 16 and 0.
+
+    The ramp is the part of the half period that scales with the inverse of the tail current,
+    so it holds the comparator's overdrive as well as the capacitor's swing to VREF.
+    """
+    if not 0.0 < tail_code0 < 1.0:
+        raise MeasureError(f"code 0 carries {tail_code0:g} of the code-16 tail current")
+    ramp = (half_period_0 - half_period_16) / (1.0 / tail_code0 - 1.0)
+    if not 0.0 < ramp < half_period_16:
+        raise MeasureError(f"a ramp of {ramp:.4g} ns does not fit a half period of {half_period_16:.4g} ns")
+    return ramp, half_period_16 - ramp
+
+
+# trim characteristic
+
+def read_operating_point(path, names=("itail", "iinj")):
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}")
+    if len(lines) != 2:
+        raise MeasureError(f"{path}: expected a header and one row, found {len(lines)} lines")
+    header, row = lines
+    if len(header) != len(row):
+        raise MeasureError(f"{path}: {len(header)} names but {len(row)} values")
+    values = {}
+    for name in names:
+        if name not in header:
+            raise MeasureError(f"{path}: no column {name}")
+        try:
+            values[name] = float(row[header.index(name)])
+        except ValueError:
+            raise MeasureError(f"{path}: unreadable value for {name}")
+        if not math.isfinite(values[name]) or values[name] <= 0.0:
+            raise MeasureError(f"{path}: {name} = {values[name]:g} is not a positive current")
+    return values
+
+
+def tail_parameters(currents):
+    missing = [code for code in TAIL_CODES if code not in currents]
+    if missing:
+        raise MeasureError(f"no tail currents at codes {missing}")
+    full = currents[16]["itail"]
+    base = currents[0]["itail"]
+    parameters = {"TailCode0": base / full}
+    for bit in range(5):
+        parameters[f"TailBit{bit}"] = (currents[1 << bit]["itail"] - base) / full
+    for bit in range(5):
+        if parameters[f"TailBit{bit}"] <= 0.0:
+            raise MeasureError(f"trim bit {bit} adds no tail current")
+    parameters["InjectionRatio"] = currents[16]["iinj"] / full
+    return parameters
+
+
+# injection split
+
+def idle_injection_share(points):
+    """Mean share of the injection tail that reaches the charging capacitor over its ramp."""
+    if len(points) != len(SPLIT_LEVELS):
+        raise MeasureError(f"{len(points)} points of the injection split, {len(SPLIT_LEVELS)} needed")
+    shares = [point["charging"] / (point["charging"] + point["reset"]) for point in points]
+    return sum(shares) / len(shares)
+
+
+# lock trials
+
+def trial_locked(plot, vdd):
+    time = measure.vector(plot, "time")
+    release = release_time(time, plot, vdd)
+    reference = measure.crossings(time, measure.vector(plot, "v(ref)"), vdd / 2, "rise")
+    output = measure.crossings(time, measure.vector(plot, "v(out)"), vdd / 2, "rise")
+    phases, slips = measure.phase_track(reference, output, release, LOCK_FIRST_CYCLE, LOCK_LAST_CYCLE)
+    return slips == 0 and abs(phases[-1] - phases[0]) < LOCK_DRIFT
+
+
+def bracket(free, model_edge):
+    offset = model_edge - free
+    if offset == 0.0:
+        raise MeasureError("the model's lock edge lies on its free-running frequency")
+    return free + BRACKET_INNER * offset, free + BRACKET_OUTER * offset
+
+
+def edge_from_trials(free, trials):
+    """Edge between the outermost locked and the innermost lost trial, and whether it is bounded."""
+    if not trials:
+        raise MeasureError("no lock trial ran")
+    sides = {frequency > free for frequency, _ in trials}
+    if len(sides) != 1:
+        raise MeasureError("the lock trials lie on both sides of the free-running frequency")
+    locked = [abs(frequency - free) for frequency, held in trials if held]
+    lost = [abs(frequency - free) for frequency, held in trials if not held]
+    side = 1.0 if sides.pop() else -1.0
+    if locked and lost:
+        inner, outer = max(locked), min(lost)
+        if inner > outer:
+            raise MeasureError(f"lock held {inner:g} Hz out but was lost {outer:g} Hz out")
+        return free + side * (inner + outer) / 2, True
+    if locked:
+        return free + side * max(locked), False
+    return free + side * min(lost), False
+
+
+def edge_error_pct(model_free, model_edge, free, edge):
+    model_offset = model_edge / model_free - 1.0
+    offset = edge / free - 1.0
+    if offset == 0.0:
+        raise MeasureError("the transistors' lock edge lies on their free-running frequency")
+    return 100.0 * abs(model_offset - offset) / abs(offset)
+
+
+# figures printed by other tools
+
+def read_figures(text, names):
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE_LINE.match(line.strip())
+        if match and match.group(1) in names:
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise MeasureError(f"unreadable figure line {line.strip()!r}")
+            if not math.isfinite(figures[match.group(1)]):
+                raise MeasureError(f"figure {match.group(1)} is not finite")
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise MeasureError(f"no figure {', '.join(missing)} was printed")
+    return figures
+
+
+def parameter_list(parameters):
+    missing = [name for name in PARAMETER_ORDER if name not in parameters]
+    if missing:
+        raise MeasureError(f"parameters {missing} were not measured")
+    return "#(" + ", ".join(f".{name}({parameters[name]:.9g})" for name in PARAMETER_ORDER) + ")"
+
+
+# simulation runs
+
+class Runs:
+    def __init__(self, folder, header, netlist):
+        self.folder = folder
+        self.header = header
+        self.netlist = netlist
+        self.cpu = {}
+        self.lock = threading.Lock()
+
+    def deck(self, template, folder, parameters, extra=()):
+        with open(os.path.join(HERE, template)) as handle:
+            lines = handle.read().splitlines()
+        inserted = [
+            f".include {self.header}",
+            f".include {self.netlist}",
+            f".include {os.path.join(ROOT, 'spice', 'assilo.spice')}",
+            f".include {os.path.join(ROOT, 'benches', 'fixture.inc')}",
+            f".include {os.path.expandvars(STANDARD_CELLS)}",
+        ]
+        inserted += [f".include {os.path.join(ROOT, name)}" for name in extra]
+        inserted += [f".param {name}={value:.9g}" for name, value in parameters.items()]
+        os.makedirs(folder, exist_ok=True)
+        path = os.path.join(folder, template)
+        with open(path, "w") as handle:
+            handle.write("\n".join(lines[:1] + inserted + lines[1:]) + "\n")
+        return path
+
+    def ngspice(self, label, template, folder, parameters, outputs, extra=()):
+        deck = self.deck(template, folder, parameters, extra)
+        log = os.path.join(folder, "ngspice.log")
+        for name in outputs:
+            if os.path.exists(os.path.join(folder, name)):
+                os.remove(os.path.join(folder, name))
+        process = subprocess.Popen(["ngspice", "-b", "-o", log, os.path.basename(deck)], cwd=folder,
+                                   stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        with self.lock:
+            self.cpu[label] = usage.ru_utime + usage.ru_stime
+        if process.returncode != 0:
+            raise MeasureError(f"{label}: ngspice exited with {process.returncode}, see {log}")
+        with open(log, errors="replace") as handle:
+            for line in handle:
+                if ERROR_LINE.search(line):
+                    raise MeasureError(f"{label}: {line.strip()} (see {log})")
+        for name in outputs:
+            if not os.path.exists(os.path.join(folder, name)):
+                raise MeasureError(f"{label}: ngspice wrote no {name}, see {log}")
+
+
+def parallel(tasks):
+    results = [None] * len(tasks)
+    failures = []
+
+    def run(index, task):
+        try:
+            results[index] = task()
+        except MeasureError as error:
+            failures.append(str(error))
+        except Exception as error:  # a crash in a thread must still fail the bench
+            failures.append(f"{type(error).__name__}: {error}")
+
+    threads = [threading.Thread(target=run, args=(index, task)) for index, task in enumerate(tasks)]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    if failures:
+        raise MeasureError("; ".join(failures))
+    return results
+
+
+def trim_bits(code):
+    return {f"b{bit}": float((code >> bit) & 1) for bit in range(5)}
+
+
+def characterise_free_run(runs, vdd, code):
+    folder = os.path.join(runs.folder, f"free_run_code{code}")
+    if code == TRIAL_CODE:
+        stepped = step_supply(vdd)
+        parameters = dict(trim_bits(code), step_time=STEP_TIME, step_supply=stepped, run_time=FREE_RUN_TIME)
+    else:
+        stepped = None
+        parameters = dict(trim_bits(code), step_time=STEP_TIME, step_supply=vdd, run_time=STEP_TIME)
+    runs.ngspice(f"free_run_code{code}", "free_run.sp", folder, parameters, ["free_run.raw"])
+    return free_run_figures(measure.run_file(folder, "free_run.raw"), vdd, stepped)
+
+
+def characterise_tail(runs):
+    folder = os.path.join(runs.folder, "tail_dac")
+    outputs = [f"tail_dac_code{code}.txt" for code in TAIL_CODES]
+    runs.ngspice("tail_dac", "tail_dac_dc.sp", folder, {}, outputs)
+    return tail_parameters({code: read_operating_point(os.path.join(folder, name))
+                            for code, name in zip(TAIL_CODES, outputs)})
+
+
+def characterise_split(runs):
+    folder = os.path.join(runs.folder, "injection_split")
+    outputs = [f"injection_split_{level}.txt" for level in SPLIT_LEVELS]
+    # The pair is simulated from its schematic here, because the extracted core has no port on C1 or C2.
+    runs.ngspice("injection_split", "injection_split.sp", folder, {}, outputs, extra=["spice/injection_pair.spice"])
+    return idle_injection_share([read_operating_point(os.path.join(folder, name), ("charging", "reset"))
+                                 for name in outputs])
+
+
+def search(folder, parameters, supply):
+    with open(os.path.join(folder, "model_parameters.svh"), "w") as handle:
+        handle.write(f"`define ASSILO_SUPPLY {supply:.9g}\n")
+        handle.write(f"`define ASSILO_MODEL {parameter_list(parameters)}\n")
+    program = os.path.join(folder, "search_bench.vvp")
+    sources = [os.path.join(HERE, "search_bench.sv"), os.path.join(HERE, "assilo_model.sv")]
+    sources += [os.path.join(ROOT, name) for name in RTL]
+    compiled = subprocess.run(["iverilog", "-g2012", "-I", folder, "-o", program, "-s", "search_bench"] + sources,
+                              capture_output=True, text=True)
+    if compiled.returncode != 0:
+        raise MeasureError(f"iverilog failed: {compiled.stderr.strip()}")
+    ran = subprocess.run(["vvp", "-n", program], capture_output=True, text=True, cwd=folder)
+    with open(os.path.join(folder, "search_bench.log"), "w") as handle:
+        handle.write(ran.stdout + ran.stderr)
+    if ran.returncode != 0:
+        raise MeasureError(f"vvp exited with {ran.returncode}: {ran.stderr.strip()}")
+    return read_figures(ran.stdout, ("searched_code", "search_error_pct", "free_mhz", "lock_low_mhz", "lock_high_mhz"))
+
+
+def bisect_edge(runs, vdd, side, free, model_edge):
+    inner, outer = bracket(free, model_edge)
+    trials = []
+    for step in range(BISECTION_STEPS):
+        frequency = (inner + outer) / 2
+        folder = os.path.join(runs.folder, f"lock_{side}_{step + 1}")
+        run_time = PD_FALL + (LOCK_LAST_CYCLE + 3) / frequency
+        parameters = dict(trim_bits(TRIAL_CODE), fref=frequency, run_time=run_time)
+        runs.ngspice(f"lock_{side}_{step + 1}", "lock_trial.sp", folder, parameters, ["lock_trial.raw"])
+        held = trial_locked(measure.run_file(folder, "lock_trial.raw"), vdd)
+        trials.append((frequency, held))
+        if held:
+            inner = frequency
+        else:
+            outer = frequency
+    return trials
+
+
+def main():
+    try:
+        folder = os.environ.get("SIGNOFF_DIR")
+        header = os.environ.get("SIGNOFF_HEADER")
+        netlist = os.environ.get("SIGNOFF_NETLIST")
+        if not folder or not header or not netlist or "SIGNOFF_VDD" not in os.environ:
+            raise MeasureError("SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD must be set")
+        for path in (header, netlist):
+            if not os.path.isfile(path):
+                raise MeasureError(f"no file {path}")
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        runs = Runs(folder, header, netlist)
+
+        # transistor runs for the parameters
+        # The DC runs are short, so they share one slot.
+        free_run, free_run_code0, (tail, share) = parallel([
+            lambda: characterise_free_run(runs, vdd, TRIAL_CODE),
+            lambda: characterise_free_run(runs, vdd, 0),
+            lambda: (characterise_tail(runs), characterise_split(runs)),
+        ])
+        ramp, loop_delay = split_half_period(free_run["half_period_ns"], free_run_code0["half_period_ns"],
+                                             tail["TailCode0"])
+        parameters = dict(tail)
+        parameters["IdleInjectionShare"] = share
+        parameters.update({
+            "NominalSupply": vdd,
+            "RampNs": ramp,
+            "LoopDelayNs": loop_delay,
+            "PushingPerVolt": free_run["pushing_per_volt"],
+            "WakeNs": free_run["wake_ns"],
+        })
+
+        # search on the model
+        model = search(folder, parameters, vdd)
+
+        # transistor lock edges around the model's
+        free = free_run["frequency_mhz"] * 1e6
+        model_free = model["free_mhz"] * 1e6
+        edges = {"low": model["lock_low_mhz"] * 1e6, "high": model["lock_high_mhz"] * 1e6}
+        trials = parallel([lambda side=side: bisect_edge(runs, vdd, side, free, free * edges[side] / model_free)
+                           for side in ("low", "high")])
+        figures = {}
+        errors = []
+        for side, side_trials in zip(("low", "high"), trials):
+            edge, bounded = edge_from_trials(free, side_trials)
+            if not bounded:
+                print(f"model: the {side} lock edge lies beyond the bisection's bracket, so its error is a lower bound",
+                      file=sys.stderr)
+            figures[f"transistor_{side}_offset_pct"] = 100.0 * (edge / free - 1.0)
+            figures[f"model_{side}_offset_pct"] = 100.0 * (edges[side] / model_free - 1.0)
+            errors.append(edge_error_pct(model_free, edges[side], free, edge))
+            figures[f"{side}_edge_error_pct"] = errors[-1]
+    except MeasureError as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+    print(f"search_error_pct = {model['search_error_pct']:.6g}")
+    print(f"searched_code = {model['searched_code']:.0f}")
+    print(f"lock_edge_error_pct = {max(errors):.6g}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    print(f"free_running_mhz = {free_run['frequency_mhz']:.6g}")
+    print(f"free_running_code0_mhz = {free_run_code0['frequency_mhz']:.6g}")
+    print(f"capacitor_ramp_ns = {free_run['slope_ramp_ns']:.6g}")
+    for name in PARAMETER_ORDER:
+        print(f"{name} = {parameters[name]:.6g}")
+    for label, seconds in sorted(runs.cpu.items()):
+        print(f"cpu_s_{label} = {seconds:.3g}")
+    print(f"cpu_s_total = {sum(runs.cpu.values()):.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
