@@ -43,15 +43,20 @@ def idle_injection_share(points):
 # lock trials
 # Near an edge the phase takes up to 20 reference cycles after wake to settle. A trial counts as
 # locked when OUT's phase against the reference then moves less than a tenth of a cycle from
-# reference cycle 22 to cycle 34 after wake, with no cycle slipped. The bracket spans the
-# offsets of the model's edge that the lock_edges row can accept, 1/1.2 to 1/0.8 of it, with some
-# room, so an edge outside it fails the row through its own figure.
+# reference cycle 22 to cycle 34 after wake, with no cycle slipped.
 LOCK_FIRST_CYCLE = 22
 LOCK_LAST_CYCLE = 34
 LOCK_DRIFT = 0.1
-BRACKET_INNER = 0.8
-BRACKET_OUTER = 1.3
 BISECTION_STEPS = 3
+
+# bisection bracket
+# The row accepts a transistor edge offset from 1/1.2 to 1/0.8 of the model's. The bracket puts
+# those two offsets on trial points of the three-step bisection, one bin in from each end, so the
+# edge's bin alone decides whether the row is met.
+EDGE_ERROR_LIMIT = 0.2
+BIN = (1.0 / (1.0 - EDGE_ERROR_LIMIT) - 1.0 / (1.0 + EDGE_ERROR_LIMIT)) / (2 ** BISECTION_STEPS - 2)
+BRACKET_INNER = 1.0 / (1.0 + EDGE_ERROR_LIMIT) - BIN
+BRACKET_OUTER = BRACKET_INNER + 2 ** BISECTION_STEPS * BIN
 PD_FALL = 20e-9
 
 PARAMETER_ORDER = ("NominalSupply", "RampNs", "LoopDelayNs", "TailCode0", "TailBit0", "TailBit1",
@@ -214,24 +219,27 @@ def bracket(free, model_edge):
     return free + BRACKET_INNER * offset, free + BRACKET_OUTER * offset
 
 
-def edge_from_trials(free, trials):
-    """Edge between the outermost locked and the innermost lost trial, and whether it is bounded."""
+def edge_from_trials(free, trials, ends):
+    """Edge in the middle of the last bracket, and whether trials were run on both sides of it.
+
+    The bracket's inner end counts as locked and its outer end as lost, although neither is run.
+    """
     if not trials:
         raise MeasureError("no lock trial ran")
-    sides = {frequency > free for frequency, _ in trials}
-    if len(sides) != 1:
+    frequencies = [frequency for frequency, _ in trials] + list(ends)
+    sides = {frequency > free for frequency in frequencies}
+    if len(sides) != 1 or free in frequencies:
         raise MeasureError("the lock trials lie on both sides of the free-running frequency")
+    inner, outer = sorted(abs(frequency - free) for frequency in ends)
     locked = [abs(frequency - free) for frequency, held in trials if held]
     lost = [abs(frequency - free) for frequency, held in trials if not held]
+    if any(not inner < offset < outer for offset in locked + lost):
+        raise MeasureError("a lock trial lies outside its bracket")
     side = 1.0 if sides.pop() else -1.0
-    if locked and lost:
-        inner, outer = max(locked), min(lost)
-        if inner > outer:
-            raise MeasureError(f"lock held {inner:g} Hz out but was lost {outer:g} Hz out")
-        return free + side * (inner + outer) / 2, True
-    if locked:
-        return free + side * max(locked), False
-    return free + side * min(lost), False
+    held, released = max(locked + [inner]), min(lost + [outer])
+    if held > released:
+        raise MeasureError(f"lock held {held:g} Hz out but was lost {released:g} Hz out")
+    return free + side * (held + released) / 2, bool(locked) and bool(lost)
 
 
 def edge_error_pct(model_free, model_edge, free, edge):
@@ -240,6 +248,22 @@ def edge_error_pct(model_free, model_edge, free, edge):
     if offset == 0.0:
         raise MeasureError("the transistors' lock edge lies on their free-running frequency")
     return 100.0 * abs(model_offset - offset) / abs(offset)
+
+
+def lock_edge_figures(free, model_free, model_edges, trials):
+    figures = {}
+    notes = []
+    for side in ("low", "high"):
+        ends, side_trials = trials[side]
+        edge, bounded = edge_from_trials(free, side_trials, ends)
+        if not bounded:
+            notes.append(f"every {side} lock trial was {'lost' if side_trials[0][1] is False else 'held'}, "
+                         "so the edge was put in the bracket's end bin")
+        figures[f"transistor_{side}_offset_pct"] = 100.0 * (edge / free - 1.0)
+        figures[f"model_{side}_offset_pct"] = 100.0 * (model_edges[side] / model_free - 1.0)
+        figures[f"{side}_edge_error_pct"] = edge_error_pct(model_free, model_edges[side], free, edge)
+    figures["lock_edge_error_pct"] = max(figures["low_edge_error_pct"], figures["high_edge_error_pct"])
+    return figures, notes
 
 
 # figures printed by other tools
@@ -394,7 +418,7 @@ def search(folder, parameters, supply):
 
 
 def bisect_edge(runs, vdd, side, free, model_edge):
-    inner, outer = bracket(free, model_edge)
+    inner, outer = ends = bracket(free, model_edge)
     trials = []
     for step in range(BISECTION_STEPS):
         frequency = (inner + outer) / 2
@@ -408,7 +432,7 @@ def bisect_edge(runs, vdd, side, free, model_edge):
             inner = frequency
         else:
             outer = frequency
-    return trials
+    return ends, trials
 
 
 def main():
@@ -450,26 +474,18 @@ def main():
         free = free_run["frequency_mhz"] * 1e6
         model_free = model["free_mhz"] * 1e6
         edges = {"low": model["lock_low_mhz"] * 1e6, "high": model["lock_high_mhz"] * 1e6}
+        sides = ("low", "high")
         trials = parallel([lambda side=side: bisect_edge(runs, vdd, side, free, free * edges[side] / model_free)
-                           for side in ("low", "high")])
-        figures = {}
-        errors = []
-        for side, side_trials in zip(("low", "high"), trials):
-            edge, bounded = edge_from_trials(free, side_trials)
-            if not bounded:
-                print(f"model: the {side} lock edge lies beyond the bisection's bracket, so its error is a lower bound",
-                      file=sys.stderr)
-            figures[f"transistor_{side}_offset_pct"] = 100.0 * (edge / free - 1.0)
-            figures[f"model_{side}_offset_pct"] = 100.0 * (edges[side] / model_free - 1.0)
-            errors.append(edge_error_pct(model_free, edges[side], free, edge))
-            figures[f"{side}_edge_error_pct"] = errors[-1]
+                           for side in sides])
+        figures, notes = lock_edge_figures(free, model_free, edges, dict(zip(sides, trials)))
+        for note in notes:
+            print(f"model: {note}", file=sys.stderr)
     except MeasureError as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
 
     print(f"search_error_pct = {model['search_error_pct']:.6g}")
     print(f"searched_code = {model['searched_code']:.0f}")
-    print(f"lock_edge_error_pct = {max(errors):.6g}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     print(f"free_running_mhz = {free_run['frequency_mhz']:.6g}")
