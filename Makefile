@@ -8,7 +8,7 @@ CONFIG := signoff/assilo.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all cosim layout lint logic-test unit demo crossings test mismatch-corners clean
+.PHONY: all cosim layout lint logic-test unit demo crossings test mismatch-corners model-corners model-records clean
 
 all: cosim layout
 
@@ -106,6 +106,30 @@ mismatch-corners: layout
 	echo "run $(MISMATCH_FIGURES)"; \
 	sort -V $(MISMATCH_DIR)/samples.txt; \
 	exit $$status
+
+# The model bench at the three corners, outside CI, writes the parameter lists that
+# model/corners.svh holds for the logic's bench and the model records (about 10 CPU minutes).
+MODEL_RUN := $(BUILD)/model_run
+
+model-corners: layout
+	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot --samples 0 -j 1 --out $(MODEL_RUN)
+	$(PYTHON) model/write_corners.py --run $(MODEL_RUN) --output model/corners.svh
+
+# Frequency against code and supply, read from the model's OUT, and the lock range against code,
+# at each corner's parameters in model/corners.svh.
+MODEL_RECORDS := $(BUILD)/model_records
+
+model-records: model/corners.svh model/records_bench.sv model/assilo_model.sv
+	rm -rf $(MODEL_RECORDS)
+	mkdir -p $(MODEL_RECORDS)
+	iverilog -g2012 -Wall -I model -o $(MODEL_RECORDS)/records_bench.vvp -s records_bench \
+		model/records_bench.sv model/assilo_model.sv
+	vvp -n $(MODEL_RECORDS)/records_bench.vvp +out=$(MODEL_RECORDS) | tee $(MODEL_RECORDS)/records_bench.log
+	grep -q "^failures = 0$$" $(MODEL_RECORDS)/records_bench.log
+	for corner in tt ss_cold ff_hot; do \
+		test $$(wc -l < $(MODEL_RECORDS)/$${corner}_frequency.csv) -eq 161 || exit 1; \
+		test $$(wc -l < $(MODEL_RECORDS)/$${corner}_lock_range.csv) -eq 33 || exit 1; \
+	done
 
 clean:
 	rm -rf $(BUILD)

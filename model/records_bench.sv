@@ -36,13 +36,13 @@ module records_bench;
   // mean period of one model's OUT
   task automatic measure_period(input int corner, output real period_ns);
     realtime first;
-    for (int edge = 0; edge <= SettlePeriods + MeasuredPeriods; edge++) begin
+    for (int rise = 0; rise <= SettlePeriods + MeasuredPeriods; rise++) begin
       case (corner)
         0: @(posedge out_tt);
         1: @(posedge out_ss_cold);
         default: @(posedge out_ff_hot);
       endcase
-      if (edge == SettlePeriods) first = $realtime;
+      if (rise == SettlePeriods) first = $realtime;
     end
     period_ns = ($realtime - first) / MeasuredPeriods;
   endtask

@@ -57,7 +57,7 @@ def main(arguments=None):
     parser.add_argument("--output", default=os.path.join(HERE, "corners.svh"))
     options = parser.parse_args(arguments)
 
-    command = f"signoff sim signoff/assilo.toml model --corner {','.join(CORNERS)} --out {options.run}"
+    command = f"signoff sim signoff/assilo.toml model --corner {','.join(CORNERS)} --samples 0 -j 1 --out {options.run}"
     try:
         parameters = {corner: read_parameters(os.path.join(options.run, "spec", "model", corner,
                                                            "model_parameters.svh"))
