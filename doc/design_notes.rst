@@ -842,3 +842,51 @@ for its first 20 minutes, which stretched the six system runs from about 33 to 3
 The extracted core, the tighter time-step control and the powerdown bench's locked run before
 power-down each added CPU time. The lockratio bench starts last because its row comes late in the
 locked limits, and it ran alone for the last 8 of its 13 minutes.
+
+Model lock range narrower than the transistors'
+-----------------------------------------------
+
+The first model bench took the ramp from the slope of the charging capacitor (its 20 to 80% rise
+to VREF) and the loop delay as the rest of the half period, and gave each capacitor half of the
+injection tail while injection is off. At tt its lock edges came out at -7.5% and +7.2% of the
+free-running frequency, against -6.9% and +9.6% on the transistors, so the upper edge missed the
+20% of the model_lock_edges row with 24.5% (model bench at tt, extracted core, first cut). Two
+effects were missing from the model, and both are now parameters that transistor runs set.
+
+With injection off both switches of the injection pair are on. The capacitor in reset sits at
+ground while the charging one rises towards VREF, so the short-channel switch into the reset
+capacitor has the larger drain voltage and takes the larger share. A DC run of the tail DAC and the
+injection pair's schematic at code 16 gives the charging capacitor 48% of the injection tail at
+the start of its ramp and 30% near VREF, 38.6% on average at tt, 40.2% at ss_cold and 35.4% at
+ff_hot. The free-running ramp therefore holds less injection charge than half, and locking moves
+the upper edge out more than the lower one. The model takes this share as IdleInjectionShare.
+
+The comparator needs some overdrive beyond VREF, and on a slower ramp it takes longer to reach it,
+so part of what the slope reading called loop delay scales with the charging current. The ramp is
+now the part of the half period that scales with the inverse of the tail current, taken from the
+half periods at codes 16 and 0 and the tail currents of a DC run. At tt that is 26.8 ns against the
+capacitor's 25.4 ns, and the loop delay falls from 5.9 ns to 4.5 ns.
+
+With both changes the tt edges read -6.2% and +9.6% on the model against -7.1% and +9.7% on the
+transistors, 12.7% and 0.7% apart (model bench run in build/model_run). The lower edge stays the
+weaker one at every corner, because the comparator's delay grows faster than linearly as the ramp
+slows, which a single ramp and delay do not capture.
+
+Lock trials judged during pull-in
+---------------------------------
+
+The model bench's lock trials first judged the phase drift from reference cycle 10 to cycle 28
+after wake with a limit of a quarter cycle. Near the lower edge the phase takes 15 to 20 reference
+cycles after wake to settle, so trials that locked were counted as lost and the tt lower edge read
+-5.6% instead of -7.1%. The drift is now read from cycle 22 to cycle 34 with a limit of a tenth of
+a cycle. A trial just beyond an edge drifts about 0.13 cycles over those 12 cycles before it
+slips, and a locked one under 0.02.
+
+Bisection bins against the row
+------------------------------
+
+Three bisection steps split the bracket into eight bins, and the edge is read at the middle of the
+last one. With a bracket of 0.8 to 1.3 times the model's offset a bin straddled the 20% limit of
+the model_lock_edges row, so an edge with a 16% error could have been read as 20.3%. The bracket
+now puts 1/1.2 and 1/0.8 of the model's offset on trial points, so the bin alone decides whether
+the row is met, and the figure carries the bin's resolution of about 7% of the offset.

@@ -14,14 +14,15 @@ from measure import MeasureError  # noqa: E402
 NOMINAL_MHZ = 16.0
 TRIAL_CODE = 16
 TAIL_CODES = (0, 1, 2, 4, 8, 16)
+SPLIT_CODES = (0, 31)
 SPLIT_LEVELS = ("0.1", "0.3", "0.5", "0.7", "0.9")
 STANDARD_CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 RTL = ("rtl/acquire.sv", "rtl/clock_gate.sv", "rtl/reset_release.sv")
 
 # free-running runs
 # PD falls at 20 ns. The first four periods after wake are left out while the tail settles. At
-# code 16 the supply steps at 1.4 us and the frequency is read again from 0.3 us after the step,
-# and a second run at code 0 ends at 1.4 us.
+# code 16 the supply steps at 1.4 us and the frequency is read again from 0.3 us after the step.
+# The runs at codes 0 and 31, which set the ramp and the loop delay, end at 1.4 us.
 WAKE_SKIP_EDGES = 4
 STEP_TIME = 1.4e-6
 STEP_SETTLE = 0.3e-6
@@ -135,18 +136,26 @@ def free_run_figures(plot, vdd, stepped_supply=None, step_time=STEP_TIME, settle
     return figures
 
 
-def split_half_period(half_period_16, half_period_0, tail_code0):
-    """Ramp at code 16 and loop delay from the half periods at codes 16 and 0.
+def tail_share(parameters, code):
+    return parameters["TailCode0"] + sum(parameters[f"TailBit{bit}"] for bit in range(5) if code >> bit & 1)
 
-    The ramp is the part of the half period that scales with the inverse of the tail current,
-    so it holds the comparator's overdrive as well as the capacitor's swing to VREF.
+
+def split_half_period(low, high):
+    """Ramp at code 16 and loop delay from the half periods at two codes.
+
+    Each point is a code's tail current over that at code 16 and its half period. The ramp is the
+    part of the half period that scales with the inverse of the tail current, so it holds the
+    comparator's overdrive as well as the capacitor's swing to VREF.
     """
-    if not 0.0 < tail_code0 < 1.0:
-        raise MeasureError(f"code 0 carries {tail_code0:g} of the code-16 tail current")
-    ramp = (half_period_0 - half_period_16) / (1.0 / tail_code0 - 1.0)
-    if not 0.0 < ramp < half_period_16:
-        raise MeasureError(f"a ramp of {ramp:.4g} ns does not fit a half period of {half_period_16:.4g} ns")
-    return ramp, half_period_16 - ramp
+    (low_share, low_half), (high_share, high_half) = low, high
+    if not 0.0 < low_share < high_share:
+        raise MeasureError(f"tail shares {low_share:g} and {high_share:g} do not rise with the code")
+    ramp = (low_half - high_half) / (1.0 / low_share - 1.0 / high_share)
+    delay = high_half - ramp / high_share
+    if ramp <= 0.0 or delay <= 0.0:
+        raise MeasureError(f"half periods of {low_half:.4g} and {high_half:.4g} ns give a ramp of {ramp:.4g} ns "
+                           f"and a loop delay of {delay:.4g} ns")
+    return ramp, delay
 
 
 # trim characteristic
@@ -449,14 +458,16 @@ def main():
         runs = Runs(folder, header, netlist)
 
         # transistor runs for the parameters
-        # The DC runs are short, so they share one slot.
-        free_run, free_run_code0, (tail, share) = parallel([
+        # The DC runs are short, so they share a slot with the shortest free-running run.
+        free_run, free_run_low, (free_run_high, tail, share) = parallel([
             lambda: characterise_free_run(runs, vdd, TRIAL_CODE),
-            lambda: characterise_free_run(runs, vdd, 0),
-            lambda: (characterise_tail(runs), characterise_split(runs)),
+            lambda: characterise_free_run(runs, vdd, SPLIT_CODES[0]),
+            lambda: (characterise_free_run(runs, vdd, SPLIT_CODES[1]), characterise_tail(runs),
+                     characterise_split(runs)),
         ])
-        ramp, loop_delay = split_half_period(free_run["half_period_ns"], free_run_code0["half_period_ns"],
-                                             tail["TailCode0"])
+        ramp, loop_delay = split_half_period(
+            (tail_share(tail, SPLIT_CODES[0]), free_run_low["half_period_ns"]),
+            (tail_share(tail, SPLIT_CODES[1]), free_run_high["half_period_ns"]))
         parameters = dict(tail)
         parameters["IdleInjectionShare"] = share
         parameters.update({
@@ -489,7 +500,8 @@ def main():
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     print(f"free_running_mhz = {free_run['frequency_mhz']:.6g}")
-    print(f"free_running_code0_mhz = {free_run_code0['frequency_mhz']:.6g}")
+    print(f"free_running_code{SPLIT_CODES[0]}_mhz = {free_run_low['frequency_mhz']:.6g}")
+    print(f"free_running_code{SPLIT_CODES[1]}_mhz = {free_run_high['frequency_mhz']:.6g}")
     print(f"capacitor_ramp_ns = {free_run['slope_ramp_ns']:.6g}")
     for name in PARAMETER_ORDER:
         print(f"{name} = {parameters[name]:.6g}")

@@ -103,17 +103,27 @@ class FreeRun(unittest.TestCase):
 
 class HalfPeriodSplit(unittest.TestCase):
     def test_known_split(self):
-        ramp, delay = characterise.split_half_period(31.0, 26.0 / 0.84 + 5.0, 0.84)
+        ramp, delay = characterise.split_half_period((0.84, 26.0 / 0.84 + 5.0), (1.15, 26.0 / 1.15 + 5.0))
         self.assertAlmostEqual(ramp, 26.0, places=9)
         self.assertAlmostEqual(delay, 5.0, places=9)
 
     def test_swapped_codes_fail(self):
         with self.assertRaises(MeasureError):
-            characterise.split_half_period(26.0 / 0.84 + 5.0, 31.0, 0.84)
+            characterise.split_half_period((1.15, 26.0 / 1.15 + 5.0), (0.84, 26.0 / 0.84 + 5.0))
 
-    def test_code0_above_code16_fails(self):
+    def test_swapped_half_periods_fail(self):
         with self.assertRaises(MeasureError):
-            characterise.split_half_period(31.0, 35.0, 1.1)
+            characterise.split_half_period((0.84, 26.0 / 1.15 + 5.0), (1.15, 26.0 / 0.84 + 5.0))
+
+    def test_negative_delay_fails(self):
+        with self.assertRaises(MeasureError):
+            characterise.split_half_period((0.84, 26.0 / 0.84 - 1.0), (1.15, 26.0 / 1.15 - 1.0))
+
+    def test_tail_share(self):
+        self.assertAlmostEqual(characterise.tail_share(PARAMETERS, 0), 0.84, places=9)
+        self.assertAlmostEqual(characterise.tail_share(PARAMETERS, 16), 1.0, places=9)
+        self.assertAlmostEqual(characterise.tail_share(PARAMETERS, 31), 1.15, places=9)
+        self.assertAlmostEqual(characterise.tail_share(PARAMETERS, 5), 0.89, places=9)
 
 
 # DC runs
