@@ -864,13 +864,25 @@ the upper edge out more than the lower one. The model takes this share as IdleIn
 The comparator needs some overdrive beyond VREF, and on a slower ramp it takes longer to reach it,
 so part of what the slope reading called loop delay scales with the charging current. The ramp is
 now the part of the half period that scales with the inverse of the tail current, taken from the
-half periods at codes 16 and 0 and the tail currents of a DC run. At tt that is 26.8 ns against the
-capacitor's 25.4 ns, and the loop delay falls from 5.9 ns to 4.5 ns.
+half periods at two codes and the tail currents of a DC run. At tt that is 26.9 ns against the
+capacitor's 25.4 ns, and the loop delay falls from 5.9 ns to 4.4 ns.
 
 With both changes the tt edges read -6.2% and +9.6% on the model against -7.1% and +9.7% on the
 transistors, 12.7% and 0.7% apart (model bench run in build/model_run). The lower edge stays the
 weaker one at every corner, because the comparator's delay grows faster than linearly as the ramp
 slows, which a single ramp and delay do not capture.
+
+Ramp split on a short lever
+---------------------------
+
+The ramp and the loop delay were first taken from codes 16 and 0, whose tail currents differ by
+16%. Under the planted fault that halves the MSB leg they differ by 9% only, and the delay's bend
+against the ramp slope, divided by that short lever, put the ramp 7% long at ss_cold. The model
+then placed code 31 at 15.75 MHz where the transistors run at 15.56 MHz, and the search error read
+1.55%, barely above the 1.4% of the model_search row. The split now uses codes 0 and 31, the ends
+of the range that the search spans, so the model meets the transistors at both ends of the trim
+characteristic, and the same fault reads 2.78% at ss_cold. At tt the ramp moved from 26.81 to
+26.86 ns and the lock edge figures did not change.
 
 Lock trials judged during pull-in
 ---------------------------------
