@@ -11,7 +11,6 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
-NOMINAL_MHZ = 16.0
 TRIAL_CODE = 16
 TAIL_CODES = (0, 1, 2, 4, 8, 16)
 SPLIT_CODES = (0, 31)
@@ -30,16 +29,6 @@ FREE_RUN_TIME = 2.3e-6
 MIN_PERIODS = 5
 RAMP_LOW = 0.2
 RAMP_HIGH = 0.8
-
-# injection split
-
-def idle_injection_share(points):
-    """Mean share of the injection tail that reaches the charging capacitor over its ramp."""
-    if len(points) != len(SPLIT_LEVELS):
-        raise MeasureError(f"{len(points)} points of the injection split, {len(SPLIT_LEVELS)} needed")
-    shares = [point["charging"] / (point["charging"] + point["reset"]) for point in points]
-    return sum(shares) / len(shares)
-
 
 # lock trials
 # Near an edge the phase takes up to 20 reference cycles after wake to settle. A trial counts as
@@ -68,7 +57,7 @@ FIGURE_LINE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
 ERROR_LINE = re.compile(r"\berror\b|\baborted\b|\bfatal\b", re.IGNORECASE)
 
 
-# free-running run
+# free-running runs
 
 def step_supply(vdd):
     return 1.98 if vdd < 1.8 else 1.62
