@@ -870,10 +870,18 @@ The window count resolves one count in 256, so two codes whose true counts lie a
 from 256 can count the same distance, and the search then keeps the lower. A trial of the logic
 bench with test parameters chosen by hand (not a model bench run) met three such cases. At 15.4 MHz
 code 11 counted 255 and code 12 counted 257, whose true counts were 254.64 and 256.92, and the
-search kept code 11 where the model's nearest code is 12. The bench holds the search to the
-model's nearest code and prints both codes' true counts with every miss, so that a miss of this
-kind is told apart from a fault in the search. With the parameters of the model bench run that
-model/corners.svh names, all 21 searches of the bench land on the model's nearest code.
+search kept code 11 where the model's nearest code is 12.
+
+The clean-clone CI run on commit 1a9466f met the same kind of case with the corner parameters of
+the final model bench run. At tt with a 16.6 MHz reference and OUT starting 400 ns late the search
+kept code 20 (254.70 true counts) where the nearest code is 21 (256.75), and logic_bench read one
+failure. The bench now reads the two counts of the neighbour comparison from the logic, checks
+that each lies within one count of the model's true count, and checks that the kept code is the
+one whose count lies nearer 256, the lower on a tie, which is what the specification asks of the
+logic. A search that keeps the other code of the compared pair on counts that pass both checks is
+printed as a listed miss (MISS) and does not count as a failure, and any other departure from the
+model's nearest code still fails. The case above stays in the bench as one listed miss. The
+planted fault that reverses the neighbour comparison gives 36 failures against these checks.
 
 Model lock range narrower than the transistors'
 -----------------------------------------------

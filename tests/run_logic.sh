@@ -31,7 +31,7 @@ iverilog -g2012 -Wall -o "$build/reset_test.vvp" -s reset_test tests/reset_test.
 run() {
   local name=$1 figure=$2 lines
   vvp -n "$build/$name.vvp" > "$build/$name.log" 2>&1 || { cat "$build/$name.log"; fail "$name stopped with an error"; }
-  grep -E "^(FAIL|unknown output)" "$build/$name.log"
+  grep -E "^(FAIL|MISS|unknown output)" "$build/$name.log"
   lines=$(grep -c -E "^$figure = [0-9]+$" "$build/$name.log")
   test "$lines" = 1 || { tail -20 "$build/$name.log"; fail "$name gave $lines lines '$figure = N'"; }
   grep -E "^$figure = " "$build/$name.log"
