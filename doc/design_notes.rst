@@ -843,6 +843,22 @@ The extracted core, the tighter time-step control and the powerdown bench's lock
 power-down each added CPU time. The lockratio bench starts last because its row comes late in the
 locked limits, and it ran alone for the last 8 of its 13 minutes.
 
+CI time with the model, logic and flow
+--------------------------------------
+
+The model bench at three corners, the fault that reruns it, the flow and the logic's tests add
+about 33 CPU minutes to CI, and their rows come last in the locked limits, so they start after
+the lockratio bench, which already ran alone for its last 8 minutes. The lockratio bench now runs
+its four lock edges (upper and lower, with complementary and with single injection) as four
+ngspice processes from one command bench, each with one oscillator, its own free-running run and
+three bisection trials. Run alone at tt it took 3.2 minutes of wall time and 9.8 CPU minutes
+against 13.2 minutes for the single process, and read a ratio of 1.7115 against 1.7118 (``signoff
+sim`` on commit 4535c93). The model bench runs up to three processes at once for the same reason.
+The clean-clone CI run on commit 1a9466f then took 55 minutes and about 408 CPU minutes, against
+60 minutes and 349 CPU minutes before these benches. From minute 41 to minute 50 it ran more
+processes than the machine has cores, and the planted faults, which start only after every bench
+has finished, took the last 5 minutes.
+
 Hold repair of the count flops' reset release
 ---------------------------------------------
 

@@ -35,9 +35,12 @@ cap_mim_m3_1 devices.
 
 ## Results
 
-The figures below come from one clean-clone run of `.ci/run` on commit 70c8a97, on an 8-core
-machine. The oscillator core is simulated from its extracted layout (capacitance only) and the
-tail DAC from its schematic, so the macro rows are marked as extracted core. The block rows
+The figures below come from one clean-clone run of `.ci/run` on commit 1a9466f, on an 8-core
+machine. That run read one failure in logic_bench, a search that kept the other code of the
+compared pair within the count's resolution. The bench now checks the logic against its own
+counts and lists that case as a miss (see the design notes), and the logic_bench figure comes from
+the bench as changed, run by `signoff sim` at tt on commit 5505cd8. The oscillator core is
+simulated from its extracted layout (capacitance only) and the tail DAC from its schematic, so the macro rows are marked as extracted core. The block rows
 simulate a block's schematic alone. Each row gives its worst value over the three corners (tt; ss
 at -40 C and 1.62 V; ff at 85 C and 1.98 V) and over its mismatch samples, where it has them. The
 margin is the distance from the worst value to the limit, as a share of the limit.
@@ -65,6 +68,14 @@ margin is the distance from the worst value to the limit, as a share of the limi
 | dac_range_high | Free-running frequency at code 31 | at least 16 MHz | 16.47 MHz | ss_cold | 2.9% | extracted core |
 | untrimmed | Error at code 16 before trim, reported | none | 11.7% | ff_hot | not applicable | extracted core |
 | range_ratio | Lock range, complementary over single injection | at least 1.8 (stretch) | 1.71 | tt | missed by 4.9% | extracted core against a schematic one |
+| model_search | Error at the code searched on the real-number model | at most 1.4% | 0.42% | ff_hot | 70% | model |
+| model_lock_edges | Model lock edges against the transistors', worse edge | at most 20% | 12.7% | tt, ff_hot | 36% | model against extracted core |
+| logic_bench | Failed checks of the logic's bench around the model | none | none, one listed miss | tt | not applicable | logic |
+| logic_reset | Unknown outputs after reset | none | none | tt | not applicable | logic |
+| flow_setup | Worst setup slack, slow and fast libraries, 5% derate | at least 0 ns | 38.94 ns | slow | not applicable | routed logic |
+| flow_hold | Worst hold slack, slow and fast libraries, 5% derate | at least 0 ns | 0.118 ns | fast | not applicable | routed logic |
+| flow_route | Detailed-routing violations | none | none | routed once | not applicable | routed logic |
+| retention_leakage | Leakage of the logic holding its code, reported | none | 1.84 nW typical, 5,145 nW fast | typical and fast libraries | not applicable | routed logic |
 | core_frequency | Core alone on the tail DAC's code-16 currents | 14.0 to 18.8 MHz | 14.50 MHz | ss_cold | 3.6% | extracted core |
 | comparator_tail_low, comparator_tail_high | Comparator tail current at 1.62 and 1.98 V | 9.6 to 14.4 uA | 11.55 to 12.06 uA | every corner | 16% | schematic |
 | comparator_delay_low, comparator_delay_high | Comparator delay at 1.62 and 1.98 V | at most 5 ns | 4.07 ns | tt, 1.62 V | 19% | schematic |
@@ -81,13 +92,11 @@ The rows from core_frequency down are the project's own rows, and core_frequency
 core's own configuration, `signoff/core.toml`, which also passes Magic's and KLayout's rules and
 netgen's LVS. The range_ratio row is a stretch row and gates nothing. Its single-injection core
 is a schematic without wire loads while the product's core is extracted, so the ratio compares
-unlike cores (see the design notes). The model rows (model_search, model_lock_edges) were not part of
-that run and are given under Real-number model. The logic's own bench and reset test
-(logic_bench, logic_reset) and its flow (flow_setup, flow_hold, flow_route, retention_leakage)
-have no bench yet and are not measured. They stand in
-signoff/pending, with the aims that are not met yet: the trim range against mismatch at ss_cold
-and ff_hot, the wake margin, the tail error at bias-ready at two crossings of the corners, and
-the simulation cost.
+unlike cores (see the design notes). The model rows are described under Real-number model, and
+the logic and flow rows under Verification. The aims that are not met yet stand in
+signoff/pending: the trim range against mismatch at ss_cold and ff_hot, the wake margin, the tail
+error at bias-ready at two crossings of the corners and at codes other than 16, and the
+simulation cost.
 
 ## Commands
 
@@ -229,43 +238,54 @@ signals and on missing or garbled runs and records.
 
 The acquisition logic has two Icarus tests of its own, which `tests/run_logic.sh` runs as the
 logic bench. `tests/acquire_test.sv` drives the logic with the real-number model at the parameters
-of each corner and checks the searched code against the model's nearest code at 15.4, 16 and
-16.6 MHz, power-down in every window, a late oscillator start and a reset during a search, and
-that no flop clock toggles in power-down or after READY. `tests/reset_test.sv` counts every
+of each corner. It checks the counts of the neighbour comparison against the model and the kept
+code against those counts, and the searched code against the model's nearest code, at 15.4, 16 and
+16.6 MHz, with power-down in every window, a late oscillator start and a reset during a search. It
+also checks that no flop clock toggles in power-down or after READY. A search that keeps the other
+code of the compared pair on counts that the window resolves no finer is printed as a listed miss
+and is not a failure. One such case stands, at tt with a 16.6 MHz reference and OUT 400 ns late. `tests/reset_test.sv` counts every
 unknown output bit from the assertion of reset on. The flow bench, `flow/run.sh`, takes the logic
 through the kit's OpenROAD flow for sky130hd in about 3 minutes on two threads, with each clock
 gate mapped onto the kit's integrated clock-gate cell, and times the routed block at the slow and
 fast corners with a 5% derate.
 
-The table below gives the simulation cost of each bench in the same CI run, which took 60
-minutes on 8 cores and 349 CPU minutes in all. Each run is one ngspice process on one thread, and
-the seconds per run are wall time, read from the run folders. For the first 20 minutes four
-simulations outside CI shared the machine, which stretched the six system runs and the first two
-lock runs, so their CPU seconds are estimates from the processes' own CPU time. Later runs had a
-core each. The trim search that several benches run first (six trials of 1.6 us with the reference
-held still) is counted in their simulated time.
+The table below gives the simulation cost of each bench in the clean-clone CI run on commit
+1a9466f, which took 55 minutes on an otherwise idle 8-core machine and about 408 CPU minutes in
+all. The seconds per run are wall time, read from the run folders. Each ngspice process runs on
+one thread. The model and lockratio benches run three and four ngspice processes at once, and the
+flow runs OpenROAD on two threads, so from minute 41 to minute 50 the machine ran more processes
+than it has cores, and the last five dac runs took 545 to 579 seconds against 317 to 421 for the
+first eight. Their CPU figures below come from the first eight, the model bench's from its own
+count of each process's CPU time, and the lockratio and flow benches' from one run of each alone.
+The trim search that several benches run first (six trials of 1.6 us with the reference held
+still) is counted in their simulated time.
 
-| Bench | Simulated time per run | Runs per CI | CPU seconds per run | CPU seconds per simulated us | CPU minutes per CI |
+| Bench | Simulated time per run | Runs per CI | Seconds per run | CPU seconds per simulated us | CPU minutes per CI |
 |---|---|---|---|---|---|
-| system | 139 us | 6 | about 1,950 | 14.0 | 195 |
-| dac | 35.7 us | 13 | 293 to 398, mean 339 | 9.5 | 73.4 |
-| lock | 29.5 us | 8 | 300 to 318, about 310 | 10.5 | 41 |
-| lockratio | 22.0 us, two oscillators | 1 | 794 | 36.1 | 13.2 |
-| pushing | 15.6 us | 3 | 127 to 157 | 9.2 | 7.2 |
-| powerdown | 18.2 us | 3 | 112 to 124 | 6.4 | 5.8 |
-| wake | 11.0 us | 3 | 81 to 87 | 7.6 | 4.2 |
-| ripple | 19.8 us | 1 | 218 | 11.0 | 3.6 |
-| power | 15.6 us | 1 | 172 | 11.0 | 2.9 |
-| comparator | 16.2 us, comparator alone | 13 | 6 to 10 | 0.5 | 1.7 |
-| tail_dac | operating points | 13 | 6 to 12 | not applicable | 1.5 |
-| tail_dac_wake | 3.5 us, tail DAC alone | 3 | 12 | 3.4 | 0.6 |
-| core (core configuration) | 1 us, core alone | 3 | about 5 | about 5 | 0.3 |
+| system | 139 us | 6 | 2,045 to 2,147 | 15.0 | 208 |
+| dac | 35.7 us | 13 | 317 to 421 (545 to 579 under load) | 10.1 | 78 |
+| lock | 29.5 us | 8 | 254 to 446 | 8.6 to 15.1 | 47.5 |
+| model | about 20 us in 9 transient runs, up to 3 at once | 3 | 154 to 232, 248 to 302 of CPU | 14 | 14.1 |
+| lockratio | 4 runs of 11.8 us, one oscillator each, all at once | 1 | 282, about 590 of CPU | 12.5 | 9.8 |
+| powerdown | 18.2 us | 3 | 148 to 172 | 8.9 | 8.2 |
+| pushing | 15.6 us | 3 | 120 to 133 | 8.0 | 6.2 |
+| wake | 11.0 us | 3 | 117 to 129 | 11.1 | 6.2 |
+| flow | OpenROAD, synthesis to routing and timing | 1 | 218, about 243 of CPU | not applicable | 4.0 |
+| ripple | 19.8 us | 1 | 174 | 8.8 | 2.9 |
+| power | 15.6 us | 1 | 134 | 8.6 | 2.2 |
+| comparator | 16.2 us, comparator alone | 13 | 8 to 12 | 0.6 | 2.2 |
+| tail_dac | operating points | 13 | 6 to 14 | not applicable | 1.7 |
+| tail_dac_wake | 3.5 us, tail DAC alone | 3 | 10 to 15 | 3.6 | 0.6 |
+| logic | Icarus, both logic tests | 1 | 9 | not applicable | 0.2 |
+| core (core configuration) | 1 us, core alone | 3 | 7 to 11 | about 9 | 0.4 |
 
-The six system runs start first and took 37 minutes each on the shared machine, about 33 minutes of
-CPU, so they set the critical path. The lock-range bench starts last and ran alone for its final
-8 minutes. The planted faults rerun the powerdown bench once at ff_hot (136 seconds) and the core's
-LVS once (3 seconds). The design notes record where the CPU time per simulated microsecond goes,
-and why the options of the simulator cannot cut it further.
+The six system runs and two lock runs start first and fill the eight cores for 35 minutes, so the
+system runs set the critical path. The lockratio bench runs its four lock edges as four processes
+at once and no longer finishes alone. The planted faults run after every bench has finished. They
+rerun the powerdown bench once at ff_hot (161 seconds), the model bench at the three corners (102
+to 118 seconds each, side by side), the logic bench once (6 seconds) and the core's LVS once. The
+design notes record where the CPU time per simulated microsecond goes, and why the options of the
+simulator cannot cut it further.
 
 Design failures met on the way are kept in the Design notes, and the findings of the plan's
 review with the test that covers each in the Design review, both under doc/.
