@@ -85,7 +85,7 @@ margin is the distance from the worst value to the limit, as a share of the limi
 | tail_unit_sigma | Code 0 to 1 current step, sigma over mean | at most 1% | 0.985% | tt | 1.5% | schematic |
 | tail_ready_error | Tail current error when BIAS_READY rises | at most 1% | 0.64% | tt | 36% | schematic |
 
-The datasheet (`doc/datasheet.rst`) gives the same figures from the same run at each corner, with
+The ASSILO datasheet, under doc/, gives the same figures from the same run at each corner, with
 the ports, the operation and the trim, wake, supply and lock-range curves.
 
 The rows from core_frequency down are the project's own rows, and core_frequency is judged in the
@@ -169,7 +169,7 @@ by `layout/core.py` with klayout.db and checked in its own configuration, `signo
 Magic's full rules and the kit's KLayout deck, an LVS match in netgen, and a short bench on the
 extracted core at the three corners. Every bench of the whole circuit simulates the extracted
 core, with capacitance only. The tail DAC is not drawn and is simulated as its schematic. The
-floorplan and the core's figures are in `layout/README.rst`.
+floorplan and the core's figures are in Oscillator core layout, under layout/.
 
 ![Oscillator core layout, 170 um by 68 um, plotted by doc/plot_layout.py](doc/core_layout.png)
 
