@@ -164,7 +164,7 @@ passives in the same direction.
      - 85 C
      - low
 
-Every figure below comes from the clean-clone CI run on commit 1a9466f. The macro rows simulate
+Every figure below comes from the clean-clone CI run on commit 51c67ba. The macro rows simulate
 the oscillator core from its extracted layout (capacitance only) and the tail DAC from its
 schematic, and are marked extracted core. Rows marked schematic simulate one block's schematic
 alone, and the core frequency row simulates the extracted core alone on bench mirrors. The typical
@@ -437,9 +437,7 @@ is one of its binding rows, and the project's own otherwise.
      - schematic
 
 The real-number model, the acquisition logic and its routed block are judged on figures of their
-own in the same run, except the logic bench's, which comes from the bench as changed after that
-run (``signoff sim`` at tt on commit 5505cd8, see the design notes). The model rows come from the
-model bench, which takes the model's parameters
+own in the same run. The model rows come from the model bench, which takes the model's parameters
 from transistor runs at the corner (extracted core, schematic tail DAC) and then runs the
 acquisition search on the model and bisects the transistors' lock edges at code 16. The logic rows
 are digital simulations in Icarus, and the flow rows come from the kit's OpenROAD flow for

@@ -857,7 +857,8 @@ sim`` on commit 4535c93). The model bench runs up to three processes at once for
 The clean-clone CI run on commit 1a9466f then took 55 minutes and about 408 CPU minutes, against
 60 minutes and 349 CPU minutes before these benches. From minute 41 to minute 50 it ran more
 processes than the machine has cores, and the planted faults, which start only after every bench
-has finished, took the last 5 minutes.
+has finished, took the last 5 minutes. A second clean-clone run, on commit 51c67ba, took 57
+minutes.
 
 Hold repair of the count flops' reset release
 ---------------------------------------------
@@ -896,8 +897,9 @@ that each lies within one count of the model's true count, and checks that the k
 one whose count lies nearer 256, the lower on a tie, which is what the specification asks of the
 logic. A search that keeps the other code of the compared pair on counts that pass both checks is
 printed as a listed miss (MISS) and does not count as a failure, and any other departure from the
-model's nearest code still fails. The case above stays in the bench as one listed miss. The
-planted fault that reverses the neighbour comparison gives 36 failures against these checks.
+model's nearest code still fails. The case above stays in the bench as one listed miss, and the
+clean-clone CI run on commit 51c67ba read no failure and that one miss. The planted fault that
+reverses the neighbour comparison gives 36 failures against these checks.
 
 Model lock range narrower than the transistors'
 -----------------------------------------------
