@@ -132,14 +132,14 @@ module acquire_test;
 
   // counts behind the neighbour comparison
   // The controller decides on the rising reference edge that leaves CLOSE, so the counts are read
-  // there. The numbers are acquire's encodings of CLOSE (3), LOWER (1) and UPPER (2).
+  // there.
   always @(posedge dut.ref_clock) begin
-    if (dut.state == 3'd3 && dut.window_seen && !dut.window_ack && !dut.suspended) begin
-      if (dut.phase == 2'd1) begin
+    if (dut.state == dut.CLOSE && dut.window_seen && !dut.window_ack && !dut.suspended) begin
+      if (dut.phase == dut.LOWER) begin
         lower_code_seen = dut.trim;
         lower_count_seen = dut.count;
       end
-      if (dut.phase == 2'd2) upper_count_seen = dut.count;
+      if (dut.phase == dut.UPPER) upper_count_seen = dut.count;
     end
   end
 
@@ -281,6 +281,9 @@ module acquire_test;
     // Each window counts the model's true count rounded either way, and the search keeps the code
     // whose count lies nearer 256, the lower on a tie.
     explained = 1'b0;
+    if (search_windows(at, ref_mhz) == 7)
+      check(lower_count_seen >= 0 && upper_count_seen >= 0,
+            $sformatf("%s: no neighbour comparison was seen", name));
     if (upper_count_seen >= 0) begin
       kept = (distance(upper_count_seen) < distance(lower_count_seen)) ? lower_code_seen + 1
                                                                         : lower_code_seen;
