@@ -858,7 +858,8 @@ The clean-clone CI run on commit 1a9466f then took 55 minutes and about 408 CPU 
 60 minutes and 349 CPU minutes before these benches. From minute 41 to minute 50 it ran more
 processes than the machine has cores, and the planted faults, which start only after every bench
 has finished, took the last 5 minutes. A second clean-clone run, on commit 51c67ba, took 57
-minutes.
+minutes, and a third, on commit 1646d8e, 59 minutes with the same figures, so CI runs within a few
+minutes of its 60-minute limit and the system runs' CPU time is the first to cut.
 
 Hold repair of the count flops' reset release
 ---------------------------------------------

@@ -250,7 +250,8 @@ fast corners with a 5% derate.
 The table below gives the simulation cost of each bench in the clean-clone CI run on commit
 1a9466f, which took 55 minutes on an otherwise idle 8-core machine and about 408 CPU minutes in
 all. It gave the same figures as the run on commit 51c67ba except for logic_bench, whose bench
-changed in between, and that later run took 57 minutes. The seconds per run are wall time, read from the run folders. Each ngspice process runs on
+changed in between. The runs on commits 51c67ba and 1646d8e, which gave the same figures, took 57
+and 59 minutes. The seconds per run are wall time, read from the run folders. Each ngspice process runs on
 one thread. The model and lockratio benches run three and four ngspice processes at once, and the
 flow runs OpenROAD on two threads, so from minute 41 to minute 50 the machine ran more processes
 than it has cores, and the last five dac runs took 545 to 579 seconds against 317 to 421 for the
