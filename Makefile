@@ -9,6 +9,7 @@ PYTHON ?= python3
 
 .PHONY: all cosim layout lint logic flow unit demo crossings test mismatch-corners model-corners model-records datasheet clean
 
+# the demo and the tests build through this target
 all: cosim layout
 
 cosim: $(COSIM_LIBRARY)
@@ -54,7 +55,7 @@ DEMO_UPDATES := 480
 DEMO_STOP := $(shell awk '$$1 == "tran" {print $$3}' benches/system.sp)
 DEMO_MINUTES := 30
 
-demo: cosim
+demo: all
 	@echo "system bench at tt: $(DEMO_STOP)s of the whole circuit, about $(DEMO_MINUTES) minutes on one core"
 	@rm -rf $(DEMO_DIR); mkdir -p $(DEMO_DIR); start=$$(date +%s); \
 	signoff sim $(CONFIG) system --corner tt --samples 0 --out $(DEMO_DIR) > $(DEMO_DIR).log 2>&1 & run=$$!; \
@@ -76,7 +77,7 @@ crossings: layout
 	signoff sim $(CROSSINGS_CONFIG) $(CROSSINGS_BENCHES) --corner $(CROSSINGS_CORNERS) --samples 0 \
 		-j $(CROSSINGS_JOBS) --out $(BUILD)/crossings
 
-test: cosim layout lint unit
+test: all lint unit
 	@status=0; \
 	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "open items (signoff/pending):"; cat signoff/pending; \

@@ -3,10 +3,10 @@ ASSILO trim characteristic
 .include ../spice/assilo.spice
 .include fixture.inc
 
-* Codes count up from 0 to 31, one every 1.1 us after the first 0.5 us, so that each holds for
-* 0.5 us of tail settling and about seven periods of measurement.
-.param slot=1.1u
-.param offset=0.5u
+* Codes count up from 0 to 31, one every 0.8 us after the first 0.8 us. Each code is read over the
+* last 0.4 us of its slot, after 0.4 us of tail settling, and code 0 about 1 us after the wake.
+.param slot=0.8u
+.param offset=0.8u
 
 vsupply vdd 0 {vdd}
 vmacro vdd vdd_macro 0
@@ -15,8 +15,10 @@ xbias vdd ibias bias_source
 vvref vref_source 0 {vref}
 rvref vref_source vref 2k
 
-vref refs 0 pulse(0 {vdd} 0 0.5n 0.5n 30.75n 62.5n)
-vrefb refbs 0 pulse({vdd} 0 0 0.5n 0.5n 30.75n 62.5n)
+* The reference is held still, because with injection off its edges only add time points, and
+* they made single periods up to 0.15% short.
+vref refs 0 0
+vrefb refbs 0 {vdd}
 rref refs ref 500
 rrefb refbs refb 500
 rinj 0 inj_en 500
@@ -41,7 +43,7 @@ xload out vddl out_buffered out_load
 .control
 set num_threads=1
 save v(out) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
-tran 1n 35.7u
+tran 1n 26.4u
 write dac.raw v(out) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 .endc
 .end

@@ -405,23 +405,25 @@ def ripple(folder, vdd, begin, end, nominal=NOMINAL_HZ):
     return {"period_dev_pct": 100.0 * (max(periods) - min(periods)) * nominal}
 
 
-def dac_frequencies(folder, vdd, settle=0.5e-6):
+# Each code is read over the last span of its slot, so that code 0, which holds from time zero,
+# is read well after the wake, and every other code after the tail has settled from its change.
+def dac_frequencies(folder, vdd, span=0.4e-6, settle=0.3e-6):
     plot = run_file(folder, "dac.raw")
     time = vector(plot, "time")
     bits = [vector(plot, f"v(trim{bit})") for bit in (4, 3, 2, 1, 0)]
     output = vector(plot, "v(out)")
     frequency = {}
     for begin, end, code in code_intervals(time, bits, vdd / 2):
-        if end - begin > settle + 0.4e-6:
-            frequency[code] = settled_frequency(time, output, vdd / 2, begin, end, settle, skip=0)
+        if end - begin >= settle + span:
+            frequency[code] = settled_frequency(time, output, vdd / 2, end - span, end, 0.0, skip=0)
     missing = [code for code in range(32) if code not in frequency]
     if missing:
         raise MeasureError(f"no settled frequency for codes {missing}")
     return frequency
 
 
-def dac(folder, vdd, settle=0.5e-6, nominal=NOMINAL_HZ):
-    frequency = dac_frequencies(folder, vdd, settle)
+def dac(folder, vdd, nominal=NOMINAL_HZ):
+    frequency = dac_frequencies(folder, vdd)
     steps = [100.0 * (frequency[code + 1] - frequency[code]) / frequency[code] for code in range(31)]
     return {
         "f_code0_mhz": frequency[0] / 1e6,

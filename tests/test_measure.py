@@ -363,15 +363,19 @@ class Frequencies(Folder):
         figures = measure.ripple(self.folder, VDD, 1e-6, moment)
         self.assertAlmostEqual(figures["period_dev_pct"], 100.0 * 1.5e-9 / 62.5e-9, delta=0.01)
 
-    def dac_signals(self, frequency_of):
+    def dac_signals(self, frequency_of, settling=None):
         trims = {bit: [] for bit in range(5)}
         output_edges = []
-        slot = 1.1e-6
+        slot = 0.8e-6
         for code in range(32):
             begin = code * slot
             for bit in range(5):
                 trims[bit] += [(begin, VDD if code >> bit & 1 else 0.0), (begin + slot - EDGE, VDD if code >> bit & 1 else 0.0)]
-            output_edges += periodic_edges(frequency_of(code), begin + 20e-9, begin + slot - 10e-9)
+            if settling is None:
+                output_edges += periodic_edges(frequency_of(code), begin + 20e-9, begin + slot - 10e-9)
+            else:
+                early = periodic_edges(settling(code), begin + 20e-9, begin + 0.38e-6)
+                output_edges += early + periodic_edges(frequency_of(code), early[-1] + 0.5 / settling(code), begin + slot - 10e-9)
         signals = {f"v(trim{bit})": trims[bit] for bit in range(5)}
         signals["v(out)"] = square_points(output_edges)
         return signals, 32 * slot
@@ -409,6 +413,18 @@ class Frequencies(Folder):
         figures = measure.dac(self.folder, VDD)
         self.assertAlmostEqual(figures["f_code2_mhz"], 13.25, delta=0.001)
         self.assertAlmostEqual(figures["f_code29_mhz"], 15.95, delta=0.001)
+
+    def test_dac_reads_after_settling(self):
+        def frequency_of(code):
+            return 13.5e6 * (1 + 0.011 * code)
+
+        def settling(code):
+            return frequency_of(code) * (1.05 if code % 2 else 0.95)
+        signals, end = self.dac_signals(frequency_of, settling)
+        self.write("dac.raw", signals, end, 2e-9)
+        frequencies = measure.dac_frequencies(self.folder, VDD)
+        for code in range(32):
+            self.assertAlmostEqual(frequencies[code], frequency_of(code), delta=2e3)
 
     def test_dac_missing_code_fails(self):
         def frequency_of(code):
