@@ -961,3 +961,17 @@ last one. With a bracket of 0.8 to 1.3 times the model's offset a bin straddled 
 the model_lock_edges row, so an edge with a 16% error could have been read as 20.3%. The bracket
 now puts 1/1.2 and 1/0.8 of the model's offset on trial points, so the bin alone decides whether
 the row is met, and the figure carries the bin's resolution of about 7% of the offset.
+
+Trim bench shortened
+--------------------
+
+The dac bench held each code for 1.1 us, 35.7 us of simulated time a run, and its 13 runs took
+about 78 of the 408 CPU minutes of a CI run. Each code now holds for 0.8 us and is read over the
+last 0.4 us of its slot, and code 0, which holds from time zero, is read about 1 us after the wake.
+The reference is held still, as in the benches' trim search, because injection is off. In the run
+at tt with the reference running, single periods of a settled code scattered by up to 0.15%, and
+with it held still by about 0.05%. Against the 1.1 us bench (both at tt on commit c3c8bc3, schematic
+tail DAC and extracted core) each code's frequency moved by at most 0.045% and the largest step
+read 1.035% against 1.008%, which lies within the code-to-code scatter of both readings. At 0.3 us
+after a major carry the tail is still 0.06% short of its final value, so 0.4 us of settling stays.
+The run takes 26.4 us of simulated time.
