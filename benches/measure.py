@@ -435,63 +435,114 @@ def dac(folder, vdd, settle=0.5e-6, nominal=NOMINAL_HZ):
     }
 
 
-def lock_edge(free, trials, side):
-    outward = [(frequency, locked) for frequency, locked in trials if (frequency > free) == (side > 0)]
-    locked = [abs(frequency - free) for frequency, held in outward if held]
-    lost = [abs(frequency - free) for frequency, held in outward if not held]
-    if not lost:
-        raise MeasureError("no trial lost lock on this side, so the edge lies beyond the bracket")
-    if not locked:
-        raise MeasureError("no trial held lock on this side, so the edge may lie inside the bracket")
-    inner = max(locked)
-    outer = min(lost)
-    if inner > outer:
-        raise MeasureError(f"lock held {inner:g} Hz out but was lost {outer:g} Hz out")
-    return free + side * (inner + outer) / 2, (outer - inner) / 2
+# Just beyond a lock edge the phase dwells where the locked point was lost and moves there at
+# about the frequency's excess over the edge, in cycles per cycle, before it slips. A limit of 0.03
+# cycles over 40 cycles therefore passes no trial more than 0.075% beyond an edge. The window starts
+# at cycle 60, because near an edge an oscillator can slip a cycle during its first 50 cycles
+# after wake before it locks. Both oscillators take the same trial.
+LOCKRATIO_CYCLES = (60, 100)
+LOCKRATIO_DRIFT = 0.03
+LOCKRATIO_FREE_FROM = 1.2e-6
+LOCKRATIO_FREE_PERIODS = 10
+LOCKRATIO_FEED = ("i(@m.xmacro.xfeed.xinput.msky130_fd_pr__nfet_01v8[id])",
+                  "i(@m.xmacro.xfeed.xsource.msky130_fd_pr__pfet_01v8[id])")
 
 
-def lockratio(folder, vdd, first_cycle=15, last_cycle=45, agreement=1e-3):
-    figures = {}
+def lock_trial(plot, vdd, cycles=LOCKRATIO_CYCLES, limit=LOCKRATIO_DRIFT):
+    time = vector(plot, "time")
+    release = first_after(crossings(time, vector(plot, "v(pd)"), vdd / 2, "fall"), 0.0)
+    if release is None:
+        raise MeasureError("PD never fell")
+    reference = crossings(time, vector(plot, "v(ref)"), vdd / 2, "rise")
+    output = crossings(time, vector(plot, "v(out)"), vdd / 2, "rise")
+    phases, slips = phase_track(reference, output, release, *cycles)
+    after = [moment for moment in reference if moment >= release]
+    held = slips == 0 and max(phases) - min(phases) < limit
+    return 1.0 / mean_period(after), held, (after[cycles[0]], after[cycles[1]])
+
+
+def free_frequency(plot, vdd, begin=LOCKRATIO_FREE_FROM, periods=LOCKRATIO_FREE_PERIODS):
+    time = vector(plot, "time")
+    rises = [moment for moment in crossings(time, vector(plot, "v(out)"), vdd / 2, "rise") if moment >= begin]
+    if len(rises) < periods + 1:
+        raise MeasureError(f"{len(rises) - 1} free-running periods after {begin:g} s, {periods} needed")
+    return 1.0 / mean_period(rises), (rises[0], rises[-1])
+
+
+def feed_error(plot, window):
+    averages = [window_average(vector(plot, "time"), vector(plot, name), *window) for name in LOCKRATIO_FEED]
+    if averages[0] <= 0.0:
+        raise MeasureError("the second injection device carries no current into the mirror leg")
+    return abs(averages[1]) / averages[0] - 1.0
+
+
+def edge_bounds(free, trials, side):
+    held = lost = None
+    for frequency, locked in trials:
+        offset = side * (frequency / free - 1.0)
+        if offset <= 0.0:
+            raise MeasureError(f"a trial at {frequency:g} Hz lies on the wrong side of {free:g} Hz")
+        if locked:
+            held = offset if held is None else max(held, offset)
+        else:
+            lost = offset if lost is None else min(lost, offset)
+    if held is not None and lost is not None and held >= lost:
+        raise MeasureError(f"lock held {100 * held:g}% out but was lost {100 * lost:g}% out")
+    return held, lost
+
+
+def lock_edges(folder, vdd):
+    edges = {}
+    for variant in ("double", "single"):
+        plot = run_file(os.path.join(folder, variant, "free"), "run.raw")
+        free, window = free_frequency(plot, vdd)
+        feed = [feed_error(plot, window)] if variant == "single" else []
+        edges[variant] = {"free": free}
+        for edge, side in (("upper", +1), ("lower", -1)):
+            trials = []
+            names = sorted(name for name in os.listdir(os.path.join(folder, variant)) if name.startswith(edge + "_"))
+            for name in names:
+                plot = run_file(os.path.join(folder, variant, name), "run.raw")
+                frequency, locked, window = lock_trial(plot, vdd)
+                trials.append((frequency, locked))
+                if variant == "single":
+                    feed.append(feed_error(plot, window))
+            edges[variant][edge] = edge_bounds(free, trials, side)
+            edges[variant][edge + "_trials"] = len(trials)
+        if feed:
+            edges[variant]["feed"] = max(feed, key=abs)
+    return edges
+
+
+def ratio_bounds(edges):
     ranges = {}
     for variant in ("double", "single"):
-        edges = {}
-        centres = []
-        steps = 0.0
-        for edge, side in (("upper", +1), ("lower", -1)):
-            run = os.path.join(folder, f"{variant}_{edge}")
-            free = run_file(run, "free.raw")
-            rises = crossings(vector(free, "time"), vector(free, "v(out)"), vdd / 2, "rise")[4:]
-            centre = 1.0 / mean_period(rises)
-            centres.append(centre)
+        bounds = [edges[variant][edge] for edge in ("upper", "lower")]
+        if any(None in pair for pair in bounds):
+            raise MeasureError(f"{variant}: an edge has no held or no lost trial yet")
+        inner = sum(held for held, _ in bounds)
+        outer = sum(lost for _, lost in bounds)
+        ranges[variant] = (inner, (inner + outer) / 2, outer)
+    double, single = ranges["double"], ranges["single"]
+    return ranges, (double[0] / single[2], double[1] / single[1], double[2] / single[0])
 
-            names = sorted(name for name in os.listdir(run) if name.startswith("trial_") and name.endswith(".raw"))
-            if not names:
-                raise MeasureError(f"{variant} {edge}: no lock trial was written")
-            trials = []
-            for name in names:
-                plot = run_file(run, name)
-                time = vector(plot, "time")
-                release = first_after(crossings(time, vector(plot, "v(pd)"), vdd / 2, "fall"), 0.0)
-                if release is None:
-                    raise MeasureError(f"{variant} {edge} {name}: PD never fell")
-                reference = crossings(time, vector(plot, "v(ref)"), vdd / 2, "rise")
-                output = crossings(time, vector(plot, "v(out)"), vdd / 2, "rise")
-                phases, slips = phase_track(reference, output, release, first_cycle, last_cycle)
-                drift = abs(phases[-1] - phases[0])
-                frequency = 1.0 / mean_period([moment for moment in reference if moment >= release])
-                trials.append((frequency, slips == 0 and drift < 0.25))
-            edges[edge], step = lock_edge(centre, trials, side)
-            steps += step
 
-        # Both edge runs start with the same free-running simulation, so their centres must agree.
-        if abs(centres[0] - centres[1]) > agreement * centres[0]:
-            raise MeasureError(f"{variant}: free-running frequencies {centres[0]:g} and {centres[1]:g} Hz disagree")
-        centre = sum(centres) / 2
-        ranges[variant] = edges["upper"] - edges["lower"]
-        figures[f"free_{variant}_mhz"] = centre / 1e6
-        figures[f"range_{variant}_pct"] = 100.0 * ranges[variant] / centre
-        figures[f"resolution_{variant}_pct"] = 100.0 * steps / centre
-    figures["ratio"] = ranges["double"] / ranges["single"]
+def lockratio(folder, vdd):
+    edges = lock_edges(folder, vdd)
+    ranges, (low, ratio, high) = ratio_bounds(edges)
+    figures = {}
+    for variant in ("double", "single"):
+        figures[f"free_{variant}_mhz"] = edges[variant]["free"] / 1e6
+        for edge in ("upper", "lower"):
+            figures[f"{edge}_{variant}_pct"] = 100.0 * sum(edges[variant][edge]) / 2
+        figures[f"range_{variant}_pct"] = 100.0 * ranges[variant][1]
+        figures[f"range_{variant}_low_pct"] = 100.0 * ranges[variant][0]
+        figures[f"range_{variant}_high_pct"] = 100.0 * ranges[variant][2]
+    figures["feed_error_pct"] = 100.0 * edges["single"]["feed"]
+    figures["ratio"] = ratio
+    figures["ratio_low"] = low
+    figures["ratio_high"] = high
+    figures["trials"] = sum(edges[variant][edge + "_trials"] for variant in edges for edge in ("upper", "lower"))
     return figures
 
 
