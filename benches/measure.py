@@ -444,6 +444,7 @@ LOCKRATIO_CYCLES = (60, 100)
 LOCKRATIO_DRIFT = 0.03
 LOCKRATIO_FREE_FROM = 1.2e-6
 LOCKRATIO_FREE_PERIODS = 10
+LOCKRATIO_FEED_LIMIT = 0.01
 LOCKRATIO_FEED = ("i(@m.xmacro.xfeed.xinput.msky130_fd_pr__nfet_01v8[id])",
                   "i(@m.xmacro.xfeed.xsource.msky130_fd_pr__pfet_01v8[id])")
 
@@ -495,8 +496,8 @@ def lock_edges(folder, vdd):
     edges = {}
     for variant in ("double", "single"):
         plot = run_file(os.path.join(folder, variant, "free"), "run.raw")
-        free, window = free_frequency(plot, vdd)
-        feed = [feed_error(plot, window)] if variant == "single" else []
+        free, _ = free_frequency(plot, vdd)
+        feed = []
         edges[variant] = {"free": free}
         for edge, side in (("upper", +1), ("lower", -1)):
             trials = []
@@ -538,7 +539,10 @@ def lockratio(folder, vdd):
         figures[f"range_{variant}_pct"] = 100.0 * ranges[variant][1]
         figures[f"range_{variant}_low_pct"] = 100.0 * ranges[variant][0]
         figures[f"range_{variant}_high_pct"] = 100.0 * ranges[variant][2]
-    figures["feed_error_pct"] = 100.0 * edges["single"]["feed"]
+    feed = edges["single"]["feed"]
+    if abs(feed) > LOCKRATIO_FEED_LIMIT:
+        raise MeasureError(f"the mirror leg fed C2 {100 * feed:+.2f}% off the second injection device's mean current")
+    figures["feed_error_pct"] = 100.0 * feed
     figures["ratio"] = ratio
     figures["ratio_low"] = low
     figures["ratio_high"] = high

@@ -205,7 +205,7 @@ class RunFolder(unittest.TestCase):
     def write_folder(self, offsets, feeds=None):
         feeds = feeds or {}
         for variant, free in self.free.items():
-            self.write(variant, "free", *free_signals(free, feed=(4e-6, 4e-6) if variant == "single" else None))
+            self.write(variant, "free", *free_signals(free))
         for (variant, edge), trials in offsets.items():
             side = lockratio.SIDES[edge]
             for number, offset in enumerate(trials, 1):
@@ -232,9 +232,16 @@ class RunFolder(unittest.TestCase):
     def test_worst_feed_in_both_orders(self):
         offsets = {("double", "upper"): [0.09, 0.10], ("double", "lower"): [0.07, 0.08],
                    ("single", "upper"): [0.05, 0.06], ("single", "lower"): [0.04, 0.05]}
-        for first, second in (((4e-6, 4.04e-6), (4e-6, 3.88e-6)), ((4e-6, 3.88e-6), (4e-6, 4.04e-6))):
+        for first, second in (((4e-6, 4.016e-6), (4e-6, 3.972e-6)), ((4e-6, 3.972e-6), (4e-6, 4.016e-6))):
             self.write_folder(offsets, {("single", "upper", 1): first, ("single", "lower", 2): second})
-            self.assertAlmostEqual(measure.lockratio(self.folder, VDD)["feed_error_pct"], -3.0, delta=1e-4)
+            self.assertAlmostEqual(measure.lockratio(self.folder, VDD)["feed_error_pct"], -0.7, delta=1e-4)
+
+    def test_feed_off_its_mean_fails(self):
+        offsets = {("double", "upper"): [0.09, 0.10], ("double", "lower"): [0.07, 0.08],
+                   ("single", "upper"): [0.05, 0.06], ("single", "lower"): [0.04, 0.05]}
+        self.write_folder(offsets, {("single", "lower", 1): (4e-6, 4e-6 * (1 + 1.5 * measure.LOCKRATIO_FEED_LIMIT))})
+        with self.assertRaises(measure.MeasureError):
+            measure.lockratio(self.folder, VDD)
 
     def test_edge_without_a_lost_trial_fails(self):
         self.write_folder({("double", "upper"): [0.09], ("double", "lower"): [0.07, 0.08],
