@@ -13,7 +13,9 @@ SCHEMATIC = os.path.join(ROOT, "spice", "injection_pair.spice")
 MACROS = {"double": "assilo", "single": "single_macro"}
 EDGES = (("double", "upper"), ("double", "lower"), ("single", "upper"), ("single", "lower"))
 
-# extracted core
+# single-injection core
+# The product has no single-injection mode. The bench copies the extracted core and moves the C2
+# terminal of the second injection device's fingers to the mirror leg of lockratio.cir.
 CORE = "assilo_core"
 SINGLE_CORE = "assilo_core_single"
 GATE = "xinject_g2"

@@ -442,8 +442,12 @@ def dac(folder, vdd, settle=0.5e-6, nominal=NOMINAL_HZ):
 # after wake before it locks. Both oscillators take the same trial.
 LOCKRATIO_CYCLES = (60, 100)
 LOCKRATIO_DRIFT = 0.03
+
+# free-running frequency, read once the mirror leg has settled
 LOCKRATIO_FREE_FROM = 1.2e-6
 LOCKRATIO_FREE_PERIODS = 10
+
+# mirror leg of the single-injection oscillator
 LOCKRATIO_FEED_LIMIT = 0.01
 LOCKRATIO_FEED = ("i(@m.xmacro.xfeed.xinput.msky130_fd_pr__nfet_01v8[id])",
                   "i(@m.xmacro.xfeed.xsource.msky130_fd_pr__pfet_01v8[id])")
@@ -467,7 +471,7 @@ def free_frequency(plot, vdd, begin=LOCKRATIO_FREE_FROM, periods=LOCKRATIO_FREE_
     rises = [moment for moment in crossings(time, vector(plot, "v(out)"), vdd / 2, "rise") if moment >= begin]
     if len(rises) < periods + 1:
         raise MeasureError(f"{len(rises) - 1} free-running periods after {begin:g} s, {periods} needed")
-    return 1.0 / mean_period(rises), (rises[0], rises[-1])
+    return 1.0 / mean_period(rises)
 
 
 def feed_error(plot, window):
@@ -496,7 +500,7 @@ def lock_edges(folder, vdd):
     edges = {}
     for variant in ("double", "single"):
         plot = run_file(os.path.join(folder, variant, "free"), "run.raw")
-        free, _ = free_frequency(plot, vdd)
+        free = free_frequency(plot, vdd)
         feed = []
         edges[variant] = {"free": free}
         for edge, side in (("upper", +1), ("lower", -1)):

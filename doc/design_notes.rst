@@ -796,17 +796,70 @@ input switch at ss, -40 C, on the tail supply row, or on a forward-biased well.
 The ramps must wait for the landing to converge, or the landing's overshoot must be limited,
 before this restart holds the tail error at every corner.
 
-Lock-range ratio against unlike cores
--------------------------------------
+Lock-range ratio on one extracted core
+--------------------------------------
 
-The lockratio bench read a ratio of 2.08 on the schematic and 1.71 once the core was drawn, against
-the 1.8 of the stretch row (CI run on commit 70c8a97). The complementary oscillator instantiates
-assilo_core and so takes the extracted core, with a free-running 15.97 MHz and a lock range of
-15.8%. The single-injection oscillator is built from the blocks themselves, which are listed as
-schematics and have lost their estimated wire loads, so it runs at 16.56 MHz with a range of 8.9%.
-The ratio therefore compares unlike cores. Both oscillators must be built on the same netlist,
-either both from the blocks or both from a drawn core with its own single-injection variant,
-before the figure means what its row says.
+The lockratio bench compared the extracted core, free-running at 15.97 MHz, with a single-injection
+core built from the blocks' schematics without wire loads, free-running at 16.56 MHz, whose second
+injection drain went to VSS. It divided the ranges in Hz, and three bisection steps left the ratio
+anywhere from about 1.52 to 1.92 (reading 1.71). Both oscillators are now built from the extracted
+core, because the row speaks of the product's core and the drawn wiring sets its period.
+
+The bench writes a copy of the extracted assilo_core in which only the two fingers of the second
+injection device have their C2 terminal moved to a net of their own. It stops when the core, the
+nets xinject_g2, c2 and iinj, or fingers that add up to the schematic's 6 um are not found exactly,
+and when another device hangs on xinject_g2. A mirror leg of kit devices, a bench fixture with no
+counterpart in the product, averages that device's current on 5 pF, filters it through 55 kOhm and
+1.8 pF, and feeds the mean to C2 through two 1:1 mirrors of 8 um long devices. With injection
+enabled C1 takes the same square wave as in the product, and C2 takes a steady half of the
+injection tail, which is the mean that complementary injection gives it. The bench fails when the
+leg's output strays by more than 1% from the device's mean over any trial's judged cycles.
+
+Each range is the sum of its two edge offsets from the oscillator's own free-running frequency,
+and each edge is bisected with lock trials. A trial holds lock when OUT's phase moves by less than
+0.03 cycles from reference cycle 60 to cycle 100 after wake, with no slip. Just beyond an edge the
+phase moves, where the locked point was lost, at about the frequency's excess over the edge in
+cycles per cycle, so a short window and a loose limit pass trials that are not locked. A first,
+uncommitted version of the bench judged cycles 48 to 60 against the model bench's limit of a tenth
+of a cycle. It counted trials at -7.05% (complementary) and -4.25% (single) as locked and read 1.95
+with bounds of 1.87 and 2.04, while in the present bench's trials the phase at -6.95% and -4.15%
+dwells for about 45 cycles between slips. The ratio's bounds come from the highest held and the
+lowest lost offset of each edge. The rounds of trials stop when the bounds lie on one side of 1.8,
+or after eight rounds, when the bench prints the ratio as undecided. The bounds cover the
+bisection alone, and the trial's limit itself passes a trial that dwells up to about 0.075% beyond
+an edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Oscillator
+     - Free-running
+     - Lower edge
+     - Upper edge
+     - Range
+   * - complementary injection
+     - 15.975 MHz
+     - -6.70 to -6.95%
+     - +9.20 to +9.45%
+     - 15.90 to 16.40%
+   * - single injection
+     - 16.126 MHz
+     - -3.90 to -4.15%
+     - +4.00 to +4.50%
+     - 7.90 to 8.65%
+
+The ratio reads 1.95 with bounds of 1.84 and 2.08, so it meets the 1.8 of the stretch row after two
+rounds of four trials (``signoff sim`` at tt without mismatch on commit 6fbc486, extracted core,
+run in build/ratio_run3). Over the judged cycles the mirror leg fed C2 within 0.03% of the second
+injection device's mean. The single-injection oscillator runs free 0.9% faster, because with
+injection disabled the moved device's drain sits at the mirror's 0.66 V instead of on a capacitor,
+which changes how the idle injection current divides between C1 and C2.
+
+The run simulated 55 us in two free-running runs of 2.1 us and eight trials of 5.9 to 6.9 us. It
+took 252 s of wall time and 642 CPU seconds, 11.7 CPU seconds per simulated microsecond, on the
+8-core machine while other simulations ran beside it, against 3.2 minutes and 9.8 CPU minutes for
+the bench before. A ratio close to 1.8 can need all eight rounds, an estimated ten minutes of wall
+time on an idle machine, so the bench keeps its 30 minutes.
 
 First pulse after wake at ff and 85 C
 -------------------------------------

@@ -126,9 +126,8 @@ class LockTrial(unittest.TestCase):
 
 class FreeRun(unittest.TestCase):
     def test_frequency_read_after_the_feed_settles(self):
-        frequency, window = measure.free_frequency(plot_of(*free_signals(16.1e6, early=15.0e6)), VDD)
+        frequency = measure.free_frequency(plot_of(*free_signals(16.1e6, early=15.0e6)), VDD)
         self.assertAlmostEqual(frequency, 16.1e6, delta=2e3)
-        self.assertGreaterEqual(window[0], measure.LOCKRATIO_FREE_FROM)
 
     def test_too_few_periods_fail(self):
         waves, _ = free_signals(16.1e6)

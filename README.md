@@ -65,7 +65,7 @@ margin is the distance from the worst value to the limit, as a share of the limi
 | dac_range_low | Free-running frequency at code 0 | at most 16 MHz | 15.48 MHz | ff_hot | 3.3% | extracted core |
 | dac_range_high | Free-running frequency at code 31 | at least 16 MHz | 16.47 MHz | ss_cold | 2.9% | extracted core |
 | untrimmed | Error at code 16 before trim, reported | none | 11.7% | ff_hot | not applicable | extracted core |
-| range_ratio | Lock range, complementary over single injection | at least 1.8 (stretch) | 1.71 | tt | missed by 4.9% | extracted core against a schematic one |
+| range_ratio | Lock range, complementary over single injection, each over its own free-running frequency | at least 1.8 (stretch) | 1.95, bounds 1.84 to 2.08 | tt | 8.4%, 2.1% at the lower bound | extracted core, both oscillators |
 | model_search | Error at the code searched on the real-number model | at most 1.4% | 0.42% | ff_hot | 70% | model |
 | model_lock_edges | Model lock edges against the transistors', worse edge | at most 20% | 12.7% | tt, ff_hot | 36% | model against extracted core |
 | logic_bench | Failed checks of the logic's bench around the model | none | none, one listed miss | tt | not applicable | logic |
@@ -88,13 +88,14 @@ the ports, the operation and the trim, wake, supply and lock-range curves.
 
 The rows from core_frequency down are the project's own rows, and core_frequency is judged in the
 core's own configuration, `signoff/core.toml`, which also passes Magic's and KLayout's rules and
-netgen's LVS. The range_ratio row is a stretch row and gates nothing. Its single-injection core
-is a schematic without wire loads while the product's core is extracted, so the ratio compares
-unlike cores (see the design notes). The model rows are described under Real-number model, and
-the logic and flow rows under Verification. The aims that are not met yet stand in
-signoff/pending: the trim range against mismatch at ss_cold and ff_hot, the wake margin, the tail
-error at bias-ready at two crossings of the corners and at codes other than 16, and the
-simulation cost.
+netgen's LVS. The range_ratio row is a stretch row and gates nothing. Both of its oscillators are
+the extracted core, and in the single-injection one the bench feeds C2 the mean current of the
+second injection device through a mirror leg of kit devices. Its figure comes from one `signoff
+sim` run of the lockratio bench on commit 6fbc486, not from the CI run (see the design notes). The
+model rows are described under Real-number model, and the logic and flow rows under Verification.
+The aims that are not met yet stand in signoff/pending: the trim range against mismatch at ss_cold
+and ff_hot, the wake margin, the tail error at bias-ready at two crossings of the corners and at
+codes other than 16, and the simulation cost.
 
 ## Commands
 
@@ -256,7 +257,8 @@ one thread. The model and lockratio benches run three and four ngspice processes
 flow runs OpenROAD on two threads, so from minute 41 to minute 50 the machine ran more processes
 than it has cores, and the last five dac runs took 545 to 579 seconds against 317 to 421 for the
 first eight. Their CPU figures below come from the first eight, the model bench's from its own
-count of each process's CPU time, and the lockratio and flow benches' from one run of each alone.
+count of each process's CPU time, the flow bench's from one run alone, and the lockratio bench's
+from one `signoff sim` run on commit 6fbc486 while other simulations ran beside it.
 The trim search that several benches run first (six trials of 1.6 us with the reference held
 still) is counted in their simulated time.
 
@@ -266,7 +268,7 @@ still) is counted in their simulated time.
 | dac | 35.7 us | 13 | 317 to 421 (545 to 579 under load) | 10.1 | 78 |
 | lock | 29.5 us | 8 | 254 to 446 | 8.6 to 15.1 | 47.5 |
 | model | about 20 us in 9 transient runs, up to 3 at once | 3 | 154 to 232, 248 to 302 of CPU | 14 | 14.1 |
-| lockratio | 4 runs of 11.8 us, one oscillator each, all at once | 1 | 282, about 590 of CPU | 12.5 | 9.8 |
+| lockratio | 2 free-running runs of 2.1 us and rounds of up to 4 lock trials of 5.9 to 6.9 us, one oscillator each, 55 us in all | 1 | 252, about 640 of CPU | 11.7 | 10.7 |
 | powerdown | 18.2 us | 3 | 148 to 172 | 8.9 | 8.2 |
 | pushing | 15.6 us | 3 | 120 to 133 | 8.0 | 6.2 |
 | wake | 11.0 us | 3 | 117 to 129 | 11.1 | 6.2 |
@@ -280,7 +282,7 @@ still) is counted in their simulated time.
 | core (core configuration) | 1 us, core alone | 3 | 7 to 11 | about 9 | 0.4 |
 
 The six system runs and two lock runs start first and fill the eight cores for 35 minutes, so the
-system runs set the critical path. The lockratio bench runs its four lock edges as four processes
+system runs set the critical path. The lockratio bench runs its lock trials in rounds of up to four
 at once and no longer finishes alone. The planted faults run after every bench has finished. They
 rerun the powerdown bench once at ff_hot (161 seconds), the model bench at the three corners (102
 to 118 seconds each, side by side), the logic bench once (6 seconds) and the core's LVS once. The
