@@ -14,7 +14,7 @@ xfeed VDD VSS INJECT2 C2 c2_feed
 * steady current equal to the mean that complementary injection would give it.
 .subckt c2_feed VDD VSS INPUT OUTPUT
 xinput INPUT INPUT VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ long channel for a small error from the drain voltage
-xaverage INPUT VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, about five reference periods with the diode
+xaverage INPUT VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, a time constant of about two reference periods with the diode
 xfilter INPUT GATE VSS sky130_fd_pr__res_high_po w=0.35 l=60 $ about 55 kOhm
 xsmooth GATE VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, 0.1 us with the resistor
 xsink TURN GATE VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to xinput
