@@ -405,17 +405,19 @@ def ripple(folder, vdd, begin, end, nominal=NOMINAL_HZ):
     return {"period_dev_pct": 100.0 * (max(periods) - min(periods)) * nominal}
 
 
-# Each code is read over the last span of its slot, so that code 0, which holds from time zero,
-# is read well after the wake, and every other code after the tail has settled from its change.
-def dac_frequencies(folder, vdd, span=0.4e-6, settle=0.3e-6):
+# Each code is read from settle after its change to the end of its slot. Code 0 holds from time
+# zero through the wake, so it is read over the last slot of its hold only.
+def dac_frequencies(folder, vdd, slot=0.8e-6, settle=0.3e-6):
     plot = run_file(folder, "dac.raw")
     time = vector(plot, "time")
     bits = [vector(plot, f"v(trim{bit})") for bit in (4, 3, 2, 1, 0)]
     output = vector(plot, "v(out)")
     frequency = {}
     for begin, end, code in code_intervals(time, bits, vdd / 2):
-        if end - begin >= settle + span:
-            frequency[code] = settled_frequency(time, output, vdd / 2, end - span, end, 0.0, skip=0)
+        if end - begin < slot - 0.05e-6:
+            continue
+        start = max(begin, end - slot) + settle
+        frequency[code] = settled_frequency(time, output, vdd / 2, start, end, 0.0, skip=0)
     missing = [code for code in range(32) if code not in frequency]
     if missing:
         raise MeasureError(f"no settled frequency for codes {missing}")

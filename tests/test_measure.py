@@ -374,7 +374,7 @@ class Frequencies(Folder):
             if settling is None:
                 output_edges += periodic_edges(frequency_of(code), begin + 20e-9, begin + slot - 10e-9)
             else:
-                early = periodic_edges(settling(code), begin + 20e-9, begin + 0.38e-6)
+                early = periodic_edges(settling(code), begin + 20e-9, begin + 0.27e-6)
                 output_edges += early + periodic_edges(frequency_of(code), early[-1] + 0.5 / settling(code), begin + slot - 10e-9)
         signals = {f"v(trim{bit})": trims[bit] for bit in range(5)}
         signals["v(out)"] = square_points(output_edges)
@@ -425,6 +425,25 @@ class Frequencies(Folder):
         frequencies = measure.dac_frequencies(self.folder, VDD)
         for code in range(32):
             self.assertAlmostEqual(frequencies[code], frequency_of(code), delta=2e3)
+
+    def test_dac_slow_code_reads_its_last_periods(self):
+        def frequency_of(code):
+            return 10.5e6 if code == 1 else 13.5e6 * (1 + 0.011 * code)
+
+        def settling(code):
+            return frequency_of(code) * 1.2
+        signals, end = self.dac_signals(frequency_of, settling)
+        self.write("dac.raw", signals, end, 2e-9)
+        frequencies = measure.dac_frequencies(self.folder, VDD)
+        self.assertAlmostEqual(frequencies[1], 10.5e6, delta=2e3)
+
+    def test_dac_code_without_enough_periods_fails(self):
+        def frequency_of(code):
+            return 8e6 if code == 5 else 13.5e6 * (1 + 0.011 * code)
+        signals, end = self.dac_signals(frequency_of)
+        self.write("dac.raw", signals, end, 2e-9)
+        with self.assertRaisesRegex(measure.MeasureError, "output edges between"):
+            measure.dac(self.folder, VDD)
 
     def test_dac_missing_code_fails(self):
         def frequency_of(code):
