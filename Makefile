@@ -82,15 +82,15 @@ test: cosim layout lint unit
 	echo "open items (signoff/pending):"; cat signoff/pending; \
 	exit $$status
 
-# The dac bench with ten mismatch samples at the slow and fast corners takes about 2 CPU hours
-# (22 runs of 5 to 7 minutes), so it stays out of CI. Each sample's figures are listed from its own log.
+# The dac bench with twenty mismatch samples at the slow and fast corners takes about 4 CPU hours
+# (42 runs of 5 to 7 minutes), so it stays out of CI. Each sample's figures are listed from its own log.
 MISMATCH_DIR := $(BUILD)/mismatch_corners
 MISMATCH_FIGURES := f_code0_mhz f_code2_mhz f_code29_mhz f_code31_mhz max_step_pct
 
 mismatch-corners: layout
 	@rm -f $(MISMATCH_DIR)/samples.txt
 	@status=0; \
-	signoff sim $(CONFIG) dac --corner ss_cold,ff_hot --samples 10 -j 3 --out $(MISMATCH_DIR) || status=1; \
+	signoff sim $(CONFIG) dac --corner ss_cold,ff_hot --samples 20 -j 3 --out $(MISMATCH_DIR) || status=1; \
 	for run in $(MISMATCH_DIR)/spec/dac/*_sample_*; do \
 		line=$$(basename $$run); \
 		for name in $(MISMATCH_FIGURES); do \

@@ -495,6 +495,24 @@ def lockratio(folder, vdd, first_cycle=15, last_cycle=45, agreement=1e-3):
     return figures
 
 
+def trim_spare(folder, vdd, settle=0.29e-6, window=0.45e-6, codes=(0, 2, 29, 31)):
+    plot = run_file(folder, "trim_spare.raw")
+    time = vector(plot, "time")
+    bits = [vector(plot, f"v(trim{bit})") for bit in (4, 3, 2, 1, 0)]
+    output = vector(plot, "v(out)")
+    held = {code: (begin, end) for begin, end, code in code_intervals(time, bits, vdd / 2)}
+    figures = {}
+    for code in codes:
+        if code not in held:
+            raise MeasureError(f"code {code} is never held (found {sorted(held)})")
+        begin, end = held[code]
+        if end - begin < settle + window:
+            raise MeasureError(f"code {code} holds for {end - begin:g} s, {settle + window:g} s needed")
+        frequency = settled_frequency(time, output, vdd / 2, end - window, end, 0.0, skip=0)
+        figures[f"f_code{code}_mhz"] = frequency / 1e6
+    return figures
+
+
 BENCHES = {
     "system": system,
     "lock": lock,
@@ -505,6 +523,7 @@ BENCHES = {
     "ripple": ripple,
     "dac": dac,
     "lockratio": lockratio,
+    "trim_spare": trim_spare,
 }
 
 

@@ -549,5 +549,63 @@ class CommandLine(Folder):
         self.assertEqual([line.split(" = ")[0] for line in lines], ["wake_ns", "min_pulse_pct"])
 
 
+# spare trim codes
+
+class TrimSpare(Folder):
+    def spare_signals(self, codes, frequency_of, first=1.05e-6, slot=0.75e-6, early=1.3):
+        trims = {bit: [] for bit in range(5)}
+        output_edges = []
+        begin = 0.0
+        for index, code in enumerate(codes):
+            end = first if index == 0 else begin + slot
+            for bit in range(5):
+                level = VDD if code >> bit & 1 else 0.0
+                trims[bit] += [(begin, level), (end - EDGE, level)]
+            settled = end - 0.45e-6
+            output_edges += periodic_edges(early * frequency_of(code), begin + 20e-9, settled - 20e-9)
+            output_edges += periodic_edges(frequency_of(code), settled - 10e-9, end - 10e-9)
+            begin = end
+        signals = {f"v(trim{bit})": trims[bit] for bit in range(5)}
+        signals["v(out)"] = square_points(output_edges)
+        return signals, begin
+
+    def test_known_frequencies_in_both_orders(self):
+        def frequency_of(code):
+            return 12.4e6 * (1 + 0.0107 * code) + (0.05e6 if code == 29 else 0.0)
+        for codes in ((0, 2, 29, 31), (31, 29, 2, 0)):
+            signals, end = self.spare_signals(codes, frequency_of)
+            self.write("trim_spare.raw", signals, end, 1e-9)
+            figures = measure.trim_spare(self.folder, VDD)
+            self.assertEqual(sorted(figures), ["f_code0_mhz", "f_code29_mhz", "f_code2_mhz", "f_code31_mhz"])
+            for code in codes:
+                self.assertAlmostEqual(figures[f"f_code{code}_mhz"], frequency_of(code) / 1e6, delta=0.002)
+
+    def test_missing_code_fails(self):
+        signals, end = self.spare_signals((0, 2, 29, 31), lambda code: 14e6)
+        signals["v(trim1)"] = [(0.0, 0.0)]
+        self.write("trim_spare.raw", signals, end, 1e-9)
+        with self.assertRaises(measure.MeasureError):
+            measure.trim_spare(self.folder, VDD)
+
+    def test_short_hold_fails(self):
+        signals, end = self.spare_signals((0, 2, 29, 31), lambda code: 14e6, slot=0.6e-6)
+        self.write("trim_spare.raw", signals, end, 1e-9)
+        with self.assertRaises(measure.MeasureError):
+            measure.trim_spare(self.folder, VDD)
+
+    def test_stopped_output_fails(self):
+        signals, end = self.spare_signals((0, 2, 29, 31), lambda code: 14e6)
+        signals["v(out)"] = [point for point in signals["v(out)"] if point[0] < 2.2e-6]
+        self.write("trim_spare.raw", signals, end, 1e-9)
+        with self.assertRaises(measure.MeasureError):
+            measure.trim_spare(self.folder, VDD)
+
+    def test_garbled_run_fails(self):
+        shutil.copy(os.path.join(CASES, "garbled_waveform.dat"), os.path.join(self.folder, "trim_spare.raw"))
+        with redirect_stderr(io.StringIO()), redirect_stdout(io.StringIO()):
+            status = measure.main(["trim_spare", "--dir", self.folder, "--vdd", "1.8"])
+        self.assertEqual(status, 1)
+
+
 if __name__ == "__main__":
     unittest.main()
