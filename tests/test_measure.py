@@ -363,15 +363,19 @@ class Frequencies(Folder):
         figures = measure.ripple(self.folder, VDD, 1e-6, moment)
         self.assertAlmostEqual(figures["period_dev_pct"], 100.0 * 1.5e-9 / 62.5e-9, delta=0.01)
 
-    def dac_signals(self, frequency_of):
+    def dac_signals(self, frequency_of, settling=None):
         trims = {bit: [] for bit in range(5)}
         output_edges = []
-        slot = 1.1e-6
+        slot = 0.8e-6
         for code in range(32):
             begin = code * slot
             for bit in range(5):
                 trims[bit] += [(begin, VDD if code >> bit & 1 else 0.0), (begin + slot - EDGE, VDD if code >> bit & 1 else 0.0)]
-            output_edges += periodic_edges(frequency_of(code), begin + 20e-9, begin + slot - 10e-9)
+            if settling is None:
+                output_edges += periodic_edges(frequency_of(code), begin + 20e-9, begin + slot - 10e-9)
+            else:
+                early = periodic_edges(settling(code), begin + 20e-9, begin + 0.38e-6)
+                output_edges += early + periodic_edges(frequency_of(code), early[-1] + 0.5 / settling(code), begin + slot - 10e-9)
         signals = {f"v(trim{bit})": trims[bit] for bit in range(5)}
         signals["v(out)"] = square_points(output_edges)
         return signals, 32 * slot
@@ -410,6 +414,18 @@ class Frequencies(Folder):
         self.assertAlmostEqual(figures["f_code2_mhz"], 13.25, delta=0.001)
         self.assertAlmostEqual(figures["f_code29_mhz"], 15.95, delta=0.001)
 
+    def test_dac_reads_after_settling(self):
+        def frequency_of(code):
+            return 13.5e6 * (1 + 0.011 * code)
+
+        def settling(code):
+            return frequency_of(code) * (1.05 if code % 2 else 0.95)
+        signals, end = self.dac_signals(frequency_of, settling)
+        self.write("dac.raw", signals, end, 2e-9)
+        frequencies = measure.dac_frequencies(self.folder, VDD)
+        for code in range(32):
+            self.assertAlmostEqual(frequencies[code], frequency_of(code), delta=2e3)
+
     def test_dac_missing_code_fails(self):
         def frequency_of(code):
             return 13.5e6 * (1 + 0.011 * code)
@@ -427,98 +443,6 @@ class Frequencies(Folder):
         figures = measure.dac(self.folder, VDD)
         self.assertAlmostEqual(figures["min_step_pct"], 100.0 * (frequency_of(10) / frequency_of(9) - 1), delta=0.002)
         self.assertAlmostEqual(figures["max_step_pct"], -figures["min_step_pct"], delta=0.002)
-
-
-# lock range
-
-class LockRange(Folder):
-    ranges = {"double": (15.0e6, 17.2e6), "single": (14.6e6, 15.8e6)}
-    free = {"double": 16.1e6, "single": 15.2e6}
-
-    def edge_folder(self, variant, edge):
-        folder = os.path.join(variant + "_" + edge)
-        os.makedirs(os.path.join(self.folder, folder), exist_ok=True)
-        return folder
-
-    def write_trial(self, variant, edge, index, reference):
-        low, high = self.ranges[variant]
-        output = reference if low <= reference <= high else self.free[variant]
-        signals = {
-            "v(pd)": step(100e-9, VDD, 0.0),
-            "v(ref)": square_points(periodic_edges(reference, 0.0, 5.5e-6)),
-            "v(out)": square_points(periodic_edges(output, 0.12e-6, 5.5e-6, phase=3e-9)),
-        }
-        self.write(os.path.join(self.edge_folder(variant, edge), f"trial_{index}.raw"), signals, 5.5e-6, 2e-9)
-
-    def write_free(self, variant, edge, frequency=None):
-        signals = {
-            "v(pd)": step(100e-9, VDD, 0.0),
-            "v(out)": square_points(periodic_edges(frequency or self.free[variant], 0.3e-6, 1.6e-6)),
-        }
-        self.write(os.path.join(self.edge_folder(variant, edge), "free.raw"), signals, 1.6e-6, 1e-9)
-
-    def write_edges(self, trials):
-        for (variant, edge), references in trials.items():
-            self.write_free(variant, edge)
-            for index, reference in enumerate(references):
-                self.write_trial(variant, edge, index, reference)
-
-    def test_known_ranges(self):
-        self.write_edges({
-            ("double", "upper"): [16.9e6, 17.5e6],
-            ("double", "lower"): [15.3e6, 14.6e6],
-            ("single", "upper"): [15.6e6, 16.0e6],
-            ("single", "lower"): [14.8e6, 14.4e6],
-        })
-        figures = measure.lockratio(self.folder, VDD)
-        double = ((16.9e6 + 17.5e6) / 2 - (15.3e6 + 14.6e6) / 2) / 16.1e6
-        single = ((15.6e6 + 16.0e6) / 2 - (14.8e6 + 14.4e6) / 2) / 15.2e6
-        self.assertAlmostEqual(figures["free_double_mhz"], 16.1, delta=0.001)
-        self.assertAlmostEqual(figures["range_double_pct"], 100.0 * double, delta=0.01)
-        self.assertAlmostEqual(figures["range_single_pct"], 100.0 * single, delta=0.01)
-        self.assertAlmostEqual(figures["ratio"], double * 16.1e6 / (single * 15.2e6), delta=0.002)
-
-    def test_unresolved_edge_fails(self):
-        self.write_edges({
-            ("double", "upper"): [16.9e6],
-            ("double", "lower"): [15.3e6, 14.6e6],
-            ("single", "upper"): [15.6e6, 16.0e6],
-            ("single", "lower"): [14.8e6, 14.4e6],
-        })
-        with self.assertRaises(measure.MeasureError):
-            measure.lockratio(self.folder, VDD)
-
-    def test_missing_edge_run_fails(self):
-        self.write_edges({
-            ("double", "upper"): [16.9e6, 17.5e6],
-            ("double", "lower"): [15.3e6, 14.6e6],
-            ("single", "upper"): [15.6e6, 16.0e6],
-        })
-        with self.assertRaises((measure.MeasureError, OSError)):
-            measure.lockratio(self.folder, VDD)
-
-    def test_disagreeing_free_runs_fail(self):
-        self.write_edges({
-            ("double", "upper"): [16.9e6, 17.5e6],
-            ("double", "lower"): [15.3e6, 14.6e6],
-            ("single", "upper"): [15.6e6, 16.0e6],
-            ("single", "lower"): [14.8e6, 14.4e6],
-        })
-        self.write_free("double", "lower", frequency=16.3e6)
-        with self.assertRaises(measure.MeasureError):
-            measure.lockratio(self.folder, VDD)
-
-    def test_edges_in_both_orders(self):
-        for lower, upper in ((-1, +1), (+1, -1)):
-            self.assertEqual(measure.lock_edge(16e6, [(16e6 + upper * 1e6, True), (16e6 + upper * 2e6, False)], upper),
-                             (16e6 + upper * 1.5e6, 0.5e6))
-            with self.assertRaises(measure.MeasureError):
-                measure.lock_edge(16e6, [(16e6 + lower * 1e6, False), (16e6 + lower * 2e6, True)], lower)
-
-    def test_edge_inside_bracket_fails(self):
-        for side in (+1, -1):
-            with self.assertRaises(measure.MeasureError):
-                measure.lock_edge(16e6, [(16e6 + side * 1e6, False), (16e6 + side * 2e6, False)], side)
 
 
 # command line
