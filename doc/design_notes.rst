@@ -1028,3 +1028,196 @@ tail DAC and extracted core) each code's frequency moved by at most 0.045% and t
 read 1.035% against 1.008%, which lies within the code-to-code scatter of both readings. At 0.3 us
 after a major carry the tail is still 0.06% short of its final value, so 0.4 us of settling stays.
 The run takes 26.4 us of simulated time.
+
+Frequency spread split by block
+-------------------------------
+
+The spread of f(code 16) with mismatch was split by block at ss, -40 C on study copies of the
+trim_spare bench's netlists (schematic tail DAC, extracted core), held at code 16 with injection off
+and read from 0.65 to 1.15 us. The kit divides every device's mismatch term by the square root of
+mult, and mult enters nothing else, so a block whose instances carry mult=1e6 keeps its currents
+and loses its mismatch. Each of the seeds 1 to 20 of the sign-off samples was run once with every
+block mismatched and once with each block alone, so a block draws the same offsets in both runs.
+Against the 14.588 MHz of the run without mismatch, the deviations of the blocks alone add up to
+the deviation of the whole within 0.12 points in every sample, and their sigmas add in quadrature
+to 2.57% against the 2.63% sampled. The parts of the bias chain come from seeds 1 to 12, over which
+the whole chain reads 3.04%.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Sigma of f(code 16)
+   * - Whole macro with the bench's IBIAS source
+     - 2.63%
+   * - Bias chain of the tail DAC
+     - 2.40%
+   * - Input tile, 2 um by 2 um, with its wide cascode and switch
+     - 2.46%
+   * - Reference sinks, seven tiles with their cascodes
+     - 0.82%
+   * - PMOS reference diode, eleven tiles
+     - 0.55%
+   * - NMOS cascode bias
+     - 0.25%
+   * - Bench IBIAS source, 128 um2 a side
+     - 0.71%
+   * - Comparator 1, with the latch input it drives
+     - 0.34%
+   * - Comparator 2, with the latch input it drives
+     - 0.25%
+   * - Tail and injection legs
+     - 0.32%
+   * - ICMP1 and ICMP2 tiles
+     - 0.17%
+   * - Restart, timer and gate switches of the tail DAC
+     - 0.02%
+   * - Injection pair
+     - 0.01%
+   * - Steering, latch, reset switches and timing capacitors
+     - 0.02%
+
+The input tile sets most of the spread. At ss, -40 C it carries 2 uA at a gm/ID of 15.8 per volt,
+and the kit's NMOS threshold sigma for its 4 um2 is 1.89 mV, so its current has a sigma of 3.0%,
+and the frequency moves by about 0.85 of the tail current. The comparators, the bench source and
+the legs follow at 0.3 to 0.7% each. The injection pair's idle split, the switches and the
+capacitors add nothing that matters. Without sample 8 (-8.2%) the whole reads 1.99%. The runs are
+in build/study (study copies, not committed), about 12 s each.
+
+Strong inversion in the NMOS bias chain
+---------------------------------------
+
+The input tile's share must fall about fourfold, to 0.6%, for the 1.3% aim. The table gives a
+diode at 2 uA and ss, -40 C for a few geometries, from an operating point with the kit's models and
+the threshold sigma of the kit's mismatch expression.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tile
+     - Gate area
+     - gm/ID
+     - vdsat
+     - Current sigma
+   * - 2 um by 2 um (in use)
+     - 4 um2
+     - 15.8 /V
+     - 100 mV
+     - 2.99%
+   * - 2 um by 4 um
+     - 8 um2
+     - 12.0 /V
+     - 139 mV
+     - 1.58%
+   * - 4 um by 4 um
+     - 16 um2
+     - 16.4 /V
+     - 98 mV
+     - 1.43%
+   * - 2 um by 8 um
+     - 16 um2
+     - 8.6 /V
+     - 187 mV
+     - 0.79%
+   * - 1 um by 8 um
+     - 8 um2
+     - 5.7 /V
+     - about 300 mV
+     - 0.82%
+
+The reference sinks must share the input's geometry, because a 1 um by 4 um device carries 0.75 to
+0.91 of a 2 um by 8 um one at the same gate voltage over the corners. The sinks sit under vbp,
+which is only about 0.4 V above ground at ss, -40 C and 1.62 V, and the stack of sink and cascode
+has 183 mV to spare there with the 2 um by 2 um tile. Strong inversion spends that margin.
+
+Attempt 1 put the input and sinks in strong inversion (tail_dac and tail_dac_wake benches, schematic,
+one run a corner). With 1 um by 8 um tiles and the sinks self-cascoded by a 48 um device on vbn,
+the stack kept 18 mV at ss, -40 C and the tail moved 0.82% across the supply there and 0.42% at tt,
+against the 0.3% row. Without a cascode on the sinks it moved 2.41% and 1.45%. With 2 um by 8 um
+tiles for every device on vbn, the cascode kept and a PMOS added to the input switch, the stack kept
+100 mV and the tail moved 0.67% at ss, -40 C. The restart, sized for a quarter of that gate charge,
+then raised BIAS_READY only after 900 ns at tt, 1054 ns at ss, -40 C and 828 ns at ff, 85 C, with
+the tail 33%, 22% and 44% off. It was not kept.
+
+Attempt 3 took the middle way: 2 um by 4 um tiles on vbn, the restart's shared capacitor 17 um
+square for the doubled gate charge, the vbnc diode 10 um long to keep the mirror drains 109 mV
+above saturation, and the PMOS input switch. The tail moved 0.18%, 0.47% and 0.18% across the supply
+at tt, ss, -40 C and ff, 85 C, and it was 5.6%, 2.6% and 9.1% off when BIAS_READY rose at 287, 391
+and 231 ns. The input tile's share would fall from 2.5% to about 1.3% of frequency, which alone
+leaves the whole near 1.8%. It was not kept either.
+
+Neither a lower gm/ID nor a larger tile fits both the supply row and the restart. The input tile
+needs either a stack that does not sit under vbp, such as an amplifier that holds the input
+device's drain at the sinks' drain voltage and drives vbn (so that the sinks need no cascode and
+the restart no longer depends on IBIAS to charge the gate line), or a restart that lands vbn and
+vbp on replicas that do not follow the supply. Neither was drawn up here.
+
+Step budget
+-----------
+
+Attempt 2 widened the trim range within the step row. The unit legs became 3.5 um wide instead of
+3.33 um and the base leg's two units a single 4.08 um device, so that code 16 kept its current. The
+tail step at code 0 rose from 1.166%, 1.197% and 1.141% to 1.217%, 1.253% and 1.189% at tt, ss,
+-40 C and ff, 85 C (tail_dac bench, schematic), and the ratio of the code-31 to the code-0 current
+at ss, -40 C from 1.371 to 1.388. A wider unit gains less than its width: the 5% wider device
+carries 3.6% more. With twenty samples of the trim_spare bench at each corner (build/a2/ts), f(code
+29) at ss, -40 C stayed below 16 MHz in the same 5 samples as before and f(code 2) at ff, 85 C rose
+above it in 1 sample instead of 3, because the trimmed base also moved the centre 0.5% down.
+Centred again, the wider range gains about 0.45% at each end, and the highest of the five failing
+samples at ss, -40 C reads 15.74 MHz, 1.6% short. The step row's margin would fall from 12% to
+about 7% for none of them, so the change was not kept.
+
+Tail error at bias-ready at codes 0 and 31
+------------------------------------------
+
+The tail_dac_wake bench now wakes the tail DAC three times, at code 16 (followed by the step to code
+15 for the trim settling), at code 0 and at code 31, and prints the worst of the three errors as
+itail_error_pct. The run takes 8.5 us of simulated time, 36 CPU seconds at tt (4.3 CPU s per us
+with the kit's load) and 45 s of wall time on the loaded machine. The error reads as below
+(schematic, one run a corner).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - BIAS_READY
+     - Code 0
+     - Code 16
+     - Code 31
+   * - tt
+     - 240 ns
+     - 1.17%
+     - 0.64%
+     - 0.35%
+   * - ss, -40 C
+     - 329 ns
+     - 0.23%
+     - 0.20%
+     - 0.25%
+   * - ff, 85 C
+     - 186 ns
+     - 0.57%
+     - 0.57%
+     - 1.29%
+
+The tail_ready_error row is missed at tt and at ff, 85 C. A ready ramp capacitor of 6.6 um square
+instead of 6.2 um brought tt to 0.87% but raised the error at code 31 and ff, 85 C to 1.46% and
+BIAS_READY at ss, -40 C to 352 ns, so the error there is not a slow tail alone. It was not kept.
+
+Spare trim codes bench
+----------------------
+
+The trim_spare bench runs codes 0, 2, 29 and 31 free-running with injection off and the reference
+held still. Code 0 holds until 1.05 us, which covers the wake, and each later code holds for
+0.75 us, of which the last 0.45 us are measured, so each code settles for 0.3 us (the tail is then
+within about 0.06% after a major carry, see the note on the shortened trim bench). A run is 3.3 us
+of simulated time and takes 30 s of analysis at ss, -40 C and 38 s at ff, 85 C, 9.2 and 11.5 CPU s
+per simulated us, on the loaded 8-core machine. Without mismatch it reads f(code 29) = 16.229 MHz at
+ss, -40 C, where the dac bench read 16.22 MHz. With twenty samples at each corner (build/base_ts,
+schematic tail DAC and extracted core), f(code 29) at ss, -40 C has a sigma of 2.65% and stays below
+16 MHz in samples 2, 6, 8, 11 and 16 (down to 14.90 MHz), and f(code 2) at ff, 85 C has a sigma of
+2.15% and lies above 16 MHz in samples 1, 5 and 12 (up to 16.21 MHz). The rows trim_spare_high and
+trim_spare_low take the first ten samples, in which 3 and 2 samples fail.
+
+Ten samples of the tail_dac bench give a unit step sigma of 1.118% at ss, -40 C and 0.933% at ff,
+85 C against the 1% of the tail_unit_sigma rows.
