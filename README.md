@@ -95,7 +95,11 @@ sim` run of the lockratio bench on commit 6fbc486, not from the CI run (see the 
 model rows are described under Real-number model, and the logic and flow rows under Verification.
 The aims that are not met yet stand in signoff/pending: the trim range against mismatch at ss_cold
 and ff_hot, the wake margin, the tail error at bias-ready at two crossings of the corners and at
-codes other than 16, and the simulation cost.
+codes other than 16, and the simulation cost. Since that run, four rows have been added or widened
+and are missed, each listed there with its best figure: trim_spare_high and trim_spare_low (codes
+29 and 2 with ten mismatch samples at ss_cold and ff_hot), tail_ready_error, now read at codes 0,
+16 and 31, and tail_unit_sigma_ss_cold. The design notes split the frequency's spread by block and
+record the attempts on the tail DAC's bias chain.
 
 ## Commands
 
@@ -228,7 +232,8 @@ Every bench is a plain ngspice deck in benches/, run by `signoff` at the corners
 limits. The figures of the whole-circuit benches are taken by `benches/measure.py` from the
 waveforms that each deck writes, and `tests/test_measure.py` tests that code on signals with known
 answers and on garbled input. Benches that need a trimmed code find it with their own
-period-based search (`benches/trim_search.ctl`). Bench sources drive the macro through 500 Ohm
+period-based search (`benches/trim_search.ctl`). The trim_spare bench runs codes 0, 2, 29 and 31
+free-running, 0.75 us a code, so that mismatch samples at the extreme corners stay short. Bench sources drive the macro through 500 Ohm
 with 0.5 ns edges, IBIAS comes from a cascoded PMOS mirror, and OUT drives a clkbuf_4 and 50 fF.
 In the system bench the logic runs inside ngspice through d_cosim, built from `rtl/` by Verilator,
 and reaches the macro through kit buffer cells. The datasheet's curves are drawn by scripts in doc/
