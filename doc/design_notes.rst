@@ -1150,7 +1150,13 @@ Neither a lower gm/ID nor a larger tile fits both the supply row and the restart
 needs either a stack that does not sit under vbp, such as an amplifier that holds the input
 device's drain at the sinks' drain voltage and drives vbn (so that the sinks need no cascode and
 the restart no longer depends on IBIAS to charge the gate line), or a restart that lands vbn and
-vbp on replicas that do not follow the supply. Neither was drawn up here.
+vbp on replicas that do not follow the supply. Neither was drawn up here. With the amplifier, 2 um
+by 8 um sinks would need 187 mV of the roughly 0.4 V under vbp at ss, -40 C, and the amplifier's
+loop (vbn, the input drain and its own output node) and its start-up would have to be shown at
+every corner. Even then the input tile and the sinks would fall to about 0.65% and 0.22%, and with
+the other parts of the table the whole would read about 1.26%. Two codes to spare in every one of
+twenty samples need about 2.5 sigma inside the 1.4% that each end now keeps, so the bench source,
+the comparators or the PMOS reference diode must come down too, or the range must grow.
 
 Step budget
 -----------
