@@ -1217,8 +1217,9 @@ The trim_spare bench runs codes 0, 2, 29 and 31 free-running with injection off 
 held still. Code 0 holds until 1.05 us, which covers the wake, and each later code holds for
 0.75 us, of which the last 0.45 us are measured, so each code settles for 0.3 us (the tail is then
 within about 0.06% after a major carry, see the note on the shortened trim bench). A run is 3.3 us
-of simulated time and takes 30 s of analysis at ss, -40 C and 38 s at ff, 85 C, 9.2 and 11.5 CPU s
-per simulated us, on the loaded 8-core machine. Without mismatch it reads f(code 29) = 16.229 MHz at
+of simulated time and takes 28 to 33 s of analysis at ss, -40 C and 30 to 38 s at ff, 85 C, 9.2
+and 10.0 CPU s per simulated us on average, with three runs at once on the loaded 8-core machine.
+Its two rows add 20 runs, about 11 CPU minutes, to CI. Without mismatch it reads f(code 29) = 16.229 MHz at
 ss, -40 C, where the dac bench read 16.22 MHz. With twenty samples at each corner (build/base_ts,
 schematic tail DAC and extracted core), f(code 29) at ss, -40 C has a sigma of 2.65% and stays below
 16 MHz in samples 2, 6, 8, 11 and 16 (down to 14.90 MHz), and f(code 2) at ff, 85 C has a sigma of
