@@ -1084,6 +1084,14 @@ the legs follow at 0.3 to 0.7% each. The injection pair's idle split, the switch
 capacitors add nothing that matters. Without sample 8 (-8.2%) the whole reads 1.99%. The runs are
 in build/study (study copies, not committed), about 12 s each.
 
+Ten samples of the tail_dac bench had read a code-16 tail sigma of only 1.40% at ss, -40 C, which
+suggested that most of the frequency's spread lay outside the tail current. The same study with
+the tail_dac bench, mismatch left on the input tile alone, reads 1.61% over seeds 1 to 10 and 2.73%
+over seeds 1 to 40 (3.24%, 3.58% and 2.06% over the later tens). The tail_dac bench orders its
+devices differently and so draws other offsets for the same seed, and its first ten samples drew
+small ones for the input tile. The tail current and the frequency agree once enough samples are
+taken.
+
 Strong inversion in the NMOS bias chain
 ---------------------------------------
 
@@ -1206,9 +1214,32 @@ with the kit's load) and 45 s of wall time on the loaded machine. The error read
      - 0.57%
      - 1.29%
 
-The tail_ready_error row is missed at tt and at ff, 85 C. A ready ramp capacitor of 6.6 um square
-instead of 6.2 um brought tt to 0.87% but raised the error at code 31 and ff, 85 C to 1.46% and
-BIAS_READY at ss, -40 C to 352 ns, so the error there is not a slow tail alone. It was not kept.
+The tail_ready_error row is missed at tt and at ff, 85 C. Runs of the bench's deck with the bias
+lines saved (code 0 at tt, code 31 at ff, 85 C) show the cause. While the boost runs, the sixteen
+restart copies hold vbnc 110 to 130 mV below its final value, and vbp settles 2.3 mV high at tt
+and 1.7 mV low at ff, 85 C, so the tail is 2.2% low and 1.5% high when the boost ends at 214 and
+165 ns. vbp then returns with a time constant of about 80 ns, and BIAS_READY rises only 25 ns
+later. A ready ramp capacitor of 6.6 um square instead of 6.2 um brought tt to 0.87% but raised the
+error at code 31 and ff, 85 C to 1.46% and BIAS_READY at ss, -40 C to 352 ns. Restart copies 7 um
+long instead of 6 um gave 0.66% at tt, 0.40% at ss, -40 C and 2.12% at ff, 85 C. The offset moves
+the opposite way at the two corners, so neither length nor timing cures it, and neither change was
+kept. The boost must land vbp on the reference's own value at every corner, which is the restart
+work that the mismatch aim needs too.
+
+Trim range with twenty samples
+------------------------------
+
+`make mismatch-corners` now runs twenty samples at each corner on the shortened dac bench (build/
+mismatch_corners, schematic tail DAC and extracted core, tail DAC unchanged). At ff, 85 C all twenty
+samples were read: f(code 16) has a sigma of 2.16% around 17.87 MHz, f(code 2) lies above 16 MHz in
+samples 1, 5 and 12 (16.21, 16.00 and 16.08 MHz) and the largest step is 1.074%. At ss, -40 C the
+dac bench failed samples 2, 11 and 16, whose code 0 or code 1 runs at about 12.1 MHz and gives only
+four rising edges in the bench's 0.4 us window, so the make target stops there with an error. The
+other seventeen give a sigma of 2.62% around 14.58 MHz, f(code 29) below 16 MHz in samples 6 and 8
+(15.61 and 14.89 MHz), f(code 31) below 16 MHz in the same two (15.84 and 15.12 MHz), and a largest
+step of 1.114%. The trim_spare bench, whose 0.45 us window holds five edges down to 11.1 MHz, read
+f(code 29) below 16 MHz in samples 2, 11 and 16 as well. The aim of a 1.3% sigma is missed at both
+corners, and the step row holds in every sample that was read.
 
 Spare trim codes bench
 ----------------------
