@@ -83,8 +83,8 @@ test: all lint unit
 	echo "open items (signoff/pending):"; cat signoff/pending; \
 	exit $$status
 
-# The dac bench with twenty mismatch samples at the slow and fast corners takes about 4 CPU hours
-# (42 runs of 5 to 7 minutes), so it stays out of CI. Each sample's figures are listed from its own log.
+# The dac bench with twenty mismatch samples at the slow and fast corners takes about 2.3 CPU hours
+# (42 runs of 2 to 4.5 minutes), so it stays out of CI. Each sample's figures are listed from its own log.
 MISMATCH_DIR := $(BUILD)/mismatch_corners
 MISMATCH_FIGURES := f_code0_mhz f_code2_mhz f_code29_mhz f_code31_mhz max_step_pct
 
