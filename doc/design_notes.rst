@@ -1250,8 +1250,8 @@ held still. Code 0 holds until 1.05 us, which covers the wake, and each later co
 within about 0.06% after a major carry, see the note on the shortened trim bench). A run is 3.3 us
 of simulated time and takes 28 to 33 s of analysis at ss, -40 C and 30 to 38 s at ff, 85 C, 9.2
 and 10.0 CPU s per simulated us on average, with three runs at once on the loaded 8-core machine.
-Its two rows add 20 runs, about 11 CPU minutes, to CI. Without mismatch it reads f(code 29) = 16.229 MHz at
-ss, -40 C, where the dac bench read 16.22 MHz. With twenty samples at each corner (build/base_ts,
+Its two rows add 20 runs, about 11 CPU minutes, to CI. Without mismatch it reads f(code 29) =
+16.229 MHz at ss, -40 C, where the dac bench read 16.22 MHz. With twenty samples at each corner (build/base_ts,
 schematic tail DAC and extracted core), f(code 29) at ss, -40 C has a sigma of 2.65% and stays below
 16 MHz in samples 2, 6, 8, 11 and 16 (down to 14.90 MHz), and f(code 2) at ff, 85 C has a sigma of
 2.15% and lies above 16 MHz in samples 1, 5 and 12 (up to 16.21 MHz). The rows trim_spare_high and
