@@ -1138,14 +1138,14 @@ The reference sinks must share the input's geometry, because a 1 um by 4 um devi
 which is only about 0.4 V above ground at ss, -40 C and 1.62 V, and the stack of sink and cascode
 has 183 mV to spare there with the 2 um by 2 um tile. Strong inversion spends that margin.
 
-Attempt 1 put the input and sinks in strong inversion (tail_dac and tail_dac_wake benches, schematic,
-one run a corner). With 1 um by 8 um tiles and the sinks self-cascoded by a 48 um device on vbn,
-the stack kept 18 mV at ss, -40 C and the tail moved 0.82% across the supply there and 0.42% at tt,
-against the 0.3% row. Without a cascode on the sinks it moved 2.41% and 1.45%. With 2 um by 8 um
-tiles for every device on vbn, the cascode kept and a PMOS added to the input switch, the stack kept
-100 mV and the tail moved 0.67% at ss, -40 C. The restart, sized for a quarter of that gate charge,
-then raised BIAS_READY only after 900 ns at tt, 1054 ns at ss, -40 C and 828 ns at ff, 85 C, with
-the tail 33%, 22% and 44% off. It was not kept.
+Attempt 1 put the input and sinks in strong inversion (tail_dac and tail_dac_wake benches,
+schematic, one run a corner). With 1 um by 8 um tiles and the sinks self-cascoded by a 48 um device
+on vbn, the stack kept 18 mV at ss, -40 C and the tail moved 0.82% across the supply there and 0.42%
+at tt, against the 0.3% row. Without a cascode on the sinks it moved 2.41% and 1.45%. With 2 um by 8
+um tiles for every device on vbn, the cascode kept and a PMOS added to the input switch, the stack
+kept 100 mV and the tail moved 0.67% at ss, -40 C. The restart, sized for a quarter of that gate
+charge, then raised BIAS_READY only after 900 ns at tt, 1054 ns at ss, -40 C and 828 ns at ff, 85 C,
+with the tail 33%, 22% and 44% off. It was not kept.
 
 Attempt 3 took the middle way: 2 um by 4 um tiles on vbn, the restart's shared capacitor 17 um
 square for the doubled gate charge, the vbnc diode 10 um long to keep the mirror drains 109 mV
@@ -1245,13 +1245,13 @@ Spare trim codes bench
 ----------------------
 
 The trim_spare bench runs codes 0, 2, 29 and 31 free-running with injection off and the reference
-held still. Code 0 holds until 1.05 us, which covers the wake, and each later code holds for
-0.75 us, of which the last 0.45 us are measured, so each code settles for 0.3 us (the tail is then
-within about 0.06% after a major carry, see the note on the shortened trim bench). A run is 3.3 us
-of simulated time and takes 28 to 33 s of analysis at ss, -40 C and 30 to 38 s at ff, 85 C, 9.2
-and 10.0 CPU s per simulated us on average, with three runs at once on the loaded 8-core machine.
-Its two rows add 20 runs, about 11 CPU minutes, to CI. Without mismatch it reads f(code 29) =
-16.229 MHz at ss, -40 C, where the dac bench read 16.22 MHz. With twenty samples at each corner (build/base_ts,
+held still. Code 0 holds until 1.05 us, which covers the wake, and each later code holds for 0.75
+us, of which the last 0.45 us are measured, so each code settles for 0.3 us (the tail is then within
+about 0.06% after a major carry, see the note on the shortened trim bench). A run is 3.3 us of
+simulated time and takes 28 to 33 s of analysis at ss, -40 C and 30 to 38 s at ff, 85 C, 9.2 and
+10.0 CPU s per simulated us on average, with three runs at once on the loaded 8-core machine. Its
+two rows add 20 runs, about 11 CPU minutes, to CI. Without mismatch it reads f(code 29) = 16.229 MHz
+at ss, -40 C, where the dac bench read 16.22 MHz. With twenty samples at each corner (build/base_ts,
 schematic tail DAC and extracted core), f(code 29) at ss, -40 C has a sigma of 2.65% and stays below
 16 MHz in samples 2, 6, 8, 11 and 16 (down to 14.90 MHz), and f(code 2) at ff, 85 C has a sigma of
 2.15% and lies above 16 MHz in samples 1, 5 and 12 (up to 16.21 MHz). The rows trim_spare_high and
