@@ -1229,17 +1229,44 @@ work that the mismatch aim needs too.
 Trim range with twenty samples
 ------------------------------
 
-`make mismatch-corners` now runs twenty samples at each corner on the shortened dac bench (build/
-mismatch_corners, schematic tail DAC and extracted core, tail DAC unchanged). At ff, 85 C all twenty
-samples were read: f(code 16) has a sigma of 2.16% around 17.87 MHz, f(code 2) lies above 16 MHz in
-samples 1, 5 and 12 (16.21, 16.00 and 16.08 MHz) and the largest step is 1.074%. At ss, -40 C the
-dac bench failed samples 2, 11 and 16, whose code 0 or code 1 runs at about 12.1 MHz and gives only
-four rising edges in the bench's 0.4 us window, so the make target stops there with an error. The
-other seventeen give a sigma of 2.62% around 14.58 MHz, f(code 29) below 16 MHz in samples 6 and 8
-(15.61 and 14.89 MHz), f(code 31) below 16 MHz in the same two (15.84 and 15.12 MHz), and a largest
-step of 1.114%. The trim_spare bench, whose 0.45 us window holds five edges down to 11.1 MHz, read
-f(code 29) below 16 MHz in samples 2, 11 and 16 as well. The aim of a 1.3% sigma is missed at both
-corners, and the step row holds in every sample that was read.
+`make mismatch-corners` now runs twenty samples at each corner on the shortened dac bench, with
+the tail DAC unchanged (schematic tail DAC, extracted core, run in build/mismatch_corners on commit
+9cb95ff). Its first run stopped at three samples of ss, -40 C whose code 0 runs near 12.1 MHz,
+because the bench's 0.4 us window then held only four rising edges. Each code is now read from
+0.3 us after its change to the end of its slot, which holds five edges down to 10 MHz, and the
+table below comes from the same waveforms read again with that measurement. Samples 1 to 10 draw
+the device offsets of the ten-sample table in the note on the trim range over the corners, and
+agree with it within 0.01 MHz. Frequencies are in MHz.
+
+======  =======  =====  =====  =====  ======  =======  =====  =====  =====  ======
+Sample  ss f(0)  f(2)   f(29)  f(31)  step    ff f(0)  f(2)   f(29)  f(31)  step
+======  =======  =====  =====  =====  ======  =======  =====  =====  =====  ======
+1       12.91    13.18  16.73  16.98  1.051   15.89    16.21  20.28  20.58  1.055
+2       12.12    12.37  15.72  15.96  1.058   15.09    15.39  19.27  19.55  0.997
+3       12.68    12.95  16.46  16.71  1.107   15.68    16.00  20.05  20.33  1.006
+4       12.40    12.66  16.09  16.34  1.102   15.37    15.67  19.64  19.92  0.998
+5       12.75    13.02  16.54  16.79  1.056   15.69    16.00  20.05  20.34  0.997
+6       12.06    12.30  15.61  15.84  1.118   15.01    15.30  19.15  19.42  0.997
+7       12.48    12.75  16.22  16.46  1.108   15.42    15.72  19.72  20.00  1.015
+8       11.47    11.72  14.89  15.12  1.096   14.44    14.74  18.45  18.71  1.047
+9       12.61    12.87  16.33  16.58  1.090   15.53    15.83  19.82  20.10  0.978
+10      12.67    12.94  16.44  16.70  1.098   15.66    15.96  20.00  20.29  0.993
+11      12.11    12.36  15.67  15.91  1.088   15.08    15.38  19.23  19.50  0.987
+12      12.77    13.04  16.58  16.84  1.084   15.76    16.08  20.15  20.44  1.011
+13      12.41    12.68  16.11  16.36  1.078   15.39    15.69  19.67  19.96  1.013
+14      12.51    12.78  16.28  16.53  1.064   15.47    15.78  19.81  20.10  1.009
+15      12.35    12.61  16.02  16.27  1.071   15.32    15.63  19.57  19.85  1.005
+16      12.10    12.36  15.73  15.98  1.079   15.09    15.40  19.31  19.60  1.042
+17      12.54    12.80  16.25  16.49  1.107   15.54    15.84  19.82  20.10  1.005
+18      12.45    12.71  16.14  16.39  1.073   15.42    15.73  19.69  19.97  1.015
+19      12.68    12.95  16.47  16.72  1.068   15.68    15.99  20.05  20.34  0.988
+20      12.45    12.71  16.15  16.39  1.086   15.41    15.71  19.68  19.96  0.995
+======  =======  =====  =====  =====  ======  =======  =====  =====  =====  ======
+
+Over the twenty samples f(code 16) has a sigma of 2.66% at ss, -40 C and 2.16% at ff, 85 C,
+against the aim of 1.3%. At ss, -40 C f(code 29) and even f(code 31) stay below 16 MHz in samples
+2, 6, 8, 11 and 16, and at ff, 85 C f(code 2) lies above 16 MHz in samples 1, 5 and 12 (16.21,
+16.001 and 16.08 MHz). The largest step is 1.118%, within the 1.2% of the step row in every sample.
 
 Spare trim codes bench
 ----------------------
