@@ -21,10 +21,9 @@ module acquire (
     DONE
   } state_t;
 
-  typedef enum logic [1:0] {
+  typedef enum logic {
     SEARCH,
-    LOWER,
-    UPPER
+    NEIGHBOUR
   } phase_t;
 
   logic clocks_enabled;
@@ -39,7 +38,8 @@ module acquire (
   phase_t phase;
   logic [7:0] window_timer;
   logic [4:0] test_bit;
-  logic [8:0] lower_count;
+  logic [8:0] held_count;
+  logic held_is_upper;
   logic window_open;
   logic window_seen;
   logic settle_request;
@@ -61,8 +61,10 @@ module acquire (
   logic settled_meta;
   logic settled;
 
-  logic [8:0] count_distance;
+  logic [8:0] lower_count;
+  logic [8:0] upper_count;
   logic [8:0] lower_distance;
+  logic [8:0] upper_distance;
   logic upper_is_nearer;
   logic [4:0] kept_code;
 
@@ -165,10 +167,16 @@ module acquire (
   // search decisions
   assign kept_code = (count > TargetCount) ? trim & ~test_bit : trim;
 
-  assign count_distance = (count > TargetCount) ? count - TargetCount : TargetCount - count;
+  // neighbour comparison
+  // The last bit window ran either the final code or its upper neighbour, so its count is held and
+  // only the other code of the pair takes a window of its own.
+  assign lower_count = held_is_upper ? count : held_count;
+  assign upper_count = held_is_upper ? held_count : count;
   assign lower_distance = (lower_count > TargetCount) ? lower_count - TargetCount
                                                       : TargetCount - lower_count;
-  assign upper_is_nearer = count_distance < lower_distance;
+  assign upper_distance = (upper_count > TargetCount) ? upper_count - TargetCount
+                                                      : TargetCount - upper_count;
+  assign upper_is_nearer = upper_distance < lower_distance;
 
   // search controller
   always_ff @(posedge ref_clock or negedge ref_reset_n) begin
@@ -177,7 +185,8 @@ module acquire (
       phase            <= SEARCH;
       trim             <= 5'd16;
       test_bit         <= 5'b10000;
-      lower_count      <= '0;
+      held_count       <= '0;
+      held_is_upper    <= 1'b0;
       window_timer     <= '0;
       window_open      <= 1'b0;
       window_seen      <= 1'b0;
@@ -225,20 +234,18 @@ module acquire (
                 test_bit <= test_bit >> 1;
                 if (!test_bit[0]) trim <= kept_code | (test_bit >> 1);
                 else begin
-                  trim  <= kept_code;
-                  phase <= LOWER;
-                  if (kept_code == 5'd31) state <= DONE;
+                  held_count    <= count;
+                  held_is_upper <= count > TargetCount;
+                  phase         <= NEIGHBOUR;
+                  if (count > TargetCount) trim <= kept_code;
+                  else if (kept_code == 5'd31) state <= DONE;
+                  else trim <= kept_code + 5'd1;
                 end
               end
 
-              LOWER: begin
-                lower_count <= count;
-                trim        <= trim + 5'd1;
-                phase       <= UPPER;
-              end
-
-              UPPER: begin
-                if (!upper_is_nearer) trim <= trim - 5'd1;
+              NEIGHBOUR: begin
+                if (upper_is_nearer && held_is_upper) trim <= trim + 5'd1;
+                if (!upper_is_nearer && !held_is_upper) trim <= trim - 5'd1;
                 state <= DONE;
               end
 

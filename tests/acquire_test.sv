@@ -36,7 +36,9 @@ module acquire_test;
   int         edges_since_change;
   int         short_settles;
   realtime    ready_time;
+  int         last_bit_code;
   int         lower_code_seen;
+  int         upper_code_seen;
   int         lower_count_seen;
   int         upper_count_seen;
 
@@ -131,21 +133,24 @@ module acquire_test;
   endfunction
 
   // counts behind the neighbour comparison
-  // The controller decides on the rising reference edge that leaves CLOSE, so the counts are read
-  // there.
+  // The controller decides on the rising reference edge that leaves CLOSE, so the codes of the
+  // last bit window and the neighbour window are read there, and the two counts that it compares
+  // are read at the second.
   always @(posedge dut.ref_clock) begin
     if (dut.state == dut.CLOSE && dut.window_seen && !dut.window_ack && !dut.suspended) begin
-      if (dut.phase == dut.LOWER) begin
-        lower_code_seen = dut.trim;
-        lower_count_seen = dut.count;
+      if (dut.phase == dut.SEARCH && dut.test_bit[0]) last_bit_code = dut.trim;
+      if (dut.phase == dut.NEIGHBOUR) begin
+        lower_code_seen = (dut.trim < last_bit_code) ? dut.trim : last_bit_code;
+        upper_code_seen = (dut.trim < last_bit_code) ? last_bit_code : dut.trim;
+        lower_count_seen = dut.lower_count;
+        upper_count_seen = dut.upper_count;
       end
-      if (dut.phase == dut.UPPER) upper_count_seen = dut.count;
     end
   end
 
-  // A search that keeps code 31 ends after its five bits, and any other after seven windows.
+  // A search that keeps code 31 ends after its five bits, and any other after six windows.
   function automatic int search_windows(input corner_t at, input real target_mhz);
-    return (model_mhz(at, 31) < target_mhz) ? 5 : 7;
+    return (model_mhz(at, 31) < target_mhz) ? 5 : 6;
   endfunction
 
   task automatic check(input bit condition, input string message);
@@ -212,7 +217,9 @@ module acquire_test;
     window_count = 0;
     gated_clock_edges = 0;
     short_settles = 0;
+    last_bit_code = -1;
     lower_code_seen = -1;
+    upper_code_seen = -1;
     lower_count_seen = -1;
     upper_count_seen = -1;
   endtask
@@ -281,10 +288,13 @@ module acquire_test;
     // Each window counts the model's true count rounded either way, and the search keeps the code
     // whose count lies nearer 256, the lower on a tie.
     explained = 1'b0;
-    if (search_windows(at, ref_mhz) == 7)
+    if (search_windows(at, ref_mhz) == 6)
       check(lower_count_seen >= 0 && upper_count_seen >= 0,
             $sformatf("%s: no neighbour comparison was seen", name));
     if (upper_count_seen >= 0) begin
+      check(upper_code_seen == lower_code_seen + 1,
+            $sformatf("%s: codes %0d and %0d compared, not neighbours", name, lower_code_seen,
+                      upper_code_seen));
       kept = (distance(upper_count_seen) < distance(lower_count_seen)) ? lower_code_seen + 1
                                                                         : lower_code_seen;
       check(trim === 5'(kept),
