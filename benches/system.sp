@@ -3,8 +3,8 @@ ASSILO whole circuit with the acquisition logic
 .include ../spice/assilo.spice
 .include fixture.inc
 
-* The search starts when RST_N rises at 1 us and ends near 124 us. PD then powers the macro down
-* from 127 us to 129 us, and the lock is judged over the 150 reference cycles that follow.
+* The search starts when RST_N rises at 1 us and ends near 107 us. PD then powers the macro down
+* from 109.5 us to 111.5 us, and the lock is judged over the 150 reference cycles that follow.
 
 vsupply vdd 0 {vdd}
 vmacro vdd vdd_macro 0
@@ -17,7 +17,7 @@ vref refs 0 pulse(0 {vdd} 0 0.5n 0.5n 30.75n 62.5n)
 vrefb refbs 0 pulse({vdd} 0 0 0.5n 0.5n 30.75n 62.5n)
 rref refs ref 500
 rrefb refbs refb 500
-vpd pds 0 pwl(0 {vdd} 100n {vdd} 100.5n 0 127u 0 127.0005u {vdd} 129u {vdd} 129.0005u 0)
+vpd pds 0 pwl(0 {vdd} 100n {vdd} 100.5n 0 109.5u 0 109.5005u {vdd} 111.5u {vdd} 111.5005u 0)
 rpd pds pd 500
 vreset resets 0 pwl(0 0 1u 0 1.0005u {vdd})
 rreset resets rst_n 500
@@ -45,8 +45,12 @@ xbuffer_trim0 trim0_a 0 0 vddl vddl trim0 sky130_fd_sc_hd__buf_2
 
 .control
 set num_threads=1
+
+* ngspice lowers trtol to 1 for the whole run because of the XSPICE devices, so it is set back to 2
+* here with a 0.8 ns maximum step, which holds the period within 0.2% of a 0.1 ns run.
+set xtrtol=2
 save v(out) v(ref) v(pd) v(ready) v(inj_en) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
-tran 1n 139u
+tran 1n 121.5u 0 0.8n
 write system.raw v(out) v(ref) v(pd) v(ready) v(inj_en) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 .endc
 .end
