@@ -9,6 +9,7 @@ SETTLE_EDGES = 16
 MIN_SEARCH_EDGES = 64
 LOCK_CYCLES = 150
 JUDGED_CYCLES = 100
+LOCKED_BEFORE_SLEEP = 16
 
 
 class MeasureError(Exception):
@@ -208,6 +209,27 @@ def lock_phase(reference_edges, output_edges, start):
     return 360.0 * (max(phases) - min(phases)), slips
 
 
+def edges_across(edges, begin, end):
+    inside = [edge for edge in edges if begin <= edge <= end]
+    if len(inside) < 3:
+        raise MeasureError(f"{len(inside)} output edges between {begin:g} and {end:g} s, 3 needed")
+    period = mean_period(inside)
+    if inside[0] - begin > period or end - inside[-1] > period:
+        raise MeasureError(f"OUT does not run across {begin:g} to {end:g} s: its edges lie from {inside[0]:g} to {inside[-1]:g} s")
+    return inside
+
+
+# A slip is a cycle gained or lost against REF, or a phase excursion of half a cycle or more.
+def check_locked(reference_edges, output_edges, begin, end):
+    cycles = [edge for edge in reference_edges if begin <= edge <= end]
+    if len(cycles) < 2:
+        raise MeasureError(f"{len(cycles)} reference edges between {begin:g} and {end:g} s, 2 needed to judge lock")
+    phases, slips = phase_track(cycles, output_edges, cycles[0], 0, len(cycles) - 1)
+    slips = max(slips, math.floor(max(phases) - min(phases) + 0.5))
+    if slips:
+        raise MeasureError(f"OUT slipped against REF between {begin:g} and {end:g} s, slip count {slips}")
+
+
 # benches
 
 def run_file(folder, name):
@@ -289,24 +311,68 @@ def lock(folder, vdd):
     return figures
 
 
-def wake(folder, vdd, nominal=NOMINAL_HZ, pulses=16):
-    plot = run_file(folder, "wake.raw")
+def wake_run(plot, vdd, reference_hz, nominal=NOMINAL_HZ, pulses=16, settled_periods=4, tolerance=0.005):
     time = vector(plot, "time")
     release = first_after(crossings(time, vector(plot, "v(pd)"), vdd / 2, "fall"), 0.0)
     if release is None:
         raise MeasureError("PD never fell")
     output = vector(plot, "v(out)")
-    full = first_after(crossings(time, output, 0.9 * vdd, "rise"), release)
+
+    # first edge full swing
+    start = first_after(crossings(time, output, 0.1 * vdd, "rise"), release)
+    if start is None:
+        raise MeasureError("OUT never rose above 10% of the supply after wake")
+    full = first_after(crossings(time, output, 0.9 * vdd, "rise"), start)
     if full is None:
         raise MeasureError("OUT never reached 90% of the supply after wake")
+    drops = [first_after(crossings(time, output, level * vdd, "fall"), start) for level in (0.5, 0.1)]
+    drops = [moment for moment in drops if moment is not None and moment < full]
+    if drops:
+        raise MeasureError(f"the first rise of OUT after wake is a runt: it fell back at {min(drops):g} s before reaching 90% of the supply")
 
-    edges = sorted(edge for edge in crossings(time, output, vdd / 2, "rise") + crossings(time, output, vdd / 2, "fall") if edge > release)
+    # pulses until the pull-in has ended
+    # Every pulse of the run is judged, so the run must last until OUT runs at the reference's period.
+    rises = [edge for edge in crossings(time, output, vdd / 2, "rise") if edge > release]
+    edges = sorted(rises + [edge for edge in crossings(time, output, vdd / 2, "fall") if edge > release])
     if len(edges) < pulses + 1:
         raise MeasureError(f"{len(edges)} output edges after wake, {pulses + 1} needed")
+    last_periods = [(later - earlier) * reference_hz for earlier, later in zip(rises, rises[1:])][-settled_periods:]
+    if any(abs(period - 1.0) > tolerance for period in last_periods):
+        raise MeasureError(f"OUT has not settled to REF when the run ends: its last periods are {', '.join(f'{period:.4f}' for period in last_periods)} of the reference period")
     shortest = min(later - earlier for earlier, later in zip(edges, edges[1:]))
     return {
         "wake_ns": (full - release) * 1e9,
         "min_pulse_pct": 100.0 * shortest * nominal,
+    }
+
+
+WAKE_REFERENCES_MHZ = ("15.4", "16.0", "16.6")
+WAKE_PHASES = 8
+
+
+def wake_file(reference_mhz, eighth):
+    return f"wake_{reference_mhz}_{eighth}.raw"
+
+
+def wake(folder, vdd, nominal=NOMINAL_HZ):
+    runs = []
+    for reference_mhz in WAKE_REFERENCES_MHZ:
+        for eighth in range(WAKE_PHASES):
+            name = wake_file(reference_mhz, eighth)
+            try:
+                figures = wake_run(run_file(folder, name), vdd, float(reference_mhz) * 1e6, nominal)
+                runs.append((float(reference_mhz), eighth, figures))
+            except MeasureError as error:
+                raise MeasureError(f"{name}: {error}")
+    slowest = max(runs, key=lambda run: run[2]["wake_ns"])
+    shortest = min(runs, key=lambda run: run[2]["min_pulse_pct"])
+    return {
+        "wake_ns": slowest[2]["wake_ns"],
+        "min_pulse_pct": shortest[2]["min_pulse_pct"],
+        "slowest_wake_ref_mhz": slowest[0],
+        "slowest_wake_eighth": slowest[1],
+        "shortest_pulse_ref_mhz": shortest[0],
+        "shortest_pulse_eighth": shortest[1],
     }
 
 
@@ -339,16 +405,24 @@ def last_reference_cycles(time, plot, vdd, cycles):
     return edges[-cycles - 1], edges[-1]
 
 
-def powerdown(folder, vdd, cycles=10, settle=1e-6, drift=0.1, running_edges=16):
+def powerdown(folder, vdd, cycles=10, settle=1e-6, drift=0.1, running_edges=16, locked_cycles=LOCKED_BEFORE_SLEEP):
     plot = run_file(folder, "powerdown.raw")
     time = vector(plot, "time")
     rises = crossings(time, vector(plot, "v(pd)"), vdd / 2, "rise")
     if not rises:
         raise MeasureError("PD never rose")
     sleep = rises[-1]
-    before = [edge for edge in crossings(time, vector(plot, "v(out)"), vdd / 2, "rise") if edge < sleep]
+    output = crossings(time, vector(plot, "v(out)"), vdd / 2, "rise")
+    before = [edge for edge in output if edge < sleep]
     if len(before) < running_edges:
         raise MeasureError(f"{len(before)} output edges before power-down, {running_edges} needed")
+
+    # locked before power-down
+    reference = [edge for edge in crossings(time, vector(plot, "v(ref)"), vdd / 2, "rise") if edge < sleep]
+    if len(reference) < locked_cycles + 1:
+        raise MeasureError(f"{len(reference)} reference edges before power-down, {locked_cycles + 1} needed to judge lock")
+    edges_across(output, reference[-locked_cycles - 1], reference[-1])
+    check_locked(reference, output, reference[-locked_cycles - 1], reference[-1])
 
     begin, end = last_reference_cycles(time, plot, vdd, cycles)
     if begin < sleep + settle:
@@ -371,6 +445,9 @@ def power(folder, vdd, cycles=64):
     plot = run_file(folder, "power.raw")
     time = vector(plot, "time")
     begin, end = last_reference_cycles(time, plot, vdd, cycles)
+    output = crossings(time, vector(plot, "v(out)"), vdd / 2, "rise")
+    edges_across(output, begin, end)
+    check_locked(crossings(time, vector(plot, "v(ref)"), vdd / 2, "rise"), output, begin, end)
     current = window_average(time, vector(plot, "i(vmacro)"), begin, end)
     return {"supply_uw": abs(current) * vdd * 1e6}
 
@@ -388,7 +465,12 @@ def pushing(folder, vdd, settle=0.5e-6):
     for label, supply in (("1v62", 1.62), ("1v80", 1.80), ("1v98", 1.98)):
         plot = run_file(folder, f"pushing_{label}.raw")
         time = vector(plot, "time")
-        frequencies[label] = settled_frequency(time, vector(plot, "v(out)"), supply / 2, time[0], time[-1], settle)
+        output = vector(plot, "v(out)")
+        try:
+            edges_across(crossings(time, output, supply / 2, "rise"), time[0] + settle, time[-1])
+        except MeasureError as error:
+            raise MeasureError(f"pushing_{label}.raw: {error}")
+        frequencies[label] = settled_frequency(time, output, supply / 2, time[0], time[-1], settle)
     change = 100.0 * (max(frequencies.values()) - min(frequencies.values())) / frequencies["1v80"]
     figures = {f"f_{label}_mhz": value / 1e6 for label, value in frequencies.items()}
     figures["change_pct"] = change
@@ -398,9 +480,9 @@ def pushing(folder, vdd, settle=0.5e-6):
 def ripple(folder, vdd, begin, end, nominal=NOMINAL_HZ):
     plot = run_file(folder, "ripple.raw")
     time = vector(plot, "time")
-    edges = [edge for edge in crossings(time, vector(plot, "v(out)"), vdd / 2, "rise") if begin <= edge <= end]
-    if len(edges) < 3:
-        raise MeasureError(f"{len(edges)} output edges under ripple, 3 needed")
+    output = crossings(time, vector(plot, "v(out)"), vdd / 2, "rise")
+    edges = edges_across(output, begin, end)
+    check_locked(crossings(time, vector(plot, "v(ref)"), vdd / 2, "rise"), output, begin, end)
     periods = [later - earlier for earlier, later in zip(edges, edges[1:])]
     return {"period_dev_pct": 100.0 * (max(periods) - min(periods)) * nominal}
 

@@ -39,6 +39,6 @@ save v(out) v(ref) i(vmacro)
 alterparam injection=1
 reset
 tran 1n 6u
-write power.raw v(ref) i(vmacro)
+write power.raw v(out) v(ref) i(vmacro)
 .endc
 .end

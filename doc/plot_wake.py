@@ -16,8 +16,8 @@ def plot(out, png):
     for corner in runs.CORNERS:
         folder = runs.corner_folder(out, "wake", corner)
         vdd = runs.supply(folder)
-        figures = measure.wake(folder, vdd)
-        trace = measure.run_file(folder, "wake.raw")
+        trace = measure.run_file(folder, measure.wake_file("16.0", 0))
+        figures = measure.wake_run(trace, vdd, runs.NOMINAL_MHZ * 1e6)
         time = measure.vector(trace, "time")
         release = measure.first_after(measure.crossings(time, measure.vector(trace, "v(pd)"), vdd / 2, "fall"), 0.0)
 

@@ -143,7 +143,7 @@ class RawReader(Folder):
     def test_missing_vector_fails(self):
         self.write("wake.raw", {"v(pd)": step(10e-9, VDD, 0.0)}, 100e-9)
         with self.assertRaises(measure.MeasureError):
-            measure.wake(self.folder, VDD)
+            measure.wake_run(measure.run_file(self.folder, "wake.raw"), VDD, 16e6)
 
 
 # edges
@@ -263,7 +263,7 @@ class Wake(Folder):
     def run_wake(self, edges):
         signals = {"v(pd)": step(100e-9, VDD, 0.0), "v(out)": square_points(edges)}
         self.write("wake.raw", signals, edges[-1] + 100e-9, 0.05e-9)
-        return measure.wake(self.folder, VDD)
+        return measure.wake_run(measure.run_file(self.folder, "wake.raw"), VDD, 16e6)
 
     def test_known_wake_and_pulse(self):
         edges = periodic_edges(16e6, 400e-9, 1.8e-6)
@@ -286,8 +286,9 @@ class Wake(Folder):
 # power-down and power
 
 class Currents(Folder):
-    def powerdown_signals(self, sleep, current, first=0.03, second=0.01, edges_before=20):
-        output = periodic_edges(16.6e6, 0.2e-6, sleep)[:2 * edges_before]
+    def powerdown_signals(self, sleep, current, first=0.03, second=0.01, edges_before=None):
+        output = periodic_edges(16.6e6, 0.2e-6, sleep - 20e-9)
+        output = output[:2 * (len(output) // 2 if edges_before is None else edges_before)]
         return {
             "v(ref)": square_points(periodic_edges(16.6e6, 0.0, 3.2e-6)),
             "v(pd)": step(sleep, 0.0, VDD),
@@ -334,7 +335,11 @@ class Currents(Folder):
         pulse = []
         for moment in edges[::2]:
             pulse += [(moment, -40e-6), (moment + 1e-9, -240e-6), (moment + 2e-9, -240e-6), (moment + 3e-9, -40e-6)]
-        signals = {"v(ref)": square_points(edges), "i(vmacro)": [(0.0, -40e-6)] + pulse}
+        signals = {
+            "v(ref)": square_points(edges),
+            "v(out)": square_points(periodic_edges(16e6, 0.1e-6, 5e-6, phase=12e-9)),
+            "i(vmacro)": [(0.0, -40e-6)] + pulse,
+        }
         self.write("power.raw", signals, 5e-6, 0.25e-9)
         figures = measure.power(self.folder, VDD)
         expected = (40e-6 + 200e-6 * 2e-9 * 16e6) * VDD * 1e6
@@ -359,7 +364,8 @@ class Frequencies(Folder):
             period = 62.5e-9 + (0.9e-9 if cycle == 40 else 0.0) - (0.6e-9 if cycle == 75 else 0.0)
             edges += [moment, moment + period / 2]
             moment += period
-        self.write("ripple.raw", {"v(out)": square_points(edges)}, moment)
+        reference = square_points(periodic_edges(16e6, 0.9e-6, moment + 0.1e-6))
+        self.write("ripple.raw", {"v(out)": square_points(edges), "v(ref)": reference}, moment + 0.1e-6)
         figures = measure.ripple(self.folder, VDD, 1e-6, moment)
         self.assertAlmostEqual(figures["period_dev_pct"], 100.0 * 1.5e-9 / 62.5e-9, delta=0.01)
 
@@ -521,11 +527,189 @@ class LockRange(Folder):
                 measure.lock_edge(16e6, [(16e6 + side * 1e6, False), (16e6 + side * 2e6, False)], side)
 
 
+# OUT that stops or slips in a locked window
+
+class StoppedOutput(Folder):
+    def test_ripple_output_stopping_mid_window_fails(self):
+        reference = periodic_edges(16e6, 0.0, 10.2e-6)
+        output = [edge + 9e-9 for edge in reference if edge < 6e-6]
+        self.write("ripple.raw", {"v(out)": square_points(output), "v(ref)": square_points(reference)}, 10.2e-6, 2e-9)
+        with self.assertRaisesRegex(measure.MeasureError, "does not run across"):
+            measure.ripple(self.folder, VDD, 5e-6, 10e-6)
+
+    def test_ripple_output_starting_late_fails(self):
+        reference = periodic_edges(16e6, 0.0, 10.2e-6)
+        output = [edge + 9e-9 for edge in reference if edge > 5.2e-6]
+        self.write("ripple.raw", {"v(out)": square_points(output), "v(ref)": square_points(reference)}, 10.2e-6, 2e-9)
+        with self.assertRaisesRegex(measure.MeasureError, "does not run across"):
+            measure.ripple(self.folder, VDD, 5e-6, 10e-6)
+
+    def test_pushing_output_stopping_fails(self):
+        for label, supply in (("1v62", 1.62), ("1v80", 1.80), ("1v98", 1.98)):
+            end = 1.2e-6 if label == "1v80" else 2e-6
+            signals = {"v(out)": square_points(periodic_edges(16e6, 10e-9, end), high=supply)}
+            self.write(f"pushing_{label}.raw", signals, 2e-6)
+        with self.assertRaisesRegex(measure.MeasureError, "pushing_1v80.raw: OUT does not run across"):
+            measure.pushing(self.folder, VDD)
+
+    def test_power_output_stopping_fails(self):
+        reference = periodic_edges(16e6, 0.0, 6e-6)
+        output = periodic_edges(16e6, 0.1e-6, 4e-6, phase=12e-9)
+        signals = {"v(ref)": square_points(reference), "v(out)": square_points(output), "i(vmacro)": constant(-100e-6)}
+        self.write("power.raw", signals, 6e-6, 1e-9)
+        with self.assertRaisesRegex(measure.MeasureError, "does not run across"):
+            measure.power(self.folder, VDD)
+
+    def test_powerdown_output_stopping_before_sleep_fails(self):
+        signals = Currents.powerdown_signals(self, 1.5e-6, -220e-9)
+        signals["v(out)"] = square_points(periodic_edges(16.6e6, 0.2e-6, 1.3e-6))
+        self.write("powerdown.raw", signals, 3.2e-6, 0.5e-9)
+        with self.assertRaisesRegex(measure.MeasureError, "does not run across"):
+            measure.powerdown(self.folder, VDD)
+
+
+class SlippingOutput(Folder):
+    def test_locked_output_with_wobble_passes(self):
+        reference = [cycle / 16e6 for cycle in range(100)]
+        output = wobbling_edges(16e6, 0.0, 100, 150.0, 50)
+        measure.check_locked(reference, output, 0.0, 99 / 16e6)
+
+    def test_half_cycle_excursion_slips(self):
+        reference = [cycle / 16e6 for cycle in range(100)]
+        for amplitude in (190.0, -190.0):
+            output = wobbling_edges(16e6, 0.0, 100, amplitude, 50)
+            with self.assertRaisesRegex(measure.MeasureError, "slip count 1$"):
+                measure.check_locked(reference, output, 0.0, 99 / 16e6)
+
+    def test_lost_edge_slips(self):
+        reference = [cycle / 16e6 for cycle in range(100)]
+        output = wobbling_edges(16e6, 0.0, 100, 0.0, 50)
+        del output[40]
+        with self.assertRaisesRegex(measure.MeasureError, "slipped"):
+            measure.check_locked(reference, output, 0.0, 99 / 16e6)
+
+    def test_ripple_free_running_output_fails(self):
+        reference = periodic_edges(16e6, 0.0, 10.2e-6)
+        output = periodic_edges(16.2e6, 5e-9, 10.2e-6)
+        self.write("ripple.raw", {"v(out)": square_points(output), "v(ref)": square_points(reference)}, 10.2e-6, 2e-9)
+        with self.assertRaisesRegex(measure.MeasureError, "slipped"):
+            measure.ripple(self.folder, VDD, 5e-6, 10e-6)
+
+    def test_power_free_running_output_fails(self):
+        reference = periodic_edges(16e6, 0.0, 6e-6)
+        output = periodic_edges(15.7e6, 0.1e-6, 6e-6)
+        signals = {"v(ref)": square_points(reference), "v(out)": square_points(output), "i(vmacro)": constant(-100e-6)}
+        self.write("power.raw", signals, 6e-6, 1e-9)
+        with self.assertRaisesRegex(measure.MeasureError, "slipped"):
+            measure.power(self.folder, VDD)
+
+    def test_powerdown_free_running_output_fails(self):
+        signals = Currents.powerdown_signals(self, 2.2e-6, -220e-9)
+        signals["v(out)"] = square_points(periodic_edges(17.8e6, 0.2e-6, 2.2e-6))
+        self.write("powerdown.raw", signals, 8.6e-6, 1e-9)
+        with self.assertRaisesRegex(measure.MeasureError, "slipped"):
+            measure.powerdown(self.folder, VDD)
+
+
+# first edge after wake and the release sweep
+
+def wake_points(wake_at, frequency=16e6, end=1.2e-6, shorten=None, runt=None):
+    edges = periodic_edges(frequency, wake_at, end)
+    if shorten is not None:
+        index, amount = shorten
+        edges[index] -= amount
+    points = square_points(edges)
+    if runt is not None:
+        moment, level = runt
+        points = [(0.0, 0.0), (moment, 0.0), (moment + 2e-9, level), (moment + 28e-9, level),
+                  (moment + 30e-9, 0.0)] + [point for point in points if point[0] > moment + 60e-9]
+    return points
+
+
+class Runt(Folder):
+    def run_wake(self, points, end=1.2e-6):
+        self.write("wake.raw", {"v(pd)": step(100e-9, VDD, 0.0), "v(out)": points}, end, 0.1e-9)
+        return measure.wake_run(measure.run_file(self.folder, "wake.raw"), VDD, 16e6)
+
+    def test_runt_to_two_thirds_fails(self):
+        with self.assertRaisesRegex(measure.MeasureError, "runt"):
+            self.run_wake(wake_points(400e-9, runt=(260e-9, 0.67 * VDD)))
+
+    def test_glitch_below_half_fails(self):
+        with self.assertRaisesRegex(measure.MeasureError, "runt"):
+            self.run_wake(wake_points(400e-9, runt=(260e-9, 0.3 * VDD)))
+
+    def test_full_swing_first_edge_passes(self):
+        figures = self.run_wake(wake_points(260e-9))
+        self.assertAlmostEqual(figures["wake_ns"], 160.04, delta=0.01)
+
+    def test_late_short_pulse_is_judged(self):
+        figures = self.run_wake(wake_points(260e-9, shorten=(27, 6e-9)))
+        self.assertAlmostEqual(figures["min_pulse_pct"], 100.0 * 25.25e-9 * 16e6, delta=0.01)
+
+    def test_run_ending_during_pull_in_fails(self):
+        edges = periodic_edges(16e6, 260e-9, 1.2e-6)
+        edges = edges[:24] + [edge - 0.6e-9 * (index + 1) for index, edge in enumerate(edges[24:])]
+        with self.assertRaisesRegex(measure.MeasureError, "not settled"):
+            self.run_wake(square_points(edges))
+
+    def test_no_edge_after_wake_fails(self):
+        with self.assertRaisesRegex(measure.MeasureError, "never rose"):
+            self.run_wake([(0.0, 0.0)])
+
+
+class WakeSweep(Folder):
+    def write_sweep(self, special=None):
+        special = special or {}
+        for reference_mhz in measure.WAKE_REFERENCES_MHZ:
+            for eighth in range(measure.WAKE_PHASES):
+                name = measure.wake_file(reference_mhz, eighth)
+                settings = {"wake_at": 350e-9, "frequency": float(reference_mhz) * 1e6}
+                settings.update(special.get(name, {}))
+                points = wake_points(**settings)
+                self.write(name, {"v(pd)": step(100e-9, VDD, 0.0), "v(out)": points}, 1.2e-6, 0.25e-9)
+
+    def test_worst_pulse_both_orders(self):
+        for first, second in (("wake_15.4_2.raw", "wake_16.6_7.raw"), ("wake_16.6_7.raw", "wake_15.4_2.raw")):
+            self.write_sweep({first: {"shorten": (3, 8e-9)}, second: {"shorten": (9, 4e-9)}})
+            figures = measure.wake(self.folder, VDD)
+            frequency = 15.4e6 if first == "wake_15.4_2.raw" else 16.6e6
+            self.assertAlmostEqual(figures["min_pulse_pct"], 100.0 * (0.5 / frequency - 8e-9) * 16e6, delta=0.01)
+            self.assertEqual((figures["shortest_pulse_ref_mhz"], figures["shortest_pulse_eighth"]),
+                             (15.4, 2) if first == "wake_15.4_2.raw" else (16.6, 7))
+            self.assertAlmostEqual(figures["wake_ns"], 250.04, delta=0.01)
+
+    def test_slowest_wake_both_orders(self):
+        for first, second in (("wake_16.0_0.raw", "wake_16.6_5.raw"), ("wake_16.6_5.raw", "wake_16.0_0.raw")):
+            self.write_sweep({first: {"wake_at": 420e-9}, second: {"wake_at": 390e-9}})
+            figures = measure.wake(self.folder, VDD)
+            self.assertAlmostEqual(figures["wake_ns"], 320.04, delta=0.01)
+            self.assertEqual((figures["slowest_wake_ref_mhz"], figures["slowest_wake_eighth"]),
+                             (16.0, 0) if first == "wake_16.0_0.raw" else (16.6, 5))
+            self.assertAlmostEqual(figures["min_pulse_pct"], 100.0 * 0.5 / 16.6e6 * 16e6, delta=0.01)
+
+    def test_missing_run_fails(self):
+        self.write_sweep()
+        os.remove(os.path.join(self.folder, "wake_16.6_3.raw"))
+        with self.assertRaisesRegex(measure.MeasureError, "wake_16.6_3.raw"):
+            measure.wake(self.folder, VDD)
+
+    def test_runt_in_one_run_fails(self):
+        self.write_sweep({"wake_15.4_6.raw": {"wake_at": 400e-9, "runt": (260e-9, 0.67 * VDD)}})
+        with self.assertRaisesRegex(measure.MeasureError, "wake_15.4_6.raw: .*runt"):
+            measure.wake(self.folder, VDD)
+
+    def test_short_run_fails(self):
+        self.write_sweep({"wake_16.0_4.raw": {"end": 0.6e-6}})
+        with self.assertRaisesRegex(measure.MeasureError, "wake_16.0_4.raw: .*edges after wake"):
+            measure.wake(self.folder, VDD)
+
+
 # command line
 
 class CommandLine(Folder):
     def test_garbled_input_exits_nonzero(self):
-        shutil.copy(os.path.join(CASES, "garbled_waveform.dat"), os.path.join(self.folder, "wake.raw"))
+        shutil.copy(os.path.join(CASES, "garbled_waveform.dat"), os.path.join(self.folder, "wake_15.4_0.raw"))
         error = io.StringIO()
         with redirect_stderr(error), redirect_stdout(io.StringIO()):
             status = measure.main(["wake", "--dir", self.folder, "--vdd", "1.8"])
@@ -538,15 +722,20 @@ class CommandLine(Folder):
         self.assertEqual(status, 1)
 
     def test_prints_name_equals_number(self):
-        edges = periodic_edges(16e6, 400e-9, 1.8e-6)
-        signals = {"v(pd)": step(100e-9, VDD, 0.0), "v(out)": square_points(edges)}
-        self.write("wake.raw", signals, 1.9e-6, 0.05e-9)
+        for reference_mhz in measure.WAKE_REFERENCES_MHZ:
+            edges = periodic_edges(float(reference_mhz) * 1e6, 400e-9, 1.5e-6)
+            signals = {"v(pd)": step(100e-9, VDD, 0.0), "v(out)": square_points(edges)}
+            grid, columns = build_plot(signals, 1.5e-6, 0.5e-9)
+            for eighth in range(measure.WAKE_PHASES):
+                write_raw(os.path.join(self.folder, measure.wake_file(reference_mhz, eighth)), grid, columns)
         output = io.StringIO()
         with redirect_stdout(output):
             status = measure.main(["wake", "--dir", self.folder, "--vdd", "1.8"])
         self.assertEqual(status, 0)
         lines = output.getvalue().splitlines()
-        self.assertEqual([line.split(" = ")[0] for line in lines], ["wake_ns", "min_pulse_pct"])
+        self.assertEqual([line.split(" = ")[0] for line in lines],
+                         ["wake_ns", "min_pulse_pct", "slowest_wake_ref_mhz", "slowest_wake_eighth",
+                          "shortest_pulse_ref_mhz", "shortest_pulse_eighth"])
 
 
 if __name__ == "__main__":

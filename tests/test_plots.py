@@ -211,7 +211,7 @@ class Plots(Folder):
             edges = periodic_edges(16e6, 400e-9, 1.4e-6)
             signals = {"v(pd)": step(100e-9, supply, 0.0), "v(out)": square_points(edges, high=supply)}
             grid, columns = build_plot(signals, 1.4e-6)
-            write_raw(os.path.join(folder, "wake.raw"), grid, columns)
+            write_raw(os.path.join(folder, "wake_16.0_0.raw"), grid, columns)
         png = os.path.join(self.folder, "wake.png")
         plot_wake.plot(self.folder, png)
         self.assertEqual(png_size(png)[0], 720)
@@ -222,7 +222,7 @@ class Plots(Folder):
             edges = periodic_edges(16e6, 130e-9, 0.68e-6)
             signals = {"v(pd)": step(100e-9, supply, 0.0), "v(out)": square_points(edges, high=supply)}
             grid, columns = build_plot(signals, 0.69e-6)
-            write_raw(os.path.join(folder, "wake.raw"), grid, columns)
+            write_raw(os.path.join(folder, "wake_16.0_0.raw"), grid, columns)
         with self.assertRaises(runs.RunError):
             plot_wake.plot(self.folder, os.path.join(self.folder, "wake.png"))
 
