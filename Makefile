@@ -52,7 +52,7 @@ unit:
 DEMO_DIR := $(BUILD)/demo
 DEMO_UPDATES := 480
 DEMO_STOP := $(shell awk '$$1 == "tran" {print $$3}' benches/system.sp)
-DEMO_MINUTES := 30
+DEMO_MINUTES := 23
 
 demo: cosim
 	@echo "system bench at tt: $(DEMO_STOP)s of the whole circuit, about $(DEMO_MINUTES) minutes on one core"
@@ -130,7 +130,7 @@ model-records: model/corners.svh model/records_bench.sv model/assilo_model.sv
 	done
 
 # The datasheet's curves, outside CI: the dac, wake and pushing benches at the three corners (about
-# 35 CPU minutes), then one plot from each bench's run folder and one from the model's lock-range
+# 55 CPU minutes), then one plot from each bench's run folder and one from the model's lock-range
 # records, which `make model-records` writes into $(MODEL_RECORDS). A missing run or record fails.
 DATASHEET_DIR := $(BUILD)/datasheet
 DATASHEET_JOBS ?= 3

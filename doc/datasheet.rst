@@ -99,10 +99,11 @@ Acquisition search
 
 When RST_N rises the logic holds injection off and measures the free-running frequency. It counts
 OUT cycles in windows of 256 reference cycles and decides the five trim bits from the MSB down,
-keeping a bit while the count stays at or below 256. It then measures the final code and its upper
-neighbour and keeps whichever counts nearer 256. Each window opens only after 16 OUT edges since
+keeping a bit while the count stays at or below 256. It then keeps whichever of the final code
+and its upper neighbour counts nearer 256. The window of the last bit has already counted one of
+the two, so only the other one is measured again. Each window opens only after 16 OUT edges since
 the reset, the last power-down or the last code change, so that the tail current has settled.
-At most seven windows are needed. The logic then raises READY and INJ_EN and holds the code until
+At most six windows are needed. The logic then raises READY and INJ_EN and holds the code until
 RST_N falls.
 
 From RST_N rising until READY the reference must be 16 MHz within 0.5%. The search trims the

@@ -607,6 +607,67 @@ the small internal charges along the loop set the period's accuracy. Trapezoidal
 0.2% costs less than the setting it replaced, so the cost per simulated microsecond cannot fall
 2.5 times through the simulator's options.
 
+The control variable xtrtol sets trtol for a run that holds XSPICE devices, in place of the 1 that
+ngspice otherwise forces, and takes integers only. The settings below were run on the same deck
+with the extracted core, with an adc_bridge on the buffered OUT so that the override is what is
+tested, at up to three processes at once beside other simulations on the 8-core machine. Their
+reference is the same deck at a 0.1 ns maximum step, where the bridge holds trtol at 1, and reads
+62.700 ns. The study deck itself is not kept in the project.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting, extracted core with a bridge
+     - Period error
+     - Time points
+     - Newton iterations
+     - CPU s per us
+   * - trtol=1, 0.1 ns step (reference)
+     - 0
+     - 34,401
+     - 105,196
+     - 30.1
+   * - trtol=1, 1 ns step (forced by the bridge)
+     - -0.05%
+     - 8,249
+     - 40,245
+     - 10.3
+   * - xtrtol=2, 1 ns step
+     - -0.22%
+     - 6,545
+     - 33,329
+     - 9.4
+   * - xtrtol=2, 0.8 ns step (system bench)
+     - -0.11%
+     - 7,253
+     - 34,544
+     - 10.5
+   * - xtrtol=2, 0.7 ns step
+     - -0.12%
+     - 7,635
+     - 35,397
+     - 9.0
+   * - xtrtol=2, 0.5 ns step
+     - -0.12%
+     - 9,163
+     - 38,194
+     - 9.6
+   * - xtrtol=3, 0.7 ns step
+     - -0.32%
+     - 6,687
+     - 31,255
+     - 9.4
+   * - xtrtol=3, 0.5 ns step
+     - -0.12%
+     - 8,454
+     - 34,950
+     - 10.2
+
+At a 1 ns step xtrtol=2 runs the period 0.22% short, outside the 0.2%, and xtrtol=3 does so at
+0.7 ns. xtrtol=2 at a 0.8 ns step holds the period within 0.11% with 14% fewer Newton iterations
+than the forced trtol=1, and the system bench uses it. The CPU seconds of these short runs scatter
+by more than their differences, so the iterations are the better guide.
+
 Device bypass and the wake restart
 ----------------------------------
 
@@ -628,9 +689,10 @@ on REF, or the bridges out of the logic, each left the count within 1%, and a de
 and a single adc_bridge on a node held at 0 V took 14,919. The cause is in ngspice, which reduces
 trtol to 1 whenever the circuit holds an XSPICE device and says so in the run's log ("Reducing
 trtol to 1 for xspice 'A' devices"). An option command in the deck's control block does not undo
-it. The system bench therefore runs at trtol=1 whatever the configuration sets, which holds the
+it. The system bench therefore ran at trtol=1 whatever the configuration set, which held the
 period within 0.04% of the fine reference, and its figures and cost did not change with the move to
-trtol=1.5.
+trtol=1.5. The control variable xtrtol does override it ("Override trtol to 2 for xspice 'A'
+devices"), and the system bench now sets it (see the note on the system bench's cost).
 
 Power-down current read from an operating point
 -----------------------------------------------
@@ -880,6 +942,8 @@ The logic bench expected six windows when the search keeps code 31. The logic en
 after its five bit windows, because code 31 has no upper neighbour to compare, so a search that
 keeps code 31 takes five windows and any other seven. The bench now expects five, and the first
 bench run with the model of the slow corner showed five.
+A search that keeps any other code now takes six windows (see the note on the system bench's
+cost).
 
 Nearest code against the count's resolution
 -------------------------------------------
@@ -961,3 +1025,152 @@ last one. With a bracket of 0.8 to 1.3 times the model's offset a bin straddled 
 the model_lock_edges row, so an edge with a 16% error could have been read as 20.3%. The bracket
 now puts 1/1.2 and 1/0.8 of the model's offset on trial points, so the bin alone decides whether
 the row is met, and the figure carries the bin's resolution of about 7% of the offset.
+
+System bench cost on a loaded machine
+-------------------------------------
+
+In a clean-clone CI run on an 8-core machine that other simulations shared for its first half
+hour, all six system runs reached their 60-minute limit with 46 or more CPU minutes done and
+printed nothing, against 34 to 36 minutes each on an idle machine. Two causes were found. The
+deck's XSPICE devices make ngspice run it at trtol=1, and the search's seventh window counted a
+code that the fifth had already counted, because the last bit window runs either the final code
+or its upper neighbour.
+
+The logic now holds the count of the last bit window and gives only the other code of the pair a
+window of its own, so a search takes six windows, five when it keeps code 31. On the model the
+search ends 105.5 to 106.0 us after RST_N rises at the three corners, against 123.1 to 123.6 us
+with seven windows (logic bench). The logic bench reads no failure and the same listed miss as
+before (tt, 16.6 MHz, OUT 400 ns late), the planted fault that reverses the comparison gives 34
+failures, and the routed logic keeps a setup slack of 38.64 ns, a hold slack of 0.134 ns and no
+routing violation (flow bench). On the model the search at tt lands on code 16 with an error of
+0.13% (model bench). The system deck sets xtrtol=2 with a 0.8 ns maximum step (see the
+note on integration settings), and its power-down, judged lock window and end move 17.5 us
+earlier, which keeps the 3 us between READY and PD and the 0.6 us after the judged window.
+
+The old and the new deck ran side by side at tt, with no mismatch and the extracted core, on the
+8-core machine while other simulations ran beside them (`signoff sim` of the system bench, the old
+deck from a checkout of commit c3c8bc3 and the new one as committed in 82f6974). CPU seconds are
+those of the ngspice process.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Simulated time
+     - CPU s
+     - Wall s
+     - CPU s per us
+     - Searched code
+     - Search error
+     - READY
+     - Lock span
+     - Slips
+   * - seven windows, trtol=1
+     - 139 us
+     - 1,993
+     - 2,224
+     - 14.3
+     - 16
+     - 0.254%
+     - 123.94 us
+     - 0.139 deg
+     - 0
+   * - six windows, xtrtol=2, 0.8 ns
+     - 121.5 us
+     - 1,359
+     - 1,584
+     - 11.2
+     - 16
+     - 0.159%
+     - 106.44 us
+     - 0.917 deg
+     - 0
+
+The new deck takes 0.68 of the old one's CPU time. The free-running frequency at the searched code
+reads 0.10% higher, as the period study leads one to expect, and the locked phase span rises from
+0.14 to 0.92 deg against the 20 deg row. The looser time-step control is the likely cause of the
+wider span, but it was not separated.
+
+Locked rows read from a stopped OUT
+-----------------------------------
+
+The ripple, pushing and power figures were read from whatever OUT edges a run held. A raw file
+whose OUT stopped at 6 us read a ripple deviation of 0.0%, one that stopped at 1.2 us read a
+pushing change near 0, the power bench did not write OUT, and nothing checked lock where a row
+holds the macro locked. The measurement now requires OUT edges across each judged window, the
+first and the last within one mean period of its ends: ripple from 5 to 10 us, each pushing run
+after its 0.5 us of settling, the last 64 reference cycles of the power bench and the last 16
+reference cycles before PD rises in the powerdown bench. In the windows that a row holds locked
+(ripple, power and the powerdown bench before PD rises) it also fails a run in which OUT slips
+against REF, that is gains or loses a cycle or moves by half a cycle or more in phase. The power
+bench now writes OUT. The measurement's tests cover a stopped, a late and a slipping OUT for each
+of these benches.
+
+The benches pass the new checks with the figures of the CI run on commit 51c67ba (`signoff sim` at
+the corners named, no mismatch, extracted core). The ripple bench at tt reads 2.41% with OUT's
+phase against REF spanning 10.3 deg over the 79 judged reference cycles, and the power bench at tt
+reads 199.0 uW with 0.2 deg over its 64 cycles. Before PD rises the powerdown bench's OUT spans
+0.17, 0.36 and 0.28 deg over the 16 judged cycles at tt, ss_cold and ff_hot, and the power-down
+current reads 11.4 nA at ff_hot. The pushing bench reads 1.31% at ss_cold.
+
+Runt first edge after wake
+--------------------------
+
+The wake figure was the first crossing of 90% of the supply after PD fell, so a 30 ns runt to 67%
+of the supply before it passed as a valid wake of 260 ns with a 47.9% pulse. The first rise of OUT
+above 10% of the supply after PD falls must now reach 90% before it falls back below half the
+supply or below 10%, or the run fails.
+
+Shortest pulse over the release phase
+-------------------------------------
+
+The wake_pulse row was read from one release of PD, at one phase of REF and at 16 MHz, and held by
+5.7% at ff_hot (42.3%). The pull-in from whatever phase the oscillator wakes at sets the shortest
+pulse, so one phase proves little. The wake bench now searches its trim code once at 16 MHz and
+then releases PD in 24 runs, at eight phases of REF an eighth of a period apart and at 15.4, 16
+and 16.6 MHz, and the row takes the shortest pulse and the wake row the slowest wake of the 24.
+
+A first sweep judged the first 16 pulses after wake, as the bench did before. A study run of 2.6 us
+per release at ss_cold showed that this is too few. Released near the unstable phase (15.4 MHz,
+sixth eighth) the oscillator lingers for about ten pulses and then pulls in, and its shortest
+pulse, 45.8%, comes 19 pulses after wake. Pull-in took up to 1.5 us after the release at ss_cold,
+1.3 us at tt and 1.1 us at ff_hot. The measurement now judges every pulse
+of a run and fails a run whose last four OUT periods are not within 0.5% of the reference period,
+and each run lasts 2 us after the release.
+
+The table gives the wake bench's figures from one run at each corner with the sweep as committed
+(`signoff sim` of the wake bench, no mismatch, extracted core). The eighth counts the phase of REF
+at the release from the first run of a frequency. The simulated time is the trim search's 9.6 us
+and 24 runs of 2.1 us, 60 us in all against 11 us before.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Slowest wake
+     - Shortest pulse
+     - CPU s
+     - CPU s per us
+   * - tt
+     - 16
+     - 246.4 ns, 16 MHz, eighth 4
+     - 44.2%, 15.4 MHz, eighth 5
+     - 639
+     - 10.7
+   * - ss_cold
+     - 27
+     - 335.3 ns, 15.4 MHz, eighth 5
+     - 45.1%, 15.4 MHz, eighth 0
+     - 701
+     - 11.7
+   * - ff_hot
+     - 3
+     - 194.4 ns, 15.4 MHz, eighth 4
+     - 42.3%, 16 MHz, eighth 0
+     - 380
+     - 6.3
+
+The worst pulse over the sweep is the one that the single release at 16 MHz already gave at
+ff_hot, so the wake_pulse row keeps its 5.7% margin. The slowest wake moves by less than 5 ns over
+the 24 releases at every corner, since the bias restart and not REF sets it.

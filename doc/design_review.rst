@@ -71,7 +71,7 @@ cut's netlists, benches and waveforms and from one clean-clone CI run, all on th
      - medium
      - A window opens only after 16 OUT edges since RST_N rose, PD fell or TRIM changed, and the
        first counted edge of a window loads the counter, so no earlier count survives.
-     - logic testbench (OUT starting 400 ns late, PD in each of the seven windows)
+     - logic testbench (OUT starting 400 ns late, PD in each window)
    * - R8
      - Powered down while locked at ff, 85 C, with INJ_EN high and REF running at 16.6 MHz, the
        injection pair's gates toggle about 26 fF and draw 0.85 uA against the 500 nA limit.

@@ -100,7 +100,7 @@ simulation cost.
 
 | Command | What it does |
 |---|---|
-| `make demo` | Builds the acquisition logic for ngspice and runs the whole circuit at the typical corner: the search against a 16 MHz reference, power-down, wake with the stored code and lock. It prints its progress every 30 seconds and, when the run ends after about 30 minutes of one core, the searched code, the search error and the lock's phase span. |
+| `make demo` | Builds the acquisition logic for ngspice and runs the whole circuit at the typical corner: the search against a 16 MHz reference, power-down, wake with the stored code and lock. It prints its progress every 30 seconds and, when the run ends after about 23 minutes of one core, the searched code, the search error and the lock's phase span. |
 | `make test` | Builds everything from source (the logic for ngspice and the core's GDS), lints the logic, runs the measurement code's own tests, then runs `signoff run` on every configuration in signoff/ and prints the open items. `.ci/run` calls it. |
 
 Six longer runs are make targets outside CI. The results of the model runs are given under
@@ -157,8 +157,10 @@ until the tail current has settled. C2 then charges first, so the first OUT edge
 The acquisition logic runs on REF. It counts OUT cycles in windows of 256 reference cycles, each
 opened only after 16 OUT edges since the reset, the last power-down or the last code change,
 searches the five bits from the MSB, and then keeps whichever of the final code and its upper
-neighbour counts nearer 256. It then raises READY and INJ_EN and holds the code until RST_N falls.
-Its clocks are gated off while READY or PD is high.
+neighbour counts nearer 256. The window of the last bit has already counted one code of that pair,
+so only the other one gets a window of its own, and a search takes six windows, five when it keeps
+code 31. It then raises READY and INJ_EN and holds the code until RST_N falls. Its clocks are gated
+off while READY or PD is high.
 
 ## Layout
 
@@ -226,26 +228,37 @@ reads a search error of 2.78% at ss_cold, where the search needs code 27.
 Every bench is a plain ngspice deck in benches/, run by `signoff` at the corners of the locked
 limits. The figures of the whole-circuit benches are taken by `benches/measure.py` from the
 waveforms that each deck writes, and `tests/test_measure.py` tests that code on signals with known
-answers and on garbled input. Benches that need a trimmed code find it with their own
-period-based search (`benches/trim_search.ctl`). Bench sources drive the macro through 500 Ohm
-with 0.5 ns edges, IBIAS comes from a cascoded PMOS mirror, and OUT drives a clkbuf_4 and 50 fF.
-In the system bench the logic runs inside ngspice through d_cosim, built from `rtl/` by Verilator,
-and reaches the macro through kit buffer cells. The datasheet's curves are drawn by scripts in doc/
-from the same measurement code, and `tests/test_plots.py` tests their readers and drawing on known
-signals and on missing or garbled runs and records.
+answers and on garbled input. A row that holds the macro locked (ripple, power and the locked run
+before power-down in the powerdown bench) fails unless OUT runs across the whole judged window, its
+first and last edges within one period of the window's ends, without slipping a cycle against REF,
+and the pushing bench requires OUT edges across each settled window in the same way. The wake bench
+requires the first rise of OUT after PD falls to reach 90% of the supply before it falls back below
+half the supply or below 10%, and it releases PD at eight phases of REF at 15.4, 16 and 16.6 MHz,
+24 runs after one trim search. It judges every pulse of a run, fails a run that ends before OUT has
+settled to REF, and keeps the slowest wake and the shortest pulse of the 24. Benches that need a
+trimmed code find it with their own period-based search (`benches/trim_search.ctl`). Bench sources
+drive the macro through 500 Ohm with 0.5 ns edges, IBIAS comes from a cascoded PMOS mirror, and OUT
+drives a clkbuf_4 and 50 fF. In the system bench the logic runs inside ngspice through d_cosim,
+built from `rtl/` by Verilator, and reaches the macro through kit buffer cells. Its XSPICE devices
+make ngspice lower trtol to 1 for the whole run, so the deck sets it back to 2 with `set xtrtol=2`
+and a 0.8 ns maximum step, which hold the period within 0.2% of a run at a 0.1 ns step. The
+datasheet's curves are drawn by scripts in doc/ from the same measurement code, and
+`tests/test_plots.py` tests their readers and drawing on known signals and on missing or garbled
+runs and records.
 
-The acquisition logic has two Icarus tests of its own, which `tests/run_logic.sh` runs as the
-logic bench. `tests/acquire_test.sv` drives the logic with the real-number model at the parameters
-of each corner. It checks the counts of the neighbour comparison against the model and the kept
-code against those counts, and the searched code against the model's nearest code, at 15.4, 16 and
-16.6 MHz, with power-down in every window, a late oscillator start and a reset during a search. It
-also checks that no flop clock toggles in power-down or after READY. A search that keeps the other
-code of the compared pair on counts that the window resolves no finer is printed as a listed miss
-and is not a failure. One such case stands, at tt with a 16.6 MHz reference and OUT 400 ns late. `tests/reset_test.sv` counts every
-unknown output bit from the assertion of reset on. The flow bench, `flow/run.sh`, takes the logic
-through the kit's OpenROAD flow for sky130hd in about 3 minutes on two threads, with each clock
-gate mapped onto the kit's integrated clock-gate cell, and times the routed block at the slow and
-fast corners with a 5% derate.
+The acquisition logic has two Icarus tests of its own, which `tests/run_logic.sh` runs as the logic
+bench. `tests/acquire_test.sv` drives the logic with the real-number model at the parameters of
+each corner. It reads the two codes and counts of the neighbour comparison from the logic and
+checks that the codes are neighbours, each count against the model and the kept code against the
+counts. It checks the searched code against the model's nearest code and the number of windows at
+15.4, 16 and 16.6 MHz, with power-down in every window, a late oscillator start and a reset during
+a search, and it checks that no flop clock toggles in power-down or after READY. A search that
+keeps the other code of the compared pair on counts that the window resolves no finer is printed as
+a listed miss and is not a failure. One such case stands, at tt with a 16.6 MHz reference and OUT
+400 ns late. `tests/reset_test.sv` counts every unknown output bit from the assertion of reset on.
+The flow bench, `flow/run.sh`, takes the logic through the kit's OpenROAD flow for sky130hd in
+about 3 minutes on two threads, with each clock gate mapped onto the kit's integrated clock-gate
+cell, and times the routed block at the slow and fast corners with a 5% derate.
 
 The table below gives the simulation cost of each bench in the clean-clone CI run on commit
 1a9466f, which took 55 minutes on an otherwise idle 8-core machine and about 408 CPU minutes in
