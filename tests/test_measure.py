@@ -285,46 +285,47 @@ class Wake(Folder):
 
 # power-down and power
 
-class Currents(Folder):
-    def powerdown_signals(self, sleep, current, first=0.03, second=0.01, edges_before=None):
-        output = periodic_edges(16.6e6, 0.2e-6, sleep - 20e-9)
-        output = output[:2 * (len(output) // 2 if edges_before is None else edges_before)]
-        return {
-            "v(ref)": square_points(periodic_edges(16.6e6, 0.0, 3.2e-6)),
-            "v(pd)": step(sleep, 0.0, VDD),
-            "i(vmacro)": step(sleep, -150e-6, current),
-            "v(out)": square_points(output, low=0.004),
-            "v(c1)": step(sleep, 0.4, first),
-            "v(c2)": step(sleep, 0.4, second),
-        }
+def powerdown_signals(sleep, current, first=0.03, second=0.01, edges_before=None):
+    output = periodic_edges(16.6e6, 0.2e-6, sleep - 20e-9)
+    output = output[:2 * (len(output) // 2 if edges_before is None else edges_before)]
+    return {
+        "v(ref)": square_points(periodic_edges(16.6e6, 0.0, 3.2e-6)),
+        "v(pd)": step(sleep, 0.0, VDD),
+        "i(vmacro)": step(sleep, -150e-6, current),
+        "v(out)": square_points(output, low=0.004),
+        "v(c1)": step(sleep, 0.4, first),
+        "v(c2)": step(sleep, 0.4, second),
+    }
 
+
+class Currents(Folder):
     def test_powerdown_known_values_both_orders(self):
         for first, second in ((0.03, 0.01), (0.01, 0.03)):
-            self.write("powerdown.raw", self.powerdown_signals(1.5e-6, -220e-9, first, second), 3.2e-6, 0.5e-9)
+            self.write("powerdown.raw", powerdown_signals(1.5e-6, -220e-9, first, second), 3.2e-6, 0.5e-9)
             figures = measure.powerdown(self.folder, VDD)
             self.assertAlmostEqual(figures["current_na"], 220.0, delta=0.01)
             self.assertAlmostEqual(figures["out_mv"], 4.0, delta=0.001)
             self.assertAlmostEqual(figures["cap_mv"], 30.0, delta=0.001)
 
     def test_powerdown_read_before_settling_fails(self):
-        self.write("powerdown.raw", self.powerdown_signals(2.4e-6, -220e-9), 3.2e-6, 0.5e-9)
+        self.write("powerdown.raw", powerdown_signals(2.4e-6, -220e-9), 3.2e-6, 0.5e-9)
         with self.assertRaisesRegex(measure.MeasureError, "after PD rose"):
             measure.powerdown(self.folder, VDD)
 
     def test_powerdown_without_running_macro_fails(self):
-        self.write("powerdown.raw", self.powerdown_signals(1.5e-6, -220e-9, edges_before=4), 3.2e-6, 0.5e-9)
+        self.write("powerdown.raw", powerdown_signals(1.5e-6, -220e-9, edges_before=4), 3.2e-6, 0.5e-9)
         with self.assertRaisesRegex(measure.MeasureError, "before power-down"):
             measure.powerdown(self.folder, VDD)
 
     def test_powerdown_still_settling_fails(self):
-        signals = self.powerdown_signals(1.5e-6, -220e-9)
+        signals = powerdown_signals(1.5e-6, -220e-9)
         signals["i(vmacro)"] = [(0.0, -150e-6), (1.5e-6, -150e-6), (1.5e-6 + 1e-9, -400e-9), (3.2e-6, -200e-9)]
         self.write("powerdown.raw", signals, 3.2e-6, 0.5e-9)
         with self.assertRaisesRegex(measure.MeasureError, "still moves"):
             measure.powerdown(self.folder, VDD)
 
     def test_powerdown_without_pd_rise_fails(self):
-        signals = self.powerdown_signals(1.5e-6, -220e-9)
+        signals = powerdown_signals(1.5e-6, -220e-9)
         signals["v(pd)"] = constant(0.0)
         self.write("powerdown.raw", signals, 3.2e-6, 0.5e-9)
         with self.assertRaisesRegex(measure.MeasureError, "PD never rose"):
@@ -560,8 +561,14 @@ class StoppedOutput(Folder):
         with self.assertRaisesRegex(measure.MeasureError, "does not run across"):
             measure.power(self.folder, VDD)
 
+    def test_power_without_output_fails(self):
+        reference = periodic_edges(16e6, 0.0, 6e-6)
+        self.write("power.raw", {"v(ref)": square_points(reference), "i(vmacro)": constant(-100e-6)}, 6e-6, 1e-9)
+        with self.assertRaisesRegex(measure.MeasureError, "v\\(out\\) is missing"):
+            measure.power(self.folder, VDD)
+
     def test_powerdown_output_stopping_before_sleep_fails(self):
-        signals = Currents.powerdown_signals(self, 1.5e-6, -220e-9)
+        signals = powerdown_signals(1.5e-6, -220e-9)
         signals["v(out)"] = square_points(periodic_edges(16.6e6, 0.2e-6, 1.3e-6))
         self.write("powerdown.raw", signals, 3.2e-6, 0.5e-9)
         with self.assertRaisesRegex(measure.MeasureError, "does not run across"):
@@ -604,7 +611,7 @@ class SlippingOutput(Folder):
             measure.power(self.folder, VDD)
 
     def test_powerdown_free_running_output_fails(self):
-        signals = Currents.powerdown_signals(self, 2.2e-6, -220e-9)
+        signals = powerdown_signals(2.2e-6, -220e-9)
         signals["v(out)"] = square_points(periodic_edges(17.8e6, 0.2e-6, 2.2e-6))
         self.write("powerdown.raw", signals, 8.6e-6, 1e-9)
         with self.assertRaisesRegex(measure.MeasureError, "slipped"):
