@@ -112,7 +112,7 @@ Real-number model and those of the others in doc/.
 | `make model-corners` | Runs the model bench at the three corners and writes `model/corners.svh` from its parameters (about 8 CPU minutes). |
 | `make model-records` | Runs the model at each corner's parameters over every code at five supplies from 1.62 to 1.98 V, and writes the frequency and the lock range against code to `build/model_records/` as CSV files (a few seconds). |
 | `make mismatch-corners` | Runs the trim characteristic at ss_cold and ff_hot with ten mismatch samples each and prints codes 0, 2, 29 and 31 of every sample (about 2 CPU hours). |
-| `make crossings` | Runs each block's shortest bench at the four crossings of the specification's ranges (about 1 CPU hour). |
+| `make crossings` | Runs each block's shortest bench at the four crossings of the specification's ranges (about 1.5 CPU hours). |
 | `make datasheet` | Runs the dac, wake and pushing benches at the three corners and redraws the datasheet's curves from their run folders and from the model's lock-range records. |
 
 The project needs `signoff`, the sign-off command of this design flow, with ngspice 45 (with
