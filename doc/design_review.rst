@@ -6,6 +6,9 @@ and nothing else. Each finding below gives the case that fails, its severity, th
 reason for none, and the test or run that covers it. Findings R1 to R9 come from the first round
 and S1 to S3 from a second reading of the plan. Findings F1 to F6 come from a reading of the first
 cut's netlists, benches and waveforms and from one clean-clone CI run, all on the schematic.
+Findings D1 to D7 come from a reading of the design with the core drawn (netlists, layout, benches,
+measurement code, model, logic and flow), with short runs and one clean-clone CI run on another
+machine of the same kind.
 
 .. list-table::
    :header-rows: 1
@@ -172,3 +175,81 @@ cut's netlists, benches and waveforms and from one clean-clone CI run, all on th
        comparator's bias line lags by about 4 mV and shortens its delay. Both rows are kept on the
        extracted core.
      - ripple and power benches on the extracted core; the ripple analysis in the design notes
+   * - D1
+     - With ten fixed-seed samples on the extracted core, f(code 16) spread by sigma 3.4% at
+       ss_cold and 2.8% at ff_hot. In 3 of 10 samples at ss_cold even f(code 31) stayed below
+       16 MHz (down to 15.12 MHz), so the search would pin at 31 up to 5.5% off, and in 3 of 10 at
+       ff_hot f(code 2) lay above 16 MHz. The MIM corner alone moves the frequency by about 11%
+       either way, and a binary DAC whose steps stay under 1.2% spans about 1.35, so the
+       free-running sigma must be at most about 1.3%. CI ran mismatch only at tt.
+     - high
+     - The spread was split by block with mismatch switched off block by block. The tail DAC's
+       2 um by 2 um input tile gives 2.46% of the 2.63% at ss_cold, and the bench source, the
+       comparators and the legs 0.2 to 0.7% each. Strong inversion in the NMOS chain, a wider step
+       and 2 um by 4 um tiles each failed the supply row or the tail error at bias-ready, so the
+       design is unchanged and both spare-code rows stand in signoff/pending with three recorded
+       attempts. An amplifier that holds the input tile's drain, or a restart that lands the gate
+       lines on replicas, is the next step (Design notes, sections Frequency spread split by
+       block, Strong inversion in the NMOS bias chain and Step budget).
+     - trim_spare bench with ten samples at ss_cold (trim_spare_high) and at ff_hot
+       (trim_spare_low) in CI; make mismatch-corners with twenty samples, results in the design
+       notes; tail_unit_sigma rows at ss_cold and ff_hot; tail_ready_error read at codes 0, 16
+       and 31
+   * - D2
+     - A raw file whose OUT stops at 6 us read a ripple deviation of 0.0%, one that stops at 1.2 us
+       read a pushing change near 0, and the power bench did not write OUT. Nothing checked lock in
+       the ripple, power or powerdown benches.
+     - high
+     - The measurement requires OUT edges across every judged window, the first and last within
+       one period of its ends, and fails a locked window (ripple, power, and the powerdown bench
+       before PD rises) in which OUT slips against REF. The power bench writes OUT and REF.
+     - ripple, pushing, power and powerdown benches at their corners; the measurement's tests with
+       a stopped and a slipping OUT
+   * - D3
+     - A 30 ns runt to 67% of VDD after wake read as a valid wake of 260 ns with a 47.9% pulse.
+     - medium
+     - The first excursion of OUT above 10% of VDD after PD falls must reach 90% before it falls
+       back below half the supply, or the run fails.
+     - wake bench at every corner; the measurement's tests with runts
+   * - D4
+     - The shortest pulse after wake was read with PD released at one REF phase and at 16 MHz
+       only. It read 42.3% at ff_hot and 41.4% at a crossing, and the pull-in from the phase at
+       which the macro wakes sets it.
+     - medium
+     - The wake bench releases PD at eight phases of REF at 15.4, 16 and 16.6 MHz after one trim
+       search, judges every pulse until OUT has settled to REF, and keeps the slowest wake and the
+       shortest pulse of the 24 runs.
+     - wake bench at every corner; the measurement's tests, which pick the worst in both orders
+   * - D5
+     - The lockratio bench divided the range of the extracted core (15.97 MHz) by that of a
+       single-injection core built from the blocks' schematics without wire loads (16.56 MHz),
+       which also lost C2's idle injection share. It divided ranges in Hz, and three bisection
+       steps left the ratio anywhere from about 1.52 to 1.92.
+     - medium
+     - Both oscillators come from the extracted core. In the single-injection copy only the second
+       injection device's C2 terminal moves to a mirror leg that feeds C2 its mean current. Ranges
+       are fractions of each oscillator's own free-running frequency, trials are judged after
+       pull-in, and the bisection runs until the bounds decide 1.8. The ratio reads 1.95 with
+       bounds of 1.84 and 2.08.
+     - lockratio bench at tt, which prints the ratio with its bounds; its measurement's tests
+   * - D6
+     - On another 8-core machine of the same kind, with other simulations on it for the first
+       half hour, all six system runs reached their 60-minute limit and printed nothing, so CI
+       failed. They took 34 to 36 minutes on an idle machine. ngspice runs any deck with an
+       XSPICE device at trtol=1, and the seventh search window repeated the fifth's count.
+     - high
+     - The system deck sets xtrtol=2 with a 0.8 ns maximum step, which holds the period within
+       0.2% of a 0.1 ns run, and the logic reuses the last bit window's count, so a search takes
+       six windows. The system bench takes 0.68 of its former CPU time. The dac bench holds each
+       code for 0.8 us instead of 1.1 us with the reference still. Every bench's time limit is at
+       least twice its wall time on an idle machine.
+     - the CPU table in the README, from the clean-clone CI run; the xtrtol study in the design
+       notes; logic bench and flow with six windows
+   * - D7
+     - On a fresh clone `make demo` stopped within a minute ("there is no file
+       build/layout/assilo_core.gds"), because the target built the logic but not the core's
+       layout.
+     - high
+     - The demo and the tests build through one target, `make all`, which draws the core and
+       builds the logic, so CI builds what the demo needs in the same way.
+     - make test in CI, through the same target; make demo on a fresh clone
