@@ -1047,19 +1047,20 @@ routing violation (flow bench). On the model the search at tt lands on code 16 w
 note on integration settings), and its power-down, judged lock window and end move 17.5 us
 earlier, which keeps the 3 us between READY and PD and the 0.6 us after the judged window.
 
-The old and the new deck ran side by side at tt, with no mismatch and the extracted core, on the
-8-core machine while other simulations ran beside them (`signoff sim` of the system bench, the old
-deck from a checkout of commit c3c8bc3 and the new one as committed in 82f6974). CPU seconds are
-those of the ngspice process.
+The old and the new deck ran side by side at tt, with no mismatch and the extracted core, twice on
+the 8-core machine: first while other simulations loaded it fully, then while it was nearly idle
+(`signoff sim` of the system bench, the old deck from a checkout of commit c3c8bc3 and the new one
+as committed in 82f6974). CPU seconds are those of the ngspice process, and both pairs gave the
+same figures.
 
 .. list-table::
    :header-rows: 1
 
    * - Deck
      - Simulated time
-     - CPU s
-     - Wall s
-     - CPU s per us
+     - CPU s, loaded
+     - CPU s, nearly idle
+     - CPU s per us, loaded and idle
      - Searched code
      - Search error
      - READY
@@ -1068,8 +1069,8 @@ those of the ngspice process.
    * - seven windows, trtol=1
      - 139 us
      - 1,993
-     - 2,224
-     - 14.3
+     - 878
+     - 14.3 and 6.3
      - 16
      - 0.254%
      - 123.94 us
@@ -1078,18 +1079,25 @@ those of the ngspice process.
    * - six windows, xtrtol=2, 0.8 ns
      - 121.5 us
      - 1,359
-     - 1,584
-     - 11.2
+     - 617
+     - 11.2 and 5.1
      - 16
      - 0.159%
      - 106.44 us
      - 0.917 deg
      - 0
 
-The new deck takes 0.68 of the old one's CPU time. The free-running frequency at the searched code
-reads 0.10% higher, as the period study leads one to expect, and the locked phase span rises from
-0.14 to 0.92 deg against the 20 deg row. The looser time-step control is the likely cause of the
-wider span, but it was not separated.
+The new deck takes 0.68 of the old one's CPU time in the loaded pair and 0.70 in the idle one, and
+0.78 to 0.80 of its CPU time per simulated microsecond. The CPU time of one run depends on the load
+beside it by more than a factor of two, so only side-by-side runs compare. The free-running
+frequency at the searched code reads 0.10% higher, as the period study leads one to expect, and
+the locked phase span rises from 0.14 to 0.92 deg against the 20 deg row. The looser time-step
+control is the likely cause of the wider span, but it was not separated.
+
+The new deck at ss_cold and ff_hot, run side by side while the machine was nearly idle, took 624
+and 636 CPU seconds (5.1 and 5.2 per simulated microsecond). It searched code 27 with an error of
+0.12% and READY at 106.75 us at ss_cold, and code 3 with 0.47% and READY at 106.38 us at ff_hot.
+The lock after wake spans 0.01 and 1.24 deg with no slip.
 
 Locked rows read from a stopped OUT
 -----------------------------------
