@@ -1045,7 +1045,8 @@ failures, and the routed logic keeps a setup slack of 38.64 ns, a hold slack of 
 routing violation (flow bench). On the model the search at tt lands on code 16 with an error of
 0.13% (model bench). The system deck sets xtrtol=2 with a 0.8 ns maximum step (see the
 note on integration settings), and its power-down, judged lock window and end move 17.5 us
-earlier, which keeps the 3 us between READY and PD and the 0.6 us after the judged window.
+earlier, which keeps the 3.06 us between READY and PD at tt and the 0.625 us after the judged
+window.
 
 The old and the new deck ran side by side at tt, with no mismatch and the extracted core, twice on
 the 8-core machine: first while other simulations loaded it fully, then while it was nearly idle
