@@ -53,7 +53,7 @@ unit:
 DEMO_DIR := $(BUILD)/demo
 DEMO_UPDATES := 480
 DEMO_STOP := $(shell awk '$$1 == "tran" {print $$3}' benches/system.sp)
-DEMO_MINUTES := 23
+DEMO_MINUTES := 15
 
 demo: all
 	@echo "system bench at tt: $(DEMO_STOP)s of the whole circuit, about $(DEMO_MINUTES) minutes on one core"

@@ -165,7 +165,7 @@ passives in the same direction.
      - 85 C
      - low
 
-Every figure below comes from the clean-clone CI run on commit 51c67ba. The macro rows simulate
+Every figure below comes from the clean-clone CI run on commit 255bf9b. The macro rows simulate
 the oscillator core from its extracted layout (capacitance only) and the tail DAC from its
 schematic, and are marked extracted core. Rows marked schematic simulate one block's schematic
 alone, and the core frequency row simulates the extracted core alone on bench mirrors. The typical
@@ -185,9 +185,9 @@ is one of its binding rows, and the project's own otherwise.
      - Limit
      - Source
    * - Free-running frequency at code 0
-     - 12.51
+     - 12.50
      - 13.78
-     - 15.48
+     - 15.46
      - MHz
      - at most 16
      - extracted core
@@ -199,25 +199,39 @@ is one of its binding rows, and the project's own otherwise.
      - at least 16
      - extracted core
    * - Frequency error at code 16 before trim
-     - 0.16
-     - 0.16
+     - 0.21
+     - 0.21
      - 11.7
      - %
      - reported only
      - extracted core
    * - Largest frequency step between adjacent codes
-     - 0.99
-     - 1.01
-     - 1.05
+     - 1.00
+     - 1.03
+     - 1.06
      - %
      - at most 1.2
      - extracted core
    * - Largest step, tt, 10 mismatch samples
      - 1.01
      -
-     - 1.08
+     - 1.06
      - %
      - at most 1.2
+     - extracted core
+   * - Free-running frequency at code 29, ss_cold, 10 mismatch samples
+     - 14.90
+     -
+     - 16.72
+     - MHz
+     - at least 16 in every sample, not met
+     - extracted core
+   * - Free-running frequency at code 2, ff_hot, 10 mismatch samples
+     - 14.74
+     -
+     - 16.21
+     - MHz
+     - at most 16 in every sample, not met
      - extracted core
    * - Code found by the search
      - 3
@@ -227,30 +241,30 @@ is one of its binding rows, and the project's own otherwise.
      - none
      - extracted core
    * - Search time from RST_N rising to READY
-     - 122.9
-     - 122.9
-     - 123.2
+     - 105.4
+     - 105.4
+     - 105.8
      - us
      - none
      - extracted core
    * - Free-running error at the searched code
-     - 0.21
-     - 0.25
-     - 0.53
+     - 0.12
+     - 0.16
+     - 0.47
      - %
      - at most 2
      - extracted core
    * - Free-running error at the searched code, tt, 3 mismatch samples
-     - 0.05
+     - 0.01
      -
-     - 0.53
+     - 0.43
      - %
      - at most 2
      - extracted core
    * - Phase span locked to 16 MHz after wake with the stored code, last 100 of 150 cycles
-     - 0.0001
-     - 0.14
-     - 0.15
+     - 0.01
+     - 0.92
+     - 1.24
      - deg
      - at most 20
      - extracted core
@@ -290,30 +304,30 @@ is one of its binding rows, and the project's own otherwise.
      - none
      - extracted core
    * - Lock range with complementary injection, share of the free-running 15.97 MHz, tt only
-     -
-     - 15.8
-     -
+     - 15.90
+     - 16.15
+     - 16.40
      - %
      - none
      - extracted core
-   * - Lock range over that of a single injection of equal amplitude, tt only
+   * - Lock range over that of a single injection of equal amplitude, tt only, with the bisection bounds as min and max
+     - 1.84
+     - 1.95
+     - 2.08
      -
-     - 1.71
-     -
-     -
-     - at least 1.8 (stretch), not met
-     - extracted core against a schematic one
+     - at least 1.8 (stretch)
+     - extracted core, both oscillators
    * - Wake time from PD falling to the first OUT edge at 90% of VDD
-     - 190.8
-     - 241.9
-     - 334.5
+     - 194.4
+     - 246.4
+     - 335.3
      - ns
      - at most 400
      - extracted core
    * - Shortest OUT pulse after wake, share of 62.5 ns
      - 42.3
-     - 45.5
-     - 49.9
+     - 44.2
+     - 45.1
      - %
      - at least 40
      - extracted core
@@ -429,12 +443,19 @@ is one of its binding rows, and the project's own otherwise.
      - %
      - at most 1
      - schematic
-   * - Tail current error when BIAS_READY rises, code 16
-     - 0.20
-     - 0.64
-     - 0.64
+   * - Code 0 to 1 tail current step, sigma over mean, ss_cold and ff_hot, 10 mismatch samples each
+     - 0.933
+     -
+     - 1.118
      - %
-     - at most 1
+     - at most 1, not met at ss_cold
+     - schematic
+   * - Tail current error when BIAS_READY rises, worst of codes 0, 16 and 31
+     - 0.25
+     - 1.17
+     - 1.29
+     - %
+     - at most 1, not met
      - schematic
 
 The real-number model, the acquisition logic and its routed block are judged on figures of their
@@ -485,15 +506,15 @@ a 5% derate.
      - none
      - logic
    * - Worst setup slack of the routed logic, slow and fast libraries
+     - 38.64
      -
-     - 38.94
      -
      - ns
      - at least 0
      - routed logic
    * - Worst hold slack of the routed logic, slow and fast libraries
+     - 0.134
      -
-     - 0.118
      -
      - ns
      - at least 0
@@ -507,23 +528,23 @@ a 5% derate.
      - routed logic
    * - Leakage of the logic holding its code, typical library (tt, 25 C, 1.80 V)
      -
-     - 1.84
+     - 2.04
      -
      - nW
      - reported only
      - routed logic
    * - Leakage of the logic holding its code, fast library (ff, 100 C, 1.95 V)
      -
-     - 5,145
      -
+     - 5,601
      - nW
      - reported only
      - routed logic
 
-The logic's leakage at the fast library is about 2.6 uA from 1.95 V. The specification's 500 nA
+The logic's leakage at the fast library is about 2.9 uA from 1.95 V. The specification's 500 nA
 power-down limit applies to the analog blocks alone and the logic's share is only reported, so an
-integrator budgets this current beside the analog blocks' own. The routed block holds 531 standard cells
-(133 of them well taps) in 4,429 um2.
+integrator budgets this current beside the analog blocks' own. The routed block holds 630 standard cells
+in 5,036 um2.
 
 The search time is read from READY in the system bench, less the 1 us at which its RST_N rises.
 The searched code, its error and the lock after wake come from the system bench, which runs the
@@ -535,17 +556,17 @@ Rows not met
 
 Every binding row of the specification is met at the three corners. The following are not met.
 
-- The lock-range ratio of the stretch row is 1.71 against 1.8. The bench compares the extracted
-  core with a single-injection core built from the blocks' schematics, so the two oscillators are
-  unlike and the figure does not yet mean what the row says.
-- The trim range against mismatch at ss_cold and ff_hot does not hold. Of 20 mismatch samples of
-  the trim characteristic at those corners, 6 fail to keep two spare codes, and at ss_cold code 31
-  stays below 16 MHz in 3 samples, down to 15.12 MHz (Design notes, section Trim range over the
-  corners with mismatch). A part like those samples would search to code 31 and run up to 5.5% slow, against the 2% of the
-  trimmed frequency row.
-- The tail current error when BIAS_READY rises is 2.82% and 3.26% at two crossings of the corners
-  (ff at 85 C with 1.62 V, and ff at 85 C with 1.98 V and high passives), against 1% (Corner
-  crossings, section Results). The first period after wake then runs fast.
+- The trim range does not hold against mismatch at ss_cold and ff_hot. In 5 of 20 mismatch samples
+  at ss_cold even code 31 stays below 16 MHz, down to 15.12 MHz, and in 3 of 20 at ff_hot code 2
+  lies above 16 MHz (Design notes, section Trim range with twenty samples). A part like those
+  samples at ss_cold would search to code 31 and run up to 5.5% slow, against the 2% of the
+  trimmed frequency row. The spare-code rows above are missed in the same samples. Most of the
+  spread comes from the tail DAC's input tile (Design notes, section Frequency spread split by
+  block).
+- The tail current error when BIAS_READY rises exceeds 1% at code 0 at tt and at code 31 at ff_hot,
+  and at two crossings of the corners (ff at 85 C with 1.62 V, and ff at 85 C with 1.98 V and high
+  passives, Corner crossings, section Results). The first period after wake then runs fast.
+- The code 0 to 1 tail current step has a sigma of more than 1% at ss_cold.
 
 Curves
 ------
@@ -561,7 +582,8 @@ Trim characteristic
 .. image:: trim_frequency.png
 
 Free-running frequency against trim code with injection disabled (dac bench, extracted core,
-plotted by doc/plot_trim.py). Each code is held for 1.1 us and measured after 0.5 us of settling.
+plotted by doc/plot_trim.py). In that run each code was held for 1.1 us and measured after 0.5 us
+of settling. The dac bench now holds each code for 0.8 us and reads it from 0.3 us after its change.
 The dashed lines mark 16 MHz and the ends of the reference range.
 
 Wake

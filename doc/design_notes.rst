@@ -1508,3 +1508,17 @@ and 24 runs of 2.1 us, 60 us in all against 11 us before.
 The worst pulse over the sweep is the one that the single release at 16 MHz already gave at
 ff_hot, so the wake_pulse row keeps its 5.7% margin. The slowest wake moves by less than 5 ns over
 the 24 releases at every corner, since the bias restart and not REF sets it.
+
+CI time with the shortened benches
+----------------------------------
+
+The clean-clone CI run on commit 255bf9b took 39 minutes on the 8-core machine and 257 CPU
+minutes over every process of `.ci/run`, against 55 minutes and 408 CPU minutes on commit 1a9466f.
+The six system runs took 844 to 1,060 s each against 2,045 to 2,147 s, the dac runs 218 to 394 s
+against 317 to 421 s, and the benches whose decks did not change took within 15% of their former
+time, so the saving is the benches' and not the machine's. The wake bench's release sweep, the
+trim_spare bench and the tail_dac rows at the extreme corners added about 45 CPU minutes of that
+total. A machine 1.7 times slower would take about 66 minutes for the same run, within the
+120 minutes that CI may take. The aim of a 2.5-fold cut in CPU seconds per simulated microsecond
+is replaced by these totals. The system bench runs at 6.9 to 8.7 CPU seconds per simulated
+microsecond in this run, against 15.0 before.

@@ -35,53 +35,59 @@ cap_mim_m3_1 devices.
 
 ## Results
 
-The figures below come from one clean-clone run of `.ci/run` on commit 51c67ba, on an 8-core
-machine, in which `signoff run` ended SIGNOFF PASS on both configurations. The aims in
-signoff/pending are the project's own and lie outside the locked rows. The oscillator core is
-simulated from its extracted layout (capacitance only) and the tail DAC from its schematic, so
-the macro rows are marked as extracted core. The block rows simulate a block's schematic alone. Each row gives its worst value over the three corners (tt; ss
-at -40 C and 1.62 V; ff at 85 C and 1.98 V) and over its mismatch samples, where it has them. The
-margin is the distance from the worst value to the limit, as a share of the limit.
+The figures below come from one clean-clone run of `.ci/run` on commit 255bf9b, on an 8-core
+machine. `signoff run` ended SIGNOFF PASS on the core's configuration and SIGNOFF OPEN on the
+macro's, where every binding row of the specification is met and four of the project's own rows
+are missed, each listed in signoff/pending with its figure. The oscillator core is simulated from
+its extracted layout (capacitance only) and the tail DAC from its schematic, so the macro rows are
+marked as extracted core. The block rows simulate a block's schematic alone. Each row gives its
+worst value over the three corners (tt; ss at -40 C and 1.62 V; ff at 85 C and 1.98 V) and over its
+mismatch samples, where it has them. The margin is the distance from the worst value to the limit,
+as a share of the limit.
 
 | Row | Figure | Limit | Worst | Where | Margin | Source |
 |---|---|---|---|---|---|---|
-| freq_trimmed | Free-running error at the searched code | at most 2% | 0.53% | ff_hot | 74% | extracted core |
-| freq_trimmed_mismatch | The same with mismatch, 3 samples | at most 2% | 0.53% | tt sample 2 | 73% | extracted core |
-| function_tt, function | Lock after wake with the stored code, phase span | at most 20 deg | 0.15 deg | ss_cold | 99% | extracted core |
+| freq_trimmed | Free-running error at the searched code | at most 2% | 0.47% | ff_hot | 77% | extracted core |
+| freq_trimmed_mismatch | The same with mismatch, 3 samples | at most 2% | 0.43% | tt sample 2 | 78% | extracted core |
+| function_tt, function | Lock after wake with the stored code, phase span | at most 20 deg | 1.24 deg | ff_hot | 94% | extracted core |
 | lock_15p4 | Phase span locked to 15.4 MHz | at most 20 deg | 0.85 deg | ss_cold | 96% | extracted core |
 | lock_16p6 | Phase span locked to 16.6 MHz | at most 20 deg | 0.45 deg | ss_cold | 98% | extracted core |
 | lock_15p4_slips, lock_16p6_slips | Cycle slips at 15.4 and 16.6 MHz | none | none | every corner | not applicable | extracted core |
 | lock_15p4_mismatch | Phase span at 15.4 MHz, 5 samples | at most 20 deg | 0.68 deg | tt sample 2 | 97% | extracted core |
 | lock_16p6_mismatch | Phase span at 16.6 MHz, 5 samples | at most 20 deg | 1.28 deg | tt sample 4 | 94% | extracted core |
-| wake | Power-down release to the first full-swing edge | at most 400 ns | 334.5 ns | ss_cold | 16% | extracted core |
-| wake_pulse | Shortest pulse after wake, share of 62.5 ns | at least 40% | 42.3% | ff_hot | 5.7% | extracted core |
+| wake | Power-down release to the first full-swing edge, slowest of 24 releases | at most 400 ns | 335.3 ns | ss_cold | 16% | extracted core |
+| wake_pulse | Shortest pulse after wake, share of 62.5 ns, shortest of 24 releases | at least 40% | 42.3% | ff_hot | 5.7% | extracted core |
 | pd_current | Analog supply current in power-down, read after running locked | at most 500 nA | 11.4 nA | ff_hot | 98% | extracted core |
 | pd_output, pd_caps | OUT and the timing capacitors in power-down | at most 50 mV | 0.002 mV | ss_cold | 100% | extracted core |
 | pushing | Free-running change from 1.62 V to 1.98 V | at most 1.5% | 1.31% | ss_cold | 12% | extracted core |
 | ripple | Locked period deviation under supply ripple | at most 3% | 2.41% | tt | 20% | extracted core |
 | power | Supply power, locked at 16 MHz | at most 230 uW | 199.0 uW | tt | 13% | extracted core |
-| dac_step | Largest step between adjacent codes | at most 1.2% | 1.05% | ss_cold | 12% | extracted core |
-| dac_step_mismatch | The same with mismatch, 10 samples | at most 1.2% | 1.08% | tt sample 6 | 10% | extracted core |
-| dac_range_low | Free-running frequency at code 0 | at most 16 MHz | 15.48 MHz | ff_hot | 3.3% | extracted core |
+| dac_step | Largest step between adjacent codes | at most 1.2% | 1.06% | ss_cold | 12% | extracted core |
+| dac_step_mismatch | The same with mismatch, 10 samples | at most 1.2% | 1.06% | tt sample 5 | 12% | extracted core |
+| dac_range_low | Free-running frequency at code 0 | at most 16 MHz | 15.46 MHz | ff_hot | 3.3% | extracted core |
 | dac_range_high | Free-running frequency at code 31 | at least 16 MHz | 16.47 MHz | ss_cold | 2.9% | extracted core |
 | untrimmed | Error at code 16 before trim, reported | none | 11.7% | ff_hot | not applicable | extracted core |
-| range_ratio | Lock range, complementary over single injection, each over its own free-running frequency | at least 1.8 (stretch) | 1.95, bounds 1.84 to 2.08 | tt | 8.4%, 2.1% at the lower bound | extracted core, both oscillators |
+| range_ratio | Lock range, complementary over single injection, with its bisection bounds | at least 1.8 (stretch) | 1.95 (1.84 to 2.08) | tt | 8.4% (2.1% at the lower bound) | extracted core, both oscillators |
 | model_search | Error at the code searched on the real-number model | at most 1.4% | 0.42% | ff_hot | 70% | model |
 | model_lock_edges | Model lock edges against the transistors', worse edge | at most 20% | 12.7% | tt, ff_hot | 36% | model against extracted core |
 | logic_bench | Failed checks of the logic's bench around the model | none | none, one listed miss | tt | not applicable | logic |
 | logic_reset | Unknown outputs after reset | none | none | tt | not applicable | logic |
-| flow_setup | Worst setup slack, slow and fast libraries, 5% derate | at least 0 ns | 38.94 ns | slow | not applicable | routed logic |
-| flow_hold | Worst hold slack, slow and fast libraries, 5% derate | at least 0 ns | 0.118 ns | fast | not applicable | routed logic |
+| flow_setup | Worst setup slack, slow and fast libraries, 5% derate | at least 0 ns | 38.64 ns | slow | not applicable | routed logic |
+| flow_hold | Worst hold slack, slow and fast libraries, 5% derate | at least 0 ns | 0.134 ns | fast | not applicable | routed logic |
 | flow_route | Detailed-routing violations | none | none | routed once | not applicable | routed logic |
-| retention_leakage | Leakage of the logic holding its code, reported | none | 1.84 nW typical, 5,145 nW fast | typical and fast libraries | not applicable | routed logic |
+| retention_leakage | Leakage of the logic holding its code, reported | none | 2.04 nW typical, 5,601 nW fast | typical and fast libraries | not applicable | routed logic |
 | core_frequency | Core alone on the tail DAC's code-16 currents | 14.0 to 18.8 MHz | 14.50 MHz | ss_cold | 3.6% | extracted core |
 | comparator_tail_low, comparator_tail_high | Comparator tail current at 1.62 and 1.98 V | 9.6 to 14.4 uA | 11.55 to 12.06 uA | every corner | 16% | schematic |
 | comparator_delay_low, comparator_delay_high | Comparator delay at 1.62 and 1.98 V | at most 5 ns | 4.07 ns | tt, 1.62 V | 19% | schematic |
 | comparator_margin_low, comparator_margin_high | First-stage high level above the inverter's trip | at least 100 mV | 708 mV | ss_cold, 1.62 V | 608% | schematic |
 | comparator_offset | Comparator offset sigma, 10 samples | at most 3 mV | 2.75 mV | tt | 8.3% | schematic |
 | tail_supply | Tail current change across the supply | at most 0.3% | 0.294% | ss_cold | 1.9% | schematic |
-| tail_unit_sigma | Code 0 to 1 current step, sigma over mean | at most 1% | 0.985% | tt | 1.5% | schematic |
-| tail_ready_error | Tail current error when BIAS_READY rises | at most 1% | 0.64% | tt | 36% | schematic |
+| tail_unit_sigma | Code 0 to 1 current step, sigma over mean, 10 samples | at most 1% | 0.985% | tt | 1.5% | schematic |
+| tail_unit_sigma_ss_cold | The same at ss_cold | at most 1% | 1.118% | ss_cold | missed by 12% | schematic |
+| tail_unit_sigma_ff_hot | The same at ff_hot | at most 1% | 0.933% | ff_hot | 6.7% | schematic |
+| tail_ready_error | Tail current error when BIAS_READY rises, worst of codes 0, 16 and 31 | at most 1% | 1.29% (code 31) | ff_hot | missed by 29% | schematic |
+| trim_spare_high | Free-running frequency at code 29, every one of 10 samples | at least 16 MHz | 14.90 MHz (3 of 10 below) | ss_cold sample 8 | missed by 6.9% | extracted core |
+| trim_spare_low | Free-running frequency at code 2, every one of 10 samples | at most 16 MHz | 16.21 MHz (2 of 10 above) | ff_hot sample 1 | missed by 1.3% | extracted core |
 
 The ASSILO datasheet, under doc/, gives the same figures from the same run at each corner, with
 the ports, the operation and the trim, wake, supply and lock-range curves.
@@ -90,22 +96,23 @@ The rows from core_frequency down are the project's own rows, and core_frequency
 core's own configuration, `signoff/core.toml`, which also passes Magic's and KLayout's rules and
 netgen's LVS. The range_ratio row is a stretch row and gates nothing. Both of its oscillators are
 the extracted core, and in the single-injection one the bench feeds C2 the mean current of the
-second injection device through a mirror leg of kit devices. Its figure comes from one `signoff
-sim` run of the lockratio bench on commit 6fbc486, not from the CI run (see the design notes). The
-model rows are described under Real-number model, and the logic and flow rows under Verification.
-The aims that are not met yet stand in signoff/pending: the trim range against mismatch at ss_cold
-and ff_hot, the wake margin, the tail error at bias-ready at two crossings of the corners and at
-codes other than 16, and the simulation cost. Since that run, four rows have been added or widened
-and are missed, each listed there with its best figure: trim_spare_high and trim_spare_low (codes
-29 and 2 with ten mismatch samples at ss_cold and ff_hot), tail_ready_error, now read at codes 0,
-16 and 31, and tail_unit_sigma_ss_cold. The design notes split the frequency's spread by block and
-record the attempts on the tail DAC's bias chain.
+second injection device through a mirror leg of kit devices. The model rows are described under
+Real-number model, and the logic and flow rows under Verification.
+
+Four of the project's own rows are missed and stand in signoff/pending with their figures. The
+trim_spare rows hold the two spare codes at each end of the trim range against mismatch, and miss
+because the tail DAC's 2 um by 2 um input tile spreads the frequency by about 2.5% sigma at the
+extreme corners. Three changes to the bias chain are recorded in the design notes, and none fitted
+the restart and the supply row. The tail current error when BIAS_READY rises misses at code 0 at
+tt and at code 31 at ff_hot, and the unit step's sigma misses at ss_cold. The other open aims in
+signoff/pending are the wake margin, the tail error at two crossings of the corners and the
+simulation cost.
 
 ## Commands
 
 | Command | What it does |
 |---|---|
-| `make demo` | Builds the acquisition logic for ngspice and runs the whole circuit at the typical corner: the search against a 16 MHz reference, power-down, wake with the stored code and lock. It prints its progress every 30 seconds and, when the run ends after about 23 minutes of one core, the searched code, the search error and the lock's phase span. |
+| `make demo` | Builds the acquisition logic for ngspice and draws the core, as `make test` does, then runs the whole circuit at the typical corner: the search against a 16 MHz reference, power-down, wake with the stored code and lock. It prints its progress every 30 seconds and, when the run ends, the searched code, the search error and the lock's phase span. On a fresh clone of commit a41f97a it took 27 minutes on the 8-core machine while a CI run shared it, and the system bench alone takes 10 to 18 minutes of one core there. It stops with the system bench's 60-minute limit. |
 | `make test` | Builds everything from source (the logic for ngspice and the core's GDS), lints the logic, runs the measurement code's own tests, then runs `signoff run` on every configuration in signoff/ and prints the open items. `.ci/run` calls it. |
 
 Six longer runs are make targets outside CI. The results of the model runs are given under
@@ -116,7 +123,7 @@ Real-number model and those of the others in doc/.
 | `make layout` | Draws the oscillator core with `layout/core.py` into `build/layout/assilo_core.gds`. |
 | `make model-corners` | Runs the model bench at the three corners and writes `model/corners.svh` from its parameters (about 8 CPU minutes). |
 | `make model-records` | Runs the model at each corner's parameters over every code at five supplies from 1.62 to 1.98 V, and writes the frequency and the lock range against code to `build/model_records/` as CSV files (a few seconds). |
-| `make mismatch-corners` | Runs the trim characteristic at ss_cold and ff_hot with ten mismatch samples each and prints codes 0, 2, 29 and 31 of every sample (about 2 CPU hours). |
+| `make mismatch-corners` | Runs the trim characteristic at ss_cold and ff_hot with twenty mismatch samples each and prints codes 0, 2, 29 and 31 and the largest step of every sample (about 3 CPU hours). |
 | `make crossings` | Runs each block's shortest bench at the four crossings of the specification's ranges (about 1.5 CPU hours). |
 | `make datasheet` | Runs the dac, wake and pushing benches at the three corners and redraws the datasheet's curves from their run folders and from the model's lock-range records. |
 
@@ -268,45 +275,44 @@ about 3 minutes on two threads, with each clock gate mapped onto the kit's integ
 cell, and times the routed block at the slow and fast corners with a 5% derate.
 
 The table below gives the simulation cost of each bench in the clean-clone CI run on commit
-1a9466f, which took 55 minutes on an otherwise idle 8-core machine and about 408 CPU minutes in
-all. It gave the same figures as the run on commit 51c67ba except for logic_bench, whose bench
-changed in between. The runs on commits 51c67ba and 1646d8e, which gave the same figures, took 57
-and 59 minutes. The seconds per run are wall time, read from the run folders. Each ngspice process runs on
-one thread. The model and lockratio benches run three and four ngspice processes at once, and the
-flow runs OpenROAD on two threads, so from minute 41 to minute 50 the machine ran more processes
-than it has cores, and the last five dac runs took 545 to 579 seconds against 317 to 421 for the
-first eight. Their CPU figures below come from the first eight, the model bench's from its own
-count of each process's CPU time, the flow bench's from one run alone, and the lockratio bench's
-from one `signoff sim` run on commit 6fbc486 while other simulations ran beside it.
-The trim search that several benches run first (six trials of 1.6 us with the reference held
-still) is counted in their simulated time.
+255bf9b. It took 39 minutes on the 8-core machine and 257 CPU minutes in all, counted over every
+process of `.ci/run`, against 55 minutes and 408 CPU minutes for the run on commit 1a9466f. The
+pushing, ripple and power benches, whose decks did not change in between, took within 15% of
+their former time per run, so the two machines ran at about the same speed. A `make demo` on a
+fresh clone ran beside this CI run, so the machine held one process more than it has cores for its
+first 27 minutes. The seconds per run are wall time, read from the run folders, and each ngspice
+process runs on one thread. The model and lockratio benches run up to three and four ngspice
+processes at once, and the flow runs OpenROAD on two threads. The model bench's CPU figure is its
+own count of each process's CPU time. The trim search that several benches run first (six trials
+of 1.6 us with the reference held still) is counted in their simulated time.
 
-| Bench | Simulated time per run | Runs per CI | Seconds per run | CPU seconds per simulated us | CPU minutes per CI |
+| Bench | Simulated time per run | Runs per CI | Seconds per run | CPU seconds per simulated us | Run minutes per CI |
 |---|---|---|---|---|---|
-| system | 139 us | 6 | 2,045 to 2,147 | 15.0 | 208 |
-| dac | 35.7 us | 13 | 317 to 421 (545 to 579 under load) | 10.1 | 78 |
-| lock | 29.5 us | 8 | 254 to 446 | 8.6 to 15.1 | 47.5 |
-| model | about 20 us in 9 transient runs, up to 3 at once | 3 | 154 to 232, 248 to 302 of CPU | 14 | 14.1 |
-| lockratio | 2 free-running runs of 2.1 us and rounds of up to 4 lock trials of 5.9 to 6.9 us, one oscillator each, 55 us in all | 1 | 252, about 640 of CPU | 11.7 | 10.7 |
-| powerdown | 18.2 us | 3 | 148 to 172 | 8.9 | 8.2 |
-| pushing | 15.6 us | 3 | 120 to 133 | 8.0 | 6.2 |
-| wake | 11.0 us | 3 | 117 to 129 | 11.1 | 6.2 |
-| flow | OpenROAD, synthesis to routing and timing | 1 | 218, about 243 of CPU | not applicable | 4.0 |
-| ripple | 19.8 us | 1 | 174 | 8.8 | 2.9 |
-| power | 15.6 us | 1 | 134 | 8.6 | 2.2 |
-| comparator | 16.2 us, comparator alone | 13 | 8 to 12 | 0.6 | 2.2 |
-| tail_dac | operating points | 13 | 6 to 14 | not applicable | 1.7 |
-| tail_dac_wake | 3.5 us, tail DAC alone | 3 | 10 to 15 | 3.6 | 0.6 |
-| logic | Icarus, both logic tests | 1 | 9 | not applicable | 0.2 |
-| core (core configuration) | 1 us, core alone | 3 | 7 to 11 | about 9 | 0.4 |
+| system | 121.5 us | 6 | 844 to 1,060 | 6.9 to 8.7 | 92 |
+| dac | 26.4 us | 13 | 218 to 394 | 8.3 to 14.9 | 58 |
+| wake | 60 us: the search and 24 releases of 2.1 us | 3 | 629 to 636 | 10.5 | 32 |
+| lock | 29.5 us | 8 | 159 to 234 | 5.4 to 7.9 | 26 |
+| trim_spare | 3.3 us | 20 | 31 to 48 | 9 to 15 | 13 |
+| model | about 20 us in 9 transient runs, up to 3 at once | 3 | 219 to 237, 241 to 249 of CPU | 12 | 12 |
+| tail_dac | operating points | 33 | 8 to 19 | not applicable | 6.5 |
+| pushing | 15.6 us | 3 | 114 to 138 | 7.3 to 8.8 | 6.4 |
+| flow | OpenROAD, synthesis to routing and timing | 1 | 384 | not applicable | 6.4 |
+| powerdown | 18.2 us | 3 | 110 to 117 | 6.0 to 6.4 | 5.7 |
+| lockratio | 2 free-running runs of 2.1 us and 2 rounds of 4 lock trials of 5.9 to 6.9 us, 55 us in all | 1 | 325 | about 12 | 5.4 |
+| comparator | 16.2 us, comparator alone | 13 | 13 to 20 | 0.8 to 1.2 | 3.5 |
+| ripple | 19.8 us | 1 | 197 | 9.9 | 3.3 |
+| tail_dac_wake | 8.5 us, three wakes of the tail DAC alone | 3 | 51 to 53 | 6.1 | 2.6 |
+| power | 15.6 us | 1 | 153 | 9.8 | 2.6 |
+| logic | Icarus, both logic tests | 1 | 8 | not applicable | 0.1 |
+| core (core configuration) | 1 us, core alone | 3 | a few | about 9 | under 0.5 |
 
-The six system runs and two lock runs start first and fill the eight cores for 35 minutes, so the
-system runs set the critical path. The lockratio bench runs its lock trials in rounds of up to four
-at once and no longer finishes alone. The planted faults run after every bench has finished. They
-rerun the powerdown bench once at ff_hot (161 seconds), the model bench at the three corners (102
-to 118 seconds each, side by side), the logic bench once (6 seconds) and the core's LVS once. The
-design notes record where the CPU time per simulated microsecond goes, and why the options of the
-simulator cannot cut it further.
+The six system runs and two lock runs start first, and the system runs end after about 18 minutes.
+The planted faults run after every bench has finished and took 243 seconds. They rerun the
+powerdown bench once at ff_hot, the model bench at the three corners side by side, the logic bench
+once and the core's LVS once. Every bench's time limit is at least twice its wall time in this
+run: 60 minutes for the system bench, 3 minutes for trim_spare, 20 minutes for the flow and the
+default of 30 minutes for the others. The design notes record where the CPU time per simulated
+microsecond goes.
 
 Design failures met on the way are kept in the Design notes, and the findings of the plan's
 review with the test that covers each in the Design review, both under doc/.
