@@ -250,9 +250,8 @@ half the supply or below 10%, and it releases PD at eight phases of REF at 15.4,
 settled to REF, and keeps the slowest wake and the shortest pulse of the 24. Benches that need a
 trimmed code find it with their own period-based search (`benches/trim_search.ctl`). The trim_spare
 bench runs codes 0, 2, 29 and 31 free-running, 0.75 us a code, so that mismatch samples at the
-extreme corners stay short. Bench sources
-drive the macro through 500 Ohm with 0.5 ns edges, IBIAS comes from a cascoded PMOS mirror, and OUT
-drives a clkbuf_4 and 50 fF. In the system bench the logic runs inside ngspice through d_cosim,
+extreme corners stay short. Bench sources drive the macro through 500 Ohm with 0.5 ns edges, IBIAS
+comes from a cascoded PMOS mirror, and OUT drives a clkbuf_4 and 50 fF. In the system bench the logic runs inside ngspice through d_cosim,
 built from `rtl/` by Verilator, and reaches the macro through kit buffer cells. Its XSPICE devices
 make ngspice lower trtol to 1 for the whole run, so the deck sets it back to 2 with `set xtrtol=2`
 and a 0.8 ns maximum step, which hold the period within 0.2% of a run at a 0.1 ns step. The
