@@ -138,7 +138,7 @@ machine of the same kind.
        the options. The tail DAC lost 36 devices and the trim search holds REF still, which
        saved about 7% and 4% of a free-running run. The tighter setting and the extracted core
        cost more than that, and the CI run took 349 CPU minutes against 312 before. The 2.5-fold
-       cut is not met and stands in signoff/pending.
+       cut was not met, and the aim was later replaced by the CI totals of D6.
      - the CPU time table in the README, from the CI run; the settings study in the design notes
    * - F3
      - At a fixed code the corners spread the free-running frequency by about plus and minus 10%,
