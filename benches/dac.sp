@@ -3,8 +3,8 @@ ASSILO trim characteristic
 .include ../spice/assilo.spice
 .include fixture.inc
 
-* Codes count up from 0 to 31, one every 0.8 us after the first 0.8 us. Each code is read over the
-* last 0.4 us of its slot, after 0.4 us of tail settling, and code 0 about 1 us after the wake.
+* Codes count up from 0 to 31, one every 0.8 us after the first 0.8 us. Each code is read from
+* 0.3 us after its change to the end of its slot, and code 0 over the last 0.5 us of its 1.6 us.
 .param slot=0.8u
 .param offset=0.8u
 

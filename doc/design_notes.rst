@@ -1083,15 +1083,19 @@ Trim bench shortened
 --------------------
 
 The dac bench held each code for 1.1 us, 35.7 us of simulated time a run, and its 13 runs took
-about 78 of the 408 CPU minutes of a CI run. Each code now holds for 0.8 us and is read over the
-last 0.4 us of its slot, and code 0, which holds from time zero, is read about 1 us after the wake.
+about 78 of the 408 CPU minutes of a CI run. Each code now holds for 0.8 us, and code 0, which
+holds from time zero, is read about 1 us after the wake.
 The reference is held still, as in the benches' trim search, because injection is off. In the run
 at tt with the reference running, single periods of a settled code scattered by up to 0.15%, and
 with it held still by about 0.05%. Against the 1.1 us bench (both at tt on commit c3c8bc3, schematic
-tail DAC and extracted core) each code's frequency moved by at most 0.045% and the largest step
-read 1.035% against 1.008%, which lies within the code-to-code scatter of both readings. At 0.3 us
-after a major carry the tail is still 0.06% short of its final value, so 0.4 us of settling stays.
-The run takes 26.4 us of simulated time.
+tail DAC and extracted core), with each code read over the last 0.4 us of its slot, each code's
+frequency moved by at most 0.045% and the largest step read 1.035% against 1.008%, which lies
+within the code-to-code scatter of both readings. That window held only four rising edges for codes
+near 12 MHz (see the note on the trim range with twenty samples), so each code is now read from
+0.3 us after its change to the end of its slot, which holds five edges down to 10 MHz. At 0.3 us
+after a major carry the tail is still about 0.06% short of its final value, within the same
+scatter, and the same waveforms at tt read a largest step of 1.033%. The run takes 26.4 us of
+simulated time.
 
 Frequency spread split by block
 -------------------------------
