@@ -1523,6 +1523,10 @@ against 317 to 421 s, and the benches whose decks did not change took within 15%
 time, so the saving is the benches' and not the machine's. The wake bench's release sweep, the
 trim_spare bench and the tail_dac rows at the extreme corners added about 45 CPU minutes of that
 total. A machine 1.7 times slower would take about 66 minutes for the same run, within the
-120 minutes that CI may take. The aim of a 2.5-fold cut in CPU seconds per simulated microsecond
-is replaced by these totals. The system bench runs at 6.9 to 8.7 CPU seconds per simulated
+120 minutes that CI may take. A second clean-clone run, on commit 09fde43, whose benches and
+figures are the same, took 56 minutes and 416 CPU minutes on the same machine about an hour later.
+Its pushing runs took 154 to 168 s against 114 to 138 s and its system runs 1,622 to 1,884 s, so
+the machine's speed, and with it the CPU total, moved by up to 1.9 times between the two runs. The
+aim of a 2.5-fold cut in CPU seconds per simulated microsecond is replaced by a CI total of at most
+300 CPU minutes, which the first run meets and the second does not. The system bench runs at 6.9 to 8.7 CPU seconds per simulated
 microsecond in this run, against 15.0 before.

@@ -242,7 +242,8 @@ machine of the same kind.
        0.2% of a 0.1 ns run, and the logic reuses the last bit window's count, so a search takes
        six windows. The system bench takes 0.68 of its former CPU time. The dac bench holds each
        code for 0.8 us instead of 1.1 us with the reference still. Every bench's time limit is at
-       least twice its wall time on an idle machine.
+       least twice its wall time on an idle machine. Two clean-clone CI runs took 39 and 56
+       minutes and 257 and 416 CPU minutes, so the 300 CPU-minute aim stands open.
      - the CPU table in the README, from the clean-clone CI run; the xtrtol study in the design
        notes; logic bench and flow with six windows
    * - D7

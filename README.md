@@ -112,7 +112,7 @@ simulation cost.
 
 | Command | What it does |
 |---|---|
-| `make demo` | Builds the acquisition logic for ngspice and draws the core, as `make test` does, then runs the whole circuit at the typical corner: the search against a 16 MHz reference, power-down, wake with the stored code and lock. It prints its progress every 30 seconds and, when the run ends, the searched code, the search error and the lock's phase span. On a fresh clone of commit a41f97a it took 27 minutes on the 8-core machine while a CI run shared it, and the system bench alone takes 10 to 18 minutes of one core there. It stops with the system bench's 60-minute limit. |
+| `make demo` | Builds the acquisition logic for ngspice and draws the core, as `make test` does, then runs the whole circuit at the typical corner: the search against a 16 MHz reference, power-down, wake with the stored code and lock. It prints its progress every 30 seconds and, when the run ends, the searched code, the search error and the lock's phase span. On a fresh clone of commit a41f97a it took 27 minutes on the 8-core machine while a CI run shared it, and the system bench alone took 10 to 31 minutes of one core there, depending on the load. It stops with the system bench's 90-minute limit. |
 | `make test` | Builds everything from source (the logic for ngspice and the core's GDS), lints the logic, runs the measurement code's own tests, then runs `signoff run` on every configuration in signoff/ and prints the open items. `.ci/run` calls it. |
 
 Six longer runs are make targets outside CI. The results of the model runs are given under
@@ -277,7 +277,10 @@ The table below gives the simulation cost of each bench in the clean-clone CI ru
 255bf9b. It took 39 minutes on the 8-core machine and 257 CPU minutes in all, counted over every
 process of `.ci/run`, against 55 minutes and 408 CPU minutes for the run on commit 1a9466f. The
 pushing, ripple and power benches, whose decks did not change in between, took within 15% of
-their former time per run, so the two machines ran at about the same speed. A `make demo` on a
+their former time per run, so the two machines ran at about the same speed. A second clean-clone
+run, on commit 09fde43 about an hour later with the same benches and identical figures, took 56
+minutes and 416 CPU minutes on the same machine, with every bench 1.2 to 1.9 times slower, so the
+CPU total varies by that much between runs here. A `make demo` on a
 fresh clone ran beside this CI run, so the machine held one process more than it has cores for its
 first 27 minutes. The seconds per run are wall time, read from the run folders, and each ngspice
 process runs on one thread. The model and lockratio benches run up to three and four ngspice
@@ -308,10 +311,10 @@ of 1.6 us with the reference held still) is counted in their simulated time.
 The six system runs and two lock runs start first, and the system runs end after about 18 minutes.
 The planted faults run after every bench has finished and took 243 seconds. They rerun the
 powerdown bench once at ff_hot, the model bench at the three corners side by side, the logic bench
-once and the core's LVS once. Every bench's time limit is at least twice its wall time in this
-run: 60 minutes for the system bench, 3 minutes for trim_spare, 20 minutes for the flow and the
-default of 30 minutes for the others. The design notes record where the CPU time per simulated
-microsecond goes.
+once and the core's LVS once. Every bench's time limit is at least twice its longest wall time in
+either run: 90 minutes for the system bench, whose runs took up to 31 minutes in the second run, 3
+minutes for trim_spare, 20 minutes for the flow and the default of 30 minutes for the others. The
+design notes record where the CPU time per simulated microsecond goes.
 
 Design failures met on the way are kept in the Design notes, and the findings of the plan's
 review with the test that covers each in the Design review, both under doc/.
