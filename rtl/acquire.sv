@@ -12,6 +12,8 @@ module acquire (
 
   localparam int unsigned WindowCycles = 256;
   localparam logic [8:0] TargetCount = 9'd256;
+  localparam logic [2:0] LastBitStep = 3'd4;
+  localparam logic [2:0] NeighbourStep = 3'd5;
 
   typedef enum logic [2:0] {
     RECOVER,
@@ -21,10 +23,10 @@ module acquire (
     DONE
   } state_t;
 
-  typedef enum logic {
-    SEARCH,
-    NEIGHBOUR
-  } phase_t;
+  logic power_down_set;
+  logic power_down_meta;
+  logic power_down_sync;
+  logic power_down_gate;
 
   logic clocks_enabled;
   logic ref_clock;
@@ -35,16 +37,14 @@ module acquire (
   logic out_reset_n;
 
   state_t state;
-  phase_t phase;
-  logic [7:0] window_timer;
+  logic [2:0] search_step;
   logic [4:0] test_bit;
+  logic [7:0] window_timer;
   logic [8:0] held_count;
   logic held_is_upper;
   logic window_open;
   logic window_seen;
   logic settle_request;
-  logic suspended;
-  logic suspend_set;
 
   logic window_meta;
   logic window_sync;
@@ -68,9 +68,29 @@ module acquire (
   logic upper_is_nearer;
   logic [4:0] kept_code;
 
+  // power-down synchroniser
+  // PD sets the first flop at once, so that a pulse shorter than a reference period is still seen,
+  // and reaches the controller through a second flop on the ungated reference. The clock gates take
+  // a third flop, so the controller is clocked at least once with PD seen before its clock stops.
+  assign power_down_set = power_down | ~reset_n;
+
+  always_ff @(posedge reference_clock or posedge power_down_set) begin
+    if (power_down_set) power_down_meta <= 1'b1;
+    else power_down_meta <= 1'b0;
+  end
+
+  always_ff @(posedge reference_clock or negedge reset_n) begin
+    if (!reset_n) begin
+      power_down_sync <= 1'b1;
+      power_down_gate <= 1'b1;
+    end else begin
+      power_down_sync <= power_down_meta;
+      power_down_gate <= power_down_sync;
+    end
+  end
+
   // clock gates
-  // PD gates the clocks without a synchroniser because no flop may be clocked in power-down.
-  assign clocks_enabled = ~(ready | power_down);
+  assign clocks_enabled = ~(ready | power_down_gate);
 
   clock_gate reference_gate (
       .clock        (reference_clock),
@@ -154,17 +174,10 @@ module acquire (
     end
   end
 
-  // power-down record
-  // PD sets the flag while the reference clock is stopped, and the controller clears it after wake.
-  // Reset sets it as well, so a search starts as a recovery from power-down does.
-  assign suspend_set = power_down | ~ref_reset_n;
-
-  always_ff @(posedge ref_clock or posedge suspend_set) begin
-    if (suspend_set) suspended <= 1'b1;
-    else if (state == RECOVER) suspended <= 1'b0;
-  end
-
   // search decisions
+  // Steps 0 to 4 test trim bits 4 to 0, step 5 is the neighbour window, and steps 6 and 7 end the
+  // search, so no value of the step leaves the search without an end.
+  assign test_bit = (search_step <= LastBitStep) ? 5'b10000 >> search_step : 5'b00000;
   assign kept_code = (count > TargetCount) ? trim & ~test_bit : trim;
 
   // neighbour comparison
@@ -178,22 +191,23 @@ module acquire (
                                                       : TargetCount - upper_count;
   assign upper_is_nearer = upper_distance < lower_distance;
 
+  // injection follows READY from its own flop
+  assign injection_enable = ready;
+
   // search controller
   always_ff @(posedge ref_clock or negedge ref_reset_n) begin
     if (!ref_reset_n) begin
       state            <= RECOVER;
-      phase            <= SEARCH;
+      search_step      <= '0;
       trim             <= 5'd16;
-      test_bit         <= 5'b10000;
       held_count       <= '0;
       held_is_upper    <= 1'b0;
       window_timer     <= '0;
       window_open      <= 1'b0;
       window_seen      <= 1'b0;
       settle_request   <= 1'b0;
-      injection_enable <= 1'b0;
       ready            <= 1'b0;
-    end else if (suspended && state != RECOVER && state != DONE) begin
+    end else if (power_down_sync && state != DONE) begin
       state          <= RECOVER;
       window_open    <= 1'b0;
       settle_request <= 1'b0;
@@ -229,35 +243,27 @@ module acquire (
           if (window_ack) window_seen <= 1'b1;
           if (window_seen && !window_ack) begin
             state <= RECOVER;
-            case (phase)
-              SEARCH: begin
-                test_bit <= test_bit >> 1;
-                if (!test_bit[0]) trim <= kept_code | (test_bit >> 1);
-                else begin
-                  held_count    <= count;
-                  held_is_upper <= count > TargetCount;
-                  phase         <= NEIGHBOUR;
-                  if (count > TargetCount) trim <= kept_code;
-                  else if (kept_code == 5'd31) state <= DONE;
-                  else trim <= kept_code + 5'd1;
-                end
-              end
-
-              NEIGHBOUR: begin
-                if (upper_is_nearer && held_is_upper) trim <= trim + 5'd1;
-                if (!upper_is_nearer && !held_is_upper) trim <= trim - 5'd1;
-                state <= DONE;
-              end
-
-              default: state <= RECOVER;
-            endcase
+            if (search_step < LastBitStep) begin
+              search_step <= search_step + 3'd1;
+              trim        <= kept_code | (test_bit >> 1);
+            end else if (search_step == LastBitStep) begin
+              search_step   <= NeighbourStep;
+              held_count    <= count;
+              held_is_upper <= count > TargetCount;
+              if (count > TargetCount) trim <= kept_code;
+              else if (kept_code == 5'd31) state <= DONE;
+              else trim <= kept_code + 5'd1;
+            end else if (search_step == NeighbourStep) begin
+              if (upper_is_nearer && held_is_upper) trim <= trim + 5'd1;
+              if (!upper_is_nearer && !held_is_upper) trim <= trim - 5'd1;
+              state <= DONE;
+            end else begin
+              state <= DONE;
+            end
           end
         end
 
-        DONE: begin
-          injection_enable <= 1'b1;
-          ready            <= 1'b1;
-        end
+        DONE: ready <= 1'b1;
 
         default: state <= RECOVER;
       endcase

@@ -36,6 +36,7 @@ module acquire_test;
   int         edges_since_change;
   int         short_settles;
   realtime    ready_time;
+  realtime    power_down_rise;
   int         last_bit_code;
   int         lower_code_seen;
   int         upper_code_seen;
@@ -137,9 +138,9 @@ module acquire_test;
   // last bit window and the neighbour window are read there, and the two counts that it compares
   // are read at the second.
   always @(posedge dut.ref_clock) begin
-    if (dut.state == dut.CLOSE && dut.window_seen && !dut.window_ack && !dut.suspended) begin
-      if (dut.phase == dut.SEARCH && dut.test_bit[0]) last_bit_code = dut.trim;
-      if (dut.phase == dut.NEIGHBOUR) begin
+    if (dut.state == dut.CLOSE && dut.window_seen && !dut.window_ack && !dut.power_down_sync) begin
+      if (dut.search_step == dut.LastBitStep) last_bit_code = dut.trim;
+      if (dut.search_step == dut.NeighbourStep) begin
         lower_code_seen = (dut.trim < last_bit_code) ? dut.trim : last_bit_code;
         upper_code_seen = (dut.trim < last_bit_code) ? last_bit_code : dut.trim;
         lower_count_seen = dut.lower_count;
@@ -196,9 +197,26 @@ module acquire_test;
     end
   end
 
-  always @(posedge dut.ref_clock) if (power_down || ready) gated_clock_edges++;
-  always @(posedge dut.out_clock) if (power_down || ready) gated_clock_edges++;
-  always @(posedge dut.count_clock) if (power_down || ready) gated_clock_edges++;
+  // PD reaches the clock gates through three flops on the reference, so the gated clocks may run
+  // for two reference periods after PD rises and must be stopped from then on.
+  always @(posedge power_down) power_down_rise = $realtime;
+
+  function automatic bit clocks_stopped();
+    return ready === 1'b1
+           || (power_down === 1'b1 && $realtime - power_down_rise > 2.0 * 1000.0 / reference_mhz);
+  endfunction
+
+  always @(posedge dut.ref_clock) if (clocks_stopped()) gated_clock_edges++;
+  always @(posedge dut.out_clock) if (clocks_stopped()) gated_clock_edges++;
+  always @(posedge dut.count_clock) if (clocks_stopped()) gated_clock_edges++;
+
+  // injection enable with READY
+  always @(injection_enable or ready) begin
+    if (injection_enable !== ready) begin
+      failures++;
+      $display("FAIL at %0t: INJ_EN %b with READY %b", $realtime, injection_enable, ready);
+    end
+  end
 
   always @(posedge ready) ready_time = $realtime;
 
@@ -249,7 +267,7 @@ module acquire_test;
 
   task automatic check_gated_clocks(input string name);
     check(gated_clock_edges == 0,
-          $sformatf("%s: %0d gated clock edges in power-down or after ready", name,
+          $sformatf("%s: %0d gated clock edges in power-down or after READY", name,
                     gated_clock_edges));
   endtask
 
@@ -341,11 +359,177 @@ module acquire_test;
              (ready_time - start) / 1000.0);
   endtask
 
+
+  // forced partial updates
+  // A PD edge inside a clock gate's window could clock some flops of the controller and not
+  // others. At a chosen reference edge the bench holds each register that changes there at its old
+  // value while the others update, then lets it update alone, raises PD at the same edge and checks
+  // that the search still ends with READY and INJ_EN together and a known code.
+  localparam int Registers = 10;
+  localparam int PartialWindowLimit = 9;
+
+  typedef logic [8:0] register_value_t;
+
+  register_value_t before_edge[Registers];
+  register_value_t after_edge[Registers];
+  logic [2:0]      forced_step;
+  logic [4:0]      forced_trim;
+  logic [7:0]      forced_timer;
+  logic [8:0]      forced_count;
+  logic            forced_bit;
+
+  function automatic string register_name(input int index);
+    case (index)
+      0: return "state";
+      1: return "search_step";
+      2: return "trim";
+      3: return "held_count";
+      4: return "held_is_upper";
+      5: return "window_timer";
+      6: return "window_open";
+      7: return "window_seen";
+      8: return "settle_request";
+      default: return "ready";
+    endcase
+  endfunction
+
+  function automatic register_value_t register_value(input int index);
+    case (index)
+      0: return register_value_t'(dut.state);
+      1: return register_value_t'(dut.search_step);
+      2: return register_value_t'(dut.trim);
+      3: return register_value_t'(dut.held_count);
+      4: return register_value_t'(dut.held_is_upper);
+      5: return register_value_t'(dut.window_timer);
+      6: return register_value_t'(dut.window_open);
+      7: return register_value_t'(dut.window_seen);
+      8: return register_value_t'(dut.settle_request);
+      default: return register_value_t'(dut.ready);
+    endcase
+  endfunction
+
+  // A released variable keeps its forced value until the logic next assigns it. Each force takes
+  // a plain variable of the register's width, which Icarus evaluates as the force is made.
+  task automatic set_register(input int index, input register_value_t value);
+    forced_step = value[2:0];
+    forced_trim = value[4:0];
+    forced_timer = value[7:0];
+    forced_count = value;
+    forced_bit = value[0];
+    case (index)
+      0: begin
+        case (value)
+          register_value_t'(dut.RECOVER): force dut.state = dut.RECOVER;
+          register_value_t'(dut.SETTLE): force dut.state = dut.SETTLE;
+          register_value_t'(dut.COUNT): force dut.state = dut.COUNT;
+          register_value_t'(dut.CLOSE): force dut.state = dut.CLOSE;
+          default: force dut.state = dut.DONE;
+        endcase
+      end
+      1: force dut.search_step = forced_step;
+      2: force dut.trim = forced_trim;
+      3: force dut.held_count = forced_count;
+      4: force dut.held_is_upper = forced_bit;
+      5: force dut.window_timer = forced_timer;
+      6: force dut.window_open = forced_bit;
+      7: force dut.window_seen = forced_bit;
+      8: force dut.settle_request = forced_bit;
+      default: force dut.ready = forced_bit;
+    endcase
+    #(0.001);
+    case (index)
+      0: release dut.state;
+      1: release dut.search_step;
+      2: release dut.trim;
+      3: release dut.held_count;
+      4: release dut.held_is_upper;
+      5: release dut.window_timer;
+      6: release dut.window_open;
+      7: release dut.window_seen;
+      8: release dut.settle_request;
+      default: release dut.ready;
+    endcase
+  endtask
+
+  // the first reference edge in the window and state given that changes a register
+  task automatic wait_update(input int window, input int from_state);
+    bit found;
+    found = 1'b0;
+    while (!found) begin
+      @(posedge dut.ref_clock);
+      for (int index = 0; index < Registers; index++) before_edge[index] = register_value(index);
+      #(0.01);
+      for (int index = 0; index < Registers; index++) after_edge[index] = register_value(index);
+      if (window_count == window && before_edge[0] == register_value_t'(from_state))
+        for (int index = 0; index < Registers; index++)
+          if (after_edge[index] !== before_edge[index]) found = 1'b1;
+    end
+  endtask
+
+  task automatic recover_from(input string name);
+    power_down = 1'b1;
+    #(3000.0);
+    power_down = 1'b0;
+    wait_ready(400000.0);
+    check(ready === 1'b1, {name, ": READY never rose"});
+    check(!$isunknown(trim), {name, ": code unknown"});
+    check(window_count <= PartialWindowLimit,
+          $sformatf("%s: %0d windows opened, at most %0d allowed", name, window_count,
+                    PartialWindowLimit));
+    #(3000.3);
+    pulse_power_down(4000.0);
+    #(6000.0);
+    check(ready === 1'b1 && injection_enable === 1'b1, {name, ": READY lost after power-down"});
+    check_gated_clocks(name);
+    $display("%-8s %-52s code %2d  windows %0d", "TT", name, trim, window_count);
+  endtask
+
+  // Each changed register is held alone at its old value, then updated alone, at the first edge
+  // that changes a register in the given window and state.
+  task automatic force_partial_updates(input string where, input int window, input int from_state);
+    bit changed[Registers];
+    int changes;
+
+    apply_reset(TT, 16.0, 0.0, 1'b0);
+    reset_n = 1'b1;
+    wait_update(window, from_state);
+    changes = 0;
+    for (int index = 0; index < Registers; index++) begin
+      changed[index] = after_edge[index] !== before_edge[index];
+      if (changed[index]) changes++;
+    end
+    check(changes > 0, {where, ": no register changed"});
+    wait_ready(400000.0);
+
+    for (int index = 0; index < Registers; index++) begin
+      if (!changed[index]) continue;
+      for (int alone = 0; alone < 2; alone++) begin
+        apply_reset(TT, 16.0, 0.0, 1'b0);
+        reset_n = 1'b1;
+        wait_update(window, from_state);
+        for (int other = 0; other < Registers; other++)
+          if (changed[other] && ((other == index) != (alone == 1)))
+            set_register(other, before_edge[other]);
+        if (alone == 1) recover_from($sformatf("%s, %s alone updated", where, register_name(index)));
+        else recover_from($sformatf("%s, %s held", where, register_name(index)));
+      end
+    end
+  endtask
+
+  // Every value of the search step is forced at the edge that closes the second window.
+  task automatic force_search_step(input int step);
+    apply_reset(TT, 16.0, 0.0, 1'b0);
+    reset_n = 1'b1;
+    wait_update(2, dut.CLOSE);
+    set_register(1, register_value_t'(step));
+    recover_from($sformatf("step forced to %0d after window 2", step));
+  endtask
+
   // watchdog
   initial begin
-    #(10.0e6);
+    #(40.0e6);
     failures++;
-    $display("FAIL: the cases did not finish within 10 ms of simulated time");
+    $display("FAIL: the cases did not finish within 40 ms of simulated time");
     $display("failures = %0d", failures);
     $finish;
   end
@@ -439,6 +623,24 @@ module acquire_test;
     run_search("16 MHz", FF_HOT, 16.0, 0.0, 0, 1'b0, code);
     run_search("15.4 MHz", FF_HOT, 15.4, 0.0, 0, 1'b0, code);
     run_search("16.6 MHz", FF_HOT, 16.6, 0.0, 0, 1'b0, code);
+
+    // ends of the reference tolerance
+    for (int at = 0; at < 3; at++) begin
+      run_search("15.92 MHz", corner_t'(at), 15.92, 0.0, 0, 1'b0, code);
+      run_search("16.08 MHz", corner_t'(at), 16.08, 0.0, 0, 1'b0, code);
+    end
+
+    // forced partial updates
+    force_partial_updates("before window 3", 2, dut.RECOVER);
+    force_partial_updates("settled for window 3", 2, dut.SETTLE);
+    force_partial_updates("end of window 2", 2, dut.COUNT);
+    force_partial_updates("decision of window 2", 2, dut.CLOSE);
+    force_partial_updates("decision of window 5", 5, dut.CLOSE);
+    force_partial_updates("decision of window 6", 6, dut.CLOSE);
+    force_partial_updates("READY", 6, dut.DONE);
+    for (int step = 0; step < 8; step++) force_search_step(step);
+    run_search("16 MHz after the forced updates", TT, 16.0, 0.0, 0, 1'b0, code);
+    check(code === undisturbed, "the search after the forced updates changed the code");
 
     $display("checks = %0d", checks);
     $display("misses = %0d", misses);

@@ -27,14 +27,17 @@ iverilog -g2012 -Wall -o "$build/reset_test.vvp" -s reset_test tests/reset_test.
   || fail "the reset test does not compile"
 
 # run
-# Each test must end with exactly one line that gives its figure.
+# Each test must end with exactly one line for each figure that it gives.
 run() {
-  local name=$1 figure=$2 lines
+  local name=$1 figure lines
+  shift
   vvp -n "$build/$name.vvp" > "$build/$name.log" 2>&1 || { cat "$build/$name.log"; fail "$name stopped with an error"; }
   grep -E "^(FAIL|MISS|unknown output)" "$build/$name.log"
-  lines=$(grep -c -E "^$figure = [0-9]+$" "$build/$name.log")
-  test "$lines" = 1 || { tail -20 "$build/$name.log"; fail "$name gave $lines lines '$figure = N'"; }
-  grep -E "^$figure = " "$build/$name.log"
+  for figure in "$@"; do
+    lines=$(grep -c -E "^$figure = [0-9]+$" "$build/$name.log")
+    test "$lines" = 1 || { tail -20 "$build/$name.log"; fail "$name gave $lines lines '$figure = N'"; }
+    grep -E "^$figure = " "$build/$name.log"
+  done
 }
-run acquire_test failures
+run acquire_test failures misses
 run reset_test reset_unknowns
