@@ -13,10 +13,12 @@ export ACQUIRE_SDC = $(SDC_FILE)
 # corners
 # The kit's nearest libraries to the specification's ss_cold and ff_hot corners. The slow one
 # runs at 1.60 V, just under the 1.62 V of ss_cold, and the fast one at 100 C, above its 85 C.
+# The fast library at -40 C is timed and repaired as well, because hold is worst there.
 LIBRARY_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
-export CORNERS = slow fast
+export CORNERS = slow fast fast_cold
 export SLOW_LIB_FILES = $(LIBRARY_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(LIBRARY_DIR)/sky130_fd_sc_hd__ff_100C_1v95.lib
+export FAST_COLD_LIB_FILES = $(LIBRARY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # floorplan and placement
 export CORE_UTILIZATION = 35

@@ -14,11 +14,20 @@ create_generated_clock -name count -combinational -source [get_ports oscillator_
 set_clock_uncertainty -setup 0.5 [all_clocks]
 set_clock_uncertainty -hold 0.1 [all_clocks]
 
-# The two domains meet only through two-flop synchronisers.
-set_clock_groups -asynchronous -group {reference} -group {oscillator count}
+# clock domain crossings
+# Every control signal between the domains passes a two-flop synchroniser, but the window count
+# reaches the controller as a bus. The controller reads it only after the end of the window has come
+# back through the acknowledgement synchroniser, so the bus must settle within one reference period.
+# Each direction is bounded by one period of the receiving clock, and hold is not checked between
+# the asynchronous clocks.
+set_max_delay $reference_period -from [get_clocks {oscillator count}] -to [get_clocks reference]
+set_max_delay $oscillator_period -from [get_clocks reference] -to [get_clocks {oscillator count}]
+set_false_path -hold -from [get_clocks {oscillator count}] -to [get_clocks reference]
+set_false_path -hold -from [get_clocks reference] -to [get_clocks {oscillator count}]
 
 # inputs and outputs
-# RST_N and PD act asynchronously. Each domain releases its reset through its own synchroniser.
+# RST_N and PD act asynchronously. PD enters through its own synchroniser on the ungated reference,
+# and each domain releases its reset through its own synchroniser.
 set_input_delay 0 -clock reference [get_ports {reset_n power_down}]
 set_false_path -from [get_ports {reset_n power_down}]
 set_input_transition 0.5 [all_inputs]

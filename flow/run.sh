@@ -48,9 +48,10 @@ report() {
 }
 report slow "$(setting SLOW_LIB_FILES)"
 report fast "$(setting FAST_LIB_FILES)"
+report fast_cold "$(setting FAST_COLD_LIB_FILES)"
 report typical "$(setting LIB_FILES)"
 
 python3 "$root/flow/figures.py" \
-  --timing "$build/report_slow.log" "$build/report_fast.log" \
+  --timing "$build/report_slow.log" "$build/report_fast.log" "$build/report_fast_cold.log" \
   --leakage "$build/report_typical.log" --fast-leakage "$build/report_fast.log" \
   --route "$logs/5_2_route.json" --final "$logs/6_report.json"

@@ -1,4 +1,5 @@
 import io
+import itertools
 import os
 import sys
 import unittest
@@ -60,6 +61,13 @@ class Figures(unittest.TestCase):
             self.assertEqual(result["setup_slack_ns"], 38.9405)
             self.assertEqual(result["hold_slack_ns"], -0.1177)
 
+    def test_worst_of_three_corners_in_every_order(self):
+        corners = [case("slow.log"), case("fast.log"), case("fast_cold.log")]
+        for timing in itertools.permutations(corners):
+            result = self.result(list(timing))
+            self.assertEqual(result["setup_slack_ns"], 38.9405)
+            self.assertEqual(result["hold_slack_ns"], -0.2031)
+
     def test_leakage_in_nanowatts(self):
         self.assertAlmostEqual(self.result([case("slow.log")])["leakage_nw"], 0.4225835, places=6)
 
@@ -80,7 +88,7 @@ class Figures(unittest.TestCase):
 
 class Main(unittest.TestCase):
     def arguments(self, route="route.json"):
-        return ["--timing", case("slow.log"), case("fast.log"), "--leakage", case("slow.log"),
+        return ["--timing", case("slow.log"), case("fast.log"), case("fast_cold.log"), "--leakage", case("slow.log"),
                 "--fast-leakage", case("fast.log"), "--route", case(route),
                 "--final", case("final.json")]
 
@@ -89,7 +97,7 @@ class Main(unittest.TestCase):
         self.assertEqual(status, 0)
         lines = output.splitlines()
         self.assertIn("setup_slack_ns = 38.9405", lines)
-        self.assertIn("hold_slack_ns = -0.1177", lines)
+        self.assertIn("hold_slack_ns = -0.2031", lines)
         self.assertIn("route_violations = 3", lines)
         self.assertIn("leakage_nw = 0.422584", lines)
         self.assertIn("leakage_fast_nw = 5144.7", lines)
