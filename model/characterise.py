@@ -33,9 +33,11 @@ RAMP_HIGH = 0.8
 # lock trials
 # Near an edge the phase takes up to 20 reference cycles after wake to settle. A trial counts as
 # locked when OUT's phase against the reference then moves less than a tenth of a cycle from
-# reference cycle 22 to cycle 34 after wake, with no cycle slipped.
-LOCK_FIRST_CYCLE = 22
-LOCK_LAST_CYCLE = 34
+# reference cycle 30 to cycle 90 after wake, with no cycle slipped. Just beyond an edge the phase
+# moves at about the frequency's excess over the edge, in cycles per cycle, so a trial 0.17% beyond
+# an edge is read as lost, well inside half of the narrowest bisection bin.
+LOCK_FIRST_CYCLE = 30
+LOCK_LAST_CYCLE = 90
 LOCK_DRIFT = 0.1
 BISECTION_STEPS = 3
 
@@ -48,6 +50,24 @@ BIN = (1.0 / (1.0 - EDGE_ERROR_LIMIT) - 1.0 / (1.0 + EDGE_ERROR_LIMIT)) / (2 ** 
 BRACKET_INNER = 1.0 / (1.0 + EDGE_ERROR_LIMIT) - BIN
 BRACKET_OUTER = BRACKET_INNER + 2 ** BISECTION_STEPS * BIN
 PD_FALL = 20e-9
+
+# search on the model
+# The search runs against the nominal reference and both ends of its tolerance, and its error is
+# taken against the nominal 16 MHz, so the reference's own tolerance is part of the figure.
+NOMINAL_MHZ = 16.0
+REFERENCES_MHZ = (16.0, 15.92, 16.08)
+SEARCH_FIGURES = ("reference_mhz", "searched_code", "searched_mhz", "free_mhz", "lock_low_mhz", "lock_high_mhz",
+                  "searched_lock_low_mhz", "searched_lock_high_mhz")
+
+# The bench runs at most two ngspice processes at once, so that the three corners of a whole run
+# share six cores.
+PROCESSES = 2
+
+# committed parameters
+CORNERS_FILE = os.path.join(HERE, "corners.svh")
+CORNER_DEFINE = re.compile(r"^`define ASSILO_MODEL_(\w+) (#\(.*\))$")
+OVERRIDE = re.compile(r"\.(\w+)\(([^()]*)\)")
+WRITTEN_DIGITS = 9
 
 PARAMETER_ORDER = ("NominalSupply", "RampNs", "LoopDelayNs", "TailCode0", "TailBit0", "TailBit1",
                    "TailBit2", "TailBit3", "TailBit4", "InjectionRatio", "IdleInjectionShare", "PushingPerVolt",
@@ -264,6 +284,98 @@ def lock_edge_figures(free, model_free, model_edges, trials):
     return figures, notes
 
 
+def code_lock_edge_figures(per_code):
+    """Edge figures at each trial code, and the worse edge error over the codes."""
+    if not per_code:
+        raise MeasureError("no trial code")
+    figures = {}
+    notes = []
+    for code in sorted(per_code):
+        free, model_free, model_edges, trials = per_code[code]
+        code_figures, code_notes = lock_edge_figures(free, model_free, model_edges, trials)
+        figures.update({f"code{code}_{name}": value for name, value in code_figures.items()})
+        notes += [f"code {code}: {note}" for note in code_notes]
+    figures["lock_edge_error_pct"] = max(figures[f"code{code}_lock_edge_error_pct"] for code in per_code)
+    return figures, notes
+
+
+def model_free_error_pct(model_free, free):
+    if free <= 0.0 or model_free <= 0.0:
+        raise MeasureError(f"free-running frequencies of {model_free:g} and {free:g} Hz")
+    return 100.0 * abs(model_free - free) / free
+
+
+# search figures
+
+def reference_label(reference_mhz):
+    return f"{reference_mhz:.2f}".replace(".", "p")
+
+
+def search_error_pct(searched_mhz):
+    return 100.0 * abs(searched_mhz - NOMINAL_MHZ) / NOMINAL_MHZ
+
+
+def search_figures(results):
+    """Error at the searched code for each reference, and the worst of them."""
+    figures = {}
+    for reference in REFERENCES_MHZ:
+        if reference not in results:
+            raise MeasureError(f"no search against {reference:g} MHz")
+        result = results[reference]
+        if abs(result["reference_mhz"] - reference) > 1e-6:
+            raise MeasureError(f"the search against {reference:g} MHz ran at {result['reference_mhz']:g} MHz")
+        label = reference_label(reference)
+        figures[f"searched_code_{label}"] = result["searched_code"]
+        figures[f"search_error_pct_{label}"] = search_error_pct(result["searched_mhz"])
+    figures["search_error_pct"] = max(figures[f"search_error_pct_{reference_label(reference)}"]
+                                      for reference in REFERENCES_MHZ)
+    return figures
+
+
+# committed parameters against fresh ones
+
+def parse_overrides(text, where):
+    parameters = {}
+    for name, value in OVERRIDE.findall(text):
+        try:
+            parameters[name] = float(value)
+        except ValueError:
+            raise MeasureError(f"{where}: unreadable value {value!r} for {name}")
+        if not math.isfinite(parameters[name]):
+            raise MeasureError(f"{where}: {name} is not finite")
+    if list(parameters) != list(PARAMETER_ORDER):
+        raise MeasureError(f"{where}: parameters {list(parameters)} differ from {list(PARAMETER_ORDER)}")
+    return parameters
+
+
+def committed_parameters(path, corner):
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}")
+    lists = [match.group(2) for match in map(CORNER_DEFINE.match, lines) if match and match.group(1) == corner.upper()]
+    if len(lists) != 1:
+        raise MeasureError(f"{path}: expected one ASSILO_MODEL_{corner.upper()} definition, found {len(lists)}")
+    return parse_overrides(lists[0], path)
+
+
+def written_unit(value):
+    """One unit in the last significant digit that the parameter lists write."""
+    if value == 0.0:
+        return 0.0
+    return 10.0 ** (math.floor(math.log10(abs(value))) - WRITTEN_DIGITS + 1)
+
+
+def stale_parameters(committed, fresh):
+    """Names of the parameters whose committed value differs from the fresh one beyond what is written."""
+    missing = [name for name in PARAMETER_ORDER if name not in committed or name not in fresh]
+    if missing:
+        raise MeasureError(f"parameters {missing} missing from the comparison")
+    return [name for name in PARAMETER_ORDER
+            if abs(committed[name] - fresh[name]) > written_unit(committed[name])]
+
+
 # figures printed by other tools
 
 def read_figures(text, names):
@@ -299,6 +411,7 @@ class Runs:
         self.netlist = netlist
         self.cpu = {}
         self.lock = threading.Lock()
+        self.slots = threading.Semaphore(PROCESSES)
 
     def deck(self, template, folder, parameters, extra=()):
         with open(os.path.join(HERE, template)) as handle:
@@ -324,9 +437,11 @@ class Runs:
         for name in outputs:
             if os.path.exists(os.path.join(folder, name)):
                 os.remove(os.path.join(folder, name))
-        process = subprocess.Popen(["ngspice", "-b", "-o", log, os.path.basename(deck)], cwd=folder,
-                                   stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(process.pid, 0)
+        with self.slots:
+            process = subprocess.Popen(["ngspice", "-b", "-o", log, os.path.basename(deck)], cwd=folder,
+                                       stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL,
+                                       stderr=subprocess.STDOUT)
+            _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
         with self.lock:
             self.cpu[label] = usage.ru_utime + usage.ru_stime
@@ -397,33 +512,42 @@ def characterise_split(runs):
 
 
 def search(folder, parameters, supply):
+    """Searches on the model against each reference, compiled and run in the bench's own folder.
+
+    Icarus looks for included files in its working folder first, so it runs in the bench's folder,
+    and no model_parameters.svh elsewhere can stand in for the one written here.
+    """
     with open(os.path.join(folder, "model_parameters.svh"), "w") as handle:
         handle.write(f"`define ASSILO_SUPPLY {supply:.9g}\n")
         handle.write(f"`define ASSILO_MODEL {parameter_list(parameters)}\n")
-    program = os.path.join(folder, "search_bench.vvp")
     sources = [os.path.join(HERE, "search_bench.sv"), os.path.join(HERE, "assilo_model.sv")]
     sources += [os.path.join(ROOT, name) for name in RTL]
-    compiled = subprocess.run(["iverilog", "-g2012", "-I", folder, "-o", program, "-s", "search_bench"] + sources,
-                              capture_output=True, text=True)
+    compiled = subprocess.run(["iverilog", "-g2012", "-I", ".", "-o", "search_bench.vvp", "-s", "search_bench"]
+                              + sources, capture_output=True, text=True, cwd=folder)
     if compiled.returncode != 0:
         raise MeasureError(f"iverilog failed: {compiled.stderr.strip()}")
-    ran = subprocess.run(["vvp", "-n", program], capture_output=True, text=True, cwd=folder)
-    with open(os.path.join(folder, "search_bench.log"), "w") as handle:
-        handle.write(ran.stdout + ran.stderr)
-    if ran.returncode != 0:
-        raise MeasureError(f"vvp exited with {ran.returncode}: {ran.stderr.strip()}")
-    return read_figures(ran.stdout, ("searched_code", "search_error_pct", "free_mhz", "lock_low_mhz", "lock_high_mhz"))
+    results = {}
+    for reference in REFERENCES_MHZ:
+        ran = subprocess.run(["vvp", "-n", "search_bench.vvp", f"+reference_mhz={reference:.6f}"],
+                             capture_output=True, text=True, cwd=folder)
+        with open(os.path.join(folder, f"search_bench_{reference_label(reference)}.log"), "w") as handle:
+            handle.write(ran.stdout + ran.stderr)
+        if ran.returncode != 0:
+            raise MeasureError(f"vvp exited with {ran.returncode} against {reference:g} MHz: {ran.stderr.strip()}")
+        results[reference] = read_figures(ran.stdout, SEARCH_FIGURES)
+    return results
 
 
-def bisect_edge(runs, vdd, side, free, model_edge):
+def bisect_edge(runs, vdd, code, side, free, model_edge):
     inner, outer = ends = bracket(free, model_edge)
     trials = []
     for step in range(BISECTION_STEPS):
         frequency = (inner + outer) / 2
-        folder = os.path.join(runs.folder, f"lock_{side}_{step + 1}")
+        label = f"lock_code{code}_{side}_{step + 1}"
+        folder = os.path.join(runs.folder, label)
         run_time = PD_FALL + (LOCK_LAST_CYCLE + 3) / frequency
-        parameters = dict(trim_bits(TRIAL_CODE), fref=frequency, run_time=run_time)
-        runs.ngspice(f"lock_{side}_{step + 1}", "lock_trial.sp", folder, parameters, ["lock_trial.raw"])
+        parameters = dict(trim_bits(code), fref=frequency, run_time=run_time)
+        runs.ngspice(label, "lock_trial.sp", folder, parameters, ["lock_trial.raw"])
         held = trial_locked(measure.run_file(folder, "lock_trial.raw"), vdd)
         trials.append((frequency, held))
         if held:
@@ -467,30 +591,58 @@ def main():
             "WakeNs": free_run["wake_ns"],
         })
 
-        # search on the model
-        model = search(folder, parameters, vdd)
+        # committed parameters
+        corner = os.environ.get("SIGNOFF_CORNER")
+        if not corner:
+            raise MeasureError("SIGNOFF_CORNER must be set")
+        stale = stale_parameters(committed_parameters(CORNERS_FILE, corner), parameters)
+        if stale:
+            print(f"model: model/corners.svh differs from this run at {corner} in {', '.join(stale)}",
+                  file=sys.stderr)
 
-        # transistor lock edges around the model's
-        free = free_run["frequency_mhz"] * 1e6
-        model_free = model["free_mhz"] * 1e6
-        edges = {"low": model["lock_low_mhz"] * 1e6, "high": model["lock_high_mhz"] * 1e6}
+        # search on the model
+        results = search(folder, parameters, vdd)
+        searches = search_figures(results)
+        nominal = results[NOMINAL_MHZ]
+        searched = int(nominal["searched_code"])
+
+        # transistor lock edges around the model's, at code 16 and at the searched code
+        transistor_free = {TRIAL_CODE: free_run, SPLIT_CODES[0]: free_run_low, SPLIT_CODES[1]: free_run_high}
+        model_at = {
+            TRIAL_CODE: (nominal["free_mhz"], nominal["lock_low_mhz"], nominal["lock_high_mhz"]),
+            searched: (nominal["searched_mhz"], nominal["searched_lock_low_mhz"], nominal["searched_lock_high_mhz"]),
+        }
         sides = ("low", "high")
-        trials = parallel([lambda side=side: bisect_edge(runs, vdd, side, free, free * edges[side] / model_free)
-                           for side in sides])
-        figures, notes = lock_edge_figures(free, model_free, edges, dict(zip(sides, trials)))
+
+        def edges_at(code):
+            if code not in transistor_free:
+                transistor_free[code] = characterise_free_run(runs, vdd, code)
+            free = transistor_free[code]["frequency_mhz"] * 1e6
+            model_free, low, high = (value * 1e6 for value in model_at[code])
+            edges = {"low": low, "high": high}
+            trials = parallel([lambda side=side: bisect_edge(runs, vdd, code, side, free, free * edges[side] / model_free)
+                               for side in sides])
+            return free, model_free, edges, dict(zip(sides, trials))
+
+        codes = sorted(model_at)
+        figures, notes = code_lock_edge_figures(dict(zip(codes, parallel([lambda code=code: edges_at(code)
+                                                                            for code in codes]))))
         for note in notes:
             print(f"model: {note}", file=sys.stderr)
+        free_error = model_free_error_pct(nominal["free_mhz"] * 1e6, free_run["frequency_mhz"] * 1e6)
     except MeasureError as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
 
-    print(f"search_error_pct = {model['search_error_pct']:.6g}")
-    print(f"searched_code = {model['searched_code']:.0f}")
+    for name, value in searches.items():
+        print(f"{name} = {value:.6g}")
+    print(f"searched_code = {searched}")
+    print(f"stale_parameters = {len(stale)}")
+    print(f"model_free_error_pct = {free_error:.6g}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    print(f"free_running_mhz = {free_run['frequency_mhz']:.6g}")
-    print(f"free_running_code{SPLIT_CODES[0]}_mhz = {free_run_low['frequency_mhz']:.6g}")
-    print(f"free_running_code{SPLIT_CODES[1]}_mhz = {free_run_high['frequency_mhz']:.6g}")
+    for code in sorted(transistor_free):
+        print(f"free_running_code{code}_mhz = {transistor_free[code]['frequency_mhz']:.6g}")
     print(f"capacitor_ramp_ns = {free_run['slope_ramp_ns']:.6g}")
     for name in PARAMETER_ORDER:
         print(f"{name} = {parameters[name]:.6g}")

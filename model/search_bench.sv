@@ -5,7 +5,6 @@ module search_bench;
   // ASSILO_MODEL (the parameter override list) and ASSILO_SUPPLY come from the model bench's run
   `include "model_parameters.svh"
 
-  localparam real ReferenceMhz = 16.0;
   localparam real TimeoutNs = 400000.0;
   localparam int  LockCode = 16;
 
@@ -17,6 +16,7 @@ module search_bench;
   logic       ready;
   logic       out;
   real        supply;
+  real        reference_mhz;
 
   acquire search (
       .reference_clock (reference_clock),
@@ -39,8 +39,12 @@ module search_bench;
 
   // reference
   initial begin
+    if (!$value$plusargs("reference_mhz=%f", reference_mhz) || reference_mhz <= 0.0) begin
+      $display("search_bench: no reference frequency given with +reference_mhz");
+      $fatal(1);
+    end
     reference_clock = 1'b0;
-    forever #(500.0 / ReferenceMhz) reference_clock = ~reference_clock;
+    forever #(500.0 / reference_mhz) reference_clock = ~reference_clock;
   end
 
   // search from power-up
@@ -64,15 +68,15 @@ module search_bench;
     end
 
     searched_mhz = oscillator.frequency_mhz(trim, supply);
+    $display("reference_mhz = %0.6f", reference_mhz);
     $display("searched_code = %0d", trim);
-    $display("search_frequency_mhz = %0.6f", searched_mhz);
-    $display("search_error_pct = %0.6f", 100.0 * (searched_mhz > ReferenceMhz ? searched_mhz - ReferenceMhz
-                                                                             : ReferenceMhz - searched_mhz)
-                                          / ReferenceMhz);
+    $display("searched_mhz = %0.6f", searched_mhz);
     $display("search_time_us = %0.3f", $realtime / 1000.0);
     $display("free_mhz = %0.6f", oscillator.frequency_mhz(LockCode, supply));
     $display("lock_low_mhz = %0.6f", oscillator.lock_low_mhz(LockCode, supply));
     $display("lock_high_mhz = %0.6f", oscillator.lock_high_mhz(LockCode, supply));
+    $display("searched_lock_low_mhz = %0.6f", oscillator.lock_low_mhz(trim, supply));
+    $display("searched_lock_high_mhz = %0.6f", oscillator.lock_high_mhz(trim, supply));
     $finish;
   end
 

@@ -213,29 +213,56 @@ def lock_signals(reference_hz, output_hz, phase, end):
     }
 
 
+def settling_signals(reference_hz, settle_cycles, offset_cycles, end):
+    """OUT locked to REF after its phase moves by offset_cycles over the first settle_cycles."""
+    reference = periodic_edges(reference_hz, 0.0, end)
+    half = 0.5 / reference_hz
+    output = []
+    for number, edge in enumerate(reference):
+        cycle = number / 2
+        phase = offset_cycles * min(cycle, settle_cycles) / settle_cycles
+        moment = edge + 300e-9 + phase / reference_hz
+        if moment < end:
+            output.append(moment)
+    return {
+        "v(pd)": step(20e-9, 1.8, 0.0),
+        "v(ref)": square_points(reference),
+        "v(out)": square_points(output),
+    }
+
+
+# Half of the narrowest bisection bin, 0.4% of the frequency.
+HALF_BIN = 0.002
+TRIAL_END = 6.5e-6
+
+
 class LockTrial(unittest.TestCase):
     def test_locked_trial(self):
-        plot = plot_of(lock_signals(16e6, 16e6, 10e-9, 2.4e-6), 2.4e-6)
+        plot = plot_of(lock_signals(16e6, 16e6, 10e-9, TRIAL_END), TRIAL_END)
         self.assertTrue(characterise.trial_locked(plot, 1.8))
 
-    def test_drifting_trial(self):
-        plot = plot_of(lock_signals(16e6, 16.2e6, 10e-9, 2.4e-6), 2.4e-6)
+    def test_pull_in_before_the_judged_cycles_is_locked(self):
+        plot = plot_of(settling_signals(16e6, 25, 0.4, TRIAL_END), TRIAL_END)
+        self.assertTrue(characterise.trial_locked(plot, 1.8))
+
+    def test_half_a_bin_fast_is_lost(self):
+        plot = plot_of(lock_signals(16e6, 16e6 * (1 + HALF_BIN), 31.25e-9, TRIAL_END), TRIAL_END)
         self.assertFalse(characterise.trial_locked(plot, 1.8))
 
-    def test_drifting_the_other_way(self):
-        plot = plot_of(lock_signals(16e6, 15.8e6, 10e-9, 2.4e-6), 2.4e-6)
+    def test_half_a_bin_slow_is_lost(self):
+        plot = plot_of(lock_signals(16e6, 16e6 * (1 - HALF_BIN), 31.25e-9, TRIAL_END), TRIAL_END)
         self.assertFalse(characterise.trial_locked(plot, 1.8))
 
     def test_short_run_fails(self):
-        plot = plot_of(lock_signals(16e6, 16e6, 10e-9, 1.5e-6), 1.5e-6)
+        plot = plot_of(lock_signals(16e6, 16e6, 10e-9, 5.0e-6), 5.0e-6)
         with self.assertRaises(MeasureError):
             characterise.trial_locked(plot, 1.8)
 
     def test_missing_reference_fails(self):
-        signals = lock_signals(16e6, 16e6, 10e-9, 2.4e-6)
+        signals = lock_signals(16e6, 16e6, 10e-9, TRIAL_END)
         del signals["v(ref)"]
         with self.assertRaises(MeasureError):
-            characterise.trial_locked(plot_of(signals, 2.4e-6), 1.8)
+            characterise.trial_locked(plot_of(signals, TRIAL_END), 1.8)
 
 
 class LockEdge(unittest.TestCase):
@@ -325,6 +352,164 @@ class EdgeError(unittest.TestCase):
         figures, notes = characterise.lock_edge_figures(16e6, 16e6, {"low": 15.2e6, "high": 17.1e6}, trials)
         self.assertEqual(len(notes), 1)
         self.assertAlmostEqual(figures["transistor_low_offset_pct"], -100.0 * 1.3 / 16, places=6)
+
+
+class CodeLockEdges(unittest.TestCase):
+    model = {"low": 15.04e6, "high": 17.2e6}
+
+    def code_entry(self, low_error):
+        # a low edge whose offset lies low_error away from the model's 6%, bounded in the bisection
+        edge = 16e6 * (1 - 0.06 * (1 + low_error))
+        trials = {
+            "low": ((15.5e6, 14.5e6), [(edge + 1e3, True), (edge - 1e3, False)]),
+            "high": ((16.5e6, 18.5e6), [(17.19e6, True), (17.21e6, False)]),
+        }
+        return 16e6, 16e6, self.model, trials
+
+    def test_worse_code_in_both_orders(self):
+        for first, second in ((0.1, 0.05), (0.05, 0.1)):
+            figures, notes = characterise.code_lock_edge_figures({16: self.code_entry(first), 3: self.code_entry(second)})
+            self.assertEqual(notes, [])
+            worse = 16 if first > second else 3
+            self.assertEqual(figures["lock_edge_error_pct"], figures[f"code{worse}_lock_edge_error_pct"])
+            self.assertAlmostEqual(figures["lock_edge_error_pct"], 100 * 0.1 / 1.1, delta=0.01)
+
+    def test_no_code_fails(self):
+        with self.assertRaises(MeasureError):
+            characterise.code_lock_edge_figures({})
+
+    def test_model_free_error(self):
+        self.assertAlmostEqual(characterise.model_free_error_pct(16.16e6, 16e6), 1.0, places=9)
+        self.assertAlmostEqual(characterise.model_free_error_pct(15.84e6, 16e6), 1.0, places=9)
+        with self.assertRaises(MeasureError):
+            characterise.model_free_error_pct(16e6, 0.0)
+
+
+def search_result(reference, code, searched):
+    return {"reference_mhz": reference, "searched_code": code, "searched_mhz": searched, "free_mhz": 16.0,
+            "lock_low_mhz": 15.0, "lock_high_mhz": 17.5, "searched_lock_low_mhz": 15.0,
+            "searched_lock_high_mhz": 17.5}
+
+
+class Search(unittest.TestCase):
+    def test_error_against_the_nominal_reference(self):
+        self.assertAlmostEqual(characterise.search_error_pct(15.845), 0.96875, places=9)
+        self.assertAlmostEqual(characterise.search_error_pct(16.08), 0.5, places=9)
+
+    def test_worst_reference_in_each_place(self):
+        for worst in characterise.REFERENCES_MHZ:
+            results = {reference: search_result(reference, 16, 16.02) for reference in characterise.REFERENCES_MHZ}
+            results[worst] = search_result(worst, 15, 15.84)
+            figures = characterise.search_figures(results)
+            self.assertAlmostEqual(figures["search_error_pct"], 1.0, places=9)
+            self.assertAlmostEqual(figures[f"search_error_pct_{characterise.reference_label(worst)}"], 1.0, places=9)
+        self.assertIn("search_error_pct_15p92", figures)
+        self.assertIn("search_error_pct_16p08", figures)
+
+    def test_missing_reference_fails(self):
+        results = {reference: search_result(reference, 16, 16.0) for reference in characterise.REFERENCES_MHZ[:2]}
+        with self.assertRaises(MeasureError):
+            characterise.search_figures(results)
+
+    def test_search_at_the_wrong_reference_fails(self):
+        results = {reference: search_result(reference, 16, 16.0) for reference in characterise.REFERENCES_MHZ}
+        results[15.92] = search_result(16.0, 16, 16.0)
+        with self.assertRaises(MeasureError):
+            characterise.search_figures(results)
+
+
+class SearchRun(unittest.TestCase):
+    def setUp(self):
+        if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+            self.fail("Icarus Verilog is not installed")
+        self.folder = tempfile.mkdtemp()
+        self.elsewhere = tempfile.mkdtemp()
+        self.previous = os.getcwd()
+
+    def tearDown(self):
+        os.chdir(self.previous)
+        shutil.rmtree(self.folder)
+        shutil.rmtree(self.elsewhere)
+
+    def test_parameters_from_the_bench_folder_alone(self):
+        with open(os.path.join(self.elsewhere, "model_parameters.svh"), "w") as handle:
+            handle.write("`define ASSILO_SUPPLY 1.8\n`define ASSILO_MODEL #(.RampNs(1.0))\n")
+        os.chdir(self.elsewhere)
+        results = characterise.search(self.folder, PARAMETERS, 1.8)
+        self.assertEqual(sorted(results), sorted(characterise.REFERENCES_MHZ))
+        nominal = results[16.0]
+        self.assertAlmostEqual(nominal["free_mhz"], 1000.0 / 62.0, delta=1e-5)
+        self.assertAlmostEqual(nominal["searched_mhz"], 1000.0 / (2.0 * (26.0 / 0.99 + 5.0)), delta=1e-5)
+        self.assertEqual(nominal["searched_code"], 15)
+        for reference in characterise.REFERENCES_MHZ:
+            self.assertAlmostEqual(results[reference]["reference_mhz"], reference, places=6)
+
+
+# committed parameters
+
+def corners_file(folder, lists):
+    path = os.path.join(folder, "corners.svh")
+    with open(path, "w") as handle:
+        handle.write("// generated\n")
+        for corner, parameters in lists.items():
+            handle.write(f"`define ASSILO_MODEL_{corner.upper()} {characterise.parameter_list(parameters)}\n")
+    return path
+
+
+class CommittedParameters(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.mkdtemp()
+
+    def tearDown(self):
+        shutil.rmtree(self.folder)
+
+    def test_reads_the_corner_asked_for(self):
+        path = corners_file(self.folder, {"tt": PARAMETERS, "ss_cold": dict(PARAMETERS, RampNs=29.0)})
+        self.assertEqual(characterise.committed_parameters(path, "ss_cold")["RampNs"], 29.0)
+        self.assertEqual(characterise.committed_parameters(path, "tt")["RampNs"], 26.0)
+
+    def test_missing_corner_fails(self):
+        path = corners_file(self.folder, {"tt": PARAMETERS})
+        with self.assertRaises(MeasureError):
+            characterise.committed_parameters(path, "ff_hot")
+
+    def test_missing_file_fails(self):
+        with self.assertRaises(MeasureError):
+            characterise.committed_parameters(os.path.join(self.folder, "absent.svh"), "tt")
+
+    def test_garbled_value_fails(self):
+        path = corners_file(self.folder, {"tt": PARAMETERS})
+        with open(path) as handle:
+            text = handle.read().replace(".RampNs(26)", ".RampNs(2x6)")
+        with open(path, "w") as handle:
+            handle.write(text)
+        with self.assertRaises(MeasureError):
+            characterise.committed_parameters(path, "tt")
+
+    def test_written_unit(self):
+        self.assertAlmostEqual(characterise.written_unit(26.8570246), 1e-7, places=15)
+        self.assertAlmostEqual(characterise.written_unit(0.00982263397), 1e-11, places=18)
+
+    def test_equal_as_written_is_not_stale(self):
+        fresh = dict(PARAMETERS, RampNs=26.857024612, LoopDelayNs=4.432695248)
+        committed = dict(PARAMETERS, RampNs=26.8570246, LoopDelayNs=4.43269525)
+        self.assertEqual(characterise.stale_parameters(committed, fresh), [])
+
+    def test_moved_parameters_in_either_direction(self):
+        for sign in (1.0, -1.0):
+            fresh = dict(PARAMETERS, RampNs=26.0 + sign * 2e-6, WakeNs=300.0 * (1 + sign * 0.01))
+            self.assertEqual(characterise.stale_parameters(PARAMETERS, fresh), ["RampNs", "WakeNs"])
+
+    def test_written_file_compares_equal(self):
+        fresh = dict(PARAMETERS, RampNs=26.85702461234, TailBit0=0.009822633971234)
+        path = corners_file(self.folder, {"tt": fresh})
+        self.assertEqual(characterise.stale_parameters(characterise.committed_parameters(path, "tt"), fresh), [])
+
+    def test_missing_parameter_fails(self):
+        committed = dict(PARAMETERS)
+        del committed["WakeNs"]
+        with self.assertRaises(MeasureError):
+            characterise.stale_parameters(committed, PARAMETERS)
 
 
 # printed figures and parameters
