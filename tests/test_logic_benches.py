@@ -58,6 +58,31 @@ class LogicBench(unittest.TestCase):
             self.assertNotIn("reset_unknowns =", result.stdout)
             self.assertIn("model", result.stderr)
 
+    def stub_run(self, lines):
+        with tempfile.TemporaryDirectory() as folder:
+            copy_project(folder, RTL + ["tests/reset_test.sv", "tests/run_logic.sh", "model/assilo_model.sv",
+                                        "model/corners.svh"])
+            shown = "".join(f'    $display("{line}");\n' for line in lines)
+            with open(os.path.join(folder, "tests", "acquire_test.sv"), "w") as handle:
+                handle.write(f"module acquire_test;\n  initial begin\n{shown}    $finish;\n  end\nendmodule\n")
+            return subprocess.run([os.path.join(folder, "tests", "run_logic.sh")], capture_output=True, text=True)
+
+    def test_both_figures_are_printed(self):
+        result = self.stub_run(["failures = 0", "misses = 2"])
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertIn("failures = 0\n", result.stdout)
+        self.assertIn("misses = 2\n", result.stdout)
+
+    def test_missing_misses_fails(self):
+        result = self.stub_run(["failures = 0"])
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("misses", result.stderr)
+
+    def test_garbled_misses_fails(self):
+        result = self.stub_run(["failures = 0", "misses = two"])
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("misses", result.stderr)
+
 
 if __name__ == "__main__":
     unittest.main()
