@@ -107,7 +107,7 @@ mismatch-corners: layout
 	exit $$status
 
 # The model bench at the three corners, outside CI, writes the parameter lists that
-# model/corners.svh holds for the logic's bench and the model records (about 10 CPU minutes).
+# model/corners.svh holds for the logic's bench and the model records (about 30 CPU minutes).
 MODEL_RUN := $(BUILD)/model_run
 
 model-corners: layout

@@ -103,8 +103,8 @@ keeping a bit while the count stays at or below 256. It then keeps whichever of 
 and its upper neighbour counts nearer 256. The window of the last bit has already counted one of
 the two, so only the other one is measured again. Each window opens only after 16 OUT edges since
 the reset, the last power-down or the last code change, so that the tail current has settled.
-At most six windows are needed. The logic then raises READY and INJ_EN and holds the code until
-RST_N falls.
+At most six windows are needed. The logic then raises READY, which also drives INJ_EN, and holds
+the code until RST_N falls.
 
 From RST_N rising until READY the reference must be 16 MHz within 0.5%. The search trims the
 free-running frequency to the reference, and a code found at one end of the reference range
@@ -127,8 +127,9 @@ Power-down and wake
 While PD is high the bias path is open, every PMOS gate line is pulled to VDD, both timing
 capacitors are held at ground, the latch is forced to Q = 0 and OUT is low. REF and REFB meet the
 enable in the first gate of the injection pair, so a running reference toggles nothing inside the
-macro. The logic's clocks are gated off and the trim code is held. A search that PD interrupts
-repeats its current window after wake.
+macro. PD reaches the logic through a synchroniser on the reference, and the logic's clocks stop
+two reference periods after PD rises. The trim code is held. A search that PD interrupts repeats
+its current window after wake.
 
 When PD falls the tail DAC restarts its reference branch with a boosted current, and a bias-ready
 timer holds both capacitors in reset until the tail current has settled. C2 then charges first,
@@ -464,7 +465,10 @@ from transistor runs at the corner (extracted core, schematic tail DAC) and then
 acquisition search on the model and bisects the transistors' lock edges at code 16. The logic rows
 are digital simulations in Icarus, and the flow rows come from the kit's OpenROAD flow for
 sky130hd, timed at the slow library (ss, -40 C, 1.60 V) and the fast one (ff, 100 C, 1.95 V) with
-a 5% derate.
+a 5% derate. In that run the model bench searched against 16 MHz alone and trialled the lock edges
+at code 16 alone, the logic bench did not search at the ends of the reference tolerance, and the
+flow did not time the fast library at -40 C. The README gives these rows from the present benches,
+each with its own run.
 
 .. list-table::
    :header-rows: 1

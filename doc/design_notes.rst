@@ -1530,3 +1530,144 @@ the machine's speed, and with it the CPU total, moved by up to 1.9 times between
 aim of a 2.5-fold cut in CPU seconds per simulated microsecond is replaced by a CI total of at most
 300 CPU minutes, which the first run meets and the second does not. The system bench runs at 6.9 to 8.7 CPU seconds per simulated
 microsecond in this run, against 15.0 before.
+
+Power-down at the reference clock gate
+--------------------------------------
+
+PD reached the gate latches of the REF and OUT clocks and the controller's abort flag without a
+synchroniser, under a false path. A PD edge inside a gate latch's window could clock some of the
+controller's flops and not others. Two of the states that this leaves were fatal. The one-hot bit
+pointer could shift to 00000 while the controller stayed in the search, so that no window ever
+decided the last bit and the search never ended, and READY could rise without INJ_EN, which stayed
+low until the next reset.
+
+PD now sets the first flop of a synchroniser at once, so that a pulse shorter than a reference
+period is still seen, and leaves it through two more flops on the ungated reference. The controller
+takes the second flop and the clock gates the third, so the controller is clocked at least once
+with PD seen before its clock stops, and the gate enable changes only on the reference's own edge.
+The gated clocks therefore run for up to two reference periods after PD rises, and the logic bench
+checks that none runs after that. INJ_EN is the READY flop itself. The one-hot pointer is replaced
+by a 3-bit search step: steps 0 to 4 test bits 4 to 0, step 5 is the neighbour window, and steps 6
+and 7 end the search at the next window's close, so every value of the step leads to READY.
+
+The logic bench forces the states that a partial update could leave. At seven reference edges
+(before and at the start of a window, its end, the decisions of the second, fifth and sixth
+windows, and READY) it holds each register that changes there at its old value while the others
+update, then lets that register update alone, and raises PD at the same edge. It also forces the
+step to each of its eight values after the second window. In all 42 cases the search ended with
+READY and INJ_EN high together after 3 to 8 windows, and the clocks stopped after READY (logic
+bench, tt). A lost decision leaves the code off by the weight of that bit (codes 17, 20, 21 and 24
+against 16), so the synchroniser, not the recovery, keeps the code right. The OUT clock gate's
+enable still comes from the reference domain. It changes while OUT is stopped in power-down, and at
+READY, after which the OUT domain is not read until the next reset.
+
+Search at the ends of the reference tolerance
+---------------------------------------------
+
+Neither the logic bench nor the model bench searched at 15.92 or 16.08 MHz, the ends of the
+reference's 0.5% tolerance during the search. The model bench now searches against 16, 15.92 and
+16.08 MHz and prints the worst error, taken against the nominal 16 MHz so that the reference's own
+tolerance is part of it. At tt it reads 0.13% at 16 MHz, 0.97% at 15.92 MHz (code 15) and 0.71% at
+16.08 MHz (code 17), so model_search reads 0.97% against 1.4% (`signoff sim` of the model bench at
+tt on commit efc28ba, parameters from the extracted core). It reads 0.93% at ss_cold (code 26 at
+15.92 MHz) and 0.54% at ff_hot, where the search against 16 MHz now keeps code 4 (16.09 MHz) and no
+longer code 3 (15.93 MHz). The two codes lie 1.37 and 1.07 counts from 256, so one count of
+rounding decides between them. The logic before the synchroniser keeps code 3 with the same
+parameters, and the synchroniser starts the search three reference cycles later, which moves the
+phase of every window. The logic bench searches at both frequencies with each
+corner's parameters and gains two listed misses, at tt and ss_cold at 15.92 MHz.
+
+Listed misses of the logic bench
+--------------------------------
+
+The logic bench printed its listed misses but nothing bounded them. The count is now a figure of
+the bench with its own row, logic_misses, of at most 1. The bench reads 3, so the row is not met.
+Each miss is a pair of neighbouring codes that count 255 and 257 in a 256-cycle window, a tie,
+after which the logic keeps the lower code where the model's nearest is the upper. Three attempts
+were made, each on the bench's own cases with the parameters of model/corners.svh.
+
+1. The logic as it stands, the lower code on a tie: 3 misses.
+2. The upper code on a tie: 1 miss (ss_cold at 15.4 MHz). Over a sweep of 183 searches, every
+   20 kHz from 15.4 to 16.6 MHz at each corner, it made 23 misses against 18 for the lower code, so
+   the rule only moves the misses to other references and was not kept.
+3. Windows of 512 reference cycles, target 512: 1 miss in the bench's cases and 5 in the sweep
+   against 18. The specification sets the window at 256 reference cycles, and the search would
+   take twice as long, so it was not kept.
+
+Two counts in 256 resolve a code step of about 2.8 counts only to a tie in such cases, and no
+choice within the specification's window removes them. The row stays unmet at 3 and is listed in
+signoff/pending. The same sweep found three searches at ss_cold from 16.42 to 16.46 MHz that kept
+code 31 after five windows, where code 31 counts at or below 256 within one count although the
+model's frequency lies just above the reference. These are outside the bench's cases.
+
+Window count crossing into the reference domain
+-----------------------------------------------
+
+The constraints put the two clock domains into asynchronous groups and said that they met only
+through two-flop synchronisers. The window count, however, reaches the controller as a 9-bit bus,
+which the controller reads once the window's end has come back through the acknowledgement
+synchroniser, when the count has stood still for at least two reference periods. The groups left
+that bus untimed. The constraints now bound every crossing by one period of the receiving clock
+with set_max_delay and leave hold unchecked between the clocks. The count bus has 46.6 ns of slack
+at the slow library (flow bench on the tree of commit 99b4e66).
+
+Hold at the fast library at -40 C
+---------------------------------
+
+The flow timed the slow library and the fast one at 100 C, but hold is worst with the fast
+library cold. The flow now repairs and times sky130_fd_sc_hd__ff_n40C_1v95 as a third corner, and
+the slack rows take the worst of the three. Hold slack reads 0.727 ns at the slow library,
+0.163 ns at the fast one and 0.149 ns at the fast one at -40 C, and setup slack 38.38 ns at the
+slow library (flow bench on the tree of commit 99b4e66, 645 cells in 5,341 um2). The flow took
+300 CPU seconds and 210 s against 305 CPU seconds and 213 s before.
+
+Lock trials against the bisection bins
+--------------------------------------
+
+The model bench's lock trial judged the phase from reference cycle 22 to cycle 34, and with its
+limit of a tenth of a cycle it read OUT running 0.85% fast as locked, wider than the bisection's
+bins of 0.4 to 0.7% of the frequency. The trial now judges cycles 30 to 90 with the same limit, so
+a steady excess of 0.17% is read as lost. Its unit tests run OUT half the narrowest bin (0.2%) fast
+and slow, both read as lost, and a trial whose phase settles within the first 25 cycles, read as
+locked. With the same parameters as the run on commit 6a6555f, the transistors' lower edge at tt
+moved from -7.10% to -6.67% of the free-running frequency and the upper from +9.68% to +9.01%, so
+the shorter trial had read trials beyond both edges as locked, and the lock edge error moved from
+12.7% to 7.1% (model bench at tt on commit efc28ba). Each trial now simulates 93 reference cycles
+against 37.
+
+Committed model parameters
+--------------------------
+
+The logic bench and the datasheet's lock-range curves read model/corners.svh, which nothing in CI
+compared with the parameters that the model bench measures. The model bench now reads the
+corner's parameter list from model/corners.svh and counts the parameters that differ from its own
+by more than one unit in the ninth significant digit, the last that the lists write. The count is
+the figure stale_parameters, with its own row of at most 0, and the names go to the bench's error
+output. `make model-corners` writes model/corners.svh from the same lists, so a fresh file reads 0.
+A file that is missing, lacks the corner or holds an unreadable value fails the bench.
+
+Search bench run in its own folder
+----------------------------------
+
+The model bench compiled the search bench from the project's root with the run folder on the
+include path. Icarus looks for an included file in its working folder before the include path, so
+a model_parameters.svh left in the root would have stood in for the run's own. The bench now
+compiles and runs Icarus in its run folder, and a unit test leaves an unreadable
+model_parameters.svh in the working folder of the test and still reads the run's figures.
+
+Lock edges at the searched code
+-------------------------------
+
+The model bench compared lock edges at code 16 only, while the macro runs locked at the searched
+code. It now also runs the transistors free at the searched code, where that is not code 0, 16 or
+31, and bisects both edges there, and model_lock_edges takes the worst over both codes. It also
+prints model_free_error_pct, the model's free-running frequency at code 16 against the
+transistors', 0.029% at tt, 0.023% at ss_cold and 0.043% at ff_hot. At the searched codes, 27 at
+ss_cold and 4 at ff_hot, the lock edge error reads 7.1% at both, and the worse code stays code 16
+at every corner: 7.1% at tt and ss_cold and 12.7% at ff_hot (model bench on commit efc28ba).
+
+The bench runs at most two ngspice processes at once, so that three corners of a whole run share
+six cores. It simulates 39.9 us at tt and 79.7 and 71.9 us at ss_cold and ff_hot, where the second
+code adds a free-running run and six trials, and takes 385, 791 and 614 CPU seconds at 8.5 to 9.9
+CPU seconds per simulated microsecond, in 212, 408 and 321 s, against 143 to 160 CPU seconds and 74
+to 80 s before. The bench keeps the default limit of 30 minutes, over four times its longest run.

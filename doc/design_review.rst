@@ -6,7 +6,7 @@ and nothing else. Each finding below gives the case that fails, its severity, th
 reason for none, and the test or run that covers it. Findings R1 to R9 come from the first round
 and S1 to S3 from a second reading of the plan. Findings F1 to F6 come from a reading of the first
 cut's netlists, benches and waveforms and from one clean-clone CI run, all on the schematic.
-Findings D1 to D7 come from a reading of the design with the core drawn (netlists, layout, benches,
+Findings D1 to D11 come from a reading of the design with the core drawn (netlists, layout, benches,
 measurement code, model, logic and flow), with short runs and one clean-clone CI run on another
 machine of the same kind.
 
@@ -254,3 +254,35 @@ machine of the same kind.
      - The demo and the tests build through one target, `make all`, which draws the core and
        builds the logic, so CI builds what the demo needs in the same way.
      - make test in CI, through the same target; make demo on a fresh clone
+   * - D8
+     - PD entered the REF and OUT clock gates and the controller's abort flag without a
+       synchroniser. A PD edge inside a gate latch's window could clock some flops only, leaving
+       the one-hot bit pointer at 00000, so that the search never ended (61 windows in 1 ms), or
+       READY high without INJ_EN until the next reset.
+     - medium
+     - PD passes a synchroniser on the ungated reference, whose first flop PD sets at once. The
+       controller takes its second flop and the clock gates its third. INJ_EN is the READY flop,
+       and the bit pointer is a 3-bit step whose values 6 and 7 end the search.
+     - logic bench: each register held alone and updated alone at seven reference edges with PD
+       rising there, and every value of the step
+   * - D9
+     - Neither the logic bench nor the model bench searched at 15.92 or 16.08 MHz, the ends of
+       the reference tolerance. On the model the error there is 0.97% at tt against the 0.13%
+       printed at 16 MHz.
+     - low
+     - Both benches search at 15.92 and 16.08 MHz with each corner's parameters, and the model
+       bench prints the worst error against 16 MHz.
+     - model_search; logic bench
+   * - D10
+     - The model bench's lock trial read OUT running 0.85% fast as locked, while the bisection's
+       bins are 0.4 to 0.7% wide.
+     - low
+     - Each trial is judged over reference cycles 30 to 90.
+     - model bench; unit tests with OUT half a bin fast and slow
+   * - D11
+     - The logic bench and the datasheet read model/corners.svh, which nothing in CI compared
+       with the model bench's fresh parameters.
+     - low
+     - The model bench counts the parameters of model/corners.svh that differ from its own run
+       beyond their written digits.
+     - model_stale_parameters, at most 0 at every corner
