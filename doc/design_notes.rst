@@ -1558,8 +1558,12 @@ step to each of its eight values after the second window. In all 42 cases the se
 READY and INJ_EN high together after 3 to 8 windows, and the clocks stopped after READY (logic
 bench, tt). A lost decision leaves the code off by the weight of that bit (codes 17, 20, 21 and 24
 against 16), so the synchroniser, not the recovery, keeps the code right. The OUT clock gate's
-enable still comes from the reference domain. It changes while OUT is stopped in power-down, and at
-READY, after which the OUT domain is not read until the next reset.
+enable still comes from the reference domain, so with OUT running through power-down its change can
+clock some OUT-domain flops and not others. The bench forces those flops in the same way at three
+OUT edges (settling, the start of a window and its end) with OUT kept running in power-down. In
+all ten cases the aborted window was repeated and the search kept the undisturbed code, because
+each window reloads its count and each settling clears its counter. At READY the enable changes
+while OUT runs, and the OUT domain is not read again until the next reset.
 
 Search at the ends of the reference tolerance
 ---------------------------------------------

@@ -516,6 +516,107 @@ module acquire_test;
     end
   endtask
 
+  // The OUT domain's flops are forced in the same way at three OUT edges of a window, where its
+  // gate's enable, which comes from the reference domain, could change. PD then aborts the window,
+  // so the search must still keep the undisturbed code.
+  localparam int OutRegisters = 7;
+
+  register_value_t before_out_edge[OutRegisters];
+  register_value_t after_out_edge[OutRegisters];
+
+  function automatic string out_register_name(input int index);
+    case (index)
+      0: return "window_meta";
+      1: return "window_sync";
+      2: return "window_previous";
+      3: return "settle_meta";
+      4: return "settle_sync";
+      5: return "settle_count";
+      default: return "count";
+    endcase
+  endfunction
+
+  function automatic register_value_t out_register_value(input int index);
+    case (index)
+      0: return register_value_t'(dut.window_meta);
+      1: return register_value_t'(dut.window_sync);
+      2: return register_value_t'(dut.window_previous);
+      3: return register_value_t'(dut.settle_meta);
+      4: return register_value_t'(dut.settle_sync);
+      5: return register_value_t'(dut.settle_count);
+      default: return register_value_t'(dut.count);
+    endcase
+  endfunction
+
+  task automatic set_out_register(input int index, input register_value_t value);
+    forced_trim = value[4:0];
+    forced_count = value;
+    forced_bit = value[0];
+    case (index)
+      0: force dut.window_meta = forced_bit;
+      1: force dut.window_sync = forced_bit;
+      2: force dut.window_previous = forced_bit;
+      3: force dut.settle_meta = forced_bit;
+      4: force dut.settle_sync = forced_bit;
+      5: force dut.settle_count = forced_trim;
+      default: force dut.count = forced_count;
+    endcase
+    #(0.001);
+    case (index)
+      0: release dut.window_meta;
+      1: release dut.window_sync;
+      2: release dut.window_previous;
+      3: release dut.settle_meta;
+      4: release dut.settle_sync;
+      5: release dut.settle_count;
+      default: release dut.count;
+    endcase
+  endtask
+
+  // the first OUT edge in the given window at which the given register rises or falls
+  task automatic wait_out_update(input int window, input int index, input bit rising);
+    bit found;
+    found = 1'b0;
+    while (!found) begin
+      @(posedge dut.out_clock);
+      for (int other = 0; other < OutRegisters; other++) before_out_edge[other] = out_register_value(other);
+      #(0.01);
+      for (int other = 0; other < OutRegisters; other++) after_out_edge[other] = out_register_value(other);
+      found = window_count == window
+              && (rising ? before_out_edge[index] == 0 && after_out_edge[index] != 0
+                         : before_out_edge[index] != 0 && after_out_edge[index] == 0);
+    end
+  endtask
+
+  task automatic force_out_updates(input string where, input int window, input int index, input bit rising,
+                                   input logic [4:0] undisturbed_code);
+    bit changed[OutRegisters];
+
+    apply_reset(TT, 16.0, 0.0, 1'b1);
+    reset_n = 1'b1;
+    wait_out_update(window, index, rising);
+    for (int other = 0; other < OutRegisters; other++)
+      changed[other] = after_out_edge[other] !== before_out_edge[other];
+    wait_ready(400000.0);
+
+    for (int changing = 0; changing < OutRegisters; changing++) begin
+      if (!changed[changing]) continue;
+      for (int alone = 0; alone < 2; alone++) begin
+        string name;
+        apply_reset(TT, 16.0, 0.0, 1'b1);
+        reset_n = 1'b1;
+        wait_out_update(window, index, rising);
+        for (int other = 0; other < OutRegisters; other++)
+          if (changed[other] && ((other == changing) != (alone == 1)))
+            set_out_register(other, before_out_edge[other]);
+        if (alone == 1) name = $sformatf("%s, %s alone updated", where, out_register_name(changing));
+        else name = $sformatf("%s, %s held", where, out_register_name(changing));
+        recover_from(name);
+        check(trim === undisturbed_code, $sformatf("%s: code %0d, undisturbed %0d", name, trim, undisturbed_code));
+      end
+    end
+  endtask
+
   // Every value of the search step is forced at the edge that closes the second window.
   task automatic force_search_step(input int step);
     apply_reset(TT, 16.0, 0.0, 1'b0);
@@ -639,6 +740,9 @@ module acquire_test;
     force_partial_updates("decision of window 6", 6, dut.CLOSE);
     force_partial_updates("READY", 6, dut.DONE);
     for (int step = 0; step < 8; step++) force_search_step(step);
+    force_out_updates("settling before window 3", 2, 5, 1'b1, undisturbed);
+    force_out_updates("start of window 2", 2, 1, 1'b1, undisturbed);
+    force_out_updates("end of window 3", 3, 1, 1'b0, undisturbed);
     run_search("16 MHz after the forced updates", TT, 16.0, 0.0, 0, 1'b0, code);
     check(code === undisturbed, "the search after the forced updates changed the code");
 

@@ -302,7 +302,9 @@ than two reference periods after PD rises. It then forces the states that a PD e
 gate's window could leave in the controller: at seven reference edges of a search each register
 that changes there is held alone at its old value and updated alone, with PD rising at that edge,
 and the search step is forced to each of its eight values. Each of these 42 searches must end
-with READY and INJ_EN within nine windows. A search that keeps the other code of the compared pair
+with READY and INJ_EN within nine windows. The OUT domain's flops are forced in the same way at
+three OUT edges of a search with OUT running through power-down, and those ten searches must also
+keep the undisturbed code. A search that keeps the other code of the compared pair
 on counts that the window resolves no finer is printed as a listed miss and is not a failure. The
 bench prints the number of misses as the figure of the logic_misses row, at most one. It reads
 three (logic bench at tt on commit 527f304): at tt at 16.6 MHz with OUT 400 ns late, and at tt and
