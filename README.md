@@ -307,9 +307,9 @@ three OUT edges of a search with OUT running through power-down, and those ten s
 keep the undisturbed code. A search that keeps the other code of the compared pair
 on counts that the window resolves no finer is printed as a listed miss and is not a failure. The
 bench prints the number of misses as the figure of the logic_misses row, at most one. It reads
-three (logic bench at tt on commit 527f304): at tt at 16.6 MHz with OUT 400 ns late, and at tt and
-ss_cold at 15.92 MHz, so the row is not met (see the design notes). The logic bench took 17 CPU
-seconds against 4 before the added cases. `tests/reset_test.sv` counts every unknown output bit
+three (`signoff sim` of the logic bench on commit fcce07e): at tt at 16.6 MHz with OUT 400 ns late,
+and at tt and ss_cold at 15.92 MHz, so the row is not met (see the design notes). That run took
+15 CPU seconds and 15 s, against 4 CPU seconds and 3.5 s before the added cases. `tests/reset_test.sv` counts every unknown output bit
 from the assertion of reset on.
 
 The flow bench, `flow/run.sh`, takes the logic through the kit's OpenROAD flow for sky130hd in
