@@ -1565,6 +1565,12 @@ all ten cases the aborted window was repeated and the search kept the undisturbe
 each window reloads its count and each settling clears its counter. At READY the enable changes
 while OUT runs, and the OUT domain is not read again until the next reset.
 
+The synchroniser holds the clocks for three reference cycles after RST_N rises, so READY comes
+about 0.2 us later. The system bench at tt with this logic inside ngspice read code 16, a search
+error of 0.165% and a locked phase span of 0.73 deg, with READY 105.6 us after RST_N (`signoff sim`
+of the system bench at tt without mismatch, logic of commit 527f304, extracted core). The other
+corners and the mismatch samples of the system bench were not run with this logic.
+
 Search at the ends of the reference tolerance
 ---------------------------------------------
 
