@@ -1656,7 +1656,7 @@ the figure stale_parameters, with its own row of at most 0, and the names go to 
 output. `make model-corners` writes model/corners.svh from the same lists, so a fresh file reads 0.
 A file that is missing, lacks the corner or holds an unreadable value fails the bench. With the
 planted fault that halves the MSB trim leg, the bench at ss_cold read 11 of the 13 parameters as
-stale beside its search error of 2.78% (model bench on a copy of commit fcce07e with the patch
+stale beside its search error of 2.78% (model bench on a copy of commit d1425cf with the patch
 applied).
 
 Search bench run in its own folder

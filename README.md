@@ -266,7 +266,7 @@ The lower edge is the weaker one at every corner (see the design notes). The pla
 `tests/faults/msb_trim_leg_half_weight.patch` halves the MSB trim leg, and the model bench then
 reads a search error of 2.78% at ss_cold against every reference, where the search needs code 27
 and stops at 31, and 11 of the 13 parameters stale (model bench at ss_cold on a copy of commit
-fcce07e with the patch applied).
+d1425cf with the patch applied).
 
 ## Verification
 
