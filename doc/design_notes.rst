@@ -1584,8 +1584,8 @@ tt on commit efc28ba, parameters from the extracted core). It reads 0.93% at ss_
 longer code 3 (15.93 MHz). The two codes lie 1.37 and 1.07 counts from 256, so one count of
 rounding decides between them. The logic before the synchroniser keeps code 3 with the same
 parameters, and the synchroniser starts the search three reference cycles later, which moves the
-phase of every window. The logic bench searches at both frequencies with each
-corner's parameters and gains two listed misses, at tt and ss_cold at 15.92 MHz.
+phase of every window. The logic bench searches at both frequencies with each corner's parameters
+and gains two listed misses, at tt and ss_cold at 15.92 MHz.
 
 Listed misses of the logic bench
 --------------------------------
@@ -1604,8 +1604,8 @@ were made, each on the bench's own cases with the parameters of model/corners.sv
    against 18. The specification sets the window at 256 reference cycles, and the search would
    take twice as long, so it was not kept.
 
-Two counts in 256 resolve a code step of about 2.8 counts only to a tie in such cases, and no
-choice within the specification's window removes them. The row stays unmet at 3 and is listed in
+Neighbouring codes lie about 2.8 counts apart and each count rounds either way, which leaves such
+ties, and no choice within the specification's window removes them. The row stays unmet at 3 and is listed in
 signoff/pending. The same sweep found three searches at ss_cold from 16.42 to 16.46 MHz that kept
 code 31 after five windows, where code 31 counts at or below 256 within one count although the
 model's frequency lies just above the reference. These are outside the bench's cases.
@@ -1676,8 +1676,8 @@ code. It now also runs the transistors free at the searched code, where that is 
 31, and bisects both edges there, and model_lock_edges takes the worst over both codes. It also
 prints model_free_error_pct, the model's free-running frequency at code 16 against the
 transistors', 0.029% at tt, 0.023% at ss_cold and 0.043% at ff_hot. At the searched codes, 27 at
-ss_cold and 4 at ff_hot, the lock edge error reads 7.1% at both, and the worse code stays code 16
-at every corner: 7.1% at tt and ss_cold and 12.7% at ff_hot (model bench on commit efc28ba).
+ss_cold and 4 at ff_hot, the lock edge error reads 7.1% at both, and model_lock_edges reads 7.1%
+at tt and ss_cold and 12.7% at ff_hot, where code 16 is the worse (model bench on commit efc28ba).
 
 The bench runs at most two ngspice processes at once, so that three corners of a whole run share
 six cores. It simulates 39.9 us at tt and 79.7 and 71.9 us at ss_cold and ff_hot, where the second
