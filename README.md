@@ -253,14 +253,14 @@ of `model/corners.svh`.
 
 | Corner | Simulated time | CPU seconds | CPU seconds per simulated us | Wall seconds |
 |---|---|---|---|---|
-| tt | 39.9 us in 9 runs | 385 | 9.6 | 212 |
-| ss_cold | 79.7 us in 16 runs | 791 | 9.9 | 408 |
-| ff_hot | 71.9 us in 16 runs | 614 | 8.5 | 321 |
+| tt | 39.9 us in 9 transient runs | 385 | 9.6 | 212 |
+| ss_cold | 79.7 us in 16 transient runs | 791 | 9.9 | 408 |
+| ff_hot | 71.9 us in 16 transient runs | 614 | 8.5 | 321 |
 
 The run on commit 6a6555f, which searched against 16 MHz alone, trialled code 16 alone over
 reference cycles 22 to 34 and ran up to three processes at once, took 143 to 160 CPU seconds and
-74 to 80 s a corner. The longer trials and the second code make the bench about four times as
-costly.
+74 to 80 s a corner. The longer trials and the second code make the bench three to five times as
+costly in CPU time.
 
 The lower edge is the weaker one at every corner (see the design notes). The planted fault
 `tests/faults/msb_trim_leg_half_weight.patch` halves the MSB trim leg, and the model bench then
