@@ -6,7 +6,7 @@ xbias ICMP ICMP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58
 
 * tail source
 * six copies of the diode for 12 uA, with 0.2 V of VSD left at ss, -40 C and 1.62 V
-xtail TAIL ICMP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=6
+xtail TAIL ICMP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 m=6 mult=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * input pair
 * minimum length for the low threshold bin, 15 um2 each for 1.5 mV of offset sigma per side
