@@ -38,10 +38,11 @@ vicmp icmp icmp_meter 0
 ibc vddb nbc {ibias}
 xmbc nbc nbc 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* device under test, loaded by one latch input
-xdut vdd 0 in vref icmp pd trip_n comparator
-xload vddl 0 trip_n vddl 0 q qb out sr_latch
-cout out 0 50f
+* drawn comparator, loaded by its latch input
+* The bench script writes comparator_drawn from the extracted core at each run, with the wiring of
+* every comparator net, and latch_input as the latch gate that the comparator drives there.
+xdut vdd 0 in vref icmp pd trip_n comparator_drawn
+xload vddl 0 trip_n latch_input
 
 .control
 set num_threads=1

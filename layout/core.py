@@ -47,36 +47,46 @@ TRACK_PITCH, TRACK_WIDTH = 0.5, 0.32
 STRIP_GAP, WELL_GAP, ISLAND_GAP = 0.8, 2.2, 1.2
 
 # track rows, top first
-# Nets that share a row must not overlap along it; the extents print with --spans. The row under
-# STAGE is left empty, because every femtofarad there costs the comparator about 0.2 ns.
+# Nets that share a row must not overlap along it; the extents print with --spans. The rows next to
+# STAGE and to each TRIP are left empty, and the other nets beside TRIP are static, because every
+# femtofarad there slows the comparator. VREF runs between PD, which is static in operation, and an
+# empty row, and the REF-rate nets stay west of its span.
 TRACKS = [
     ["pdn", "STAGE1", "GATE2", "STAGE2"],
     [],
-    ["INJ_EN", "VSS1", "OUT", "RST2", "VSS2"],
-    ["enn", "MIRROR1", "OUTN", "RST1", "MIRROR2"],
-    ["REF", "INA1", "PDNL", "GATE1", "INA2"],
-    ["REFB", "INB1", "BIAS_READY", "INB2"],
-    ["en", "TAIL1", "TRIP1", "TAIL2"],
-    ["g1n", "ICMP1", "PDNS", "IINJ", "ICMP2"],
-    ["PDN1", "ITAIL", "PDN2"],
-    ["g2n", "C1"],
-    ["Q", "C2"],
-    ["g1"],
-    ["g2"],
-    ["VREF"],
+    ["INJ_EN", "ICMP1", "TRIP1", "PDN2"],
+    [],
+    ["PDN1", "TRIP2", "ICMP2"],
+    [],
+    ["enn", "VSS1", "OUT", "VSS2"],
+    ["REF", "MIRROR1", "OUTN", "MIRROR2"],
+    ["REFB", "INA1", "PDNL", "INA2"],
+    ["en", "INB1", "BIAS_READY", "INB2"],
+    ["g1n", "TAIL1", "RST1", "TAIL2"],
+    ["g2n", "ITAIL", "PDNS"],
+    ["g1", "GATE1", "RST2"],
+    ["g2", "Q"],
+    ["IINJ", "QB"],
+    ["C1"],
+    ["C2"],
+    [],
     ["PD"],
-    ["TRIP2"],
-    ["QB"],
+    ["VREF"],
+    [],
 ]
 
 
 # A strip is (finger width, gate length, nets), its diffusion and gate nets alternating from the
 # left, and adjacent fingers share their diffusion.
-def pair(width, length, pattern, source, first, second):
+def pair(width, length, pattern, source, first, second, dummies=False):
     nets = [source]
     for unit in pattern:
         gate, drain = first if unit == "A" else second
         nets += [gate, drain, gate, source]
+    if dummies:
+        # The dummy finger at each end is off, with its gate and outer side on VDD, so that it
+        # adds no junction to the source node.
+        nets = ["VDD", "VDD"] + nets + ["VDD", "VDD"]
     return (width, length, nets)
 
 
@@ -87,9 +97,9 @@ def comparator(k):
         (0.63, 0.25, [pdn, "PD", "VDD"]),
         (0.42, 0.15, ["VDD", pdn, icmp]),
         (8, 1, [icmp, icmp, "VDD"] + [icmp, tail, icmp, "VDD"] * 3),
-        pair(12.5, 0.15, "ABBABAAB", tail, (c, ina), ("VREF", inb)),
-        (4, 0.18, [mirror, ground, ina]),
-        (4, 0.18, [inb, ground, stage]),
+        ("ring", pair(12.5, 0.15, "ABBABAAB", tail, (c, ina), ("VREF", inb), dummies=True)),
+        (2, 0.18, [ina, ground, mirror, ground, ina]),
+        (2, 0.18, [inb, ground, stage, ground, inb]),
     ]
     island = [
         (2, 2, [mirror, mirror, ground, mirror, stage]),
@@ -127,12 +137,14 @@ STEERING_PMOS = [
 # The latch and the steering drivers sit between the comparators, whose inverters face them.
 # The switch pairs have n-wells of their own, tied to their common sources.
 TOP_SEGMENTS = [
-    ("p", "VDD", INJECTION_PMOS + outer1),
-    ("n", "VSS1", island1),
-    ("p", "VDD", [inverter1] + LATCH_PMOS + STEERING_PMOS),
-    ("p", "ITAIL", [pair(6, 0.15, "AABBBBAA", "ITAIL", ("GATE1", "C1"), ("GATE2", "C2"))]),
+    ("p", "VDD", INJECTION_PMOS),
     ("p", "IINJ", [pair(3, 0.15, "AB", "IINJ", ("g1", "C1"), ("g2", "C2"))]),
-    ("p", "VDD", [inverter2]),
+    ("substrate", "VSS1", []),
+    ("p", "VDD", outer1),
+    ("n", "VSS1", island1),
+    ("p", "VDD", [inverter1]),
+    ("p", "ITAIL", [pair(6, 0.15, "AABBBBAA", "ITAIL", ("GATE1", "C1"), ("GATE2", "C2"))]),
+    ("p", "VDD", LATCH_PMOS + STEERING_PMOS + [inverter2]),
     ("n", "VSS2", island2[::-1]),
     ("p", "VDD", outer2[::-1]),
 ]
@@ -164,9 +176,13 @@ BOTTOM_GROUPS = [
     (island2[0], [("strap", "VSS2"), (0.42, 0.15, ["PDN2", "PD", "VSS"])]),
 ]
 
+def unwrap(strip):
+    return strip[1] if strip[0] == "ring" else strip
+
+
 # nets met by a single diffusion column join two series devices and need no wire
 uses = {}
-for strip in [strip for _, _, strips in TOP_SEGMENTS for strip in strips] + [strip for _, strips in BOTTOM_GROUPS for strip in strips]:
+for strip in [unwrap(strip) for _, _, strips in TOP_SEGMENTS for strip in strips] + [strip for _, strips in BOTTOM_GROUPS for strip in strips]:
     for net in strip[2] if strip[0] not in ("strap", "riser") else []:
         uses[net] = uses.get(net, 0) + 1
 
@@ -229,6 +245,11 @@ def mos(row, x, edge, width, length, nets):
             square(LICON, centre, pad, 0.17)
             square(NPC, centre, pad, 0.37)
             square(LI, centre, pad, 0.33)
+            if net == rail:
+                # a dummy gate reaches the n-tap ring below its pad in local interconnect
+                box(LI, centre - 0.085, TOP_EDGE - RING_DROP, centre + 0.085, pad)
+                position += length
+                continue
             square(MCON, centre, pad, 0.17)
             box(MET1, centre - 0.13, pad - 0.145, centre + 0.13, pad + 0.145)
             drops.append((net, centre, pad - away * 0.145, row))
@@ -261,9 +282,28 @@ def tap_row(implant, x0, x1, y):
         square(MCON, x, y, 0.17)
 
 
+def ring(x0, x1):
+    """n-tap ring around a strip from x0 to x1, joined to the n-tap row above and tied to VDD there."""
+    low = TOP_EDGE - RING_DROP
+    for x in (x0 - 0.6 - 0.53, x1 + 0.6):
+        box(TAP, x, low - 0.265, x + 0.53, NTAP_Y)
+        box(NSDM, x - 0.125, low - 0.39, x + 0.655, NTAP_Y)
+        for y in column(low + 0.3, NTAP_Y - 0.5, 0.34, 0.17):
+            square(LICON, x + 0.265, y, 0.17)
+        box(LI, x + 0.15, low - 0.165, x + 0.38, NTAP_Y)
+    left, right = x0 - 1.13, x1 + 1.13
+    box(TAP, left, low - 0.265, right, low + 0.265)
+    box(NSDM, left - 0.125, low - 0.39, right + 0.125, low + 0.39)
+    for x in column(left + 0.12, right - 0.12, 0.34, 0.17):
+        square(LICON, x, low, 0.17)
+    box(LI, left + 0.035, low - 0.165, right - 0.035, low + 0.165)
+    box(NWELL, left - 0.3, low - 0.265 - 0.3, right + 0.3, NTAP_Y)
+
+
 # vertical plan
 UNIT, UNIT_GAP, REF_UNIT = 16.2, 2.0, 22.0
 STRAP = 0.25
+RING_DROP = 1.1
 ARRAY_Y = 2.5
 ARRAY_TOP = ARRAY_Y + 2 * UNIT + UNIT_GAP
 NORTH_BUS = ARRAY_TOP + 0.8
@@ -275,7 +315,7 @@ for row, nets in enumerate(reversed(TRACKS)):
     for net in nets:
         TRACK_Y[net] = LANDING + 0.6 + row * TRACK_PITCH
 TOP_EDGE = LANDING + 0.6 + (len(TRACKS) - 1) * TRACK_PITCH + 1.3
-TOP_HEIGHT = max(strip[0] for _, _, strips in TOP_SEGMENTS for strip in strips)
+TOP_HEIGHT = max(unwrap(strip)[0] for _, _, strips in TOP_SEGMENTS for strip in strips)
 NTAP_Y = TOP_EDGE + TOP_HEIGHT + 0.9
 VDD_RAIL = NTAP_Y - 0.5
 
@@ -283,6 +323,10 @@ VDD_RAIL = NTAP_Y - 0.5
 x = 0.5
 placed = {}
 for kind, body, strips in TOP_SEGMENTS:
+    if kind == "substrate":
+        # a p-tap column in the gap between two wells, tied to the comparator's ground
+        tap_column(x - STRIP_GAP - (WELL_GAP - 0.53) / 2 + 0.28, TOP_EDGE, TOP_EDGE + TOP_HEIGHT, body, PSDM)
+        continue
     if kind == "n":
         x += ISLAND_GAP - STRIP_GAP
         tap_column(x, TOP_EDGE, TOP_EDGE + 1.0, body, PSDM)
@@ -293,12 +337,20 @@ for kind, body, strips in TOP_SEGMENTS:
         x += 0.53 + 0.6
     start, tallest = x, 0
     for strip in strips:
+        ringed = strip[0] == "ring"
+        if ringed:
+            strip = strip[1]
+            x += 0.53 + 0.6 + 0.6 - STRIP_GAP
         left = x
-        x = mos("top", x, TOP_EDGE, *strip) + STRIP_GAP
-        placed[tuple(strip[2])] = (left, x - STRIP_GAP)
+        x = mos("top", x, TOP_EDGE, *strip)
+        box(PSDM if kind == "p" else NSDM, left - 0.125, TOP_EDGE - 0.125, x + 0.125, TOP_EDGE + strip[0] + 0.125)
+        placed[tuple(strip[2])] = (left, x)
+        if ringed:
+            ring(left, x)
+            x += 0.6 + 0.53 + 0.6 - STRIP_GAP
+        x += STRIP_GAP
         tallest = max(tallest, strip[0])
     end = x - STRIP_GAP
-    box(PSDM if kind == "p" else NSDM, start - 0.125, TOP_EDGE - 0.125, end + 0.125, TOP_EDGE + tallest + 0.125)
     if kind == "n":
         x += ISLAND_GAP - STRIP_GAP
     elif body == "VDD":
@@ -391,9 +443,9 @@ for side in (lane[0], lane[2]):
     box(MET4, side - STRAP, south_bus, side + STRAP, row_middle[0] + STRAP)
 
 # reference decoupling west of the array
-reference = (ARRAY_X - 4.0 - REF_UNIT, ARRAY_Y, ARRAY_X - 4.0, ARRAY_Y + REF_UNIT)
-if not reference[0] + 1.2 <= risers["VREF"] <= reference[2] - 1.2:
-    sys.exit("the VREF riser misses its capacitor")
+reference = (risers["VREF"] - REF_UNIT / 2, ARRAY_Y, risers["VREF"] + REF_UNIT / 2, ARRAY_Y + REF_UNIT)
+if reference[2] + 4.0 > ARRAY_X:
+    sys.exit("the VREF capacitor overlaps the array")
 mim(*reference, risers["VREF"], reference[3] - 1.2)
 
 # bottom plate
