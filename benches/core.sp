@@ -45,28 +45,43 @@ xcompare2 vdd icmp2 sink_mirror
 
 * controls through 500 ohm
 * The core wakes as in the macro: power-down holds both capacitors discharged and the latch at
-* Q = 0, then falls, and BIAS_READY releases the capacitors. Injection stays off and the
-* reference inputs rest low.
+* Q = 0, then falls, and BIAS_READY releases the capacitors. The core runs free until 1 us, when
+* injection is enabled and the complementary reference starts at 16 MHz with 0.5 ns edges.
 vpd pd_source 0 pwl(0 {vdd} 20n {vdd} 20.5n 0)
 rpd pd_source pd 500
 vready ready_source 0 pwl(0 0 40n 0 40.5n {vdd})
 rready ready_source bias_ready 500
-rinj 0 inj_en 500
-rref 0 ref 500
-rrefb 0 refb 500
+vinj inj_source 0 pwl(0 0 1u 0 1.0005u {vdd})
+rinj inj_source inj_en 500
+vreference ref_source 0 pulse(0 {vdd} 1u 0.5n 0.5n 30.75n 62.5n)
+rref ref_source ref 500
+vreferenceb refb_source 0 pulse({vdd} 0 1u 0.5n 0.5n 30.75n 62.5n)
+rrefb refb_source refb 500
 
 xcore vdd 0 vref itail iinj icmp1 icmp2 bias_ready ref refb inj_en pd out assilo_core
 xload out vddl out_buffered out_load
 
 .control
 set num_threads=1
-save v(out) v(vdd)
-tran 0.25n 1u
+save v(out) v(vdd) v(vref) v(vref_source)
+tran 0.25n 2u
 let half = 0.5*v(vdd)[0]
 meas tran first when v(out)=$&half rise=3
 meas tran last when v(out)=$&half rise=9
 let period_ns = (last - first)/6*1e9
 let freq_mhz = 1e3/period_ns
 print period_ns freq_mhz
+
+* VREF disturbance
+* The largest excursion of VREF from its source while running free and, after 0.2 us of
+* pull-in, while injecting.
+let vref_error = v(vref) - v(vref_source)
+meas tran free_high max vref_error from=0.5u to=1u
+meas tran free_low min vref_error from=0.5u to=1u
+meas tran inject_high max vref_error from=1.2u to=2u
+meas tran inject_low min vref_error from=1.2u to=2u
+let vref_free_mv = 1e3*max(free_high, -free_low)
+let vref_inject_mv = 1e3*max(inject_high, -inject_low)
+print vref_free_mv vref_inject_mv
 .endc
 .end
