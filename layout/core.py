@@ -100,18 +100,30 @@ def comparator(k):
         ("ring", pair(12.5, 0.15, "ABBABAAB", tail, (c, ina), ("VREF", inb), dummies=True)),
         (2, 0.18, [ina, ground, mirror, ground, ina]),
         (2, 0.18, [inb, ground, stage, ground, inb]),
+        (0.42, 0.5, ["VDD", stage, trip]),
+        (2.25, 0.25, ["VDD", trip, "QB" if k == 1 else "Q"]),
     ]
     island = [
-        (2, 2, [mirror, mirror, ground, mirror, stage]),
-        (1, 0.15, [ground, stage, trip]),
+        (1, 0.15, [trip, stage, ground]),
         (0.42, 0.15, [ground, "PD", stage]),
+        (1, 2, [mirror, mirror, ground, mirror, stage, mirror, ground, mirror, mirror]),
     ]
-    inverter = (0.42, 0.5, [trip, stage, "VDD"])
-    return outer, island, inverter
+    return outer, island
 
 
-outer1, island1, inverter1 = comparator(1)
-outer2, island2, inverter2 = comparator(2)
+def mirrored(strips):
+    flipped = []
+    for strip in reversed(strips):
+        if strip[0] == "ring":
+            flipped.append(("ring", (strip[1][0], strip[1][1], strip[1][2][::-1])))
+        else:
+            flipped.append((strip[0], strip[1], strip[2][::-1]))
+    return flipped
+
+
+# Comparator 2 is the mirror image of comparator 1 about the latch.
+outer1, island1 = comparator(1)
+outer2, island2 = (mirrored(strips) for strips in comparator(2))
 
 INJECTION_PMOS = [
     (1.26, 0.25, ["pdn", "PD", "VDD", "INJ_EN", "enn", "pdn", "VDD", "enn", "en"]),
@@ -120,7 +132,6 @@ INJECTION_PMOS = [
     (2.52, 0.25, ["g1", "g1n", "VDD", "g2n", "g2"]),
 ]
 LATCH_PMOS = [
-    (2.25, 0.25, ["Q", "TRIP2", "VDD", "TRIP1", "QB"]),
     (1.26, 0.25, ["Q", "QB", "VDD", "Q", "QB"]),
     (0.63, 0.25, ["QB", "PDNL", "VDD", "PD", "PDNL"]),
     (0.84, 0.15, ["OUTN", "Q", "VDD"]),
@@ -134,24 +145,26 @@ STEERING_PMOS = [
 ]
 
 # top row
-# The latch and the steering drivers sit between the comparators, whose inverters face them.
-# The switch pairs have n-wells of their own, tied to their common sources.
+# The reference gates and drivers sit beside the injection pair at the west end, and a p-tap column
+# separates them from comparator 1. The input PMOS of each latch gate sits beside its comparator's
+# inverter, and the rest of the latch and the steering drivers lie between the comparators. The
+# switch pairs have n-wells of their own, tied to their common sources.
 TOP_SEGMENTS = [
     ("p", "VDD", INJECTION_PMOS),
     ("p", "IINJ", [pair(3, 0.15, "AB", "IINJ", ("g1", "C1"), ("g2", "C2"))]),
     ("substrate", "VSS1", []),
     ("p", "VDD", outer1),
     ("n", "VSS1", island1),
-    ("p", "VDD", [inverter1]),
     ("p", "ITAIL", [pair(6, 0.15, "AABBBBAA", "ITAIL", ("GATE1", "C1"), ("GATE2", "C2"))]),
-    ("p", "VDD", LATCH_PMOS + STEERING_PMOS + [inverter2]),
-    ("n", "VSS2", island2[::-1]),
-    ("p", "VDD", outer2[::-1]),
+    ("p", "VDD", LATCH_PMOS + STEERING_PMOS),
+    ("n", "VSS2", island2),
+    ("p", "VDD", outer2),
 ]
 
 # bottom row
-# A strap takes each comparator's island ground to the VSS rail, and the capacitor plates rise
-# to their tracks through gaps left in the row.
+# The NMOS stack of each latch gate sits under its comparator's inverter, a strap takes each
+# island ground to the VSS rail, and the capacitor plates rise to their tracks through gaps left
+# in the row.
 BOTTOM_GROUPS = [
     (None, [
         (0.42, 0.15, ["pdn", "PD", "VSS", "enn", "en"]),
@@ -160,10 +173,13 @@ BOTTOM_GROUPS = [
         (0.84, 0.15, ["g2", "g2n", "VSS"]),
         ("riser", "VREF"),
     ]),
-    (island1[0], [("strap", "VSS1"), (0.42, 0.15, ["PDN1", "PD", "VSS"])]),
+    (outer1[-1], [
+        (1.5, 0.15, ["QB", "TRIP1", "RESET_X", "Q", "RESET_Y", "PDNL", "VSS"]),
+        ("strap", "VSS1"),
+        (0.42, 0.15, ["PDN1", "PD", "VSS"]),
+    ]),
     (LATCH_PMOS[0], [
-        (1, 0.15, ["Q", "TRIP2", "SET_X", "QB", "VSS"]),
-        (1.5, 0.15, ["QB", "TRIP1", "RESET_X", "Q", "RESET_Y", "PDNL", "VSS", "OUTN", "OUT"]),
+        (1.5, 0.15, ["VSS", "OUTN", "OUT"]),
         (0.42, 0.15, ["PDNL", "PD", "VSS", "Q", "OUTN"]),
         (0.42, 0.15, ["PDNS", "PD", "VSS"]),
         (1.5, 0.15, ["GATE1", "Q", "VSS", "QB", "GATE2"]),
@@ -173,7 +189,11 @@ BOTTOM_GROUPS = [
         ("riser", "C1"),
         ("riser", "C2"),
     ]),
-    (island2[0], [("strap", "VSS2"), (0.42, 0.15, ["PDN2", "PD", "VSS"])]),
+    (island2[-1], [
+        (1, 0.15, ["Q", "TRIP2", "SET_X", "QB", "VSS"]),
+        ("strap", "VSS2"),
+        (0.42, 0.15, ["PDN2", "PD", "VSS"]),
+    ]),
 ]
 
 def unwrap(strip):
@@ -352,7 +372,9 @@ for kind, body, strips in TOP_SEGMENTS:
         tallest = max(tallest, strip[0])
     end = x - STRIP_GAP
     if kind == "n":
-        x += ISLAND_GAP - STRIP_GAP
+        # a second tap at the far end keeps every island diffusion within the latch-up distance
+        tap_column(end + 0.6, TOP_EDGE, TOP_EDGE + 1.0, body, PSDM)
+        x += 0.6 + 0.53 + ISLAND_GAP - STRIP_GAP
     elif body == "VDD":
         box(NWELL, start - 0.28, TOP_EDGE - 0.28, end + 0.28, NTAP_Y)
     else:
