@@ -1530,3 +1530,105 @@ the machine's speed, and with it the CPU total, moved by up to 1.9 times between
 aim of a 2.5-fold cut in CPU seconds per simulated microsecond is replaced by a CI total of at most
 300 CPU minutes, which the first run meets and the second does not. The system bench runs at 6.9 to 8.7 CPU seconds per simulated
 microsecond in this run, against 15.0 before.
+
+Comparator delay on the drawn loads
+-----------------------------------
+
+The comparator rows were judged on the schematic comparator, which reads 4.07 ns at tt and
+1.62 V. The comparator bench now cuts each comparator out of the extracted core with the wiring
+of every one of its nets and judges both. On the first drawn core (commit d7b7bf1) it read
+5.39 ns for comparator 1 and 5.65 ns for comparator 2 at tt and 1.62 V, against the 5 ns row.
+STAGE carried 4.4 and 4.5 fF of wiring, TRIP1_N 5.6 fF and TRIP2_N 18.5 fF, because the latch
+sat beside comparator 1 and TRIP2_N crossed the switch pairs in the row between PD and QB.
+Removing the wiring of single nets from the cut comparator showed STAGE costing about 0.2 ns per
+fF and TRIP about 0.06 ns per fF, part of it through the coupling between the two, which the
+inverter multiplies.
+
+Each attempt below was run with ``signoff sim signoff/assilo.toml comparator --corner tt
+--samples 0`` on the extracted layout. The delays are the worse of the two comparators.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layout
+     - STAGE wiring
+     - TRIP wiring
+     - Delay at 1.62 V
+   * - First drawn core, commit d7b7bf1
+     - 4.4, 4.5 fF
+     - 5.6, 18.5 fF
+     - 5.65 ns
+   * - Latch midway between the inverters, empty rows beside STAGE and each TRIP, cascode drains
+       shared by two fingers
+     - 4.3, 4.2 fF
+     - 8.6, 8.8 fF
+     - 5.42 ns
+   * - As above with the TRIP tracks in metal 4, a trial layout with DRC errors that was not kept
+     - 4.3, 4.2 fF
+     - 8.8, 9.0 fF
+     - 5.36 ns
+   * - Input devices of each latch gate beside its comparator's inverter, commit b17ce33
+     - 4.6, 4.5 fF
+     - 4.6, 4.7 fF
+     - 5.35 ns
+
+The last layout reads 5.19 to 5.35 ns at 1.62 V and 5.04 to 5.25 ns at 1.98 V over the three
+corners, so both delay rows stay unmet. With the STAGE wiring removed from the cut comparator 1
+it reads 4.56 ns at tt, and with all its wiring removed 4.03 ns. STAGE joins the shared cascode
+drain, both inverter gates, the clamp and the middle drain of the mirror, which lie on both sides
+of the well edge over about 18 um, and its wiring stays near 4.5 fF in every floorplan tried. A
+wider inverter NMOS (1.5 um) gained 0.035 ns and a mirror of 4 um by 1 um gained nothing, so
+neither was kept. Meeting the row needs STAGE under about 2 fF, or a first stage that is faster on
+the same current. The margin, offset and tail rows are met on the drawn comparators.
+
+Dummies on the tail node
+------------------------
+
+The first dummy fingers of the input pairs had their gate and both sides on TAIL, so LVS dropped
+them as shorted, but each outer diffusion added about 9 um2 of junction to TAIL and the
+comparator delay rose by 0.25 ns, to 5.67 ns at tt. The dummies are now off, with their gate and
+outer side on VDD, and the schematic holds them as xdummya and xdummyb.
+
+Latch-up distance in the comparator island
+------------------------------------------
+
+With the NMOS mirrors drawn as A B B A fingers, each island grew to 15 um with its only p-tap at
+one end, and Magic reported LU.2 at the far end. A second p-tap column now closes each island.
+
+VREF kicked by the injection gate track
+---------------------------------------
+
+The injection gate track g2 ran 92 um beside VREF and coupled 9.75 fF to it, which kicked VREF
+by 13.5 mV at each REF edge. The injection pair now sits beside the reference gates and drivers
+at the west end, so g1 and g2 are 7 um long and end west of the VREF track, and VREF runs
+between PD and an empty row. The REF-rate nets couple less than 0.03 fF to VREF. The core bench
+now enables injection at 1 us and prints the largest excursion of VREF from its source from 1.2
+to 2 us. On the extracted layout of commit b17ce33 it reads 3.23 mV at tt, 3.65 mV at ss_cold
+and 2.77 mV at ff_hot (``signoff sim signoff/core.toml core --corner tt,ss_cold,ff_hot
+--samples 0``), within 0.06 mV of the same excursion while running free, so it is the
+comparators' own kickback. Its row allows 4.5 mV, which moves a trip by 0.3 ns on the slowest
+ramp.
+
+Longer timing capacitor runs
+----------------------------
+
+With the injection pair at the west end, C1 and C2 run to it from the switch pairs, and their
+wiring rose from 52 fF to 66 and 73 fF. The core bench fell to 15.77 MHz at tt. The capacitor
+units went from 16.2 to 16.1 um, and the core bench reads 15.87 MHz at tt and the dac bench
+15.92 MHz at code 16 (``signoff sim signoff/assilo.toml dac --corner tt --samples 0``, extracted
+layout of commit b17ce33).
+
+Comparator tail copies
+----------------------
+
+The comparator tail was six copies made with m alone, which ngspice gives one mismatch draw. It
+now passes mult=6 as every other copied device does.
+
+Cost of the comparator and core benches
+---------------------------------------
+
+The comparator bench now runs the deck once for each drawn comparator, 32.4 us of simulated time
+in about 20 CPU seconds a run (0.6 CPU seconds per simulated us), against 6.6 CPU seconds
+(0.41 per us) for one schematic comparator. The core bench runs 2 us instead of 1 us, in about
+13 CPU seconds (6.6 per us) against 8.6 CPU seconds (8.6 per us). Both were timed with other
+simulations on the machine.

@@ -183,7 +183,7 @@ extracted core at the three corners. Every bench of the whole circuit simulates 
 core, with capacitance only. The tail DAC is not drawn and is simulated as its schematic. The
 floorplan and the core's figures are in Oscillator core layout, under layout/.
 
-![Oscillator core layout, 170 um by 68 um, plotted by doc/plot_layout.py](doc/core_layout.png)
+![Oscillator core layout, 193 um by 69 um, plotted by doc/plot_layout.py](doc/core_layout.png)
 
 ## Real-number model
 
