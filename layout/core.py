@@ -84,9 +84,10 @@ def pair(width, length, pattern, source, first, second, dummies=False):
         gate, drain = first if unit == "A" else second
         nets += [gate, drain, gate, source]
     if dummies:
-        # The dummy finger at each end is off, with its gate and outer side on VDD, so that it
-        # adds no junction to the source node.
-        nets = ["VDD", "VDD"] + nets + ["VDD", "VDD"]
+        # The dummy finger at each end has its gate and both sides on the source, so it carries no
+        # current, adds no gate overlap to the source and is dropped by LVS as shorted. Its outer
+        # side is drawn at the minimum width, because junction on the source slows the comparator.
+        return (width, length, [source, source] + nets + [source, source], 0.36)
     return (width, length, nets)
 
 
@@ -115,9 +116,9 @@ def mirrored(strips):
     flipped = []
     for strip in reversed(strips):
         if strip[0] == "ring":
-            flipped.append(("ring", (strip[1][0], strip[1][1], strip[1][2][::-1])))
+            flipped.append(("ring", strip[1][:2] + (strip[1][2][::-1],) + strip[1][3:]))
         else:
-            flipped.append((strip[0], strip[1], strip[2][::-1]))
+            flipped.append(strip[:2] + (strip[2][::-1],) + strip[3:])
     return flipped
 
 
@@ -214,19 +215,22 @@ def diffusion(row, length):
     return max(0.36, round((2 * pitch - length) * 200) / 200)
 
 
-def mos(row, x, edge, width, length, nets):
+def mos(row, x, edge, width, length, nets, outer=None):
     """One diffusion strip of fingers; returns its right edge. edge is the diffusion side facing the channel."""
-    sd = diffusion(row, length)
+    widths = [diffusion(row, length)] * ((len(nets) + 1) // 2)
+    if outer is not None:
+        widths[0] = widths[-1] = outer
     away = 1 if row == "top" else -1
     rail = "VDD" if row == "top" else "VSS"
     far = edge + away * width
     low, high = min(edge, far), max(edge, far)
-    right = x + (len(nets) + 1) // 2 * sd + len(nets) // 2 * length
+    right = x + sum(widths) + len(nets) // 2 * length
     box(DIFF, x, low, right, high)
     pad = edge - away * PAD_OFFSET
     position = x
     for index, net in enumerate(nets):
         if index % 2 == 0:
+            sd = widths[index // 2]
             centre = position + sd / 2
             contacts = column(low + 0.06, high - 0.06, 0.34, 0.17)
             for y in contacts:
@@ -265,9 +269,11 @@ def mos(row, x, edge, width, length, nets):
             square(LICON, centre, pad, 0.17)
             square(NPC, centre, pad, 0.37)
             square(LI, centre, pad, 0.33)
-            if net == rail:
-                # a dummy gate reaches the n-tap ring below its pad in local interconnect
-                box(LI, centre - 0.085, TOP_EDGE - RING_DROP, centre + 0.085, pad)
+            if outer is not None and index in (1, len(nets) - 2):
+                # a dummy gate joins the wire of its outer side, whose drop lies too close for a second via
+                side = centre + (-1 if index == 1 else 1) * (length + outer) / 2
+                square(MCON, centre, pad, 0.17)
+                box(MET1, min(centre, side) - 0.13, pad - 0.145, max(centre, side) + 0.13, pad + 0.145)
                 position += length
                 continue
             square(MCON, centre, pad, 0.17)

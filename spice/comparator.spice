@@ -13,12 +13,6 @@ xtail TAIL ICMP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 m=6 mult=6 ad=2.32 as=2.
 xina INA IN TAIL VDD sky130_fd_pr__pfet_01v8 w=100 l=0.15 ad=29 as=29 pd=200.58 ps=200.58
 xinb INB VREF TAIL VDD sky130_fd_pr__pfet_01v8 w=100 l=0.15 ad=29 as=29 pd=200.58 ps=200.58
 
-* end dummies
-* One finger of the pair at each end, held off with its gate and outer side on VDD, so that the
-* end fingers of both sides see the same neighbours and TAIL gets no extra junction.
-xdummya VDD VDD TAIL VDD sky130_fd_pr__pfet_01v8 w=12.5 l=0.15 ad=3.625 as=3.625 pd=25.58 ps=25.58 $ one pair finger
-xdummyb VDD VDD TAIL VDD sky130_fd_pr__pfet_01v8 w=12.5 l=0.15 ad=3.625 as=3.625 pd=25.58 ps=25.58 $ one pair finger
-
 * pair cascodes
 * The gates sit at VSS, so the pair drains rest one cascode VSG above ground. L 0.18 puts that
 * VSG between the mirror diode and the common source from ff, 85 C to ss, -40 C, and the

@@ -25,7 +25,8 @@ def input_pairs(units):
         if len(tails) != 1:
             raise centroid.LayoutError(f"no single tail among {sorted(sides)}")
         first = [unit for unit in pmos
-                 if tails[0] in unit.sides and "VDD" not in unit.sides and unit.gate != "VREF"]
+                 if tails[0] in unit.sides and len(unit.sides) == 2 and "VDD" not in unit.sides
+                 and unit.gate != "VREF"]
         pairs.append((first, second))
     return pairs
 
