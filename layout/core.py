@@ -327,7 +327,7 @@ def ring(x0, x1):
 
 
 # vertical plan
-UNIT, UNIT_GAP, REF_UNIT = 16.1, 2.0, 22.0
+UNIT, UNIT_GAP, REF_UNIT = 16.05, 2.0, 22.0
 STRAP = 0.25
 RING_DROP = 1.1
 ARRAY_Y = 2.5

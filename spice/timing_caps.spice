@@ -1,18 +1,18 @@
 .subckt timing_caps VSS VREF C1 C2 RST1 RST2
 
 * timing capacitor 1, four units
-* 16.1 um square units give 2.11 pF per capacitor with the 0.15 um edge growth, which with the
+* 16.05 um square units give 2.10 pF per capacitor with the 0.15 um edge growth, which with the
 * comparator, the switch and the drawn core's wiring centres code 16 near 16 MHz at tt
-xc1a C1 VSS sky130_fd_pr__cap_mim_m3_1 w=16.1 l=16.1
-xc1b C1 VSS sky130_fd_pr__cap_mim_m3_1 w=16.1 l=16.1
-xc1c C1 VSS sky130_fd_pr__cap_mim_m3_1 w=16.1 l=16.1
-xc1d C1 VSS sky130_fd_pr__cap_mim_m3_1 w=16.1 l=16.1
+xc1a C1 VSS sky130_fd_pr__cap_mim_m3_1 w=16.05 l=16.05
+xc1b C1 VSS sky130_fd_pr__cap_mim_m3_1 w=16.05 l=16.05
+xc1c C1 VSS sky130_fd_pr__cap_mim_m3_1 w=16.05 l=16.05
+xc1d C1 VSS sky130_fd_pr__cap_mim_m3_1 w=16.05 l=16.05
 
 * timing capacitor 2, four units
-xc2a C2 VSS sky130_fd_pr__cap_mim_m3_1 w=16.1 l=16.1
-xc2b C2 VSS sky130_fd_pr__cap_mim_m3_1 w=16.1 l=16.1
-xc2c C2 VSS sky130_fd_pr__cap_mim_m3_1 w=16.1 l=16.1
-xc2d C2 VSS sky130_fd_pr__cap_mim_m3_1 w=16.1 l=16.1
+xc2a C2 VSS sky130_fd_pr__cap_mim_m3_1 w=16.05 l=16.05
+xc2b C2 VSS sky130_fd_pr__cap_mim_m3_1 w=16.05 l=16.05
+xc2c C2 VSS sky130_fd_pr__cap_mim_m3_1 w=16.05 l=16.05
+xc2d C2 VSS sky130_fd_pr__cap_mim_m3_1 w=16.05 l=16.05
 
 * reset switches
 * W 2 um at minimum length empties 2.5 pF within a few ns at ss and -40 C
