@@ -9,6 +9,7 @@ CORE = "assilo_core"
 PORTS = ("VDD", "VSS", "IN", "VREF", "ICMP", "PD", "TRIP_N")
 FIGURES = ("delay_ns_1v62", "fs_margin_mv_1v62", "pd_trip_n_1v62", "delay_ns_1v98", "fs_margin_mv_1v98",
            "pd_trip_n_1v98", "offset_mv", "tail_ua_1v62", "offset_mv_1v98", "tail_ua_1v98")
+OFFSETS = ("offset_mv", "offset_mv_1v98")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 # The latch takes TRIP2_N at its set input and TRIP1_N at its reset input, as in the core.
@@ -150,13 +151,16 @@ def main():
         text = file.read()
 
     # both comparators
-    # Every row's figure is printed once for each comparator, and each value is judged.
+    # Every figure is printed once for each comparator, and each value is judged, except the
+    # offsets. A statistic over samples takes one value a sample, so the offset row reads
+    # comparator 1, and comparator 2's offsets are printed under names of their own.
     for k in (1, 2):
         values, wiring = run(folder, k, header, netlist, text)
         print(f"comparator {k}: stage wiring {wiring.get('stage', 0) * 1e15:.2f} fF, "
               f"trip wiring {wiring.get('TRIP_N', 0) * 1e15:.2f} fF")
         for name in FIGURES:
-            print(f"{name} = {values[name]:.6g}")
+            label = f"comparator2_{name}" if k == 2 and name in OFFSETS else name
+            print(f"{label} = {values[name]:.6g}")
 
 
 if __name__ == "__main__":

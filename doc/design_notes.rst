@@ -1572,22 +1572,29 @@ Each attempt below was run with ``signoff sim signoff/assilo.toml comparator --c
      - 4.6, 4.7 fF
      - 5.35 ns
 
-The last layout reads 5.19 to 5.35 ns at 1.62 V and 5.04 to 5.25 ns at 1.98 V over the three
-corners, so both delay rows stay unmet. With the STAGE wiring removed from the cut comparator 1
-it reads 4.56 ns at tt, and with all its wiring removed 4.03 ns. STAGE joins the shared cascode
+On that layout, with the STAGE wiring removed from the cut comparator 1 it reads 4.56 ns at tt,
+and with all its wiring removed 4.03 ns. STAGE joins the shared cascode
 drain, both inverter gates, the clamp and the middle drain of the mirror, which lie on both sides
 of the well edge over about 18 um, and its wiring stays near 4.5 fF in every floorplan tried. A
 wider inverter NMOS (1.5 um) gained 0.035 ns and a mirror of 4 um by 1 um gained nothing, so
 neither was kept. Meeting the row needs STAGE under about 2 fF, or a first stage that is faster on
-the same current. The margin, offset and tail rows are met on the drawn comparators.
+the same current. The dummy fingers that the input pairs then gained add 0.18 ns (see Dummies on
+the tail node), and the layout of commit 74df7ab reads 5.38 to 5.52 ns at 1.62 V and 5.20 to
+5.46 ns at 1.98 V over the three corners, so both delay rows stay unmet. The margin and tail rows
+are met on the drawn comparators.
 
 Dummies on the tail node
 ------------------------
 
 The first dummy fingers of the input pairs had their gate and both sides on TAIL, so LVS dropped
 them as shorted, but each outer diffusion added about 9 um2 of junction to TAIL and the
-comparator delay rose by 0.25 ns, to 5.67 ns at tt. The dummies are now off, with their gate and
-outer side on VDD, and the schematic holds them as xdummya and xdummyb.
+comparator delay rose by 0.25 ns, to 5.67 ns at tt. Dummies with their gate and outer side on VDD
+cost no delay, but at ff and 85 C their 25 um of 0.15 um channel per comparator leaked from VDD
+into TAIL and on through the input pair to ground, and the powerdown bench read 478 nA against
+the 500 nA row, where it had read 11.4 nA (``signoff sim signoff/assilo.toml powerdown --corner
+ff_hot --samples 0``, extracted layout). The dummies are now shorted to TAIL again, with their
+outer side at the minimum width of 0.36 um and their gate joined to it, and they cost 0.18 ns at
+tt (5.53 against 5.35 ns).
 
 Latch-up distance in the comparator island
 ------------------------------------------
@@ -1603,9 +1610,9 @@ by 13.5 mV at each REF edge. The injection pair now sits beside the reference ga
 at the west end, so g1 and g2 are 7 um long and end west of the VREF track, and VREF runs
 between PD and an empty row. The REF-rate nets couple less than 0.03 fF to VREF. The core bench
 now enables injection at 1 us and prints the largest excursion of VREF from its source from 1.2
-to 2 us. On the extracted layout of commit b17ce33 it reads 3.23 mV at tt, 3.65 mV at ss_cold
-and 2.77 mV at ff_hot (``signoff sim signoff/core.toml core --corner tt,ss_cold,ff_hot
---samples 0``), within 0.06 mV of the same excursion while running free, so it is the
+to 2 us. On the extracted layout of commit 74df7ab it reads 3.07 mV at tt, 3.56 mV at ss_cold
+and 2.62 mV at ff_hot (``signoff sim signoff/core.toml core --corner tt,ss_cold,ff_hot
+--samples 0``), within 0.05 mV of the same excursion while running free, so it is the
 comparators' own kickback. Its row allows 4.5 mV, which moves a trip by 0.3 ns on the slowest
 ramp.
 
@@ -1614,9 +1621,9 @@ Longer timing capacitor runs
 
 With the injection pair at the west end, C1 and C2 run to it from the switch pairs, and their
 wiring rose from 52 fF to 66 and 73 fF. The core bench fell to 15.77 MHz at tt. The capacitor
-units went from 16.2 to 16.1 um, and the core bench reads 15.87 MHz at tt and the dac bench
-15.92 MHz at code 16 (``signoff sim signoff/assilo.toml dac --corner tt --samples 0``, extracted
-layout of commit b17ce33).
+units went from 16.2 to 16.1 um, and after the dummies slowed the comparators to 16.05 um. The
+core bench reads 15.85 MHz at tt and the dac bench 15.90 MHz at code 16 (``signoff sim
+signoff/assilo.toml dac --corner tt --samples 0``, extracted layout of commit 74df7ab).
 
 Comparator tail copies
 ----------------------
@@ -1628,7 +1635,7 @@ Cost of the comparator and core benches
 ---------------------------------------
 
 The comparator bench now runs the deck once for each drawn comparator, 32.4 us of simulated time
-in about 20 CPU seconds a run (0.6 CPU seconds per simulated us), against 6.6 CPU seconds
+in about 22 CPU seconds a run (0.68 CPU seconds per simulated us), against 6.6 CPU seconds
 (0.41 per us) for one schematic comparator. The core bench runs 2 us instead of 1 us, in about
-13 CPU seconds (6.6 per us) against 8.6 CPU seconds (8.6 per us). Both were timed with other
-simulations on the machine.
+14 CPU seconds (7.1 per us) against 8.6 CPU seconds (8.6 per us). The three corners of each ran
+side by side in 24 and 16 s, with other simulations on the machine.
