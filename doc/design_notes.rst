@@ -1581,7 +1581,9 @@ neither was kept. Meeting the row needs STAGE under about 2 fF, or a first stage
 the same current. The dummy fingers that the input pairs then gained add 0.18 ns (see Dummies on
 the tail node), and the layout of commit 74df7ab reads 5.38 to 5.52 ns at 1.62 V and 5.20 to
 5.46 ns at 1.98 V over the three corners, so both delay rows stay unmet. The margin and tail rows
-are met on the drawn comparators.
+are met on the drawn comparators, and ten mismatch samples at tt give an offset sigma of 2.25 mV
+for comparator 1 and 2.34 mV for comparator 2 (``signoff sim signoff/assilo.toml comparator
+--corner tt --samples 10``).
 
 Dummies on the tail node
 ------------------------
@@ -1593,8 +1595,8 @@ cost no delay, but at ff and 85 C their 25 um of 0.15 um channel per comparator 
 into TAIL and on through the input pair to ground, and the powerdown bench read 478 nA against
 the 500 nA row, where it had read 11.4 nA (``signoff sim signoff/assilo.toml powerdown --corner
 ff_hot --samples 0``, extracted layout). The dummies are now shorted to TAIL again, with their
-outer side at the minimum width of 0.36 um and their gate joined to it, and they cost 0.18 ns at
-tt (5.53 against 5.35 ns).
+outer side at the minimum width of 0.36 um and their gate joined to it. They cost 0.18 ns at tt
+(5.53 against 5.35 ns), and the powerdown bench reads 13.2 nA at ff_hot.
 
 Latch-up distance in the comparator island
 ------------------------------------------
