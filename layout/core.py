@@ -46,13 +46,20 @@ PAD_OFFSET = 0.5
 TRACK_PITCH, TRACK_WIDTH = 0.5, 0.32
 STRIP_GAP, WELL_GAP, ISLAND_GAP = 0.8, 2.2, 1.2
 
+# overhead nets
+# STAGE leaves its devices at their far ends and runs in metal 2 above the short strips around the
+# island, because in the channel its wire cost about 0.8 ns of comparator delay.
+OVERHEAD = {"STAGE1", "STAGE2"}
+OVERHEAD_RISE = 3.0
+overhead_points = {}
+
 # track rows, top first
 # Nets that share a row must not overlap along it; the extents print with --spans. The rows next to
 # STAGE and to each TRIP are left empty, and the other nets beside TRIP are static, because every
 # femtofarad there slows the comparator. VREF runs between PD, which is static in operation, and an
 # empty row, and the REF-rate nets stay west of its span.
 TRACKS = [
-    ["pdn", "STAGE1", "GATE2", "STAGE2"],
+    ["pdn", "GATE2"],
     [],
     ["INJ_EN", "ICMP1", "TRIP1", "PDN2"],
     [],
@@ -240,7 +247,7 @@ def mos(row, x, edge, width, length, nets, outer=None):
             if uses[net] > 1 or net == rail:
                 # Metal 1 covers only the end of the column where its wire leaves, which keeps
                 # the coupling between neighbouring columns of a wide strip low.
-                leaves_up = (net == rail) == (row == "top")
+                leaves_up = (net == rail) == (row == "top") or net in OVERHEAD
                 end_low = max(li_low, li_high - 1.1) if leaves_up else li_low
                 end_high = li_high if leaves_up else min(li_high, li_low + 1.1)
                 for y in column(end_low, end_high, 0.36, 0.17):
@@ -248,9 +255,24 @@ def mos(row, x, edge, width, length, nets, outer=None):
                 box(MET1, centre - 0.13, end_low - 0.06, centre + 0.13, end_high + 0.06)
                 if net == rail:
                     drops.append((rail, centre, (end_low + end_high) / 2, "rail"))
+                elif net in OVERHEAD:
+                    overhead(net, centre, end_high + 0.06)
                 else:
                     drops.append((net, centre, end_low - 0.06 if row == "top" else end_high + 0.06, row))
             position += sd
+        elif net in OVERHEAD:
+            # the gate leaves at its far end, with its pad beyond the diffusion
+            centre = position + length / 2
+            top = far + PAD_OFFSET + 0.05
+            box(POLY, position, edge - 0.13, position + length, top)
+            box(POLY, min(position, centre - 0.185), top - 0.185, max(position + length, centre + 0.185), top + 0.185)
+            square(LICON, centre, top, 0.17)
+            square(NPC, centre, top, 0.37)
+            square(LI, centre, top, 0.33)
+            square(MCON, centre, top, 0.17)
+            box(MET1, centre - 0.13, top - 0.145, centre + 0.13, top + 0.145)
+            overhead(net, centre, top + 0.145)
+            position += length
         else:
             centre = position + length / 2
             tip = far + away * 0.13
@@ -281,6 +303,12 @@ def mos(row, x, edge, width, length, nets, outer=None):
             drops.append((net, centre, pad - away * 0.145, row))
             position += length
     return right
+
+
+def overhead(net, x, y):
+    box(MET1, x - 0.13, y, x + 0.13, OVERHEAD_Y + 0.16)
+    square(VIA1, x, OVERHEAD_Y, 0.15)
+    overhead_points.setdefault(net, []).append(x)
 
 
 def tap_column(x, low, high, net, implant):
@@ -343,6 +371,7 @@ for row, nets in enumerate(reversed(TRACKS)):
 TOP_EDGE = LANDING + 0.6 + (len(TRACKS) - 1) * TRACK_PITCH + 1.3
 TOP_HEIGHT = max(unwrap(strip)[0] for _, _, strips in TOP_SEGMENTS for strip in strips)
 NTAP_Y = TOP_EDGE + TOP_HEIGHT + 0.9
+OVERHEAD_Y = TOP_EDGE + OVERHEAD_RISE
 VDD_RAIL = NTAP_Y - 0.5
 
 # top row
@@ -388,6 +417,8 @@ for kind, body, strips in TOP_SEGMENTS:
         box(NWELL, start - 1.13 - 0.28, TOP_EDGE - 0.28, end + 1.13 + 0.28, TOP_EDGE + tallest + 0.28)
         x += 1.13 + WELL_GAP - STRIP_GAP
 top_end = x - STRIP_GAP
+for net, points in overhead_points.items():
+    box(MET2, min(points) - 0.2, OVERHEAD_Y - 0.16, max(points) + 0.2, OVERHEAD_Y + 0.16)
 
 # bottom row
 x = 0.5
