@@ -46,6 +46,11 @@ PAD_OFFSET = 0.5
 TRACK_PITCH, TRACK_WIDTH = 0.5, 0.32
 STRIP_GAP, WELL_GAP, ISLAND_GAP = 0.8, 2.2, 1.2
 
+# The diffusion columns of the wide comparator strips are contacted only over the end nearest the
+# channel, which keeps the coupling between neighbouring columns low. Their fingers carry a few
+# microamps, so the drop along the uncontacted diffusion stays well under a millivolt.
+CONTACT_REACH = 4.0
+
 # overhead nets
 # STAGE leaves its devices at their far ends and runs in metal 2 above the short strips around the
 # island, because in the channel its wire cost about 0.8 ns of comparator delay.
@@ -239,7 +244,10 @@ def mos(row, x, edge, width, length, nets, outer=None):
         if index % 2 == 0:
             sd = widths[index // 2]
             centre = position + sd / 2
-            contacts = column(low + 0.06, high - 0.06, 0.34, 0.17)
+            reach = high - 0.06
+            if width >= 2 * CONTACT_REACH and net not in OVERHEAD:
+                reach = min(reach, edge + CONTACT_REACH) if row == "top" else reach
+            contacts = column(low + 0.06, reach, 0.34, 0.17)
             for y in contacts:
                 square(LICON, centre, y, 0.17)
             li_low, li_high = contacts[0] - 0.165, contacts[-1] + 0.165
