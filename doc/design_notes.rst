@@ -1571,19 +1571,37 @@ Each attempt below was run with ``signoff sim signoff/assilo.toml comparator --c
      - 4.6, 4.5 fF
      - 4.6, 4.7 fF
      - 5.35 ns
+   * - Dummy fingers shorted to TAIL at the ends of the input pairs, commit 74df7ab
+     - 4.6, 4.5 fF
+     - 4.6, 4.7 fF
+     - 5.52 ns
+   * - STAGE in metal 2 above the short strips instead of the channel, commit 867f138
+     - 3.8, 3.8 fF
+     - 4.1, 4.3 fF
+     - 5.32 ns
+   * - Columns of the input pair and tail source contacted only over their 4 um nearest the
+       channel, commit 3fcc313
+     - 3.8, 3.8 fF
+     - 4.1, 4.3 fF
+     - 5.25 ns
+   * - As above with a 4 um by 1 um mirror and the latch gate's PMOS moved past the cascodes, a
+       trial that was not kept
+     - 3.3, 3.3 fF
+     - 5.1, 5.6 fF
+     - 5.26 ns
 
-On that layout, with the STAGE wiring removed from the cut comparator 1 it reads 4.56 ns at tt,
-and with all its wiring removed 4.03 ns. STAGE joins the shared cascode
-drain, both inverter gates, the clamp and the middle drain of the mirror, which lie on both sides
-of the well edge over about 18 um, and its wiring stays near 4.5 fF in every floorplan tried. A
-wider inverter NMOS (1.5 um) gained 0.035 ns and a mirror of 4 um by 1 um gained nothing, so
-neither was kept. Meeting the row needs STAGE under about 2 fF, or a first stage that is faster on
-the same current. The dummy fingers that the input pairs then gained add 0.18 ns (see Dummies on
-the tail node), and the layout of commit 74df7ab reads 5.38 to 5.52 ns at 1.62 V and 5.20 to
-5.46 ns at 1.98 V over the three corners, so both delay rows stay unmet. The margin and tail rows
-are met on the drawn comparators, and ten mismatch samples at tt give an offset sigma of 2.25 mV
-for comparator 1 and 2.34 mV for comparator 2 (``signoff sim signoff/assilo.toml comparator
---corner tt --samples 10``).
+On the layout of commit b17ce33, the cut comparator 1 reads 4.56 ns at tt with its STAGE wiring
+removed and 4.03 ns with all its wiring removed, so the wiring costs about 1.3 ns on an intrinsic
+4 ns. STAGE joins the shared cascode drain, both inverter gates, the clamp and the middle drain of
+the mirror, which lie on both sides of the well edge over about 17 um. A wider inverter NMOS
+(1.5 um) gained 0.035 ns and a mirror of 4 um by 1 um gained nothing, so neither was kept. The
+layout of commit 3fcc313 reads 5.16 to 5.25 ns at 1.62 V and 4.97 to 5.16 ns at 1.98 V over the
+three corners (``signoff sim signoff/assilo.toml comparator --corner tt,ss_cold,ff_hot
+--samples 0``), so both delay rows stay unmet, the 1.98 V row at tt and ff_hot. Meeting them
+needs STAGE under about 2 fF together with less wiring on TAIL, or a first stage that is faster on
+the same current. The margin and tail rows are met on the drawn comparators, and ten mismatch
+samples at tt give an offset sigma of 2.25 mV for comparator 1 and 2.34 mV for comparator 2
+(``signoff sim signoff/assilo.toml comparator --corner tt --samples 10``).
 
 Dummies on the tail node
 ------------------------
@@ -1612,9 +1630,9 @@ by 13.5 mV at each REF edge. The injection pair now sits beside the reference ga
 at the west end, so g1 and g2 are 7 um long and end west of the VREF track, and VREF runs
 between PD and an empty row. The REF-rate nets couple less than 0.03 fF to VREF. The core bench
 now enables injection at 1 us and prints the largest excursion of VREF from its source from 1.2
-to 2 us. On the extracted layout of commit 74df7ab it reads 3.07 mV at tt, 3.56 mV at ss_cold
-and 2.62 mV at ff_hot (``signoff sim signoff/core.toml core --corner tt,ss_cold,ff_hot
---samples 0``), within 0.05 mV of the same excursion while running free, so it is the
+to 2 us. On the extracted layout of commit 3fcc313 it reads 3.01 mV at tt, 3.49 mV at ss_cold
+and 2.57 mV at ff_hot (``signoff sim signoff/core.toml core --corner tt,ss_cold,ff_hot
+--samples 0``), within 0.07 mV of the same excursion while running free, so it is the
 comparators' own kickback. Its row allows 4.5 mV, which moves a trip by 0.3 ns on the slowest
 ramp.
 
@@ -1623,9 +1641,9 @@ Longer timing capacitor runs
 
 With the injection pair at the west end, C1 and C2 run to it from the switch pairs, and their
 wiring rose from 52 fF to 66 and 73 fF. The core bench fell to 15.77 MHz at tt. The capacitor
-units went from 16.2 to 16.1 um, and after the dummies slowed the comparators to 16.05 um. The
-core bench reads 15.85 MHz at tt and the dac bench 15.90 MHz at code 16 (``signoff sim
-signoff/assilo.toml dac --corner tt --samples 0``, extracted layout of commit 74df7ab).
+units went from 16.2 to 16.1 um, and after the dummies slowed the comparators to 16.05 um. On the
+layout of commit 3fcc313 the core bench reads 16.01 MHz at tt and the dac bench 16.06 MHz at
+code 16 (``signoff sim signoff/assilo.toml dac --corner tt --samples 0``).
 
 Comparator tail copies
 ----------------------
@@ -1637,7 +1655,7 @@ Cost of the comparator and core benches
 ---------------------------------------
 
 The comparator bench now runs the deck once for each drawn comparator, 32.4 us of simulated time
-in about 22 CPU seconds a run (0.68 CPU seconds per simulated us), against 6.6 CPU seconds
-(0.41 per us) for one schematic comparator. The core bench runs 2 us instead of 1 us, in about
-14 CPU seconds (7.1 per us) against 8.6 CPU seconds (8.6 per us). The three corners of each ran
-side by side in 24 and 16 s, with other simulations on the machine.
+in 22 to 26 CPU seconds a run (0.68 to 0.81 CPU seconds per simulated us), against 6.6 CPU
+seconds (0.41 per us) for one schematic comparator. The core bench runs 2 us instead of 1 us, in
+14 to 20 CPU seconds (7.1 to 9.9 per us) against 8.6 CPU seconds (8.6 per us). The three corners
+of each ran side by side in 22 to 27 s, with other simulations on the machine.

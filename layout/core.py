@@ -300,7 +300,7 @@ def mos(row, x, edge, width, length, nets, outer=None):
             square(NPC, centre, pad, 0.37)
             square(LI, centre, pad, 0.33)
             if outer is not None and index in (1, len(nets) - 2):
-                # a dummy gate joins the wire of its outer side, whose drop lies too close for a second via
+                # a dummy gate joins its outer side's wire, too close for a via of its own
                 side = centre + (-1 if index == 1 else 1) * (length + outer) / 2
                 square(MCON, centre, pad, 0.17)
                 box(MET1, min(centre, side) - 0.13, pad - 0.145, max(centre, side) + 0.13, pad + 0.145)
