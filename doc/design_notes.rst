@@ -1593,15 +1593,16 @@ Each attempt below was run with ``signoff sim signoff/assilo.toml comparator --c
 STAGE joins the shared cascode drain, both inverter gates, the clamp and the middle drain of the
 mirror, which lie on both sides of the well edge over about 17 um. STAGE in metal 4 instead of
 metal 2 carried 4.2 fF and read 5.31 ns, and a wider inverter NMOS (1.5 um) gained 0.035 ns, so
-neither was kept. On the layout of commit 3fcc313 the cut comparator 1 reads 5.25 ns at tt and
-1.62 V, 4.65 ns with its STAGE wiring removed, 4.82 ns without the wiring of TAIL, INA, INB and
-MIRROR, 5.08 ns without that of TRIP1_N, and 4.16 ns with no wiring at all. That layout reads 5.16 to 5.25 ns at 1.62 V and 4.97 to 5.16 ns at 1.98 V over the
-three corners (``signoff sim signoff/assilo.toml comparator --corner tt,ss_cold,ff_hot
---samples 0``), so both delay rows stay unmet, the 1.98 V row at tt and ff_hot. Meeting them
-needs STAGE under about 2 fF together with less wiring on TAIL, or a first stage that is faster on
-the same current. The margin and tail rows are met on the drawn comparators, and ten mismatch
-samples at tt give an offset sigma of 2.25 mV for comparator 1 and 2.34 mV for comparator 2
-(``signoff sim signoff/assilo.toml comparator --corner tt --samples 10``).
+neither was kept. On the layout of commit 3fcc313 the cut comparator 1 reads 5.25 ns at tt and 1.62
+V, 4.65 ns with its STAGE wiring removed, 4.82 ns without the wiring of TAIL, INA, INB and MIRROR,
+5.08 ns without that of TRIP1_N, and 4.16 ns with no wiring at all. That layout reads 5.16 to 5.25
+ns at 1.62 V and 4.97 to 5.16 ns at 1.98 V over the three corners (``signoff sim
+signoff/assilo.toml comparator --corner tt,ss_cold,ff_hot --samples 0``), so both delay rows stay
+unmet, the 1.98 V row at tt and ff_hot. Meeting them needs STAGE under about 2 fF together with
+less wiring on TAIL, or a first stage that is faster on the same current. The margin and tail rows
+are met on the drawn comparators, and ten mismatch samples at tt give an offset sigma of 2.25 mV
+for comparator 1 and 2.34 mV for comparator 2 (``signoff sim signoff/assilo.toml comparator
+--corner tt --samples 10``).
 
 Dummies on the tail node
 ------------------------
