@@ -1604,6 +1604,75 @@ are met on the drawn comparators, and ten mismatch samples at tt give an offset 
 for comparator 1 and 2.34 mV for comparator 2 (``signoff sim signoff/assilo.toml comparator
 --corner tt --samples 10``).
 
+Two first stages that are faster on the same 12 uA were then tried, both with half the gate area
+of the mirror. Single devices were first resized in the netlist of comparator 1 cut from the
+trial layout with STAGE in metal 4, which reads 5.31 ns at tt and 1.62 V, and the bench's deck was
+run on it directly in ngspice. Cascodes 2 um or 8 um wide, a 0.7 um inverter NMOS and a 1 um long
+inverter PMOS each made it 0.07 to 0.22 ns slower. A mirror 2 um by 1 um or 1 um by 2 um a side
+read 4.86 and 4.88 ns, a mirror 2 um by 0.5 um 4.71 ns, and a mirror 4 um by 1 um, with the same
+gate area as now, 5.26 ns. The gate area on MIRROR is what slows the first stage, not the
+mirror's length.
+
+A 5 mV source in series with the gate of the mirror's output device in the same netlist moved
+the offset by 0.63 mV per mV with the 2 um by 2 um mirror, 0.84 with 2 um by 1 um and 0.43 with 1
+um by 2 um. With the kit's threshold mismatch of 3.36 mV um per device, the mirror's share of the
+input offset sigma comes to 1.5 mV for 2 um by 2 um and for 1 um by 2 um, and 2.8 mV for 2 um by
+1 um. At a fixed length a narrower mirror loses gm as fast as its threshold mismatch grows, so
+1 um by 2 um was expected to halve the gate area at no cost in offset.
+
+Both attempts were drawn as two fingers a side in the order A B B A and judged on the extracted
+layout by ``signoff sim signoff/assilo.toml comparator --corner tt,ss_cold,ff_hot --samples 0``
+and by the same bench with ``--corner tt --samples 10``. The delays are the range over both
+comparators and the three corners. The offset without mismatch is comparator 1's at 1.62 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mirror a side
+     - Delay at 1.62 V
+     - Delay at 1.98 V
+     - Offset sigma, comparators 1 and 2
+     - Offset without mismatch at tt, ss_cold, ff_hot
+   * - 2 um by 2 um, as drawn now
+     - 5.16 to 5.25 ns
+     - 4.97 to 5.16 ns
+     - 2.25, 2.34 mV
+     - -1.30, -0.21, -4.02 mV
+   * - 2 um by 1 um, 16.05 um capacitor units
+     - 4.69 to 4.76 ns
+     - 4.51 to 4.71 ns
+     - 4.62, 3.87 mV
+     - -1.05, -0.36, -2.00 mV
+   * - 1 um by 2 um, 16.05 um capacitor units
+     - 4.23 to 4.75 ns
+     - 4.48 to 4.64 ns
+     - 2.39, 2.73 mV
+     - -3.76, -1.71, -15.02 mV
+   * - 1 um by 2 um, 16.15 um capacitor units
+     - 4.23 to 4.76 ns
+     - 4.49 to 4.65 ns
+     - 3.11, 4.43 mV
+     - -3.77, -1.72, -15.03 mV
+
+Both attempts meet the delay, tail current and margin rows at every corner, and both miss the
+offset row. The 2 um by 1 um mirror misses it as its share predicts. The 1 um by 2 um mirror
+passed on its first ten samples, but its two runs give four sets of ten, one for each comparator,
+with a pooled sigma of 3.3 mV, so its pass was a draw and not a margin. The sets differ because the extracted netlist orders its devices
+differently from one layout to the next, which changes the draw each device takes from the fixed
+seed. The shifted gate predicted no rise, and a 5 mV shift of the inverter NMOS's threshold
+moves the offset by only 0.06 mV in either design, so the cause is not known. The narrower mirror
+also runs at a larger overdrive, and its output device sits near triode at the inverter's trip,
+which is below the mirror level. That gives the systematic offset of -15 mV at ff_hot, which also
+shortens that corner's delay.
+
+The faster comparators raised the core bench from 16.01 to 16.22 MHz at tt with 16.05 um units
+(``signoff sim signoff/core.toml core --corner tt``), and 16.15 um units brought it to 16.06 MHz.
+The powerdown bench read 13.3 nA at ff_hot with the 1 um by 2 um mirror and 16.05 um units
+(``signoff sim signoff/assilo.toml powerdown --corner ff_hot --samples 0``). The dac bench, DRC and
+LVS were not run on either attempt. Neither attempt was kept, so the comparator keeps its 2 um by
+2 um mirror and both delay rows stay unmet. The comparator bench on the design as kept reads 5.25
+ns at tt and 1.62 V and 5.14 ns at 1.98 V, as before.
+
 Dummies on the tail node
 ------------------------
 
