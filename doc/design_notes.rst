@@ -1654,24 +1654,24 @@ comparators and the three corners. The offset without mismatch is comparator 1's
      - 3.11, 4.43 mV
      - -3.77, -1.72, -15.03 mV
 
-Both attempts meet the delay, tail current and margin rows at every corner, and both miss the
-offset row. The 2 um by 1 um mirror misses it as its share predicts. The 1 um by 2 um mirror
-passed on its first ten samples, but its two runs give four sets of ten, one for each comparator,
-with a pooled sigma of 3.3 mV, so its pass was a draw and not a margin. The sets differ because the extracted netlist orders its devices
-differently from one layout to the next, which changes the draw each device takes from the fixed
-seed. The shifted gate predicted no rise, and a 5 mV shift of the inverter NMOS's threshold
-moves the offset by only 0.06 mV in either design, so the cause is not known. The narrower mirror
-also runs at a larger overdrive, and its output device sits near triode at the inverter's trip,
-which is below the mirror level. That gives the systematic offset of -15 mV at ff_hot, which also
-shortens that corner's delay.
+Both attempts meet the delay, tail current and margin rows at every corner, and both miss the offset
+row. The 2 um by 1 um mirror misses it as its share predicts. The 1 um by 2 um mirror passed on its
+first ten samples, but its two runs give four sets of ten, one for each comparator, with a pooled
+sigma of 3.3 mV, so its pass was a draw and not a margin. The sets differ because the extracted
+netlist orders its devices differently from one layout to the next, which changes the draw each
+device takes from the fixed seed. The shifted gate predicted no rise, and a 5 mV shift of the
+inverter NMOS's threshold moves the offset by only 0.06 mV in either design, so the cause is not
+known. The narrower mirror also runs at a larger overdrive, and its output device sits near triode
+at the inverter's trip, which is below the mirror level. That gives the systematic offset of -15 mV
+at ff_hot, which also shortens that corner's delay.
 
 The faster comparators raised the core bench from 16.01 to 16.22 MHz at tt with 16.05 um units
 (``signoff sim signoff/core.toml core --corner tt``), and 16.15 um units brought it to 16.06 MHz.
 The powerdown bench read 13.3 nA at ff_hot with the 1 um by 2 um mirror and 16.05 um units
 (``signoff sim signoff/assilo.toml powerdown --corner ff_hot --samples 0``). The dac bench, DRC and
-LVS were not run on either attempt. Neither attempt was kept, so the comparator keeps its 2 um by
-2 um mirror and both delay rows stay unmet. The comparator bench on the design as kept reads 5.25
-ns at tt and 1.62 V and 5.14 ns at 1.98 V, as before.
+LVS were not run on either attempt. Neither attempt was kept, so the comparator keeps its 2 um by 2
+um mirror and both delay rows stay unmet. The comparator bench on the design as kept reads 5.25 ns
+at tt and 1.62 V and 5.14 ns at 1.98 V, as before.
 
 Dummies on the tail node
 ------------------------
