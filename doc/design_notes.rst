@@ -1684,3 +1684,202 @@ six cores. It simulates 39.9 us at tt and 79.7 and 71.9 us at ss_cold and ff_hot
 code adds a free-running run and six trials, and takes 385, 791 and 614 CPU seconds at 8.5 to 9.9
 CPU seconds per simulated microsecond, in 212, 408 and 321 s, against 143 to 160 CPU seconds and 74
 to 80 s before. The bench keeps the default limit of 30 minutes, over four times its longest run.
+
+Comparator delay on the drawn loads
+-----------------------------------
+
+The comparator rows were judged on the schematic comparator, which reads 4.07 ns at tt and
+1.62 V. The comparator bench now cuts each comparator out of the extracted core with the wiring
+of every one of its nets and judges both. On the first drawn core (commit d7b7bf1) it read
+5.39 ns for comparator 1 and 5.65 ns for comparator 2 at tt and 1.62 V, against the 5 ns row.
+STAGE carried 4.4 and 4.5 fF of wiring, TRIP1_N 5.6 fF and TRIP2_N 18.5 fF, because the latch
+sat beside comparator 1 and TRIP2_N crossed the switch pairs in the row between PD and QB.
+Removing the wiring of single nets from the cut comparator showed STAGE costing about 0.2 ns per
+fF and TRIP about 0.06 ns per fF, part of it through the coupling between the two, which the
+inverter multiplies.
+
+Each attempt below was run with ``signoff sim signoff/assilo.toml comparator --corner tt
+--samples 0`` on the extracted layout. The delays are the worse of the two comparators.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layout
+     - STAGE wiring
+     - TRIP wiring
+     - Delay at 1.62 V
+   * - First drawn core, commit d7b7bf1
+     - 4.4, 4.5 fF
+     - 5.6, 18.5 fF
+     - 5.65 ns
+   * - Latch midway between the inverters, empty rows beside STAGE and each TRIP, cascode drains
+       shared by two fingers
+     - 4.3, 4.2 fF
+     - 8.6, 8.8 fF
+     - 5.42 ns
+   * - As above with the TRIP tracks in metal 4, a trial layout with DRC errors that was not kept
+     - 4.3, 4.2 fF
+     - 8.8, 9.0 fF
+     - 5.36 ns
+   * - Input devices of each latch gate beside its comparator's inverter, commit b17ce33
+     - 4.6, 4.5 fF
+     - 4.6, 4.7 fF
+     - 5.35 ns
+   * - Dummy fingers shorted to TAIL at the ends of the input pairs, commit 74df7ab
+     - 4.6, 4.5 fF
+     - 4.6, 4.7 fF
+     - 5.52 ns
+   * - STAGE in metal 2 above the short strips instead of the channel, commit 867f138
+     - 3.8, 3.8 fF
+     - 4.1, 4.3 fF
+     - 5.32 ns
+   * - Columns of the input pair and tail source contacted only over their 4 um nearest the
+       channel, commit 3fcc313
+     - 3.8, 3.8 fF
+     - 4.1, 4.3 fF
+     - 5.25 ns
+   * - As above with a 4 um by 1 um mirror and the latch gate's PMOS moved past the cascodes, a
+       trial that was not kept
+     - 3.3, 3.3 fF
+     - 5.1, 5.6 fF
+     - 5.26 ns
+
+STAGE joins the shared cascode drain, both inverter gates, the clamp and the middle drain of the
+mirror, which lie on both sides of the well edge over about 17 um. STAGE in metal 4 instead of
+metal 2 carried 4.2 fF and read 5.31 ns, and a wider inverter NMOS (1.5 um) gained 0.035 ns, so
+neither was kept. On the layout of commit 3fcc313 the cut comparator 1 reads 5.25 ns at tt and 1.62
+V, 4.65 ns with its STAGE wiring removed, 4.82 ns without the wiring of TAIL, INA, INB and MIRROR,
+5.08 ns without that of TRIP1_N, and 4.16 ns with no wiring at all. That layout reads 5.16 to 5.25
+ns at 1.62 V and 4.97 to 5.16 ns at 1.98 V over the three corners (``signoff sim
+signoff/assilo.toml comparator --corner tt,ss_cold,ff_hot --samples 0``), so both delay rows stay
+unmet, the 1.98 V row at tt and ff_hot. Meeting them needs STAGE under about 2 fF together with
+less wiring on TAIL, or a first stage that is faster on the same current. The margin and tail rows
+are met on the drawn comparators, and ten mismatch samples at tt give an offset sigma of 2.25 mV
+for comparator 1 and 2.34 mV for comparator 2 (``signoff sim signoff/assilo.toml comparator
+--corner tt --samples 10``).
+
+Two first stages that are faster on the same 12 uA were then tried, both with half the gate area
+of the mirror. Single devices were first resized in the netlist of comparator 1 cut from the
+trial layout with STAGE in metal 4, which reads 5.31 ns at tt and 1.62 V, and the bench's deck was
+run on it directly in ngspice. Cascodes 2 um or 8 um wide, a 0.7 um inverter NMOS and a 1 um long
+inverter PMOS each made it 0.07 to 0.22 ns slower. A mirror 2 um by 1 um or 1 um by 2 um a side
+read 4.86 and 4.88 ns, a mirror 2 um by 0.5 um 4.71 ns, and a mirror 4 um by 1 um, with the same
+gate area as now, 5.26 ns. The gate area on MIRROR is what slows the first stage, not the
+mirror's length.
+
+A 5 mV source in series with the gate of the mirror's output device in the same netlist moved
+the offset by 0.63 mV per mV with the 2 um by 2 um mirror, 0.84 with 2 um by 1 um and 0.43 with 1
+um by 2 um. With the kit's threshold mismatch of 3.36 mV um per device, the mirror's share of the
+input offset sigma comes to 1.5 mV for 2 um by 2 um and for 1 um by 2 um, and 2.8 mV for 2 um by
+1 um. At a fixed length a narrower mirror loses gm as fast as its threshold mismatch grows, so
+1 um by 2 um was expected to halve the gate area at no cost in offset.
+
+Both attempts were drawn as two fingers a side in the order A B B A and judged on the extracted
+layout by ``signoff sim signoff/assilo.toml comparator --corner tt,ss_cold,ff_hot --samples 0``
+and by the same bench with ``--corner tt --samples 10``. The delays are the range over both
+comparators and the three corners. The offset without mismatch is comparator 1's at 1.62 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mirror a side
+     - Delay at 1.62 V
+     - Delay at 1.98 V
+     - Offset sigma, comparators 1 and 2
+     - Offset without mismatch at tt, ss_cold, ff_hot
+   * - 2 um by 2 um, as drawn now
+     - 5.16 to 5.25 ns
+     - 4.97 to 5.16 ns
+     - 2.25, 2.34 mV
+     - -1.30, -0.21, -4.02 mV
+   * - 2 um by 1 um, 16.05 um capacitor units
+     - 4.69 to 4.76 ns
+     - 4.51 to 4.71 ns
+     - 4.62, 3.87 mV
+     - -1.05, -0.36, -2.00 mV
+   * - 1 um by 2 um, 16.05 um capacitor units
+     - 4.23 to 4.75 ns
+     - 4.48 to 4.64 ns
+     - 2.39, 2.73 mV
+     - -3.76, -1.71, -15.02 mV
+   * - 1 um by 2 um, 16.15 um capacitor units
+     - 4.23 to 4.76 ns
+     - 4.49 to 4.65 ns
+     - 3.11, 4.43 mV
+     - -3.77, -1.72, -15.03 mV
+
+Both attempts meet the delay, tail current and margin rows at every corner, and both miss the offset
+row. The 2 um by 1 um mirror misses it as its share predicts. The 1 um by 2 um mirror passed on its
+first ten samples, but its two runs give four sets of ten, one for each comparator, with a pooled
+sigma of 3.3 mV, so its pass was a draw and not a margin. The sets differ because the extracted
+netlist orders its devices differently from one layout to the next, which changes the draw each
+device takes from the fixed seed. The shifted gate predicted no rise, and a 5 mV shift of the
+inverter NMOS's threshold moves the offset by only 0.06 mV in either design, so the cause is not
+known. The narrower mirror also runs at a larger overdrive, and its output device sits near triode
+at the inverter's trip, which is below the mirror level. That gives the systematic offset of -15 mV
+at ff_hot, which also shortens that corner's delay.
+
+The faster comparators raised the core bench from 16.01 to 16.22 MHz at tt with 16.05 um units
+(``signoff sim signoff/core.toml core --corner tt``), and 16.15 um units brought it to 16.06 MHz.
+The powerdown bench read 13.3 nA at ff_hot with the 1 um by 2 um mirror and 16.05 um units
+(``signoff sim signoff/assilo.toml powerdown --corner ff_hot --samples 0``). The dac bench, DRC and
+LVS were not run on either attempt. Neither attempt was kept, so the comparator keeps its 2 um by 2
+um mirror and both delay rows stay unmet. The comparator bench on the design as kept reads 5.25 ns
+at tt and 1.62 V and 5.14 ns at 1.98 V, as before.
+
+Dummies on the tail node
+------------------------
+
+The first dummy fingers of the input pairs had their gate and both sides on TAIL, so LVS dropped
+them as shorted, but each outer diffusion added about 9 um2 of junction to TAIL and the
+comparator delay rose by 0.25 ns, to 5.67 ns at tt. Dummies with their gate and outer side on VDD
+cost no delay, but at ff and 85 C their 25 um of 0.15 um channel per comparator leaked from VDD
+into TAIL and on through the input pair to ground, and the powerdown bench read 478 nA against
+the 500 nA row, where it had read 11.4 nA (``signoff sim signoff/assilo.toml powerdown --corner
+ff_hot --samples 0``, extracted layout). The dummies are now shorted to TAIL again, with their
+outer side at the minimum width of 0.36 um and their gate joined to it. They cost 0.18 ns at tt
+(5.53 against 5.35 ns), and the powerdown bench reads 13.2 nA at ff_hot.
+
+Latch-up distance in the comparator island
+------------------------------------------
+
+With the NMOS mirrors drawn as A B B A fingers, each island grew to 15 um with its only p-tap at
+one end, and Magic reported LU.2 at the far end. A second p-tap column now closes each island.
+
+VREF kicked by the injection gate track
+---------------------------------------
+
+The injection gate track g2 ran 92 um beside VREF and coupled 9.75 fF to it, which kicked VREF
+by 13.5 mV at each REF edge. The injection pair now sits beside the reference gates and drivers
+at the west end, so g1 and g2 are 7 um long and end west of the VREF track, and VREF runs
+between PD and an empty row. The REF-rate nets couple less than 0.03 fF to VREF. The core bench
+now enables injection at 1 us and prints the largest excursion of VREF from its source from 1.2
+to 2 us. On the extracted layout of commit 3fcc313 it reads 3.01 mV at tt, 3.49 mV at ss_cold
+and 2.57 mV at ff_hot (``signoff sim signoff/core.toml core --corner tt,ss_cold,ff_hot
+--samples 0``), within 0.07 mV of the same excursion while running free, so it is the
+comparators' own kickback. Its row allows 4.5 mV, which moves a trip by 0.3 ns on the slowest
+ramp.
+
+Longer timing capacitor runs
+----------------------------
+
+With the injection pair at the west end, C1 and C2 run to it from the switch pairs, and their
+wiring rose from 52 fF to 66 and 73 fF. The core bench fell to 15.77 MHz at tt. The capacitor
+units went from 16.2 to 16.1 um, and after the dummies slowed the comparators to 16.05 um. On the
+layout of commit 3fcc313 the core bench reads 16.01 MHz at tt and the dac bench 16.06 MHz at
+code 16 (``signoff sim signoff/assilo.toml dac --corner tt --samples 0``).
+
+Comparator tail copies
+----------------------
+
+The comparator tail was six copies made with m alone, which ngspice gives one mismatch draw. It
+now passes mult=6 as every other copied device does.
+
+Cost of the comparator and core benches
+---------------------------------------
+
+The comparator bench now runs the deck once for each drawn comparator, 32.4 us of simulated time
+in 22 to 26 CPU seconds a run (0.68 to 0.81 CPU seconds per simulated us), against 6.6 CPU
+seconds (0.41 per us) for one schematic comparator. The core bench runs 2 us instead of 1 us, in
+14 to 20 CPU seconds (7.1 to 9.9 per us) against 8.6 CPU seconds (8.6 per us). The three corners
+of each ran side by side in 22 to 27 s, with other simulations on the machine.

@@ -46,37 +46,60 @@ PAD_OFFSET = 0.5
 TRACK_PITCH, TRACK_WIDTH = 0.5, 0.32
 STRIP_GAP, WELL_GAP, ISLAND_GAP = 0.8, 2.2, 1.2
 
+# The diffusion columns of the wide comparator strips are contacted only over the end nearest the
+# channel, which keeps the coupling between neighbouring columns low. Their fingers carry a few
+# microamps, so the drop along the uncontacted diffusion stays well under a millivolt.
+CONTACT_REACH = 4.0
+
+# overhead nets
+# STAGE leaves its devices at their far ends and runs in metal 2 above the short strips around the
+# island, because in the channel its wire cost about 0.8 ns of comparator delay.
+OVERHEAD = {"STAGE1", "STAGE2"}
+OVERHEAD_RISE = 3.0
+overhead_points = {}
+
 # track rows, top first
-# Nets that share a row must not overlap along it; the extents print with --spans. The row under
-# STAGE is left empty, because every femtofarad there costs the comparator about 0.2 ns.
+# Nets that share a row must not overlap along it; the extents print with --spans. The rows next to
+# STAGE and to each TRIP are left empty, and the other nets beside TRIP are static, because every
+# femtofarad there slows the comparator. VREF runs between PD, which is static in operation, and an
+# empty row, and the REF-rate nets stay west of its span.
 TRACKS = [
-    ["pdn", "STAGE1", "GATE2", "STAGE2"],
+    ["pdn", "GATE2"],
     [],
-    ["INJ_EN", "VSS1", "OUT", "RST2", "VSS2"],
-    ["enn", "MIRROR1", "OUTN", "RST1", "MIRROR2"],
-    ["REF", "INA1", "PDNL", "GATE1", "INA2"],
-    ["REFB", "INB1", "BIAS_READY", "INB2"],
-    ["en", "TAIL1", "TRIP1", "TAIL2"],
-    ["g1n", "ICMP1", "PDNS", "IINJ", "ICMP2"],
-    ["PDN1", "ITAIL", "PDN2"],
-    ["g2n", "C1"],
-    ["Q", "C2"],
-    ["g1"],
-    ["g2"],
-    ["VREF"],
+    ["INJ_EN", "ICMP1", "TRIP1", "PDN2"],
+    [],
+    ["PDN1", "TRIP2", "ICMP2"],
+    [],
+    ["enn", "VSS1", "OUT", "VSS2"],
+    ["REF", "MIRROR1", "OUTN", "MIRROR2"],
+    ["REFB", "INA1", "PDNL", "INA2"],
+    ["en", "INB1", "BIAS_READY", "INB2"],
+    ["g1n", "TAIL1", "RST1", "TAIL2"],
+    ["g2n", "ITAIL", "PDNS"],
+    ["g1", "GATE1", "RST2"],
+    ["g2", "Q"],
+    ["IINJ", "QB"],
+    ["C1"],
+    ["C2"],
+    [],
     ["PD"],
-    ["TRIP2"],
-    ["QB"],
+    ["VREF"],
+    [],
 ]
 
 
 # A strip is (finger width, gate length, nets), its diffusion and gate nets alternating from the
 # left, and adjacent fingers share their diffusion.
-def pair(width, length, pattern, source, first, second):
+def pair(width, length, pattern, source, first, second, dummies=False):
     nets = [source]
     for unit in pattern:
         gate, drain = first if unit == "A" else second
         nets += [gate, drain, gate, source]
+    if dummies:
+        # The dummy finger at each end has its gate and both sides on the source, so it carries no
+        # current, adds no gate overlap to the source and is dropped by LVS as shorted. Its outer
+        # side is drawn at the minimum width, because junction on the source slows the comparator.
+        return (width, length, [source, source] + nets + [source, source], 0.36)
     return (width, length, nets)
 
 
@@ -87,21 +110,33 @@ def comparator(k):
         (0.63, 0.25, [pdn, "PD", "VDD"]),
         (0.42, 0.15, ["VDD", pdn, icmp]),
         (8, 1, [icmp, icmp, "VDD"] + [icmp, tail, icmp, "VDD"] * 3),
-        pair(12.5, 0.15, "ABBABAAB", tail, (c, ina), ("VREF", inb)),
-        (4, 0.18, [mirror, ground, ina]),
-        (4, 0.18, [inb, ground, stage]),
+        ("ring", pair(12.5, 0.15, "ABBABAAB", tail, (c, ina), ("VREF", inb), dummies=True)),
+        (2, 0.18, [ina, ground, mirror, ground, ina]),
+        (2, 0.18, [inb, ground, stage, ground, inb]),
+        (0.42, 0.5, ["VDD", stage, trip]),
+        (2.25, 0.25, ["VDD", trip, "QB" if k == 1 else "Q"]),
     ]
     island = [
-        (2, 2, [mirror, mirror, ground, mirror, stage]),
-        (1, 0.15, [ground, stage, trip]),
+        (1, 0.15, [trip, stage, ground]),
         (0.42, 0.15, [ground, "PD", stage]),
+        (1, 2, [mirror, mirror, ground, mirror, stage, mirror, ground, mirror, mirror]),
     ]
-    inverter = (0.42, 0.5, [trip, stage, "VDD"])
-    return outer, island, inverter
+    return outer, island
 
 
-outer1, island1, inverter1 = comparator(1)
-outer2, island2, inverter2 = comparator(2)
+def mirrored(strips):
+    flipped = []
+    for strip in reversed(strips):
+        if strip[0] == "ring":
+            flipped.append(("ring", strip[1][:2] + (strip[1][2][::-1],) + strip[1][3:]))
+        else:
+            flipped.append(strip[:2] + (strip[2][::-1],) + strip[3:])
+    return flipped
+
+
+# Comparator 2 is the mirror image of comparator 1 about the latch.
+outer1, island1 = comparator(1)
+outer2, island2 = (mirrored(strips) for strips in comparator(2))
 
 INJECTION_PMOS = [
     (1.26, 0.25, ["pdn", "PD", "VDD", "INJ_EN", "enn", "pdn", "VDD", "enn", "en"]),
@@ -110,7 +145,6 @@ INJECTION_PMOS = [
     (2.52, 0.25, ["g1", "g1n", "VDD", "g2n", "g2"]),
 ]
 LATCH_PMOS = [
-    (2.25, 0.25, ["Q", "TRIP2", "VDD", "TRIP1", "QB"]),
     (1.26, 0.25, ["Q", "QB", "VDD", "Q", "QB"]),
     (0.63, 0.25, ["QB", "PDNL", "VDD", "PD", "PDNL"]),
     (0.84, 0.15, ["OUTN", "Q", "VDD"]),
@@ -124,22 +158,26 @@ STEERING_PMOS = [
 ]
 
 # top row
-# The latch and the steering drivers sit between the comparators, whose inverters face them.
-# The switch pairs have n-wells of their own, tied to their common sources.
+# The reference gates and drivers sit beside the injection pair at the west end, and a p-tap column
+# separates them from comparator 1. The input PMOS of each latch gate sits beside its comparator's
+# inverter, and the rest of the latch and the steering drivers lie between the comparators. The
+# switch pairs have n-wells of their own, tied to their common sources.
 TOP_SEGMENTS = [
-    ("p", "VDD", INJECTION_PMOS + outer1),
-    ("n", "VSS1", island1),
-    ("p", "VDD", [inverter1] + LATCH_PMOS + STEERING_PMOS),
-    ("p", "ITAIL", [pair(6, 0.15, "AABBBBAA", "ITAIL", ("GATE1", "C1"), ("GATE2", "C2"))]),
+    ("p", "VDD", INJECTION_PMOS),
     ("p", "IINJ", [pair(3, 0.15, "AB", "IINJ", ("g1", "C1"), ("g2", "C2"))]),
-    ("p", "VDD", [inverter2]),
-    ("n", "VSS2", island2[::-1]),
-    ("p", "VDD", outer2[::-1]),
+    ("substrate", "VSS1", []),
+    ("p", "VDD", outer1),
+    ("n", "VSS1", island1),
+    ("p", "ITAIL", [pair(6, 0.15, "AABBBBAA", "ITAIL", ("GATE1", "C1"), ("GATE2", "C2"))]),
+    ("p", "VDD", LATCH_PMOS + STEERING_PMOS),
+    ("n", "VSS2", island2),
+    ("p", "VDD", outer2),
 ]
 
 # bottom row
-# A strap takes each comparator's island ground to the VSS rail, and the capacitor plates rise
-# to their tracks through gaps left in the row.
+# The NMOS stack of each latch gate sits under its comparator's inverter, a strap takes each
+# island ground to the VSS rail, and the capacitor plates rise to their tracks through gaps left
+# in the row.
 BOTTOM_GROUPS = [
     (None, [
         (0.42, 0.15, ["pdn", "PD", "VSS", "enn", "en"]),
@@ -148,10 +186,13 @@ BOTTOM_GROUPS = [
         (0.84, 0.15, ["g2", "g2n", "VSS"]),
         ("riser", "VREF"),
     ]),
-    (island1[0], [("strap", "VSS1"), (0.42, 0.15, ["PDN1", "PD", "VSS"])]),
+    (outer1[-1], [
+        (1.5, 0.15, ["QB", "TRIP1", "RESET_X", "Q", "RESET_Y", "PDNL", "VSS"]),
+        ("strap", "VSS1"),
+        (0.42, 0.15, ["PDN1", "PD", "VSS"]),
+    ]),
     (LATCH_PMOS[0], [
-        (1, 0.15, ["Q", "TRIP2", "SET_X", "QB", "VSS"]),
-        (1.5, 0.15, ["QB", "TRIP1", "RESET_X", "Q", "RESET_Y", "PDNL", "VSS", "OUTN", "OUT"]),
+        (1.5, 0.15, ["VSS", "OUTN", "OUT"]),
         (0.42, 0.15, ["PDNL", "PD", "VSS", "Q", "OUTN"]),
         (0.42, 0.15, ["PDNS", "PD", "VSS"]),
         (1.5, 0.15, ["GATE1", "Q", "VSS", "QB", "GATE2"]),
@@ -161,12 +202,20 @@ BOTTOM_GROUPS = [
         ("riser", "C1"),
         ("riser", "C2"),
     ]),
-    (island2[0], [("strap", "VSS2"), (0.42, 0.15, ["PDN2", "PD", "VSS"])]),
+    (island2[-1], [
+        (1, 0.15, ["Q", "TRIP2", "SET_X", "QB", "VSS"]),
+        ("strap", "VSS2"),
+        (0.42, 0.15, ["PDN2", "PD", "VSS"]),
+    ]),
 ]
+
+def unwrap(strip):
+    return strip[1] if strip[0] == "ring" else strip
+
 
 # nets met by a single diffusion column join two series devices and need no wire
 uses = {}
-for strip in [strip for _, _, strips in TOP_SEGMENTS for strip in strips] + [strip for _, strips in BOTTOM_GROUPS for strip in strips]:
+for strip in [unwrap(strip) for _, _, strips in TOP_SEGMENTS for strip in strips] + [strip for _, strips in BOTTOM_GROUPS for strip in strips]:
     for net in strip[2] if strip[0] not in ("strap", "riser") else []:
         uses[net] = uses.get(net, 0) + 1
 
@@ -178,21 +227,27 @@ def diffusion(row, length):
     return max(0.36, round((2 * pitch - length) * 200) / 200)
 
 
-def mos(row, x, edge, width, length, nets):
+def mos(row, x, edge, width, length, nets, outer=None):
     """One diffusion strip of fingers; returns its right edge. edge is the diffusion side facing the channel."""
-    sd = diffusion(row, length)
+    widths = [diffusion(row, length)] * ((len(nets) + 1) // 2)
+    if outer is not None:
+        widths[0] = widths[-1] = outer
     away = 1 if row == "top" else -1
     rail = "VDD" if row == "top" else "VSS"
     far = edge + away * width
     low, high = min(edge, far), max(edge, far)
-    right = x + (len(nets) + 1) // 2 * sd + len(nets) // 2 * length
+    right = x + sum(widths) + len(nets) // 2 * length
     box(DIFF, x, low, right, high)
     pad = edge - away * PAD_OFFSET
     position = x
     for index, net in enumerate(nets):
         if index % 2 == 0:
+            sd = widths[index // 2]
             centre = position + sd / 2
-            contacts = column(low + 0.06, high - 0.06, 0.34, 0.17)
+            reach = high - 0.06
+            if width >= 2 * CONTACT_REACH and net not in OVERHEAD:
+                reach = min(reach, edge + CONTACT_REACH) if row == "top" else reach
+            contacts = column(low + 0.06, reach, 0.34, 0.17)
             for y in contacts:
                 square(LICON, centre, y, 0.17)
             li_low, li_high = contacts[0] - 0.165, contacts[-1] + 0.165
@@ -200,7 +255,7 @@ def mos(row, x, edge, width, length, nets):
             if uses[net] > 1 or net == rail:
                 # Metal 1 covers only the end of the column where its wire leaves, which keeps
                 # the coupling between neighbouring columns of a wide strip low.
-                leaves_up = (net == rail) == (row == "top")
+                leaves_up = (net == rail) == (row == "top") or net in OVERHEAD
                 end_low = max(li_low, li_high - 1.1) if leaves_up else li_low
                 end_high = li_high if leaves_up else min(li_high, li_low + 1.1)
                 for y in column(end_low, end_high, 0.36, 0.17):
@@ -208,9 +263,24 @@ def mos(row, x, edge, width, length, nets):
                 box(MET1, centre - 0.13, end_low - 0.06, centre + 0.13, end_high + 0.06)
                 if net == rail:
                     drops.append((rail, centre, (end_low + end_high) / 2, "rail"))
+                elif net in OVERHEAD:
+                    overhead(net, centre, end_high + 0.06)
                 else:
                     drops.append((net, centre, end_low - 0.06 if row == "top" else end_high + 0.06, row))
             position += sd
+        elif net in OVERHEAD:
+            # the gate leaves at its far end, with its pad beyond the diffusion
+            centre = position + length / 2
+            top = far + PAD_OFFSET + 0.05
+            box(POLY, position, edge - 0.13, position + length, top)
+            box(POLY, min(position, centre - 0.185), top - 0.185, max(position + length, centre + 0.185), top + 0.185)
+            square(LICON, centre, top, 0.17)
+            square(NPC, centre, top, 0.37)
+            square(LI, centre, top, 0.33)
+            square(MCON, centre, top, 0.17)
+            box(MET1, centre - 0.13, top - 0.145, centre + 0.13, top + 0.145)
+            overhead(net, centre, top + 0.145)
+            position += length
         else:
             centre = position + length / 2
             tip = far + away * 0.13
@@ -229,11 +299,24 @@ def mos(row, x, edge, width, length, nets):
             square(LICON, centre, pad, 0.17)
             square(NPC, centre, pad, 0.37)
             square(LI, centre, pad, 0.33)
+            if outer is not None and index in (1, len(nets) - 2):
+                # a dummy gate joins its outer side's wire, too close for a via of its own
+                side = centre + (-1 if index == 1 else 1) * (length + outer) / 2
+                square(MCON, centre, pad, 0.17)
+                box(MET1, min(centre, side) - 0.13, pad - 0.145, max(centre, side) + 0.13, pad + 0.145)
+                position += length
+                continue
             square(MCON, centre, pad, 0.17)
             box(MET1, centre - 0.13, pad - 0.145, centre + 0.13, pad + 0.145)
             drops.append((net, centre, pad - away * 0.145, row))
             position += length
     return right
+
+
+def overhead(net, x, y):
+    box(MET1, x - 0.13, y, x + 0.13, OVERHEAD_Y + 0.16)
+    square(VIA1, x, OVERHEAD_Y, 0.15)
+    overhead_points.setdefault(net, []).append(x)
 
 
 def tap_column(x, low, high, net, implant):
@@ -261,9 +344,28 @@ def tap_row(implant, x0, x1, y):
         square(MCON, x, y, 0.17)
 
 
+def ring(x0, x1):
+    """n-tap ring around a strip from x0 to x1, joined to the n-tap row above and tied to VDD there."""
+    low = TOP_EDGE - RING_DROP
+    for x in (x0 - 0.6 - 0.53, x1 + 0.6):
+        box(TAP, x, low - 0.265, x + 0.53, NTAP_Y)
+        box(NSDM, x - 0.125, low - 0.39, x + 0.655, NTAP_Y)
+        for y in column(low + 0.3, NTAP_Y - 0.5, 0.34, 0.17):
+            square(LICON, x + 0.265, y, 0.17)
+        box(LI, x + 0.15, low - 0.165, x + 0.38, NTAP_Y)
+    left, right = x0 - 1.13, x1 + 1.13
+    box(TAP, left, low - 0.265, right, low + 0.265)
+    box(NSDM, left - 0.125, low - 0.39, right + 0.125, low + 0.39)
+    for x in column(left + 0.12, right - 0.12, 0.34, 0.17):
+        square(LICON, x, low, 0.17)
+    box(LI, left + 0.035, low - 0.165, right - 0.035, low + 0.165)
+    box(NWELL, left - 0.3, low - 0.265 - 0.3, right + 0.3, NTAP_Y)
+
+
 # vertical plan
-UNIT, UNIT_GAP, REF_UNIT = 16.2, 2.0, 22.0
+UNIT, UNIT_GAP, REF_UNIT = 16.05, 2.0, 22.0
 STRAP = 0.25
+RING_DROP = 1.1
 ARRAY_Y = 2.5
 ARRAY_TOP = ARRAY_Y + 2 * UNIT + UNIT_GAP
 NORTH_BUS = ARRAY_TOP + 0.8
@@ -275,14 +377,19 @@ for row, nets in enumerate(reversed(TRACKS)):
     for net in nets:
         TRACK_Y[net] = LANDING + 0.6 + row * TRACK_PITCH
 TOP_EDGE = LANDING + 0.6 + (len(TRACKS) - 1) * TRACK_PITCH + 1.3
-TOP_HEIGHT = max(strip[0] for _, _, strips in TOP_SEGMENTS for strip in strips)
+TOP_HEIGHT = max(unwrap(strip)[0] for _, _, strips in TOP_SEGMENTS for strip in strips)
 NTAP_Y = TOP_EDGE + TOP_HEIGHT + 0.9
+OVERHEAD_Y = TOP_EDGE + OVERHEAD_RISE
 VDD_RAIL = NTAP_Y - 0.5
 
 # top row
 x = 0.5
 placed = {}
 for kind, body, strips in TOP_SEGMENTS:
+    if kind == "substrate":
+        # a p-tap column in the gap between two wells, tied to the comparator's ground
+        tap_column(x - STRIP_GAP - (WELL_GAP - 0.53) / 2 + 0.28, TOP_EDGE, TOP_EDGE + TOP_HEIGHT, body, PSDM)
+        continue
     if kind == "n":
         x += ISLAND_GAP - STRIP_GAP
         tap_column(x, TOP_EDGE, TOP_EDGE + 1.0, body, PSDM)
@@ -293,14 +400,24 @@ for kind, body, strips in TOP_SEGMENTS:
         x += 0.53 + 0.6
     start, tallest = x, 0
     for strip in strips:
+        ringed = strip[0] == "ring"
+        if ringed:
+            strip = strip[1]
+            x += 0.53 + 0.6 + 0.6 - STRIP_GAP
         left = x
-        x = mos("top", x, TOP_EDGE, *strip) + STRIP_GAP
-        placed[tuple(strip[2])] = (left, x - STRIP_GAP)
+        x = mos("top", x, TOP_EDGE, *strip)
+        box(PSDM if kind == "p" else NSDM, left - 0.125, TOP_EDGE - 0.125, x + 0.125, TOP_EDGE + strip[0] + 0.125)
+        placed[tuple(strip[2])] = (left, x)
+        if ringed:
+            ring(left, x)
+            x += 0.6 + 0.53 + 0.6 - STRIP_GAP
+        x += STRIP_GAP
         tallest = max(tallest, strip[0])
     end = x - STRIP_GAP
-    box(PSDM if kind == "p" else NSDM, start - 0.125, TOP_EDGE - 0.125, end + 0.125, TOP_EDGE + tallest + 0.125)
     if kind == "n":
-        x += ISLAND_GAP - STRIP_GAP
+        # a second tap at the far end keeps every island diffusion within the latch-up distance
+        tap_column(end + 0.6, TOP_EDGE, TOP_EDGE + 1.0, body, PSDM)
+        x += 0.6 + 0.53 + ISLAND_GAP - STRIP_GAP
     elif body == "VDD":
         box(NWELL, start - 0.28, TOP_EDGE - 0.28, end + 0.28, NTAP_Y)
     else:
@@ -308,6 +425,8 @@ for kind, body, strips in TOP_SEGMENTS:
         box(NWELL, start - 1.13 - 0.28, TOP_EDGE - 0.28, end + 1.13 + 0.28, TOP_EDGE + tallest + 0.28)
         x += 1.13 + WELL_GAP - STRIP_GAP
 top_end = x - STRIP_GAP
+for net, points in overhead_points.items():
+    box(MET2, min(points) - 0.2, OVERHEAD_Y - 0.16, max(points) + 0.2, OVERHEAD_Y + 0.16)
 
 # bottom row
 x = 0.5
@@ -391,9 +510,9 @@ for side in (lane[0], lane[2]):
     box(MET4, side - STRAP, south_bus, side + STRAP, row_middle[0] + STRAP)
 
 # reference decoupling west of the array
-reference = (ARRAY_X - 4.0 - REF_UNIT, ARRAY_Y, ARRAY_X - 4.0, ARRAY_Y + REF_UNIT)
-if not reference[0] + 1.2 <= risers["VREF"] <= reference[2] - 1.2:
-    sys.exit("the VREF riser misses its capacitor")
+reference = (risers["VREF"] - REF_UNIT / 2, ARRAY_Y, risers["VREF"] + REF_UNIT / 2, ARRAY_Y + REF_UNIT)
+if reference[2] + 4.0 > ARRAY_X:
+    sys.exit("the VREF capacitor overlaps the array")
 mim(*reference, risers["VREF"], reference[3] - 1.2)
 
 # bottom plate
