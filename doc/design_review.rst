@@ -6,7 +6,7 @@ and nothing else. Each finding below gives the case that fails, its severity, th
 reason for none, and the test or run that covers it. Findings R1 to R9 come from the first round
 and S1 to S3 from a second reading of the plan. Findings F1 to F6 come from a reading of the first
 cut's netlists, benches and waveforms and from one clean-clone CI run, all on the schematic.
-Findings D1 to D11 come from a reading of the design with the core drawn (netlists, layout, benches,
+Findings D1 to D14 come from a reading of the design with the core drawn (netlists, layout, benches,
 measurement code, model, logic and flow), with short runs and one clean-clone CI run on another
 machine of the same kind.
 
@@ -286,3 +286,38 @@ machine of the same kind.
      - The model bench counts the parameters of model/corners.svh that differ from its own run
        beyond their written digits.
      - model_stale_parameters, at most 0 at every corner
+   * - D12
+     - The comparator rows judged the schematic comparator with estimated loads. With each drawn
+       comparator's extracted wiring lumped to ground the delay read 5.26 to 5.62 ns against the
+       5 ns row, and TRIP2_N carried 18.5 fF against 5.6 fF on TRIP1_N, so comparator 2 was 0.22
+       to 0.33 ns slower.
+     - medium
+     - The comparator bench cuts each comparator out of the extracted core with the wiring of
+       every one of its nets and judges both. Each latch gate's input devices sit beside its
+       comparator's inverter, so TRIP1_N and TRIP2_N carry 4.1 and 4.3 fF, and STAGE 3.8 fF. The
+       delay reads 5.16 to 5.25 ns at 1.62 V, and both delay rows stand open in signoff/pending
+       with eight floorplans and two first stages recorded (Design notes, section Comparator
+       delay on the drawn loads).
+     - comparator bench at every corner on the extracted core; the bench's tests of its netlist
+       cut
+   * - D13
+     - The injection gate track g2 ran 92 um beside VREF and coupled 9.75 fF to it, a 13.5 mV kick
+       at every REF edge, enough to move a trip by about 0.7 ns while injecting.
+     - medium
+     - The injection pair sits beside the reference gates and drivers, so g1 and g2 end west of
+       the VREF track, and VREF runs between PD and an empty row. The REF-rate nets couple under
+       0.03 fF to VREF.
+     - core bench at every corner, which prints VREF's largest excursion while injecting, held by
+       the core_vref_disturbance row
+   * - D14
+     - The input pairs had no dummy fingers and no guard rings, the core had one n-well tie strip,
+       nothing stood between the REF-rate logic and comparator 1, and nothing checked the
+       common-centroid placement.
+     - low
+     - Each input pair has a dummy finger at both ends, shorted to its tail, and an n-tap ring. A
+       p-tap column separates the REF-rate logic from comparator 1. The NMOS mirrors are drawn
+       A B B A. The MIM array has no dummy ring, and its A B B A over B A A B order gives C1 and C2
+       the same number of open unit sides instead.
+     - tests/test_core_layout.py, which assigns units to nets by connectivity in the GDS and checks
+       the centroids of the input pairs, the mirrors and the timing capacitors and their open
+       sides; Magic and KLayout DRC
