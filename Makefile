@@ -24,14 +24,18 @@ $(COSIM_LIBRARY): $(COSIM_RTL) $(RTL)
 		acquire_cosim.v $(addprefix ../../,$(RTL)) > vlnggen.log 2>&1 || (tail -40 vlnggen.log; exit 1)
 	test -f $(COSIM_LIBRARY) || (tail -40 $(COSIM_DIR)/vlnggen.log; exit 1)
 
-LAYOUT := $(BUILD)/layout/assilo_core.gds
+LAYOUT := $(BUILD)/layout/assilo_core.gds $(BUILD)/layout/tail_dac.gds
 PYTHON_EXE ?= python3
 
 layout: $(LAYOUT)
 
-$(LAYOUT): layout/core.py
+$(BUILD)/layout/assilo_core.gds: layout/core.py
 	mkdir -p $(dir $@)
 	$(PYTHON_EXE) layout/core.py $@
+
+$(BUILD)/layout/tail_dac.gds: layout/tail_dac.py
+	mkdir -p $(dir $@)
+	$(PYTHON_EXE) layout/tail_dac.py $@
 
 lint:
 	yosys -q -p "read_slang $(RTL); synth -top acquire"

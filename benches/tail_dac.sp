@@ -57,13 +57,9 @@ setplot const
 let it = vector(32)
 let ij = vector(32)
 let vsd_leg = 0
-let sat_leg = 0
 let vsd_casc = 0
-let sat_casc = 0
 let vds_nc = 0
-let sat_nc = 0
 let vds_nm = 0
-let sat_nm = 0
 let vref = 0
 let vnode = 0
 let icmp1 = 0
@@ -99,13 +95,9 @@ while code < 32
   let const.ij[const.code] = i(viid)
   if const.code = 31
     let const.vsd_leg = v(vdd_dut) - v(xdut.ut4)
-    let const.sat_leg = @m.xdut.xpt4.msky130_fd_pr__pfet_01v8[vdsat]
     let const.vsd_casc = v(xdut.ut4) - v(itail)
-    let const.sat_casc = @m.xdut.xkt4.msky130_fd_pr__pfet_01v8[vdsat]
     let const.vds_nc = v(xdut.vbp) - v(xdut.yr)
-    let const.sat_nc = @m.xdut.xnrefc.msky130_fd_pr__nfet_01v8[vdsat]
     let const.vds_nm = v(xdut.yr)
-    let const.sat_nm = @m.xdut.xnref.msky130_fd_pr__nfet_01v8[vdsat]
     let const.vref = v(xdut.vbp)
     let const.vnode = v(itail)
     let const.icmp1 = i(vic1)
@@ -168,13 +160,15 @@ let icmp2_ua = icmp2*1e6
 print itail_code0_ua itail_code16_ua itail_code31_ua iinj_code16_ua max_step_pct min_step_pct step_code0_pct unit_ua inj_ratio_error_pct icmp1_ua icmp2_ua
 
 * headroom at code 31 and the bench corner
-let margin_leg_mv = (vsd_leg - sat_leg)*1000
-let margin_casc_mv = (vsd_casc - sat_casc)*1000
-let margin_ncasc_mv = (vds_nc - sat_nc)*1000
-let margin_nmirror_mv = (vds_nm - sat_nm)*1000
-let margin_ref_mv = (vref - sat_nc - sat_nm)*1000
+* The drawn DAC is simulated from its extracted netlist, whose devices carry no schematic names,
+* so the headroom is given as the voltage across each device rather than its margin over vdsat.
+let vsd_leg_mv = vsd_leg*1000
+let vsd_casc_mv = vsd_casc*1000
+let vds_ncasc_mv = vds_nc*1000
+let vds_nmirror_mv = vds_nm*1000
+let vbp_v = vref
 let itail_node_v = vnode
-print margin_leg_mv margin_casc_mv margin_ncasc_mv margin_nmirror_mv margin_ref_mv itail_node_v
+print vsd_leg_mv vsd_casc_mv vds_ncasc_mv vds_nmirror_mv vbp_v itail_node_v
 
 * compliance scaled to a 0.4 V output swing, and supply pushing from 1.62 V to 1.98 V
 let itail_rout_pct = 100*abs(ith - itl)/ith*0.4/abs(vth - vtl)

@@ -175,75 +175,4 @@ xi2bn s2b s2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.
 xi2cp BIAS_READY s2b VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ output driver, long channel for leakage
 xi2cn BIAS_READY s2b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output driver, long channel for leakage
 
-* wire loads
-cwire_pdb pdb VSS 6f
-cwire_vbn vbn VSS 5f
-cwire_y0 y0 VSS 1f
-cwire_ch ch VSS 1f
-cwire_slew slew VSS 2f
-cwire_yr yr VSS 1f
-cwire_vbp vbp VSS 10f
-cwire_vbnc vbnc VSS 4f
-cwire_yc1 yc1 VSS 1f
-cwire_ICMP1 ICMP1 VSS 5f
-cwire_yc2 yc2 VSS 1f
-cwire_ICMP2 ICMP2 VSS 5f
-cwire_vbq vbq VSS 2f
-cwire_yq yq VSS 1f
-cwire_xq xq VSS 1f
-cwire_yqb yqb VSS 1f
-cwire_vbnb vbnb VSS 3f
-cwire_boost boost VSS 4f
-cwire_qn qn VSS 1f
-cwire_xn xn VSS 1f
-cwire_boostb boostb VSS 4f
-cwire_nd nd VSS 1f
-cwire_ybs ybs VSS 1f
-cwire_xp xp VSS 3f
-cwire_np np VSS 2f
-cwire_nb nb VSS 2f
-cwire_ITAIL ITAIL VSS 5f
-cwire_ni ni VSS 1f
-cwire_IINJ IINJ VSS 5f
-cwire_pis_0 pis_0 VSS 1f
-cwire_pis_1 pis_1 VSS 1f
-cwire_ps0_0 ps0_0 VSS 1f
-cwire_ps0_1 ps0_1 VSS 1f
-cwire_ps1_0 ps1_0 VSS 1f
-cwire_ps1_1 ps1_1 VSS 1f
-cwire_ps2_0 ps2_0 VSS 1f
-cwire_ps2_1 ps2_1 VSS 1f
-cwire_ps3_0 ps3_0 VSS 1f
-cwire_ps3_1 ps3_1 VSS 1f
-cwire_ps4_0 ps4_0 VSS 1f
-cwire_ps4_1 ps4_1 VSS 1f
-cwire_ut0 ut0 VSS 1f
-cwire_cg0 cg0 VSS 2f
-cwire_us0 us0 VSS 1f
-cwire_ut1 ut1 VSS 1f
-cwire_cg1 cg1 VSS 2f
-cwire_us1 us1 VSS 1f
-cwire_ut2 ut2 VSS 1f
-cwire_cg2 cg2 VSS 2f
-cwire_us2 us2 VSS 1f
-cwire_ut3 ut3 VSS 1f
-cwire_cg3 cg3 VSS 2f
-cwire_us3 us3 VSS 1f
-cwire_ut4 ut4 VSS 1f
-cwire_cg4 cg4 VSS 2f
-cwire_us4 us4 VSS 1f
-cwire_det det VSS 1f
-cwire_slewm slewm VSS 1f
-cwire_r1 r1 VSS 1f
-cwire_yt1 yt1 VSS 1f
-cwire_sd1 sd1 VSS 1f
-cwire_s1 s1 VSS 1f
-cwire_bstm bstm VSS 1f
-cwire_r2 r2 VSS 1f
-cwire_yt2 yt2 VSS 1f
-cwire_vbt vbt VSS 1f
-cwire_sd2 sd2 VSS 1f
-cwire_s2b s2b VSS 1f
-cwire_BIAS_READY BIAS_READY VSS 3f
-cwire_s2 s2 VSS 1f
 .ends tail_dac
