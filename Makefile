@@ -24,7 +24,7 @@ $(COSIM_LIBRARY): $(COSIM_RTL) $(RTL)
 		acquire_cosim.v $(addprefix ../../,$(RTL)) > vlnggen.log 2>&1 || (tail -40 vlnggen.log; exit 1)
 	test -f $(COSIM_LIBRARY) || (tail -40 $(COSIM_DIR)/vlnggen.log; exit 1)
 
-LAYOUT := $(BUILD)/layout/assilo_core.gds $(BUILD)/layout/tail_dac.gds
+LAYOUT := $(BUILD)/layout/assilo_core.gds $(BUILD)/layout/tail_dac.gds $(BUILD)/layout/tail_dac_parallel.spice
 PYTHON_EXE ?= python3
 
 layout: $(LAYOUT)
@@ -36,6 +36,16 @@ $(BUILD)/layout/assilo_core.gds: layout/core.py
 $(BUILD)/layout/tail_dac.gds: layout/tail_dac.py
 	mkdir -p $(dir $@)
 	$(PYTHON_EXE) layout/tail_dac.py $@
+
+# The DAC is simulated from Magic's netlist with its parallel fingers merged, which runs about five
+# times faster than one device per finger and gives the same figures. A layout that does not match
+# its schematic leaves no merged netlist rather than stopping the build, so that signoff's lvs check
+# reports it and every bench on the DAC fails for want of the netlist.
+$(BUILD)/layout/tail_dac_parallel.spice: $(BUILD)/layout/tail_dac.gds layout/parallel.py
+	rm -f $@ $(BUILD)/layout/tail_dac.spice
+	signoff extract signoff/tail_dac.toml tail_dac -D parallel= --out $(BUILD)/layout/extract --to $(BUILD)/layout \
+		|| echo "tail_dac: the layout does not match its schematic, no merged netlist written"
+	test ! -f $(BUILD)/layout/tail_dac.spice || $(PYTHON) layout/parallel.py $(BUILD)/layout/tail_dac.spice $@
 
 lint:
 	yosys -q -p "read_slang $(RTL); synth -top acquire"

@@ -143,25 +143,28 @@ NMOS_MIRROR = units(2, 2, "vbn", "VSS", MIRROR_TILES) + [
     (4, 0.3, ["ICMP1", "vbnc", "yc1"]),
     (4, 0.3, ["yc2", "vbnc", "ICMP2"]),
     (2, 0.5, ["IBIAS", "pdb", "vbn"]),
-    (1, 0.5, ["ch", "slew", "vbn"]),
     (4, 0.5, ["yq", "vbn", "vbq", "vbn", "yq"]),
-    (1, 2, ["yq", "vbn", "VSS", "vbn", "det"]),
+    (1, 2, ["VSS", "vbn", "yq"]),
     (0.42, 9, ["VSS", "vbnc", "vbnc"]),
 ]
 
-# restart pmos
-RESTART_PMOS = [
+# restart diode
+RESTART_DIODE = [
     *units(3.2, 2.8, "xp", "VDD", ["VDD"] + ["np"] * 33 + ["VDD"]),
     alternate(0.42, 0.15, "xp", "np", "xp", 105),
-    (3.2, 2.8, ["VDD", "vbp", "det"]),
-    *units(0.42, 2, "xq", "VDD", ["xq"] * 8 + ["qn"] * 16),
+]
+
+# cascode bias pmos
+BIAS_PMOS = [
     (0.42, 2, ["vbq", "vbq", "VDD", "vbq", "vbnc"]),
+    *units(0.42, 2, "xq", "VDD", ["xq"] * 8 + ["qn"] * 16),
     (2, 0.15, ["qn", "boostb", "xn"]),
     (2, 0.15, ["xp", "boostb", "vbp"]),
 ]
 
 # pmos logic and clamps
 LOGIC_PMOS = [
+    (3.2, 2.8, ["VDD", "vbp", "det"]),
     (1, 0.5, ["pdb", "PD", "VDD", "det", "slewm", "PD", "slew"]),
     (1, 0.5, ["s1", "r1", "VDD", "s1", "bstm", "PD", "boost"]),
     (1, 0.5, ["VDD", "boost", "boostb"]),
@@ -176,20 +179,26 @@ LOGIC_PMOS = [
 ]
 
 # nmos restart and logic
-RESTART_NMOS = [
-    *units(2, 2, "vbnb", "VSS", ["VSS"] + ["ybs"] * 21 + ["VSS"]),
-    alternate(4, 0.3, "xn", "ybs", "xp", 21),
-    *units(1, 2, "vbnb", "VSS", ["yqb"] * 8),
-    alternate(2, 0.5, "vbnb", "yqb", "xq", 8),
-    *units(0.42, 6, "xn", "VSS", ["xn"] * 16),
+RESTART_SWITCHES = [
+    (1.6, 0.15, ["vbnb", "boost", "vbn"]),
+    (0.8, 0.15, ["vbn", "boostb", "vbn"]),
     (1, 0.15, ["xq", "boost", "vbq"]),
     (0.84, 0.15, ["xn", "boost", "vbnc"]),
     (0.42, 0.15, ["vbnc", "boostb", "vbnc"]),
-    (1.6, 0.15, ["vbnb", "boost", "vbn"]),
-    (0.8, 0.15, ["vbn", "boostb", "vbn"]),
     (2, 0.15, ["xp", "boost", "vbp"]),
 ]
+RESTART_NMOS = [
+    *units(1, 2, "vbnb", "VSS", ["yqb"] * 8),
+    alternate(2, 0.5, "vbnb", "yqb", "xq", 8),
+    *units(2, 2, "vbnb", "VSS", ["VSS"] + ["ybs"] * 21 + ["VSS"]),
+    alternate(4, 0.3, "xn", "ybs", "xp", 21),
+    *units(0.42, 6, "xn", "VSS", ["xn"] * 16),
+]
 LOGIC_NMOS = [
+    (1, 2, ["VSS", "vbn", "det"]),
+    (0.42, 0.5, ["xn", "PD", "VSS", "PD", "det"]),
+    (0.42, 0.5, ["slew", "det", "VSS", "PD", "slew"]),
+    (1, 0.5, ["ch", "slew", "vbn"]),
     (1, 2, ["sd1", "vbnb", "yt1"]),
     (1, 2, ["yt2", "vbt", "sd2"]),
     (0.42, 4, ["sd1", "pdb", "VSS", "pdb", "sd2"]),
@@ -201,8 +210,6 @@ LOGIC_NMOS = [
     (0.5, 0.5, ["VSS", "boost", "boostb"]),
     (1, 0.5, ["VSS", "s2b", "BIAS_READY"]),
     (0.42, 0.5, ["vbn", "PD", "VSS", "PD", "vbnc"]),
-    (0.42, 0.5, ["xn", "PD", "VSS", "PD", "det"]),
-    (0.42, 0.5, ["slew", "det", "VSS", "PD", "slew"]),
     (0.42, 0.5, ["boost", "s1", "VSS", "PD", "boost"]),
     (0.42, 0.5, ["vbnb", "boostb", "VSS", "BIAS_READY", "vbt"]),
     (0.42, 0.15, ["vbt", "s2b", "vbn", "BIAS_READY", "vbn"]),
@@ -220,8 +227,8 @@ LOGIC_NMOS = [
 BANDS = [
     (("p", LEGS_UPPER), ("p", LEGS_LOWER)),
     (("p", SLICES_UPPER), ("p", SLICES_LOWER)),
-    (("p", CASCODES), ("n", NMOS_MIRROR)),
-    (("p", RESTART_PMOS + LOGIC_PMOS), ("n", RESTART_NMOS + LOGIC_NMOS)),
+    (("p", CASCODES), ("p", RESTART_DIODE)),
+    (("p", LOGIC_PMOS + BIAS_PMOS), ("n", LOGIC_NMOS + RESTART_SWITCHES + NMOS_MIRROR + RESTART_NMOS)),
 ]
 PORTS = ["IBIAS", "PD", "TRIM4", "TRIM3", "TRIM2", "TRIM1", "TRIM0", "ITAIL", "IINJ", "ICMP1", "ICMP2", "BIAS_READY"]
 UPPER_PITCH, LOWER_PITCH = 0.425, 0.7
@@ -338,21 +345,23 @@ for band, net, *_ in drops:
     bands_of.setdefault(net, set()).add(band)
 
 # risers east of the rows
-# The capacitor plates rise at the centre of their own units, which lie east of the other risers.
-CAPACITORS = [("ch", 12.0), ("r1", 5.5), ("r2", 6.2)]
+# The capacitors of the restart and the timer lie west of the lowest band, beside the logic that
+# they serve, and each top plate rises at the centre of its own unit.
+CAPACITORS = [("r2", 6.2), ("r1", 5.5), ("ch", 17.5)]
 riser_x = {}
 x = row_end + 2.0
 for net in ["VDD", "VSS"] + sorted(net for net, bands in bands_of.items() if len(bands) > 1 and net not in ("VDD", "VSS")):
-    if net not in dict(CAPACITORS):
-        riser_x[net] = x
-        x += RISER_PITCH
+    riser_x[net] = x
+    x += RISER_PITCH
+east_end = x - RISER_PITCH + 0.5
 capacitor_x = {}
-x += 1.0
+x = -2.0
 for net, size in CAPACITORS:
+    x -= size
     capacitor_x[net] = x
     riser_x[net] = x + size / 2
-    x += size + 1.5
-east_end = x
+    x -= 1.5
+west_end = x + 1.5 - 0.5
 
 # tracks of each band
 # Tracks are packed from the west, each into the first row of the band that is free along its span.
@@ -408,8 +417,8 @@ for band, lower_kind, lower_rail, upper_kind, upper_rail, *_ in plan:
         tap_row(NSDM if kind == "p" else PSDM, 0.0, row_end + 0.5, rail + 0.5)
         if kind == "p":
             box(NWELL, -0.5, rail - 0.1, row_end + 1.0, rail + 1.1)
-        east = east_end if rail == 0.0 else riser_x[net] + 0.5
-        box(MET1, -0.5, rail, east, rail + 1.0)
+        west = west_end if rail == 0.0 else -0.5
+        box(MET1, west, rail, riser_x[net] + 0.5, rail + 1.0)
         rail_y[net].append(rail + 0.5)
         square(VIA1, riser_x[net], rail + 0.5, 0.15)
         square(MET2, riser_x[net], rail + 0.5, 0.4)
@@ -451,6 +460,7 @@ for band, _, _, _, _, landing, track_y, spans in plan:
 for net, ys in landed.items():
     if net in capacitor_x:
         continue
+    ys = ys + rail_y.get(net, [])
     if len(ys) < 2:
         sys.exit(f"riser {net} lands once")
     box(MET4, riser_x[net] - STRAP, min(ys) - STRAP, riser_x[net] + STRAP, max(ys) + STRAP)
@@ -470,21 +480,22 @@ def mim(x0, y0, x1, y1, x, y):
             square(VIA3, x + dx, y + dy, 0.2)
 
 
-# capacitors under the lowest band
-# The bottom plate is one sheet of metal 3 tied to the VSS rail of the lowest band by vias along
-# that rail, and each top plate rises to its track from a patch at its north edge.
-plate_top = -1.5
+# capacitors west of the lowest band
+# The bottom plate is one sheet of metal 3 tied to the VSS rail of the lowest band by vias in the
+# gaps between the units, and each top plate rises to its track from a patch at its north edge.
+plate_top = min(landed[net][0] for net, _ in CAPACITORS) - 2.0
 plate_bottom = plate_top - 1.0 - max(size for _, size in CAPACITORS)
-box(MET3, capacitor_x["ch"] - 0.5, plate_bottom, east_end, plate_top)
-box(MET3, capacitor_x["ch"] - 0.5, plate_top, east_end, 1.0)
+box(MET3, west_end, plate_bottom, -1.5, plate_top)
+box(MET3, west_end, 0.0, -1.5, plate_top)
 for net, size in CAPACITORS:
     x0 = capacitor_x[net]
     mim(x0, plate_top - 0.5 - size, x0 + size, plate_top - 0.5, riser_x[net], plate_top - 0.5 - 1.2)
     box(MET4, riser_x[net] - STRAP, plate_top - 0.5 - 1.2, riser_x[net] + STRAP, max(landed[net]) + STRAP)
-    for x in (x0 + 1.0, x0 + size - 1.0):
-        square(VIA1, x, 0.5, 0.15)
-        square(MET2, x, 0.5, 0.4)
-        square(VIA2, x, 0.5, 0.2)
+for net, size in CAPACITORS[1:]:
+    x = capacitor_x[net] + size + 0.75
+    square(VIA1, x, 0.5, 0.15)
+    square(MET2, x, 0.5, 0.4)
+    square(VIA2, x, 0.5, 0.2)
 
 top.write(sys.argv[1])
 bounds = top.dbbox()

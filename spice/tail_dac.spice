@@ -15,7 +15,7 @@ xnvbnpd vbn PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 
 * close to its operating point instead of being charged by the 2 uA input alone.
 xpch ch pdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ precharge in power-down
 xnch ch slew vbn VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ share switch, long channel for low leakage
-xch ch VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ about 0.29 pF, sized with the vbn load for a landing near its final value
+xch ch VSS sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5 $ about 0.61 pF, sized on the extracted layout for a vbn landing near its final value at tt
 
 * nmos mirror outputs
 xnref yr vbn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=7 mult=7 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 7 tiles, 14 uA into the reference diode
