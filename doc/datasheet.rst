@@ -624,3 +624,8 @@ Layout
 
 The oscillator core, 170 um by 68 um (plotted by doc/plot_layout.py). The floorplan is described in
 Oscillator core layout, section Floorplan.
+
+.. image:: tail_dac_layout.png
+
+The tail DAC, 490 um by 101 um (plotted by doc/plot_layout.py). The floorplan is described in
+Tail DAC layout, section Floorplan.

@@ -120,7 +120,7 @@ Real-number model and those of the others in doc/.
 
 | Command | What it does |
 |---|---|
-| `make layout` | Draws the oscillator core with `layout/core.py` into `build/layout/assilo_core.gds`. |
+| `make layout` | Draws the oscillator core with `layout/core.py` into `build/layout/assilo_core.gds` and the tail DAC with `layout/tail_dac.py` into `build/layout/tail_dac.gds`, and writes the DAC's merged extracted netlist. |
 | `make model-corners` | Runs the model bench at the three corners and writes `model/corners.svh` from its parameters (about 8 CPU minutes). |
 | `make model-records` | Runs the model at each corner's parameters over every code at five supplies from 1.62 to 1.98 V, and writes the frequency and the lock range against code to `build/model_records/` as CSV files (a few seconds). |
 | `make mismatch-corners` | Runs the trim characteristic at ss_cold and ff_hot with twenty mismatch samples each and prints codes 0, 2, 29 and 31 and the largest step of every sample (about 3 CPU hours). |
@@ -179,11 +179,15 @@ off while READY or PD is high.
 The oscillator core (timing capacitors, comparators, latch, steering and injection pair) is drawn
 by `layout/core.py` with klayout.db and checked in its own configuration, `signoff/core.toml`:
 Magic's full rules and the kit's KLayout deck, an LVS match in netgen, and a short bench on the
-extracted core at the three corners. Every bench of the whole circuit simulates the extracted
-core, with capacitance only. The tail DAC is not drawn and is simulated as its schematic. The
-floorplan and the core's figures are in Oscillator core layout, under layout/.
+extracted core at the three corners. The tail DAC is drawn by `layout/tail_dac.py` and checked
+in the same way in `signoff/tail_dac.toml`, with the tail_dac bench as its row. Every bench of the
+whole circuit simulates both extracted layouts, with capacitance only, and the DAC's parallel
+fingers merged. The floorplans and figures are in Oscillator core layout and Tail DAC layout,
+under layout/.
 
 ![Oscillator core layout, 170 um by 68 um, plotted by doc/plot_layout.py](doc/core_layout.png)
+
+![Tail DAC layout, 490 um by 101 um, plotted by doc/plot_layout.py](doc/tail_dac_layout.png)
 
 ## Real-number model
 
