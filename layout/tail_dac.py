@@ -12,6 +12,8 @@ layout = db.Layout()
 layout.dbu = 0.001
 top = layout.create_cell("tail_dac")
 drawing = False
+UPPER_PITCH, LOWER_PITCH = 0.425, 0.7
+STRIP_GAP = 0.8
 
 
 def nm(value):
@@ -80,6 +82,15 @@ def alternate(width, length, gate, first, second, count):
     return (width, length, nets)
 
 
+def diffusion(row, length):
+    pitch = UPPER_PITCH if row == "upper" else LOWER_PITCH
+    return max(0.36, round((2 * pitch - length) * 200) / 200)
+
+
+def strip_length(row, width, length, nets):
+    return (len(nets) + 1) // 2 * diffusion(row, length) + len(nets) // 2 * length
+
+
 def mirror(strips):
     return [(width, length, nets[::-1]) for width, length, nets in strips[::-1]]
 
@@ -126,11 +137,27 @@ SLICES_LOWER = tie_dummies(rename(mirror(slices), {"c0": "VDD", "c1": "VDD", "c2
 
 # cascodes
 CASCODES = [
-    alternate(0.42, 0.15, "vbp", "nb", "ITAIL", 85),
-    *[alternate(0.42, 0.15, f"cg{bit}", "ITAIL", f"ut{bit}", 2 ** bit) for bit in range(5)],
-    alternate(0.42, 0.15, "vbp", "ni", "IINJ", 17),
-    *[alternate(0.42, 0.15, f"cg{bit}", "IINJ", f"us{bit}", 2 ** bit) for bit in range(5)],
     alternate(0.42, 0.15, "vbp", "nd", "vbp", 35),
+    alternate(0.42, 0.15, "vbp", "ni", "IINJ", 17),
+    alternate(0.42, 0.15, "vbp", "nb", "ITAIL", 85),
+]
+TRIM_CASCODES = [strip for bit in (4, 3, 2, 1, 0) for strip in (
+    alternate(0.42, 0.15, f"cg{bit}", "ITAIL", f"ut{bit}", 2 ** bit),
+    alternate(0.42, 0.15, f"cg{bit}", "IINJ", f"us{bit}", 2 ** bit),
+)]
+
+# gate switches
+# The switches sit under and beside the switched cascodes, because every femtofarad on a gate line
+# is charge that the bit's change dumps on vbp.
+GATE_SWITCHES_PMOS = [
+    (0.42, 0.5, ["cg4", "TRIM4", "VDD", "TRIM3", "cg3"]),
+    (0.42, 0.5, ["cg2", "TRIM2", "VDD", "TRIM1", "cg1"]),
+    (0.42, 0.5, ["VDD", "TRIM0", "cg0"]),
+]
+GATE_SWITCHES_NMOS = [
+    (1, 0.5, ["cg4", "TRIM4", "vbp", "TRIM3", "cg3"]),
+    (1, 0.5, ["cg2", "TRIM2", "vbp", "TRIM1", "cg1"]),
+    (1, 0.5, ["vbp", "TRIM0", "cg0"]),
 ]
 
 # nmos mirror
@@ -173,9 +200,7 @@ LOGIC_PMOS = [
     (0.42, 0.5, ["ch", "pdb", "VDD", "pdb", "vbq"]),
     (0.42, 0.5, ["r1", "pdb", "VDD", "pdb", "r2"]),
     (0.42, 0.5, ["vbp", "pdb", "VDD", "boost", "xq"]),
-    (0.42, 0.5, ["xp", "boost", "VDD", "TRIM0", "cg0"]),
-    (0.42, 0.5, ["cg1", "TRIM1", "VDD", "TRIM2", "cg2"]),
-    (0.42, 0.5, ["cg3", "TRIM3", "VDD", "TRIM4", "cg4"]),
+    (0.42, 0.5, ["xp", "boost", "VDD"]),
 ]
 
 # nmos restart and logic
@@ -214,10 +239,12 @@ LOGIC_NMOS = [
     (0.42, 0.5, ["vbnb", "boostb", "VSS", "BIAS_READY", "vbt"]),
     (0.42, 0.15, ["vbt", "s2b", "vbn", "BIAS_READY", "vbn"]),
     (2, 1, ["VSS", "slew", "vbp"]),
-    (1, 0.5, ["cg0", "TRIM0", "vbp", "TRIM1", "cg1"]),
-    (1, 0.5, ["cg2", "TRIM2", "vbp", "TRIM3", "cg3"]),
-    (1, 0.5, ["vbp", "TRIM4", "cg4"]),
 ]
+
+def gap(row, strips):
+    """An empty stretch of a row as long as the given strips of the facing row."""
+    return ("gap", sum(strip_length(row, *strip) + STRIP_GAP for strip in strips), [])
+
 
 # bands, top first
 # Each band is an upper row facing down and a lower row facing up across a channel of metal 2
@@ -227,14 +254,13 @@ LOGIC_NMOS = [
 BANDS = [
     (("p", LEGS_UPPER), ("p", LEGS_LOWER)),
     (("p", SLICES_UPPER), ("p", SLICES_LOWER)),
-    (("p", CASCODES), ("p", RESTART_DIODE)),
-    (("p", LOGIC_PMOS + BIAS_PMOS), ("n", LOGIC_NMOS + RESTART_SWITCHES + NMOS_MIRROR + RESTART_NMOS)),
+    (("p", CASCODES + TRIM_CASCODES + GATE_SWITCHES_PMOS), ("n", [gap("upper", CASCODES)] + GATE_SWITCHES_NMOS)),
+    (("p", LOGIC_PMOS + BIAS_PMOS + RESTART_DIODE), ("n", LOGIC_NMOS + RESTART_SWITCHES + NMOS_MIRROR + RESTART_NMOS)),
 ]
 PORTS = ["IBIAS", "PD", "TRIM4", "TRIM3", "TRIM2", "TRIM1", "TRIM0", "ITAIL", "IINJ", "ICMP1", "ICMP2", "BIAS_READY"]
-UPPER_PITCH, LOWER_PITCH = 0.425, 0.7
 PAD_OFFSET = 0.5
 TRACK_PITCH, TRACK_WIDTH = 0.5, 0.32
-STRIP_GAP, BAND_GAP = 0.8, 2.0
+BAND_GAP = 2.0
 RISER_PITCH, STRAP = 1.2, 0.25
 
 # nets met by a single diffusion column join two series devices and need no wire
@@ -246,11 +272,6 @@ for band in BANDS:
                 uses[net] = uses.get(net, 0) + 1
 
 drops = []
-
-
-def diffusion(row, length):
-    pitch = UPPER_PITCH if row == "upper" else LOWER_PITCH
-    return max(0.36, round((2 * pitch - length) * 200) / 200)
 
 
 def mos(band, row, rail, rail_y, x, edge, width, length, nets):
@@ -324,9 +345,12 @@ def draw_row(band, row, kind, strips, edge, rail_y):
     rail = "VDD" if kind == "p" else "VSS"
     x = 0.5
     for strip in strips:
-        x = mos(band, row, rail, rail_y, x, edge, *strip) + STRIP_GAP
+        if strip[0] == "gap":
+            x += strip[1]
+        else:
+            x = mos(band, row, rail, rail_y, x, edge, *strip) + STRIP_GAP
     end = x - STRIP_GAP
-    tallest = max(strip[0] for strip in strips)
+    tallest = max(strip[0] for strip in strips if strip[0] != "gap")
     far = edge + (tallest if row == "upper" else -tallest)
     box(PSDM if kind == "p" else NSDM, 0.5 - 0.125, min(edge, far) - 0.125, end + 0.125, max(edge, far) + 0.125)
     if kind == "p":
@@ -395,14 +419,14 @@ for band in reversed(range(len(BANDS))):
     (upper_kind, upper), (lower_kind, lower) = BANDS[band]
     rows, spans = band_tracks[band]
     lower_rail = y
-    lower_edge = lower_rail + 1.0 + 0.6 + max(strip[0] for strip in lower)
+    lower_edge = lower_rail + 1.0 + 0.6 + max(strip[0] for strip in lower if strip[0] != "gap")
     landing = lower_edge + 1.3
     track_y = {}
     for index, nets in enumerate(rows):
         for net in nets:
             track_y[net] = landing + 0.6 + index * TRACK_PITCH
     upper_edge = landing + 0.6 + (len(rows) - 1) * TRACK_PITCH + 1.3
-    upper_tap = upper_edge + max(strip[0] for strip in upper) + 0.9
+    upper_tap = upper_edge + max(strip[0] for strip in upper if strip[0] != "gap") + 0.9
     plan.append((band, lower_kind, lower_rail, upper_kind, upper_tap - 0.5, landing, track_y, spans))
     draw_row(band, "upper", upper_kind, upper, upper_edge, upper_tap - 0.5)
     draw_row(band, "lower", lower_kind, lower, lower_edge, lower_rail + 1.0)
