@@ -627,5 +627,5 @@ Oscillator core layout, section Floorplan.
 
 .. image:: tail_dac_layout.png
 
-The tail DAC, 490 um by 101 um (plotted by doc/plot_layout.py). The floorplan is described in
+The tail DAC, 470 um by 96 um (plotted by doc/plot_layout.py). The floorplan is described in
 Tail DAC layout, section Floorplan.

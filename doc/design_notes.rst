@@ -1530,3 +1530,76 @@ the machine's speed, and with it the CPU total, moved by up to 1.9 times between
 aim of a 2.5-fold cut in CPU seconds per simulated microsecond is replaced by a CI total of at most
 300 CPU minutes, which the first run meets and the second does not. The system bench runs at 6.9 to 8.7 CPU seconds per simulated
 microsecond in this run, against 15.0 before.
+
+Drawn tail DAC
+--------------
+
+The tail DAC is drawn (Tail DAC layout), and every bench of the macro now simulates its extracted
+netlist with capacitance only, its parallel fingers merged. The schematic's estimated wire loads
+came to 1 to 10 fF a net. The drawing gives the DAC 4,103 fF of wiring capacitance, of which the
+rails take about two thirds, vbp 764 fF, the leg drains and cascode sources between the array and
+the cascodes 100 to 260 fF each and the restart nets 8 to 77 fF each. The restart was sized on the
+estimates, and the figures below record how the drawn wiring moved it. Every figure in this section
+is from the extracted layout unless it says otherwise.
+
+The first floorplan put the restart logic at the east end of its band and the three MIM capacitors
+east of the metal 4 risers. The tail_dac_wake bench at tt gave BIAS_READY 424 ns after the wake and
+a tail error of 9.51% when it rose, against 240 ns and 1.17% on the schematic. Removing the wiring
+capacitance of single groups of nets from the extracted netlist showed the replica tile's drain
+(det, 105 fF) to delay the end of the vbp slew, and the share capacitor's node (ch, 90 fF) and vbn
+(151 fF) to move the vbn landing. Three attempts followed.
+
+1. The slew detector, the share switch and both timers were moved beside their logic at the west
+   end of the band, with the MIM capacitors west of it. det fell to 9 fF and ch to 12 fF. BIAS_READY
+   rose 504 ns after the wake with a 2.51% tail error (tail_dac_wake bench, tt).
+2. On that floorplan the share capacitor was widened from 12 um to 13.5 um and 15 um and the timer
+   capacitors narrowed to 4.3 um and 5.3 um, which gave BIAS_READY at 464, 421 and 367 ns with tail
+   errors of 3.92, 4.40 and 2.49% at tt. vbn still landed 80 mV low, and vbnc, vbq and vbnb,
+   which were split between two bands, came up late.
+3. The NMOS mirror, the cascode bias, the restart sinks and the restart switches were put into the
+   one band that holds the logic, which cut vbn from 187 to 71 fF, vbnc from 157 to 60 fF and vbq
+   from 151 to 37 fF. With the schematic's capacitors BIAS_READY rose at 404 ns with a 3.67% error.
+   A sweep of the share capacitor at tt gave the figures in the table below, and the 17.5 um
+   capacitor was kept. Narrower timer capacitors (3.75 um and 4.6 um) brought BIAS_READY at ss_cold
+   to 384 ns but left 7.67% at tt and 32.9% at ff_hot, so they were not kept.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Share capacitor
+     - BIAS_READY at tt
+     - Tail error at tt
+   * - 12 um
+     - 404 ns
+     - 3.67%
+   * - 13.5 um
+     - 363 ns
+     - 3.65%
+   * - 14.5 um
+     - 337 ns
+     - 3.70%
+   * - 16 um
+     - 295 ns
+     - 3.22%
+   * - 17.5 um
+     - 251 ns
+     - 1.13%
+   * - 19 um
+     - 218 ns
+     - 5.38%
+
+With the 17.5 um capacitor the same floorplan gave 469 ns and 3.50% at ss_cold and 176 ns and
+12.0% at ff_hot, and the wake bench at ss_cold read 488 ns against the 400 ns of the wake row. On
+that floorplan, removing the wiring of the bias chain nets alone gave 289 ns and 2.03% at tt, that
+of the logic and timer nets alone 345 ns and 1.85%, and that of the leg array's nets alone 379 ns
+and 5.61%, so no single group of nets holds the shift. The restart needs to be sized again on the
+drawn wiring before BIAS_READY and the tail error return to their schematic figures.
+
+The same floorplan raised the largest trim step of the dac bench to 1.42% at tt and 1.50% at
+ff_hot against at most 1.06% on the schematic. The steps alternated between about 1.2% and 0.6%
+with the LSB, because each bit's gate line (cg0 to cg4) crossed to the gate switches in another
+band and carried 133 to 165 fF, and the charge that a bit's change dumps on vbp settled within
+the reading window. The gate switches now sit under and beside the switched cascodes, which leaves
+22 to 32 fF on each gate line, and the restart diode moved beside its sinks (xp from 313 to
+133 fF). The largest step at ff_hot fell to 1.30%, and the short steps that remain are at the
+carries into bits 3 and 4 (0.58% and 0.37% at ff_hot), each followed by a long one.

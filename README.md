@@ -187,7 +187,7 @@ under layout/.
 
 ![Oscillator core layout, 170 um by 68 um, plotted by doc/plot_layout.py](doc/core_layout.png)
 
-![Tail DAC layout, 490 um by 101 um, plotted by doc/plot_layout.py](doc/tail_dac_layout.png)
+![Tail DAC layout, 470 um by 96 um, plotted by doc/plot_layout.py](doc/tail_dac_layout.png)
 
 ## Real-number model
 
