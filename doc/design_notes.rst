@@ -1603,3 +1603,52 @@ the reading window. The gate switches now sit under and beside the switched casc
 22 to 32 fF on each gate line, and the restart diode moved beside its sinks (xp from 313 to
 133 fF). The largest step at ff_hot fell to 1.30%, and the short steps that remain are at the
 carries into bits 3 and 4 (0.58% and 0.37% at ff_hot), each followed by a long one.
+
+The table gives the rows that the tail DAC sets, from one run of each bench on the final floorplan
+(extracted core and DAC, capacitance only) beside the schematic DAC's figures in the datasheet. The
+tail_dac bench ran with ten mismatch samples at each corner and the trim_spare bench with ten at
+ss_cold and ff_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Schematic DAC
+     - Drawn DAC, tt, ss_cold, ff_hot
+   * - tail_supply
+     - 0.209, 0.294, 0.196%
+     - 0.208, 0.294, 0.195%
+   * - tail_unit_sigma and its corner rows
+     - 0.985, 1.118, 0.933%
+     - 0.836, 0.934, 0.834%
+   * - tail_ready_error
+     - 1.17, 0.25, 1.29%
+     - 3.26, 1.81, 15.06%
+   * - BIAS_READY after the wake (tail_dac_wake)
+     - 240, 329, 186 ns
+     - 248, 462, 172 ns
+   * - dac_step
+     - 1.03% at tt, 1.00 to 1.06% over the corners
+     - 1.19, 1.13, 1.30%
+   * - dac_range_low, f(0)
+     - 13.78, 12.50, 15.46 MHz
+     - 13.77, 12.52, 15.40 MHz
+   * - dac_range_high, f(31)
+     - 17.96, 16.47, 20.05 MHz
+     - 17.95, 16.49, 19.97 MHz
+   * - trim_spare_high, f(29) at ss_cold
+     - 3 of 10 below 16 MHz, lowest 14.90 MHz
+     - 5 of 9 below 16 MHz, lowest 14.95 MHz, one sample without a figure
+   * - trim_spare_low, f(2) at ff_hot
+     - 2 of 10 above 16 MHz, highest 16.21 MHz
+     - none of 10 above 16 MHz, highest 15.97 MHz
+   * - wake at ss_cold
+     - 334.5 ns
+     - WAKE_FIGURE
+
+The tail_unit_sigma rows read 1.150, 1.282 and 1.090% on the previous floorplan of the same DAC,
+whose devices drew other mismatch values, so ten samples decide these rows by the draw, as the
+threshold sensitivities' estimate of 1.2% (Tail legs as single devices) already showed. The
+ss_cold sample 2 of the trim_spare bench gave only three OUT edges in its first code's window,
+because the macro had not woken by then, and the bench refused it. The slower restart at ss_cold
+is the cause of that miss, of the wake row's miss and of most of the change in the spare codes.
