@@ -1642,9 +1642,9 @@ ss_cold and ff_hot.
    * - trim_spare_low, f(2) at ff_hot
      - 2 of 10 above 16 MHz, highest 16.21 MHz
      - none of 10 above 16 MHz, highest 15.97 MHz
-   * - wake at ss_cold
-     - 334.5 ns
-     - WAKE_FIGURE
+   * - wake at ss_cold, wake_pulse at ss_cold
+     - 334.5 ns, 45.1%
+     - 480.8 ns, 45.6%
 
 The tail_unit_sigma rows read 1.150, 1.282 and 1.090% on the previous floorplan of the same DAC,
 whose devices drew other mismatch values, so ten samples decide these rows by the draw, as the
