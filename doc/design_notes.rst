@@ -1652,3 +1652,30 @@ threshold sensitivities' estimate of 1.2% (Tail legs as single devices) already 
 ss_cold sample 2 of the trim_spare bench gave only three OUT edges in its first code's window,
 because the macro had not woken by then, and the bench refused it. The slower restart at ss_cold
 is the cause of that miss, of the wake row's miss and of most of the change in the spare codes.
+
+The merged netlist keeps the DAC's simulation cost close to the schematic's. The table gives one
+run of each bench at tt without mismatch samples, on the 8-core machine while other simulations
+ran beside it, so each figure scatters by 10 to 50%. The tail_dac_wake bench simulates 8.5 us in
+three transients, the dac bench 26.4 us and the trim_spare bench 3.3 us.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Schematic DAC
+     - Drawn DAC, fingers merged
+     - Drawn DAC, one device per finger
+   * - tail_dac_wake
+     - 33.1 s, 3.9 s/us
+     - 38.4 to 59.1 s, 4.5 to 7.0 s/us
+     - 184 s, 21.6 s/us (first floorplan)
+   * - dac
+     - 281 s, 10.7 s/us
+     - 359 s at ff_hot, 13.6 s/us, and 331 s a run over the three corners
+     - not run
+   * - trim_spare
+     - 40.0 s, 12.1 s/us
+     - 49.3 s, 14.9 s/us, and 40 s a run over the twenty mismatch samples
+     - not run
+
+The sign-off run of the DAC's own configuration, with its fault, took 58 CPU seconds.
