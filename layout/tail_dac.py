@@ -241,6 +241,7 @@ LOGIC_NMOS = [
     (2, 1, ["VSS", "slew", "vbp"]),
 ]
 
+
 def gap(row, strips):
     """An empty stretch of a row as long as the given strips of the facing row."""
     return ("gap", sum(strip_length(row, *strip) + STRIP_GAP for strip in strips), [])
