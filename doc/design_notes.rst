@@ -1679,3 +1679,8 @@ three transients, the dac bench 26.4 us and the trim_spare bench 3.3 us.
      - not run
 
 The sign-off run of the DAC's own configuration, with its fault, took 58 CPU seconds.
+
+The planted fault that halves the MSB leg now halves it in the drawing as well, the outer four
+units of each array row left as dummies, so that the layout still matches its schematic. Applied to
+a copy, it passed LVS, and the model bench read a search error of 0.12% at tt and 2.66% at ss_cold
+(searched code 31), against the model_search row's 1.4%.
