@@ -628,3 +628,8 @@ Layout
 
 The oscillator core, 170 um by 68 um (plotted by doc/plot_layout.py). The floorplan is described in
 Oscillator core layout, section Floorplan.
+
+.. image:: tail_dac_layout.png
+
+The tail DAC, 470 um by 96 um (plotted by doc/plot_layout.py). The floorplan is described in
+Tail DAC layout, section Floorplan.

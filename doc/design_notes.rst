@@ -1701,6 +1701,38 @@ inverter multiplies.
 Each attempt below was run with ``signoff sim signoff/assilo.toml comparator --corner tt
 --samples 0`` on the extracted layout. The delays are the worse of the two comparators.
 
+Drawn tail DAC
+--------------
+
+The tail DAC is drawn (Tail DAC layout), and every bench of the macro now simulates its extracted
+netlist with capacitance only, its parallel fingers merged. The schematic's estimated wire loads
+came to 1 to 10 fF a net. The drawing gives the DAC 4,103 fF of wiring capacitance, of which the
+rails take about two thirds, vbp 764 fF, the leg drains and cascode sources between the array and
+the cascodes 100 to 260 fF each and the restart nets 8 to 77 fF each. The restart was sized on the
+estimates, and the figures below record how the drawn wiring moved it. Every figure in this section
+is from the extracted layout unless it says otherwise.
+
+The first floorplan put the restart logic at the east end of its band and the three MIM capacitors
+east of the metal 4 risers. The tail_dac_wake bench at tt gave BIAS_READY 424 ns after the wake and
+a tail error of 9.51% when it rose, against 240 ns and 1.17% on the schematic. Removing the wiring
+capacitance of single groups of nets from the extracted netlist showed the replica tile's drain
+(det, 105 fF) to delay the end of the vbp slew, and the share capacitor's node (ch, 90 fF) and vbn
+(151 fF) to move the vbn landing. Three attempts followed.
+
+1. The slew detector, the share switch and both timers were moved beside their logic at the west
+   end of the band, with the MIM capacitors west of it. det fell to 9 fF and ch to 12 fF. BIAS_READY
+   rose 504 ns after the wake with a 2.51% tail error (tail_dac_wake bench, tt).
+2. On that floorplan the share capacitor was widened from 12 um to 13.5 um and 15 um and the timer
+   capacitors narrowed to 4.3 um and 5.3 um, which gave BIAS_READY at 464, 421 and 367 ns with tail
+   errors of 3.92, 4.40 and 2.49% at tt. vbn still landed 80 mV low, and vbnc, vbq and vbnb,
+   which were split between two bands, came up late.
+3. The NMOS mirror, the cascode bias, the restart sinks and the restart switches were put into the
+   one band that holds the logic, which cut vbn from 187 to 71 fF, vbnc from 157 to 60 fF and vbq
+   from 151 to 37 fF. With the schematic's capacitors BIAS_READY rose at 404 ns with a 3.67% error.
+   A sweep of the share capacitor at tt gave the figures in the table below, and the 17.5 um
+   capacitor was kept. Narrower timer capacitors (3.75 um and 4.6 um) brought BIAS_READY at ss_cold
+   to 384 ns but left 7.67% at tt and 32.9% at ff_hot, so they were not kept.
+
 .. list-table::
    :header-rows: 1
 
@@ -1778,6 +1810,49 @@ Both attempts were drawn as two fingers a side in the order A B B A and judged o
 layout by ``signoff sim signoff/assilo.toml comparator --corner tt,ss_cold,ff_hot --samples 0``
 and by the same bench with ``--corner tt --samples 10``. The delays are the range over both
 comparators and the three corners. The offset without mismatch is comparator 1's at 1.62 V.
+
+   * - Share capacitor
+     - BIAS_READY at tt
+     - Tail error at tt
+   * - 12 um
+     - 404 ns
+     - 3.67%
+   * - 13.5 um
+     - 363 ns
+     - 3.65%
+   * - 14.5 um
+     - 337 ns
+     - 3.70%
+   * - 16 um
+     - 295 ns
+     - 3.22%
+   * - 17.5 um
+     - 251 ns
+     - 1.13%
+   * - 19 um
+     - 218 ns
+     - 5.38%
+
+With the 17.5 um capacitor the same floorplan gave 469 ns and 3.50% at ss_cold and 176 ns and
+12.0% at ff_hot, and the wake bench at ss_cold read 488 ns against the 400 ns of the wake row. On
+that floorplan, removing the wiring of the bias chain nets alone gave 289 ns and 2.03% at tt, that
+of the logic and timer nets alone 345 ns and 1.85%, and that of the leg array's nets alone 379 ns
+and 5.61%, so no single group of nets holds the shift. The restart needs to be sized again on the
+drawn wiring before BIAS_READY and the tail error return to their schematic figures.
+
+The same floorplan raised the largest trim step of the dac bench to 1.42% at tt and 1.50% at
+ff_hot against at most 1.06% on the schematic. The steps alternated between about 1.2% and 0.6%
+with the LSB, because each bit's gate line (cg0 to cg4) crossed to the gate switches in another
+band and carried 133 to 165 fF, and the charge that a bit's change dumps on vbp settled within
+the reading window. The gate switches now sit under and beside the switched cascodes, which leaves
+22 to 32 fF on each gate line, and the restart diode moved beside its sinks (xp from 313 to
+133 fF). The largest step at ff_hot fell to 1.30%, and the short steps that remain are at the
+carries into bits 3 and 4 (0.58% and 0.37% at ff_hot), each followed by a long one.
+
+The table gives the rows that the tail DAC sets, from one run of each bench on the final floorplan
+(extracted core and DAC, capacitance only) beside the schematic DAC's figures in the datasheet. The
+tail_dac bench ran with ten mismatch samples at each corner and the trim_spare bench with ten at
+ss_cold and ff_hot.
 
 .. list-table::
    :header-rows: 1
@@ -1883,3 +1958,76 @@ in 22 to 26 CPU seconds a run (0.68 to 0.81 CPU seconds per simulated us), again
 seconds (0.41 per us) for one schematic comparator. The core bench runs 2 us instead of 1 us, in
 14 to 20 CPU seconds (7.1 to 9.9 per us) against 8.6 CPU seconds (8.6 per us). The three corners
 of each ran side by side in 22 to 27 s, with other simulations on the machine.
+
+   * - Row
+     - Schematic DAC
+     - Drawn DAC, tt, ss_cold, ff_hot
+   * - tail_supply
+     - 0.209, 0.294, 0.196%
+     - 0.208, 0.294, 0.195%
+   * - tail_unit_sigma and its corner rows
+     - 0.985, 1.118, 0.933%
+     - 0.836, 0.934, 0.834%
+   * - tail_ready_error
+     - 1.17, 0.25, 1.29%
+     - 3.26, 1.81, 15.06%
+   * - BIAS_READY after the wake (tail_dac_wake)
+     - 240, 329, 186 ns
+     - 248, 462, 172 ns
+   * - dac_step
+     - 1.03% at tt, 1.00 to 1.06% over the corners
+     - 1.19, 1.13, 1.30%
+   * - dac_range_low, f(0)
+     - 13.78, 12.50, 15.46 MHz
+     - 13.77, 12.52, 15.40 MHz
+   * - dac_range_high, f(31)
+     - 17.96, 16.47, 20.05 MHz
+     - 17.95, 16.49, 19.97 MHz
+   * - trim_spare_high, f(29) at ss_cold
+     - 3 of 10 below 16 MHz, lowest 14.90 MHz
+     - 5 of 9 below 16 MHz, lowest 14.95 MHz, one sample without a figure
+   * - trim_spare_low, f(2) at ff_hot
+     - 2 of 10 above 16 MHz, highest 16.21 MHz
+     - none of 10 above 16 MHz, highest 15.97 MHz
+   * - wake at ss_cold, wake_pulse at ss_cold
+     - 334.5 ns, 45.1%
+     - 480.8 ns, 45.6%
+
+The tail_unit_sigma rows read 1.150, 1.282 and 1.090% on the previous floorplan of the same DAC,
+whose devices drew other mismatch values, so ten samples decide these rows by the draw, as the
+threshold sensitivities' estimate of 1.2% (Tail legs as single devices) already showed. The
+ss_cold sample 2 of the trim_spare bench gave only three OUT edges in its first code's window,
+because the macro had not woken by then, and the bench refused it. The slower restart at ss_cold
+is the cause of that miss, of the wake row's miss and of most of the change in the spare codes.
+
+The merged netlist keeps the DAC's simulation cost close to the schematic's. The table gives one
+run of each bench at tt without mismatch samples, on the 8-core machine while other simulations
+ran beside it, so each figure scatters by 10 to 50%. The tail_dac_wake bench simulates 8.5 us in
+three transients, the dac bench 26.4 us and the trim_spare bench 3.3 us.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Schematic DAC
+     - Drawn DAC, fingers merged
+     - Drawn DAC, one device per finger
+   * - tail_dac_wake
+     - 33.1 s, 3.9 s/us
+     - 38.4 to 59.1 s, 4.5 to 7.0 s/us
+     - 184 s, 21.6 s/us (first floorplan)
+   * - dac
+     - 281 s, 10.7 s/us
+     - 359 s at ff_hot, 13.6 s/us, and 331 s a run over the three corners
+     - not run
+   * - trim_spare
+     - 40.0 s, 12.1 s/us
+     - 49.3 s, 14.9 s/us, and 40 s a run over the twenty mismatch samples
+     - not run
+
+The sign-off run of the DAC's own configuration, with its fault, took 58 CPU seconds.
+
+The planted fault that halves the MSB leg now halves it in the drawing as well, the outer four
+units of each array row left as dummies, so that the layout still matches its schematic. Applied to
+a copy, it passed LVS, and the model bench read a search error of 0.12% at tt and 2.66% at ss_cold
+(searched code 31), against the model_search row's 1.4%.
