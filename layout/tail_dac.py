@@ -154,6 +154,11 @@ GATE_SWITCHES_PMOS = [
     (0.42, 0.5, ["cg2", "TRIM2", "VDD", "TRIM1", "cg1"]),
     (0.42, 0.5, ["VDD", "TRIM0", "cg0"]),
 ]
+SLICE_PULLUPS = [
+    (0.42, 0.5, ["us4", "TRIM4", "VDD", "TRIM3", "us3"]),
+    (0.42, 0.5, ["us2", "TRIM2", "VDD", "TRIM1", "us1"]),
+    (0.42, 0.5, ["VDD", "TRIM0", "us0"]),
+]
 GATE_SWITCHES_NMOS = [
     (1, 0.5, ["cg4", "TRIM4", "vbp", "TRIM3", "cg3"]),
     (1, 0.5, ["cg2", "TRIM2", "vbp", "TRIM1", "cg1"]),
@@ -255,7 +260,7 @@ def gap(row, strips):
 BANDS = [
     (("p", LEGS_UPPER), ("p", LEGS_LOWER)),
     (("p", SLICES_UPPER), ("p", SLICES_LOWER)),
-    (("p", CASCODES + TRIM_CASCODES + GATE_SWITCHES_PMOS), ("n", [gap("upper", CASCODES)] + GATE_SWITCHES_NMOS)),
+    (("p", CASCODES + TRIM_CASCODES + GATE_SWITCHES_PMOS + SLICE_PULLUPS), ("n", [gap("upper", CASCODES)] + GATE_SWITCHES_NMOS)),
     (("p", LOGIC_PMOS + BIAS_PMOS + RESTART_DIODE), ("n", LOGIC_NMOS + RESTART_SWITCHES + NMOS_MIRROR + RESTART_NMOS)),
 ]
 PORTS = ["IBIAS", "PD", "TRIM4", "TRIM3", "TRIM2", "TRIM1", "TRIM0", "ITAIL", "IINJ", "ICMP1", "ICMP2", "BIAS_READY"]

@@ -131,6 +131,16 @@ xks4 IINJ cg4 us4 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=16 mult=16 ad=0.12
 xncg4 cg4 TRIM4 vbp VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes vbp when the bit is set
 xpcg4 cg4 TRIM4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ turns the leg off
 
+* slice pull-ups
+* The slice output of a bit that turns off is pulled to VDD, because its drawn wiring of about
+* 150 fF otherwise charges from the slices' own fifth of a unit for half a microsecond, and the
+* slices' channel charge reaches vbp all that time.
+xpus0 us0 TRIM0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ on while bit 0 is clear, long channel for low leakage
+xpus1 us1 TRIM1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ on while bit 1 is clear, long channel for low leakage
+xpus2 us2 TRIM2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ on while bit 2 is clear, long channel for low leakage
+xpus3 us3 TRIM3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ on while bit 3 is clear, long channel for low leakage
+xpus4 us4 TRIM4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ on while bit 4 is clear, long channel for low leakage
+
 * restart slew
 * A wide pull-down drags vbp from VDD until one replica tile carries about 80 percent of its final current.
 xpdet det vbp VDD VDD sky130_fd_pr__pfet_01v8 w=3.2 l=2.8 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ replica tile
