@@ -231,7 +231,7 @@ LOGIC_NMOS = [
     (1, 0.5, ["ch", "slew", "vbn"]),
     (1, 2, ["sd1", "vbnb", "yt1"]),
     (1, 2, ["yt2", "vbt", "sd2"]),
-    (0.42, 4, ["sd1", "pdb", "VSS", "pdb", "sd2"]),
+    (0.42, 2, ["sd1", "pdb", "VSS", "pdb", "sd2"]),
     (0.42, 0.15, ["r1", "vbnc", "yt1"]),
     (0.42, 0.15, ["yt2", "vbnc", "r2"]),
     (0.42, 4, ["r1", "s1", "VSS", "BIAS_READY", "r2"]),
@@ -377,7 +377,7 @@ for band, net, *_ in drops:
 # risers east of the rows
 # The capacitors of the restart and the timer lie west of the lowest band, beside the logic that
 # they serve, and each top plate rises at the centre of its own unit.
-CAPACITORS = [("r2", 6.2), ("r1", 5.5), ("ch", 17.5)]
+CAPACITORS = [("r2", 4.5), ("r1", 3.75), ("ch", 15)]
 riser_x = {}
 x = row_end + 2.0
 for net in ["VDD", "VSS"] + sorted(net for net, bands in bands_of.items() if len(bands) > 1 and net not in ("VDD", "VSS")):

@@ -15,7 +15,7 @@ xnvbnpd vbn PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 
 * close to its operating point instead of being charged by the 2 uA input alone.
 xpch ch pdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ precharge in power-down
 xnch ch slew vbn VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ share switch, long channel for low leakage
-xch ch VSS sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5 $ about 0.61 pF, sized on the extracted layout for a vbn landing near its final value at tt
+xch ch VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ about 0.45 pF, sized on the extracted layout between an early vbnc at ss and -40 C and a vbn landing that overshoots at ff and 85 C
 
 * nmos mirror outputs
 xnref yr vbn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=7 mult=7 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 7 tiles, 14 uA into the reference diode
@@ -156,9 +156,9 @@ xnslew vbp slew VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 
 * Each ramp starts from VDD and is discharged by a degenerated half tile once vbnc is up, so the
 * time follows IBIAS and the MIM capacitor rather than the first excursions of vbn.
 xpr1 r1 pdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ precharge in power-down
-xc1 r1 VSS sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5 $ about 60 fF, ends the restart
+xc1 r1 VSS sky130_fd_pr__cap_mim_m3_1 w=3.75 l=3.75 $ about 28 fF, ends the restart, with about 24 fF of wiring on r1
 xnr1 yt1 vbnb sd1 VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half tile
-xnr1s sd1 pdb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ triode degeneration
+xnr1s sd1 pdb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ triode degeneration, short enough that the ramp at ss and -40 C keeps half its ff current
 xnr1c r1 vbnc yt1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cascode, holds the ramp until vbnc is up
 xi1ap s1 r1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long channel keeps leakage low in power-down
 xi1an s1 r1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long channel keeps leakage low in power-down
@@ -170,9 +170,9 @@ xnbstb boost PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218
 xibstp boostb boost VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long channel keeps leakage low in power-down
 xibstn boostb boost VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long channel keeps leakage low in power-down
 xpr2 r2 pdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ precharge in power-down
-xc2 r2 VSS sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2 $ about 77 fF, ready follows the end of the restart
+xc2 r2 VSS sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ about 41 fF, ready follows the end of the restart, with about 23 fF of wiring on r2
 xnr2 yt2 vbt sd2 VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half tile
-xnr2s sd2 pdb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ triode degeneration
+xnr2s sd2 pdb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ triode degeneration, as the first ramp's
 xnr2c r2 vbnc yt2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cascode
 xnvbtx vbt s2b vbn VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ opens before the ramp is pulled down
 xnvbtd vbn BIAS_READY vbn VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dummy cancels the switch charge
