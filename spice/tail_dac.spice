@@ -156,7 +156,7 @@ xnslew vbp slew VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 
 * Each ramp starts from VDD and is discharged by a degenerated half tile once vbnc is up, so the
 * time follows IBIAS and the MIM capacitor rather than the first excursions of vbn.
 xpr1 r1 pdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ precharge in power-down
-xc1 r1 VSS sky130_fd_pr__cap_mim_m3_1 w=3.75 l=3.75 $ about 28 fF, ends the restart, with about 24 fF of wiring on r1
+xc1 r1 VSS sky130_fd_pr__cap_mim_m3_1 w=3.75 l=3.75 $ about 28 fF, ends the restart, with about 22 fF of wiring on r1
 xnr1 yt1 vbnb sd1 VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half tile
 xnr1s sd1 pdb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ triode degeneration, short enough that the ramp at ss and -40 C keeps half its ff current
 xnr1c r1 vbnc yt1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cascode, holds the ramp until vbnc is up
@@ -170,7 +170,7 @@ xnbstb boost PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218
 xibstp boostb boost VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long channel keeps leakage low in power-down
 xibstn boostb boost VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long channel keeps leakage low in power-down
 xpr2 r2 pdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ precharge in power-down
-xc2 r2 VSS sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ about 41 fF, ready follows the end of the restart, with about 23 fF of wiring on r2
+xc2 r2 VSS sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ about 41 fF, ready follows the end of the restart, with about 22 fF of wiring on r2
 xnr2 yt2 vbt sd2 VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half tile
 xnr2s sd2 pdb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ triode degeneration, as the first ramp's
 xnr2c r2 vbnc yt2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cascode
