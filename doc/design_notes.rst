@@ -1536,11 +1536,11 @@ Drawn tail DAC
 
 The tail DAC is drawn (Tail DAC layout), and every bench of the macro now simulates its extracted
 netlist with capacitance only, its parallel fingers merged. The schematic's estimated wire loads
-came to 1 to 10 fF a net. The drawing gives the DAC 4,103 fF of wiring capacitance, of which the
-rails take about two thirds, vbp 764 fF, the leg drains and cascode sources between the array and
-the cascodes 100 to 260 fF each and the restart nets 8 to 77 fF each. The restart was sized on the
-estimates, and the figures below record how the drawn wiring moved it. Every figure in this section
-is from the extracted layout unless it says otherwise.
+came to 1 to 10 fF a net. The final drawing gives the DAC 4,085 fF of wiring capacitance, of
+which the rails take about two thirds, vbp 759 fF, the leg drains and cascode sources between the
+array and the cascodes 100 to 260 fF each and the restart nets 8 to 77 fF each. The restart was
+sized on the estimates, and the figures below record how the drawn wiring moved it. Every figure
+in this section is from the extracted layout unless it says otherwise.
 
 The first floorplan put the restart logic at the east end of its band and the three MIM capacitors
 east of the metal 4 risers. The tail_dac_wake bench at tt gave BIAS_READY 424 ns after the wake and
@@ -1604,54 +1604,175 @@ the reading window. The gate switches now sit under and beside the switched casc
 133 fF). The largest step at ff_hot fell to 1.30%, and the short steps that remain are at the
 carries into bits 3 and 4 (0.58% and 0.37% at ff_hot), each followed by a long one.
 
-The table gives the rows that the tail DAC sets, from one run of each bench on the final floorplan
-(extracted core and DAC, capacitance only) beside the schematic DAC's figures in the datasheet. The
-tail_dac bench ran with ten mismatch samples at each corner and the trim_spare bench with ten at
-ss_cold and ff_hot.
+Slice pull-ups
+~~~~~~~~~~~~~~
+
+The first transient of the tail_dac_wake deck was changed to wake the DAC at code 15 and step it
+to code 16, with the bench's switch holding ITAIL, and run at ff_hot on the extracted netlist and
+on the schematic. Over the window from 0.3 to 0.8 us after the step, which is the part of a code's
+slot that the dac bench reads, the mean tail current was 0.53% below its final value on the
+extracted netlist and 0.04% on the schematic. The charge of cg4 lifts vbp by 6 mV at the step,
+and on the extracted netlist vbp came back with a tail of about 0.2 us. Removing the wiring
+capacitance of single groups of nets from a copy of the netlist located it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Wiring removed
+     - Tail current error, 0.3 to 0.8 us after the step
+   * - none
+     - 0.53%
+   * - vbp
+     - 0.32%
+   * - leg nodes ut0 to ut4
+     - 0.62%
+   * - slice inner nodes ps0_0 to ps4_1
+     - 0.44%
+   * - slice outputs us0 to us4
+     - 0.09%
+   * - schematic
+     - 0.04%
+
+The slice output of a bit that turns off rises to VDD on the current of its own slices, a fifth of
+a unit each, and us3 and us4 carry about 150 fF of drawn wiring. us3 took about 0.4 us to rise
+where the schematic's took 50 ns, and all that time the channel charge of the slices moved under
+their gates on vbp. Each bit now has a PMOS with its gate on the bit's trim input that pulls the
+slice output to VDD while the bit is clear, drawn beside the gate switches in band 3. With it the
+same window read 0.07% below the final current on the extracted netlist, and the dac bench read
+a largest step of 1.04, 1.05 and 1.02% at tt, ss_cold and ff_hot (extracted core and DAC, before
+the restart sizes below).
+
+The pull-ups hold the cleared bits' slice outputs at VDD in power-down too, where the slices are
+off, so the cleared bits' cascodes leak from VDD into IINJ. The tail_dac_wake bench's power-down
+current at ff_hot rose from 1.0 to 38.2 nA with the DAC at code 16, and stayed below 1 nA at tt and
+ss_cold. On the final floorplan the powerdown bench at ff_hot read 97.6 nA for the macro (extracted
+core and DAC), against the 11.4 nA of the datasheet with the schematic DAC and the 500 nA of the
+pd_current row.
+
+Restart on the drawn wiring
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+On the floorplan with the slice pull-ups the tail_dac_wake bench gave BIAS_READY 247, 461 and
+172 ns after the wake at tt, ss_cold and ff_hot, with tail errors of 4.23, 1.81 and 16.17%. At
+ss_cold the share capacitor lands vbn 28 mV below its final value, the restart sinks then carry
+a fraction of their current, and vbq and vbnc come up about 80 ns later than on the schematic. At
+ff_hot it lands vbn 60 mV high, and the surplus is still leaving vbn when the timer ends. The
+drawn wiring of r1 and r2 (22 fF each) lengthens both ramps by about a third. The attempts below
+edited the sizes in the extracted netlist and ran the first transient of the tail_dac_wake deck,
+whose error is the one at code 16.
+
+4. A sweep of the share capacitor with the timers unchanged gave the figures in the table below.
+   A smaller capacitor trades the late start at ss_cold against the overshoot at ff_hot.
+5. Shortening the timers' triode degeneration from 4 um to 2 um and 1 um, with a 16 um share
+   capacitor, gave BIAS_READY at ss_cold 430 and 414 ns, at the cost of 8.7 and 10.6% at ff_hot
+   and 1.59 and 2.18% at tt.
+6. Sixteen copies of the cascode bias restart branch in place of eight, with the 17.5 um
+   capacitor, gave 456 ns and 1.44% at ss_cold, 180 ns and 12.0% at ff_hot and 254 ns and 2.94%
+   at tt, so the vbq branch is not what holds ss_cold back. It was not kept.
+7. A grid of share capacitors from 14 to 15.5 um, timer capacitor pairs from 3.75 and 4.5 um to
+   4.5 and 5.2 um, and degeneration of 2 and 4 um kept the same trade. The 15 um share capacitor,
+   timer capacitors of 3.75 and 4.5 um and 2 um degeneration gave the grid's shortest time at
+   ss_cold, 375 ns, with 2.82, 2.99 and 12.3% at ss_cold, tt and ff_hot. These sizes were kept,
+   because the wake bench adds about 10 ns to BIAS_READY and its row allows 400 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Share capacitor
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 14 um
+     - 345 ns, 0.54%
+     - 515 ns, 0.96%
+     - 266 ns, 0.29%
+   * - 16 um
+     - 291 ns, 1.07%
+     - 468 ns, 1.33%
+     - 207 ns, 5.89%
+   * - 17.5 um
+     - 247 ns, 3.69%
+     - 458 ns, 1.79%
+     - 173 ns, 15.55%
+   * - 19 um
+     - 214 ns, 8.40%
+     - 457 ns, 1.83%
+     - 146 ns, 32.5%
+   * - 21 um
+     - 179 ns, 22.9%
+     - 456 ns, 1.85%
+     - 116 ns, 76.2%
+
+With the kept sizes the tail_dac_wake bench gave BIAS_READY 230.0, 372.5 and 165.7 ns after the
+wake at tt, ss_cold and ff_hot, with tail errors of 4.24, 3.67 and 13.95%. No size of the share
+capacitor, the timers or the degeneration brings the tail error near its schematic figures at
+both ss_cold and ff_hot, because the share capacitor's landing rises with the supply while the
+vbn that the bias needs falls. The tail_ready_error row stays unmet.
+
+The table gives the rows that the tail DAC sets, from one run of each bench (extracted core and
+DAC, capacitance only) beside the schematic DAC's figures in the datasheet. The middle column is the
+floorplan before the slice pull-ups and the restart sizes above, and the last column is the final
+floorplan. The tail_dac bench ran with ten mismatch samples at each corner, the trim_spare bench
+with ten at ss_cold and ff_hot on the earlier floorplan and with ten at ss_cold on the final one,
+and the other benches without mismatch. Rows marked not run were not repeated on the final
+floorplan.
 
 .. list-table::
    :header-rows: 1
 
    * - Row
      - Schematic DAC
-     - Drawn DAC, tt, ss_cold, ff_hot
+     - Drawn DAC, earlier floorplan
+     - Drawn DAC, final floorplan
    * - tail_supply
      - 0.209, 0.294, 0.196%
      - 0.208, 0.294, 0.195%
+     - not run
    * - tail_unit_sigma and its corner rows
      - 0.985, 1.118, 0.933%
      - 0.836, 0.934, 0.834%
+     - not run
    * - tail_ready_error
      - 1.17, 0.25, 1.29%
      - 3.26, 1.81, 15.06%
+     - 4.24, 3.67, 13.95%
    * - BIAS_READY after the wake (tail_dac_wake)
      - 240, 329, 186 ns
      - 248, 462, 172 ns
+     - 230, 373, 166 ns
    * - dac_step
      - 1.03% at tt, 1.00 to 1.06% over the corners
      - 1.19, 1.13, 1.30%
+     - 1.06, 1.05, 1.03%
    * - dac_range_low, f(0)
      - 13.78, 12.50, 15.46 MHz
+     - 13.77, 12.52, 15.40 MHz
      - 13.77, 12.52, 15.40 MHz
    * - dac_range_high, f(31)
      - 17.96, 16.47, 20.05 MHz
      - 17.95, 16.49, 19.97 MHz
+     - 17.95, 16.48, 19.97 MHz
    * - trim_spare_high, f(29) at ss_cold
      - 3 of 10 below 16 MHz, lowest 14.90 MHz
      - 5 of 9 below 16 MHz, lowest 14.95 MHz, one sample without a figure
+     - 2 of 10 below 16 MHz, lowest 15.24 MHz
    * - trim_spare_low, f(2) at ff_hot
      - 2 of 10 above 16 MHz, highest 16.21 MHz
      - none of 10 above 16 MHz, highest 15.97 MHz
+     - not run
    * - wake at ss_cold, wake_pulse at ss_cold
      - 334.5 ns, 45.1%
      - 480.8 ns, 45.6%
+     - 382.0 ns, 44.5%
 
-The tail_unit_sigma rows read 1.150, 1.282 and 1.090% on the previous floorplan of the same DAC,
-whose devices drew other mismatch values, so ten samples decide these rows by the draw, as the
-threshold sensitivities' estimate of 1.2% (Tail legs as single devices) already showed. The
+The figures are given at tt, ss_cold and ff_hot where a row has three. The tail_unit_sigma rows
+read 1.150, 1.282 and 1.090% on a still earlier floorplan of the same DAC, whose devices drew other
+mismatch values, so ten samples decide these rows by the draw, as the threshold sensitivities'
+estimate of 1.2% (Tail legs as single devices) already showed. On the earlier floorplan the
 ss_cold sample 2 of the trim_spare bench gave only three OUT edges in its first code's window,
-because the macro had not woken by then, and the bench refused it. The slower restart at ss_cold
-is the cause of that miss, of the wake row's miss and of most of the change in the spare codes.
+because the macro had not woken by then, and the bench refused it. On the final floorplan every
+ss_cold sample woke in time, and the two samples below 16 MHz at code 29 come from the spread of the
+DAC's input tile, as the open item trim_range_mismatch records.
 
 The merged netlist keeps the DAC's simulation cost close to the schematic's. The table gives one
 run of each bench at tt without mismatch samples, on the 8-core machine while other simulations
@@ -1678,7 +1799,10 @@ three transients, the dac bench 26.4 us and the trim_spare bench 3.3 us.
      - 49.3 s, 14.9 s/us, and 40 s a run over the twenty mismatch samples
      - not run
 
-The sign-off run of the DAC's own configuration, with its fault, took 58 CPU seconds.
+On the final floorplan, with the machine shared in the same way, the dac bench took 1,048 CPU
+seconds over the three corners (349 s a run, 13.2 s/us), the tail_dac_wake bench 168 s (56 s a run,
+6.6 s/us), the wake bench 878 s at ss_cold, the powerdown bench 150 s at ff_hot and the
+trim_spare bench 344 s over ten samples at ss_cold. The sign-off run of the DAC's own configuration, with its fault, took 59 CPU seconds.
 
 The planted fault that halves the MSB leg now halves it in the drawing as well, the outer four
 units of each array row left as dummies, so that the layout still matches its schematic. Applied to
