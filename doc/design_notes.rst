@@ -1709,13 +1709,12 @@ capacitor, the timers or the degeneration brings the tail error near its schemat
 both ss_cold and ff_hot, because the share capacitor's landing rises with the supply while the
 vbn that the bias needs falls. The tail_ready_error row stays unmet.
 
-The table gives the rows that the tail DAC sets, from one run of each bench (extracted core and
-DAC, capacitance only) beside the schematic DAC's figures in the datasheet. The middle column is the
+The table gives the rows that the tail DAC sets, from one run of each bench (extracted core and DAC,
+capacitance only) beside the schematic DAC's figures in the datasheet. The middle column is the
 floorplan before the slice pull-ups and the restart sizes above, and the last column is the final
 floorplan. The tail_dac bench ran with ten mismatch samples at each corner, the trim_spare bench
-with ten at ss_cold and ff_hot on the earlier floorplan and with ten at ss_cold on the final one,
-and the other benches without mismatch. Rows marked not run were not repeated on the final
-floorplan.
+with ten at ss_cold and ten at ff_hot, and the other benches without mismatch. Rows marked not run
+were not repeated on the final floorplan.
 
 .. list-table::
    :header-rows: 1
@@ -1759,7 +1758,7 @@ floorplan.
    * - trim_spare_low, f(2) at ff_hot
      - 2 of 10 above 16 MHz, highest 16.21 MHz
      - none of 10 above 16 MHz, highest 15.97 MHz
-     - not run
+     - 2 of 10 above 16 MHz, highest 16.06 MHz
    * - wake at ss_cold, wake_pulse at ss_cold
      - 334.5 ns, 45.1%
      - 480.8 ns, 45.6%
@@ -1772,7 +1771,8 @@ estimate of 1.2% (Tail legs as single devices) already showed. On the earlier fl
 ss_cold sample 2 of the trim_spare bench gave only three OUT edges in its first code's window,
 because the macro had not woken by then, and the bench refused it. On the final floorplan every
 ss_cold sample woke in time, and the two samples below 16 MHz at code 29 come from the spread of the
-DAC's input tile, as the open item trim_range_mismatch records.
+DAC's input tile, as the open item trim_range_mismatch records. The two samples above 16 MHz at
+code 2 at ff_hot have the same cause, and the pull-ups added five devices to the draw.
 
 The merged netlist keeps the DAC's simulation cost close to the schematic's. The table gives one
 run of each bench at tt without mismatch samples, on the 8-core machine while other simulations
@@ -1801,8 +1801,9 @@ three transients, the dac bench 26.4 us and the trim_spare bench 3.3 us.
 
 On the final floorplan, with the machine shared in the same way, the dac bench took 1,048 CPU
 seconds over the three corners (349 s a run, 13.2 s/us), the tail_dac_wake bench 168 s (56 s a run,
-6.6 s/us), the wake bench 878 s at ss_cold, the powerdown bench 150 s at ff_hot and the
-trim_spare bench 344 s over ten samples at ss_cold. The sign-off run of the DAC's own configuration, with its fault, took 59 CPU seconds.
+6.6 s/us), the wake bench 878 s at ss_cold, the powerdown bench 150 s at ff_hot and the trim_spare
+bench 344 s over ten samples at ss_cold and 322 s over ten at ff_hot. The sign-off run of the DAC's
+own configuration, with its fault, took 59 CPU seconds.
 
 The planted fault that halves the MSB leg now halves it in the drawing as well, the outer four
 units of each array row left as dummies, so that the layout still matches its schematic. Applied to
