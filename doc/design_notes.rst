@@ -1713,8 +1713,7 @@ The table gives the rows that the tail DAC sets, from one run of each bench (ext
 capacitance only) beside the schematic DAC's figures in the datasheet. The middle column is the
 floorplan before the slice pull-ups and the restart sizes above, and the last column is the final
 floorplan. The tail_dac bench ran with ten mismatch samples at each corner, the trim_spare bench
-with ten at ss_cold and ten at ff_hot, and the other benches without mismatch. Rows marked not run
-were not repeated on the final floorplan.
+with ten at ss_cold and ten at ff_hot, and the other benches without mismatch.
 
 .. list-table::
    :header-rows: 1
@@ -1726,11 +1725,11 @@ were not repeated on the final floorplan.
    * - tail_supply
      - 0.209, 0.294, 0.196%
      - 0.208, 0.294, 0.195%
-     - not run
+     - 0.208, 0.294, 0.195%
    * - tail_unit_sigma and its corner rows
      - 0.985, 1.118, 0.933%
      - 0.836, 0.934, 0.834%
-     - not run
+     - 0.823 to 0.904%, the largest at ss_cold
    * - tail_ready_error
      - 1.17, 0.25, 1.29%
      - 3.26, 1.81, 15.06%
@@ -1802,8 +1801,9 @@ three transients, the dac bench 26.4 us and the trim_spare bench 3.3 us.
 On the final floorplan, with the machine shared in the same way, the dac bench took 1,048 CPU
 seconds over the three corners (349 s a run, 13.2 s/us), the tail_dac_wake bench 168 s (56 s a run,
 6.6 s/us), the wake bench 878 s at ss_cold, the powerdown bench 150 s at ff_hot and the trim_spare
-bench 344 s over ten samples at ss_cold and 322 s over ten at ff_hot. The sign-off run of the DAC's
-own configuration, with its fault, took 59 CPU seconds.
+bench 344 s over ten samples at ss_cold and 322 s over ten at ff_hot. The tail_dac bench took 235 s
+over the three corners with ten samples each. The sign-off run of the DAC's own configuration, with
+its fault, took 59 CPU seconds.
 
 The planted fault that halves the MSB leg now halves it in the drawing as well, the outer four
 units of each array row left as dummies, so that the layout still matches its schematic. Applied to
