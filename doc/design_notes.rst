@@ -1607,9 +1607,9 @@ carries into bits 3 and 4 (0.58% and 0.37% at ff_hot), each followed by a long o
 Slice pull-ups
 ~~~~~~~~~~~~~~
 
-The first transient of the tail_dac_wake deck was changed to wake the DAC at code 15 and step it
-to code 16, with the bench's switch holding ITAIL, and run at ff_hot on the extracted netlist and
-on the schematic. Over the window from 0.3 to 0.8 us after the step, which is the part of a code's
+A copy of the tail_dac_wake deck's first transient woke the DAC at code 15 and stepped it to
+code 16, with the bench's switch holding ITAIL, and ran at ff_hot on the extracted netlist and on
+the schematic. Over the window from 0.3 to 0.8 us after the step, which is the part of a code's
 slot that the dac bench reads, the mean tail current was 0.53% below its final value on the
 extracted netlist and 0.04% on the schematic. The charge of cg4 lifts vbp by 6 mV at the step,
 and on the extracted netlist vbp came back with a tail of about 0.2 us. Removing the wiring
@@ -1630,7 +1630,7 @@ capacitance of single groups of nets from a copy of the netlist located it.
      - 0.44%
    * - slice outputs us0 to us4
      - 0.09%
-   * - schematic
+   * - none, schematic DAC
      - 0.04%
 
 The slice output of a bit that turns off rises to VDD on the current of its own slices, a fifth of
@@ -1652,14 +1652,14 @@ pd_current row.
 Restart on the drawn wiring
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-On the floorplan with the slice pull-ups the tail_dac_wake bench gave BIAS_READY 247, 461 and
-172 ns after the wake at tt, ss_cold and ff_hot, with tail errors of 4.23, 1.81 and 16.17%. At
-ss_cold the share capacitor lands vbn 28 mV below its final value, the restart sinks then carry
-a fraction of their current, and vbq and vbnc come up about 80 ns later than on the schematic. At
-ff_hot it lands vbn 60 mV high, and the surplus is still leaving vbn when the timer ends. The
-drawn wiring of r1 and r2 (22 fF each) lengthens both ramps by about a third. The attempts below
-edited the sizes in the extracted netlist and ran the first transient of the tail_dac_wake deck,
-whose error is the one at code 16.
+On the floorplan with the slice pull-ups the tail_dac_wake bench gave BIAS_READY 247, 461 and 172 ns
+after the wake at tt, ss_cold and ff_hot, with tail errors of 4.23, 1.81 and 16.17%. At ss_cold the
+17.5 um share capacitor lands vbn 28 mV below its final value, the restart sinks then carry a
+fraction of their current, and vbq and vbnc come up about 80 ns later than on the schematic. At
+ff_hot it lands vbn 60 mV high, and the surplus is still leaving vbn when the timer ends. The drawn
+wiring of r1 and r2 (22 fF each) lengthens both ramps by about a third. The attempts below edited
+the sizes in the extracted netlist and ran the first transient of the tail_dac_wake deck, whose
+error is the one at code 16.
 
 4. A sweep of the share capacitor with the timers unchanged gave the figures in the table below.
    A smaller capacitor trades the late start at ss_cold against the overshoot at ff_hot.
