@@ -1773,6 +1773,13 @@ ss_cold sample woke in time, and the two samples below 16 MHz at code 29 come fr
 DAC's input tile, as the open item trim_range_mismatch records. The two samples above 16 MHz at
 code 2 at ff_hot have the same cause, and the pull-ups added five devices to the draw.
 
+The wake bench at ff_hot read 172.0 ns and a shortest pulse of 37.70% on the final floorplan,
+against the wake_pulse row's 40% and the schematic DAC's 42.3%. The floorplan before the slice
+pull-ups read 38.67% and the one with them but the earlier restart sizes 37.81%, so the drawn DAC
+missed this row before the changes above. The tail current is 13 to 16% high when BIAS_READY rises
+at ff_hot, and the first pulses after the wake are short. The wake bench took 625 CPU seconds at
+ff_hot.
+
 The merged netlist keeps the DAC's simulation cost close to the schematic's. The table gives one
 run of each bench at tt without mismatch samples, on the 8-core machine while other simulations
 ran beside it, so each figure scatters by 10 to 50%. The tail_dac_wake bench simulates 8.5 us in
