@@ -154,6 +154,11 @@ GATE_SWITCHES_PMOS = [
     (0.42, 0.5, ["cg2", "TRIM2", "VDD", "TRIM1", "cg1"]),
     (0.42, 0.5, ["VDD", "TRIM0", "cg0"]),
 ]
+SLICE_PULLUPS = [
+    (0.42, 0.5, ["us4", "TRIM4", "VDD", "TRIM3", "us3"]),
+    (0.42, 0.5, ["us2", "TRIM2", "VDD", "TRIM1", "us1"]),
+    (0.42, 0.5, ["VDD", "TRIM0", "us0"]),
+]
 GATE_SWITCHES_NMOS = [
     (1, 0.5, ["cg4", "TRIM4", "vbp", "TRIM3", "cg3"]),
     (1, 0.5, ["cg2", "TRIM2", "vbp", "TRIM1", "cg1"]),
@@ -226,7 +231,7 @@ LOGIC_NMOS = [
     (1, 0.5, ["ch", "slew", "vbn"]),
     (1, 2, ["sd1", "vbnb", "yt1"]),
     (1, 2, ["yt2", "vbt", "sd2"]),
-    (0.42, 4, ["sd1", "pdb", "VSS", "pdb", "sd2"]),
+    (0.42, 2, ["sd1", "pdb", "VSS", "pdb", "sd2"]),
     (0.42, 0.15, ["r1", "vbnc", "yt1"]),
     (0.42, 0.15, ["yt2", "vbnc", "r2"]),
     (0.42, 4, ["r1", "s1", "VSS", "BIAS_READY", "r2"]),
@@ -255,7 +260,7 @@ def gap(row, strips):
 BANDS = [
     (("p", LEGS_UPPER), ("p", LEGS_LOWER)),
     (("p", SLICES_UPPER), ("p", SLICES_LOWER)),
-    (("p", CASCODES + TRIM_CASCODES + GATE_SWITCHES_PMOS), ("n", [gap("upper", CASCODES)] + GATE_SWITCHES_NMOS)),
+    (("p", CASCODES + TRIM_CASCODES + GATE_SWITCHES_PMOS + SLICE_PULLUPS), ("n", [gap("upper", CASCODES)] + GATE_SWITCHES_NMOS)),
     (("p", LOGIC_PMOS + BIAS_PMOS + RESTART_DIODE), ("n", LOGIC_NMOS + RESTART_SWITCHES + NMOS_MIRROR + RESTART_NMOS)),
 ]
 PORTS = ["IBIAS", "PD", "TRIM4", "TRIM3", "TRIM2", "TRIM1", "TRIM0", "ITAIL", "IINJ", "ICMP1", "ICMP2", "BIAS_READY"]
@@ -372,7 +377,7 @@ for band, net, *_ in drops:
 # risers east of the rows
 # The capacitors of the restart and the timer lie west of the lowest band, beside the logic that
 # they serve, and each top plate rises at the centre of its own unit.
-CAPACITORS = [("r2", 6.2), ("r1", 5.5), ("ch", 17.5)]
+CAPACITORS = [("r2", 4.5), ("r1", 3.75), ("ch", 15)]
 riser_x = {}
 x = row_end + 2.0
 for net in ["VDD", "VSS"] + sorted(net for net, bands in bands_of.items() if len(bands) > 1 and net not in ("VDD", "VSS")):
