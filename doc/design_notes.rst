@@ -1701,38 +1701,6 @@ inverter multiplies.
 Each attempt below was run with ``signoff sim signoff/assilo.toml comparator --corner tt
 --samples 0`` on the extracted layout. The delays are the worse of the two comparators.
 
-Drawn tail DAC
---------------
-
-The tail DAC is drawn (Tail DAC layout), and every bench of the macro now simulates its extracted
-netlist with capacitance only, its parallel fingers merged. The schematic's estimated wire loads
-came to 1 to 10 fF a net. The final drawing gives the DAC 4,085 fF of wiring capacitance, of
-which the rails take about two thirds, vbp 759 fF, the leg drains and cascode sources between the
-array and the cascodes 100 to 260 fF each and the restart nets 8 to 77 fF each. The restart was
-sized on the estimates, and the figures below record how the drawn wiring moved it. Every figure
-in this section is from the extracted layout unless it says otherwise.
-
-The first floorplan put the restart logic at the east end of its band and the three MIM capacitors
-east of the metal 4 risers. The tail_dac_wake bench at tt gave BIAS_READY 424 ns after the wake and
-a tail error of 9.51% when it rose, against 240 ns and 1.17% on the schematic. Removing the wiring
-capacitance of single groups of nets from the extracted netlist showed the replica tile's drain
-(det, 105 fF) to delay the end of the vbp slew, and the share capacitor's node (ch, 90 fF) and vbn
-(151 fF) to move the vbn landing. Three attempts followed.
-
-1. The slew detector, the share switch and both timers were moved beside their logic at the west
-   end of the band, with the MIM capacitors west of it. det fell to 9 fF and ch to 12 fF. BIAS_READY
-   rose 504 ns after the wake with a 2.51% tail error (tail_dac_wake bench, tt).
-2. On that floorplan the share capacitor was widened from 12 um to 13.5 um and 15 um and the timer
-   capacitors narrowed to 4.3 um and 5.3 um, which gave BIAS_READY at 464, 421 and 367 ns with tail
-   errors of 3.92, 4.40 and 2.49% at tt. vbn still landed 80 mV low, and vbnc, vbq and vbnb,
-   which were split between two bands, came up late.
-3. The NMOS mirror, the cascode bias, the restart sinks and the restart switches were put into the
-   one band that holds the logic, which cut vbn from 187 to 71 fF, vbnc from 157 to 60 fF and vbq
-   from 151 to 37 fF. With the schematic's capacitors BIAS_READY rose at 404 ns with a 3.67% error.
-   A sweep of the share capacitor at tt gave the figures in the table below, and the 17.5 um
-   capacitor was kept. Narrower timer capacitors (3.75 um and 4.6 um) brought BIAS_READY at ss_cold
-   to 384 ns but left 7.67% at tt and 32.9% at ff_hot, so they were not kept.
-
 .. list-table::
    :header-rows: 1
 
@@ -1810,6 +1778,146 @@ Both attempts were drawn as two fingers a side in the order A B B A and judged o
 layout by ``signoff sim signoff/assilo.toml comparator --corner tt,ss_cold,ff_hot --samples 0``
 and by the same bench with ``--corner tt --samples 10``. The delays are the range over both
 comparators and the three corners. The offset without mismatch is comparator 1's at 1.62 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mirror a side
+     - Delay at 1.62 V
+     - Delay at 1.98 V
+     - Offset sigma, comparators 1 and 2
+     - Offset without mismatch at tt, ss_cold, ff_hot
+   * - 2 um by 2 um, as drawn now
+     - 5.16 to 5.25 ns
+     - 4.97 to 5.16 ns
+     - 2.25, 2.34 mV
+     - -1.30, -0.21, -4.02 mV
+   * - 2 um by 1 um, 16.05 um capacitor units
+     - 4.69 to 4.76 ns
+     - 4.51 to 4.71 ns
+     - 4.62, 3.87 mV
+     - -1.05, -0.36, -2.00 mV
+   * - 1 um by 2 um, 16.05 um capacitor units
+     - 4.23 to 4.75 ns
+     - 4.48 to 4.64 ns
+     - 2.39, 2.73 mV
+     - -3.76, -1.71, -15.02 mV
+   * - 1 um by 2 um, 16.15 um capacitor units
+     - 4.23 to 4.76 ns
+     - 4.49 to 4.65 ns
+     - 3.11, 4.43 mV
+     - -3.77, -1.72, -15.03 mV
+
+Both attempts meet the delay, tail current and margin rows at every corner, and both miss the offset
+row. The 2 um by 1 um mirror misses it as its share predicts. The 1 um by 2 um mirror passed on its
+first ten samples, but its two runs give four sets of ten, one for each comparator, with a pooled
+sigma of 3.3 mV, so its pass was a draw and not a margin. The sets differ because the extracted
+netlist orders its devices differently from one layout to the next, which changes the draw each
+device takes from the fixed seed. The shifted gate predicted no rise, and a 5 mV shift of the
+inverter NMOS's threshold moves the offset by only 0.06 mV in either design, so the cause is not
+known. The narrower mirror also runs at a larger overdrive, and its output device sits near triode
+at the inverter's trip, which is below the mirror level. That gives the systematic offset of -15 mV
+at ff_hot, which also shortens that corner's delay.
+
+The faster comparators raised the core bench from 16.01 to 16.22 MHz at tt with 16.05 um units
+(``signoff sim signoff/core.toml core --corner tt``), and 16.15 um units brought it to 16.06 MHz.
+The powerdown bench read 13.3 nA at ff_hot with the 1 um by 2 um mirror and 16.05 um units
+(``signoff sim signoff/assilo.toml powerdown --corner ff_hot --samples 0``). The dac bench, DRC and
+LVS were not run on either attempt. Neither attempt was kept, so the comparator keeps its 2 um by 2
+um mirror and both delay rows stay unmet. The comparator bench on the design as kept reads 5.25 ns
+at tt and 1.62 V and 5.14 ns at 1.98 V, as before.
+
+Dummies on the tail node
+------------------------
+
+The first dummy fingers of the input pairs had their gate and both sides on TAIL, so LVS dropped
+them as shorted, but each outer diffusion added about 9 um2 of junction to TAIL and the
+comparator delay rose by 0.25 ns, to 5.67 ns at tt. Dummies with their gate and outer side on VDD
+cost no delay, but at ff and 85 C their 25 um of 0.15 um channel per comparator leaked from VDD
+into TAIL and on through the input pair to ground, and the powerdown bench read 478 nA against
+the 500 nA row, where it had read 11.4 nA (``signoff sim signoff/assilo.toml powerdown --corner
+ff_hot --samples 0``, extracted layout). The dummies are now shorted to TAIL again, with their
+outer side at the minimum width of 0.36 um and their gate joined to it. They cost 0.18 ns at tt
+(5.53 against 5.35 ns), and the powerdown bench reads 13.2 nA at ff_hot.
+
+Latch-up distance in the comparator island
+------------------------------------------
+
+With the NMOS mirrors drawn as A B B A fingers, each island grew to 15 um with its only p-tap at
+one end, and Magic reported LU.2 at the far end. A second p-tap column now closes each island.
+
+VREF kicked by the injection gate track
+---------------------------------------
+
+The injection gate track g2 ran 92 um beside VREF and coupled 9.75 fF to it, which kicked VREF
+by 13.5 mV at each REF edge. The injection pair now sits beside the reference gates and drivers
+at the west end, so g1 and g2 are 7 um long and end west of the VREF track, and VREF runs
+between PD and an empty row. The REF-rate nets couple less than 0.03 fF to VREF. The core bench
+now enables injection at 1 us and prints the largest excursion of VREF from its source from 1.2
+to 2 us. On the extracted layout of commit 3fcc313 it reads 3.01 mV at tt, 3.49 mV at ss_cold
+and 2.57 mV at ff_hot (``signoff sim signoff/core.toml core --corner tt,ss_cold,ff_hot
+--samples 0``), within 0.07 mV of the same excursion while running free, so it is the
+comparators' own kickback. Its row allows 4.5 mV, which moves a trip by 0.3 ns on the slowest
+ramp.
+
+Longer timing capacitor runs
+----------------------------
+
+With the injection pair at the west end, C1 and C2 run to it from the switch pairs, and their
+wiring rose from 52 fF to 66 and 73 fF. The core bench fell to 15.77 MHz at tt. The capacitor
+units went from 16.2 to 16.1 um, and after the dummies slowed the comparators to 16.05 um. On the
+layout of commit 3fcc313 the core bench reads 16.01 MHz at tt and the dac bench 16.06 MHz at
+code 16 (``signoff sim signoff/assilo.toml dac --corner tt --samples 0``).
+
+Comparator tail copies
+----------------------
+
+The comparator tail was six copies made with m alone, which ngspice gives one mismatch draw. It
+now passes mult=6 as every other copied device does.
+
+Cost of the comparator and core benches
+---------------------------------------
+
+The comparator bench now runs the deck once for each drawn comparator, 32.4 us of simulated time
+in 22 to 26 CPU seconds a run (0.68 to 0.81 CPU seconds per simulated us), against 6.6 CPU
+seconds (0.41 per us) for one schematic comparator. The core bench runs 2 us instead of 1 us, in
+14 to 20 CPU seconds (7.1 to 9.9 per us) against 8.6 CPU seconds (8.6 per us). The three corners
+of each ran side by side in 22 to 27 s, with other simulations on the machine.
+
+Drawn tail DAC
+--------------
+
+The tail DAC is drawn (Tail DAC layout), and every bench of the macro now simulates its extracted
+netlist with capacitance only, its parallel fingers merged. The schematic's estimated wire loads
+came to 1 to 10 fF a net. The final drawing gives the DAC 4,085 fF of wiring capacitance, of
+which the rails take about two thirds, vbp 759 fF, the leg drains and cascode sources between the
+array and the cascodes 100 to 260 fF each and the restart nets 8 to 77 fF each. The restart was
+sized on the estimates, and the figures below record how the drawn wiring moved it. Every figure
+in this section is from the extracted layout unless it says otherwise.
+
+The first floorplan put the restart logic at the east end of its band and the three MIM capacitors
+east of the metal 4 risers. The tail_dac_wake bench at tt gave BIAS_READY 424 ns after the wake and
+a tail error of 9.51% when it rose, against 240 ns and 1.17% on the schematic. Removing the wiring
+capacitance of single groups of nets from the extracted netlist showed the replica tile's drain
+(det, 105 fF) to delay the end of the vbp slew, and the share capacitor's node (ch, 90 fF) and vbn
+(151 fF) to move the vbn landing. Three attempts followed.
+
+1. The slew detector, the share switch and both timers were moved beside their logic at the west
+   end of the band, with the MIM capacitors west of it. det fell to 9 fF and ch to 12 fF. BIAS_READY
+   rose 504 ns after the wake with a 2.51% tail error (tail_dac_wake bench, tt).
+2. On that floorplan the share capacitor was widened from 12 um to 13.5 um and 15 um and the timer
+   capacitors narrowed to 4.3 um and 5.3 um, which gave BIAS_READY at 464, 421 and 367 ns with tail
+   errors of 3.92, 4.40 and 2.49% at tt. vbn still landed 80 mV low, and vbnc, vbq and vbnb,
+   which were split between two bands, came up late.
+3. The NMOS mirror, the cascode bias, the restart sinks and the restart switches were put into the
+   one band that holds the logic, which cut vbn from 187 to 71 fF, vbnc from 157 to 60 fF and vbq
+   from 151 to 37 fF. With the schematic's capacitors BIAS_READY rose at 404 ns with a 3.67% error.
+   A sweep of the share capacitor at tt gave the figures in the table below, and the 17.5 um
+   capacitor was kept. Narrower timer capacitors (3.75 um and 4.6 um) brought BIAS_READY at ss_cold
+   to 384 ns but left 7.67% at tt and 32.9% at ff_hot, so they were not kept.
+
+.. list-table::
+   :header-rows: 1
 
    * - Share capacitor
      - BIAS_READY at tt
@@ -1962,108 +2070,6 @@ with ten at ss_cold and ten at ff_hot, and the other benches without mismatch.
 
 .. list-table::
    :header-rows: 1
-
-   * - Mirror a side
-     - Delay at 1.62 V
-     - Delay at 1.98 V
-     - Offset sigma, comparators 1 and 2
-     - Offset without mismatch at tt, ss_cold, ff_hot
-   * - 2 um by 2 um, as drawn now
-     - 5.16 to 5.25 ns
-     - 4.97 to 5.16 ns
-     - 2.25, 2.34 mV
-     - -1.30, -0.21, -4.02 mV
-   * - 2 um by 1 um, 16.05 um capacitor units
-     - 4.69 to 4.76 ns
-     - 4.51 to 4.71 ns
-     - 4.62, 3.87 mV
-     - -1.05, -0.36, -2.00 mV
-   * - 1 um by 2 um, 16.05 um capacitor units
-     - 4.23 to 4.75 ns
-     - 4.48 to 4.64 ns
-     - 2.39, 2.73 mV
-     - -3.76, -1.71, -15.02 mV
-   * - 1 um by 2 um, 16.15 um capacitor units
-     - 4.23 to 4.76 ns
-     - 4.49 to 4.65 ns
-     - 3.11, 4.43 mV
-     - -3.77, -1.72, -15.03 mV
-
-Both attempts meet the delay, tail current and margin rows at every corner, and both miss the offset
-row. The 2 um by 1 um mirror misses it as its share predicts. The 1 um by 2 um mirror passed on its
-first ten samples, but its two runs give four sets of ten, one for each comparator, with a pooled
-sigma of 3.3 mV, so its pass was a draw and not a margin. The sets differ because the extracted
-netlist orders its devices differently from one layout to the next, which changes the draw each
-device takes from the fixed seed. The shifted gate predicted no rise, and a 5 mV shift of the
-inverter NMOS's threshold moves the offset by only 0.06 mV in either design, so the cause is not
-known. The narrower mirror also runs at a larger overdrive, and its output device sits near triode
-at the inverter's trip, which is below the mirror level. That gives the systematic offset of -15 mV
-at ff_hot, which also shortens that corner's delay.
-
-The faster comparators raised the core bench from 16.01 to 16.22 MHz at tt with 16.05 um units
-(``signoff sim signoff/core.toml core --corner tt``), and 16.15 um units brought it to 16.06 MHz.
-The powerdown bench read 13.3 nA at ff_hot with the 1 um by 2 um mirror and 16.05 um units
-(``signoff sim signoff/assilo.toml powerdown --corner ff_hot --samples 0``). The dac bench, DRC and
-LVS were not run on either attempt. Neither attempt was kept, so the comparator keeps its 2 um by 2
-um mirror and both delay rows stay unmet. The comparator bench on the design as kept reads 5.25 ns
-at tt and 1.62 V and 5.14 ns at 1.98 V, as before.
-
-Dummies on the tail node
-------------------------
-
-The first dummy fingers of the input pairs had their gate and both sides on TAIL, so LVS dropped
-them as shorted, but each outer diffusion added about 9 um2 of junction to TAIL and the
-comparator delay rose by 0.25 ns, to 5.67 ns at tt. Dummies with their gate and outer side on VDD
-cost no delay, but at ff and 85 C their 25 um of 0.15 um channel per comparator leaked from VDD
-into TAIL and on through the input pair to ground, and the powerdown bench read 478 nA against
-the 500 nA row, where it had read 11.4 nA (``signoff sim signoff/assilo.toml powerdown --corner
-ff_hot --samples 0``, extracted layout). The dummies are now shorted to TAIL again, with their
-outer side at the minimum width of 0.36 um and their gate joined to it. They cost 0.18 ns at tt
-(5.53 against 5.35 ns), and the powerdown bench reads 13.2 nA at ff_hot.
-
-Latch-up distance in the comparator island
-------------------------------------------
-
-With the NMOS mirrors drawn as A B B A fingers, each island grew to 15 um with its only p-tap at
-one end, and Magic reported LU.2 at the far end. A second p-tap column now closes each island.
-
-VREF kicked by the injection gate track
----------------------------------------
-
-The injection gate track g2 ran 92 um beside VREF and coupled 9.75 fF to it, which kicked VREF
-by 13.5 mV at each REF edge. The injection pair now sits beside the reference gates and drivers
-at the west end, so g1 and g2 are 7 um long and end west of the VREF track, and VREF runs
-between PD and an empty row. The REF-rate nets couple less than 0.03 fF to VREF. The core bench
-now enables injection at 1 us and prints the largest excursion of VREF from its source from 1.2
-to 2 us. On the extracted layout of commit 3fcc313 it reads 3.01 mV at tt, 3.49 mV at ss_cold
-and 2.57 mV at ff_hot (``signoff sim signoff/core.toml core --corner tt,ss_cold,ff_hot
---samples 0``), within 0.07 mV of the same excursion while running free, so it is the
-comparators' own kickback. Its row allows 4.5 mV, which moves a trip by 0.3 ns on the slowest
-ramp.
-
-Longer timing capacitor runs
-----------------------------
-
-With the injection pair at the west end, C1 and C2 run to it from the switch pairs, and their
-wiring rose from 52 fF to 66 and 73 fF. The core bench fell to 15.77 MHz at tt. The capacitor
-units went from 16.2 to 16.1 um, and after the dummies slowed the comparators to 16.05 um. On the
-layout of commit 3fcc313 the core bench reads 16.01 MHz at tt and the dac bench 16.06 MHz at
-code 16 (``signoff sim signoff/assilo.toml dac --corner tt --samples 0``).
-
-Comparator tail copies
-----------------------
-
-The comparator tail was six copies made with m alone, which ngspice gives one mismatch draw. It
-now passes mult=6 as every other copied device does.
-
-Cost of the comparator and core benches
----------------------------------------
-
-The comparator bench now runs the deck once for each drawn comparator, 32.4 us of simulated time
-in 22 to 26 CPU seconds a run (0.68 to 0.81 CPU seconds per simulated us), against 6.6 CPU
-seconds (0.41 per us) for one schematic comparator. The core bench runs 2 us instead of 1 us, in
-14 to 20 CPU seconds (7.1 to 9.9 per us) against 8.6 CPU seconds (8.6 per us). The three corners
-of each ran side by side in 22 to 27 s, with other simulations on the machine.
 
    * - Row
      - Schematic DAC
