@@ -2169,3 +2169,33 @@ The planted fault that halves the MSB leg now halves it in the drawing as well, 
 units of each array row left as dummies, so that the layout still matches its schematic. Applied to
 a copy, it passed LVS, and the model bench read a search error of 0.12% at tt and 2.66% at ss_cold
 (searched code 31), against the model_search row's 1.4%.
+
+Rows missed by the merged design
+--------------------------------
+
+The repaired core, the drawn tail DAC and the synchronised logic were each checked on their own
+branch of the design, and the DAC's figures above were taken with the core as it stood before its
+repairs. Put together, and with model/corners.svh written again from the model bench on both
+extracted blocks (``signoff sim signoff/assilo.toml model --corner tt,ss_cold,ff_hot``), four rows
+of the specification that the earlier design met are missed. The figures below are from single
+runs on the merged design before the clean-clone CI run, which gives the figures of record.
+
+The ripple bench reads 6.01% at tt against 3%, where it read 2.41% with the schematic DAC and the
+earlier core. At ss_cold, which the row does not judge, OUT slips against REF under the ripple. The
+drawn DAC's vbp carries 167 fF of wiring to VSS and 171 fF to VDD beside about 10 pF of gate, so
+its own share moves the tail's VSG by under 2 mV for the 100 mV step, and the cause is not yet
+found. The pushing bench reads 1.644% at ss_cold against 1.5%, against 1.31% before. The drawn
+comparators' delay moves by 0.19 ns from 1.62 to 1.98 V at ss_cold against 0.10 ns on the
+schematic, which accounts for about 0.15% of the change. The wake bench reads a shortest pulse of
+38.51% at ff_hot against 40%, which follows from the tail current being 13 to 16% high when
+BIAS_READY rises there.
+
+With the new parameters, codes 15 and 16 count 254.80 and 256.95 at tt in the logic bench, within
+the count's resolution of each other. The search keeps 15 at 16 MHz, which the bench lists as a
+miss, and four of its checks that compare a search disturbed by PD, or by a forced update of one
+register, with the undisturbed search read the other code of that pair. The logic_bench row
+therefore reads 4 failures and logic_misses 9, and the planted reversed neighbour comparison can no
+longer show a change on the logic_bench row. These checks are left as they are, because a lost LSB
+decision also moves the code by one, and the bench must keep catching it.
+
+No attempt has been made yet on any of these rows. Each stands in signoff/pending with its figure.
