@@ -166,13 +166,14 @@ passives in the same direction.
      - 85 C
      - low
 
-Every figure below comes from the clean-clone CI run on commit 255bf9b. The macro rows simulate
-the oscillator core from its extracted layout (capacitance only) and the tail DAC from its
-schematic, and are marked extracted core. Rows marked schematic simulate one block's schematic
-alone, and the core frequency row simulates the extracted core alone on bench mirrors. The typical
-value is the one at tt, and the minimum and maximum are taken over the three corners. Rows read at
-one corner only, or over mismatch samples, say so. The limit is the specification's where the row
-is one of its binding rows, and the project's own otherwise.
+Every figure below comes from the clean-clone CI run on commit c072905. The macro rows simulate
+the oscillator core and the tail DAC from their extracted layouts (capacitance only, the DAC's
+parallel fingers merged), and are marked extracted. The comparator rows judge each comparator cut
+out of the extracted core with its wiring, the tail DAC rows simulate the extracted DAC alone, and
+the core frequency row simulates the extracted core alone on bench mirrors. The typical value is
+the one at tt, and the minimum and maximum are taken over the three corners. Rows read at one
+corner only, or over mismatch samples, say so. The limit is the specification's where the row is
+one of its binding rows, and the project's own otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -186,198 +187,198 @@ is one of its binding rows, and the project's own otherwise.
      - Limit
      - Source
    * - Free-running frequency at code 0
-     - 12.50
-     - 13.78
-     - 15.46
+     - 12.60
+     - 13.85
+     - 15.52
      - MHz
      - at most 16
-     - extracted core
+     - extracted
    * - Free-running frequency at code 31
-     - 16.47
-     - 17.96
-     - 20.05
+     - 16.57
+     - 18.03
+     - 20.09
      - MHz
      - at least 16
-     - extracted core
+     - extracted
    * - Frequency error at code 16 before trim
-     - 0.21
-     - 0.21
-     - 11.7
+     - 0.29
+     - 0.29
+     - 12.0
      - %
      - reported only
-     - extracted core
+     - extracted
    * - Largest frequency step between adjacent codes
-     - 1.00
+     - 0.99
      - 1.03
-     - 1.06
+     - 1.18
      - %
      - at most 1.2
-     - extracted core
+     - extracted
    * - Largest step, tt, 10 mismatch samples
-     - 1.01
+     - 1.00
      -
-     - 1.06
+     - 1.04
      - %
      - at most 1.2
-     - extracted core
+     - extracted
    * - Free-running frequency at code 29, ss_cold, 10 mismatch samples
-     - 14.90
+     - 15.40
      -
-     - 16.72
+     - 16.79
      - MHz
      - at least 16 in every sample, not met
-     - extracted core
+     - extracted
    * - Free-running frequency at code 2, ff_hot, 10 mismatch samples
-     - 14.74
+     - 15.06
      -
-     - 16.21
+     - 16.23
      - MHz
      - at most 16 in every sample, not met
-     - extracted core
+     - extracted
    * - Code found by the search
      - 3
-     - 16
-     - 27
+     - 15
+     - 26
      -
      - none
-     - extracted core
+     - extracted
    * - Search time from RST_N rising to READY
-     - 105.4
-     - 105.4
+     - 105.6
+     - 105.8
      - 105.8
      - us
      - none
-     - extracted core
+     - extracted
    * - Free-running error at the searched code
-     - 0.12
-     - 0.16
-     - 0.47
+     - 0.05
+     - 0.46
+     - 0.46
      - %
      - at most 2
-     - extracted core
+     - extracted
    * - Free-running error at the searched code, tt, 3 mismatch samples
-     - 0.01
+     - 0.23
      -
-     - 0.43
+     - 0.37
      - %
      - at most 2
-     - extracted core
+     - extracted
    * - Phase span locked to 16 MHz after wake with the stored code, last 100 of 150 cycles
-     - 0.01
-     - 0.92
-     - 1.24
+     - 0.14
+     - 1.27
+     - 1.27
      - deg
      - at most 20
-     - extracted core
+     - extracted
    * - Phase span locked to 15.4 MHz
-     - 0.15
-     - 0.15
-     - 0.85
+     - 0.38
+     - 0.38
+     - 1.20
      - deg
      - at most 20
-     - extracted core
+     - extracted
    * - Phase span locked to 16.6 MHz
-     - 0.11
-     - 0.26
-     - 0.45
+     - 0.41
+     - 0.41
+     - 0.97
      - deg
      - at most 20
-     - extracted core
+     - extracted
    * - Phase span locked to 15.4 MHz, tt, 5 mismatch samples
-     - 0.11
+     - 0.25
      -
-     - 0.68
+     - 0.91
      - deg
      - at most 20
-     - extracted core
+     - extracted
    * - Phase span locked to 16.6 MHz, tt, 5 mismatch samples
-     - 0.07
+     - 0.22
      -
-     - 1.28
+     - 0.73
      - deg
      - at most 20
-     - extracted core
+     - extracted
    * - Cycle slips at 15.4 and 16.6 MHz, every corner and sample
      - 0
      - 0
      - 0
      -
      - none
-     - extracted core
+     - extracted
    * - Lock range with complementary injection, share of the free-running 15.97 MHz, tt only
-     - 15.90
+     - 15.78
+     - 15.96
      - 16.15
-     - 16.40
      - %
      - none
-     - extracted core
+     - extracted
    * - Lock range over that of a single injection of equal amplitude, tt only, with the bisection bounds as min and max
-     - 1.84
-     - 1.95
-     - 2.08
+     - 1.91
+     - 1.97
+     - 2.04
      -
      - at least 1.8 (stretch)
      - extracted core, both oscillators
    * - Wake time from PD falling to the first OUT edge at 90% of VDD
-     - 194.4
-     - 246.4
-     - 335.3
+     - 171.6
+     - 234.8
+     - 382.2
      - ns
      - at most 400
-     - extracted core
+     - extracted
    * - Shortest OUT pulse after wake, share of 62.5 ns
-     - 42.3
-     - 44.2
-     - 45.1
+     - 38.5
+     - 42.2
+     - 44.3
      - %
-     - at least 40
-     - extracted core
+     - at least 40, not met at ff_hot
+     - extracted
    * - Analog supply current in power-down, read after running locked
-     - 8.0
-     - 8.0
-     - 11.4
+     - 11.8
+     - 12.4
+     - 102.0
      - nA
      - at most 500 at ff_hot
-     - extracted core
+     - extracted
    * - OUT in power-down
-     - 0.0004
-     - 0.0004
-     - 0.0005
+     - 0.00002
+     - 0.00003
+     - 0.00003
      - mV
      - at most 50
-     - extracted core
+     - extracted
    * - Timing capacitors in power-down
-     - 0.0013
-     - 0.0015
-     - 0.0017
+     - 0.004
+     - 0.004
+     - 0.020
      - mV
      - at most 50
-     - extracted core
+     - extracted
    * - Free-running change from 1.62 V to 1.98 V at the searched code
-     - 0.60
-     - 0.85
-     - 1.31
+     - 0.28
+     - 0.94
+     - 1.64
      - %
-     - at most 1.5
-     - extracted core
+     - at most 1.5, not met at ss_cold
+     - extracted
    * - Peak-to-peak period deviation, locked, 100 mV 1 MHz square supply ripple, tt only
      -
-     - 2.41
+     - 6.01
      -
      - %
-     - at most 3
-     - extracted core
+     - at most 3, not met
+     - extracted
    * - Supply power, locked at 16 MHz, tt only
      -
-     - 199.0
+     - 198.9
      -
      - uW
      - at most 230
-     - extracted core
+     - extracted
    * - Core alone on the tail DAC's code-16 currents at tt
-     - 14.50
-     - 15.92
-     - 17.85
+     - 14.59
+     - 16.01
+     - 17.98
      - MHz
      - 14.0 to 18.8
      - extracted core
@@ -387,88 +388,86 @@ is one of its binding rows, and the project's own otherwise.
      - 11.87
      - uA
      - 9.6 to 14.4
-     - schematic
+     - extracted comparators
    * - Comparator tail current at 1.98 V
      - 11.79
      - 11.93
      - 12.06
      - uA
      - 9.6 to 14.4
-     - schematic
+     - extracted comparators
    * - Comparator delay at 1.62 V
-     - 4.00
-     - 4.07
-     - 4.07
+     - 5.16
+     - 5.25
+     - 5.25
      - ns
-     - at most 5
-     - schematic
+     - at most 5, not met
+     - extracted comparators
    * - Comparator delay at 1.98 V
-     - 3.93
-     - 4.01
-     - 4.01
+     - 4.97
+     - 5.14
+     - 5.16
      - ns
-     - at most 5
-     - schematic
+     - at most 5, not met at tt and ff_hot
+     - extracted comparators
    * - Comparator first-stage high level above the inverter's trip at 1.62 V
-     - 708
-     - 770
-     - 770
+     - 660
+     - 714
+     - 714
      - mV
      - at least 100
-     - schematic
+     - extracted comparators
    * - Comparator first-stage high level above the inverter's trip at 1.98 V
-     - 797
-     - 864
-     - 899
+     - 731
+     - 793
+     - 841
      - mV
      - at least 100
-     - schematic
+     - extracted comparators
    * - Comparator offset sigma, tt, 10 mismatch samples
+     - 2.25
      -
-     - 2.75
-     -
+     - 2.34
      - mV
      - at most 3
-     - schematic
+     - extracted comparators
    * - Tail current change from 1.62 V to 1.98 V at code 16
-     - 0.196
-     - 0.209
+     - 0.195
+     - 0.208
      - 0.294
      - %
      - at most 0.3
-     - schematic
+     - extracted DAC
    * - Code 0 to 1 tail current step, sigma over mean, tt, 10 mismatch samples
      -
-     - 0.985
+     - 0.823
      -
      - %
      - at most 1
-     - schematic
+     - extracted DAC
    * - Code 0 to 1 tail current step, sigma over mean, ss_cold and ff_hot, 10 mismatch samples each
-     - 0.933
+     - 0.862
      -
-     - 1.118
+     - 0.904
      - %
-     - at most 1, not met at ss_cold
-     - schematic
+     - at most 1
+     - extracted DAC
    * - Tail current error when BIAS_READY rises, worst of codes 0, 16 and 31
-     - 0.25
-     - 1.17
-     - 1.29
+     - 3.67
+     - 4.24
+     - 13.95
      - %
      - at most 1, not met
-     - schematic
+     - extracted DAC
 
 The real-number model, the acquisition logic and its routed block are judged on figures of their
 own in the same run. The model rows come from the model bench, which takes the model's parameters
-from transistor runs at the corner (extracted core, schematic tail DAC) and then runs the
-acquisition search on the model and bisects the transistors' lock edges at code 16. The logic rows
-are digital simulations in Icarus, and the flow rows come from the kit's OpenROAD flow for
-sky130hd, timed at the slow library (ss, -40 C, 1.60 V) and the fast one (ff, 100 C, 1.95 V) with
-a 5% derate. In that run the model bench searched against 16 MHz alone and trialled the lock edges
-at code 16 alone, the logic bench did not search at the ends of the reference tolerance, and the
-flow did not time the fast library at -40 C. The README gives these rows from the present benches,
-each with its own run.
+from transistor runs at the corner on both extracted blocks, runs the acquisition search on the
+model against 16, 15.92 and 16.08 MHz and bisects the transistors' lock edges at code 16 and at the
+searched code. The logic rows are digital simulations in Icarus with the parameters of
+model/corners.svh, and the flow rows come from the kit's OpenROAD flow for sky130hd, timed at the
+slow library (ss, -40 C, 1.60 V) and the fast ones at 100 C and at -40 C (ff, 1.95 V) with a 5%
+derate.
 
 .. list-table::
    :header-rows: 1
@@ -482,25 +481,32 @@ each with its own run.
      - Limit
      - Source
    * - Frequency error at the code searched on the model
-     - 0.13
-     - 0.13
-     - 0.42
+     - 0.45
+     - 0.47
+     - 0.89
      - %
      - at most 1.4
      - model
    * - Model lock edges against the transistors', worse edge, as offsets from the free-running frequency
      - 7.1
      - 12.7
-     - 12.7
+     - 17.7
      - %
      - at most 20
      - model against extracted core
-   * - Failed checks of the logic's bench around the model (one listed miss within the count's resolution), tt only
+   * - Failed checks of the logic's bench around the model, tt only
      -
-     - 0
+     - 4
      -
      -
-     - none
+     - none, not met
+     - logic
+   * - Listed misses of the logic's bench, within the count's resolution, tt only
+     -
+     - 9
+     -
+     -
+     - at most 1, not met
      - logic
    * - Unknown outputs after reset, tt only
      -
@@ -509,15 +515,15 @@ each with its own run.
      -
      - none
      - logic
-   * - Worst setup slack of the routed logic, slow and fast libraries
-     - 38.64
+   * - Worst setup slack of the routed logic, slow library and fast libraries at 100 C and -40 C
+     - 38.38
      -
      -
      - ns
      - at least 0
      - routed logic
-   * - Worst hold slack of the routed logic, slow and fast libraries
-     - 0.134
+   * - Worst hold slack of the routed logic, slow library and fast libraries at 100 C and -40 C
+     - 0.149
      -
      -
      - ns
@@ -532,7 +538,7 @@ each with its own run.
      - routed logic
    * - Leakage of the logic holding its code, typical library (tt, 25 C, 1.80 V)
      -
-     - 2.04
+     - 2.19
      -
      - nW
      - reported only
@@ -540,7 +546,7 @@ each with its own run.
    * - Leakage of the logic holding its code, fast library (ff, 100 C, 1.95 V)
      -
      -
-     - 5,601
+     - 6,012
      - nW
      - reported only
      - routed logic
@@ -558,37 +564,43 @@ benches' own period-based search for the code, and the trim rows step through al
 Rows not met
 ~~~~~~~~~~~~
 
-Every binding row of the specification is met at the three corners. The following are not met.
+With both analog blocks drawn, four binding rows of the specification are not met, and each
+stands open with its figure. The Design notes, section Rows missed by the merged design, give
+what is known of each cause.
 
-- The trim range does not hold against mismatch at ss_cold and ff_hot. In 5 of 20 mismatch samples
-  at ss_cold even code 31 stays below 16 MHz, down to 15.12 MHz, and in 3 of 20 at ff_hot code 2
-  lies above 16 MHz (Design notes, section Trim range with twenty samples). A part like those
-  samples at ss_cold would search to code 31 and run up to 5.5% slow, against the 2% of the
-  trimmed frequency row. The spare-code rows above are missed in the same samples. Most of the
-  spread comes from the tail DAC's input tile (Design notes, section Frequency spread split by
-  block).
-- The tail current error when BIAS_READY rises exceeds 1% at code 0 at tt and at code 31 at ff_hot,
-  and at two crossings of the corners (ff at 85 C with 1.62 V, and ff at 85 C with 1.98 V and high
-  passives, Corner crossings, section Results). The first period after wake then runs fast.
-- The code 0 to 1 tail current step has a sigma of more than 1% at ss_cold.
+- The shortest pulse after wake is 38.5% of the period at ff_hot, against at least 40%. The tail
+  current is 13 to 16% high there when BIAS_READY rises, so the first periods after wake run fast.
+- The free-running change from 1.62 V to 1.98 V is 1.64% at ss_cold, against at most 1.5%.
+- The period deviation under supply ripple is 6.01% at tt, against at most 3%, and at ss_cold OUT
+  slips against REF under the ripple.
+- The logic's bench reads four failures with the model parameters of both drawn blocks, where
+  codes 15 and 16 count within the count's resolution of each other at tt.
+
+The project's own rows that are not met are these.
+
+- The trim range does not hold against mismatch at ss_cold and ff_hot. In 2 of 10 samples at
+  ss_cold code 29 stays below 16 MHz, down to 15.40 MHz, and in 3 of 10 at ff_hot code 2 lies
+  above 16 MHz, up to 16.23 MHz. Most of the spread comes from the tail DAC's input tile (Design
+  notes, section Frequency spread split by block).
+- The tail current error when BIAS_READY rises exceeds 1% at every corner, up to 13.95% at ff_hot.
+- The comparator delay is 5.16 to 5.25 ns at 1.62 V on the drawn comparators, against at most 5 ns.
+- The logic's bench lists nine misses, against at most one.
 
 Curves
 ------
 
-The trim, wake and supply curves come from one run of the dac, wake and pushing benches at the
-three corners, made as ``make datasheet`` makes them, on the circuits and benches of commit
-70c8a97. Every figure that these runs share with the table came out equal to it. Each curve is
-drawn by its own script in doc/ from the run folders named on its command line.
+The trim, wake and supply curves are drawn from the run folders of the dac, wake and pushing
+benches in the clean-clone CI run on commit c072905, the run of the table above, by the scripts in
+doc/ that ``make datasheet`` runs on its own runs of the same benches.
 
 Trim characteristic
 ~~~~~~~~~~~~~~~~~~~
 
 .. image:: trim_frequency.png
 
-Free-running frequency against trim code with injection disabled (dac bench, extracted core,
-plotted by doc/plot_trim.py). In that run each code was held for 1.1 us and measured after 0.5 us
-of settling. The dac bench now holds each code for 0.8 us and reads it from 0.3 us after its change.
-The dashed lines mark 16 MHz and the ends of the reference range.
+Free-running frequency against trim code with injection disabled (dac bench, extracted core and
+DAC, plotted by doc/plot_trim.py). Each code is held for 0.8 us and read from 0.3 us after its
+change. The dashed lines mark 16 MHz and the ends of the reference range.
 
 Wake
 ~~~~
@@ -596,7 +608,7 @@ Wake
 .. image:: wake.png
 
 OUT and PD after PD falls, at the code found by the bench's own search and with injection enabled
-and the reference running at 16 MHz (wake bench, extracted core, plotted by doc/plot_wake.py).
+and the reference running at 16 MHz (wake bench, extracted core and DAC, plotted by doc/plot_wake.py).
 
 Supply pushing
 ~~~~~~~~~~~~~~
@@ -605,7 +617,7 @@ Supply pushing
 
 Free-running frequency at 1.62, 1.80 and 1.98 V, at the process and temperature of each corner and
 at the code that the bench's own search found at the corner's supply (pushing bench, extracted
-core, plotted by doc/plot_pushing.py).
+core and DAC, plotted by doc/plot_pushing.py).
 
 Lock range
 ~~~~~~~~~~
@@ -616,8 +628,8 @@ Free-running frequency and both lock edges against trim code, at each corner's o
 the real-number model's long records (model, plotted by doc/plot_lock_range.py). A code locks to
 every reference between its two edges. The records were written by ``make model-records`` from
 the corner parameters that the model bench run named in the model's corner file measured on the
-transistors. At code 16 the model's edges lie within 12.7% of the transistors' (the lock edge row
-above), and the model's lower edge is the narrower one at every corner. At tt its range is as wide
+transistors. At code 16 and at the searched code the model's edges lie within 17.7% of the
+transistors' (the lock edge row above), and the model's lower edge is the narrower one at every corner. At tt its range is as wide
 as the transistors' lock range in the table, and at the code nearest 16 MHz it covers the whole
 reference range at every corner.
 

@@ -2199,3 +2199,13 @@ longer show a change on the logic_bench row. These checks are left as they are, 
 decision also moves the code by one, and the bench must keep catching it.
 
 No attempt has been made yet on any of these rows. Each stands in signoff/pending with its figure.
+The clean-clone CI run on commit c072905 read the same figures for all of them.
+
+The same CI run gives the drawn DAC's mismatch over the tail_dac bench's ten samples at each
+corner. The code 0 to 1 step has a sigma over mean of 0.823, 0.904 and 0.862% at tt, ss_cold and
+ff_hot, against 0.985, 1.118 and 0.933% on the schematic DAC. The tail current at code 16 has a
+sigma over mean of 2.53, 2.86 and 2.33%, and the dac bench's ten samples at tt give f(code 16) a
+sigma of 2.32%. The draws differ from the schematic's because the extracted netlist holds other
+devices, so these figures say how the drawn DAC spreads, and not how much the drawing changed the
+spread. The split of the code-16 spread by block (Frequency spread split by block) was not run
+again on the drawn DAC.

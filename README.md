@@ -35,79 +35,86 @@ cap_mim_m3_1 devices.
 
 ## Results
 
-The figures below come from one clean-clone run of `.ci/run` on commit 255bf9b, on an 8-core
-machine. `signoff run` ended SIGNOFF PASS on the core's configuration and SIGNOFF OPEN on the
-macro's, where every binding row of the specification is met and four of the project's own rows
-are missed, each listed in signoff/pending with its figure. The oscillator core is simulated from
-its extracted layout (capacitance only) and the tail DAC from its schematic, so the macro rows are
-marked as extracted core. The block rows simulate a block's schematic alone. Each row gives its
-worst value over the three corners (tt; ss at -40 C and 1.62 V; ff at 85 C and 1.98 V) and over its
-mismatch samples, where it has them. The margin is the distance from the worst value to the limit,
-as a share of the limit.
+The figures below come from one clean-clone run of `.ci/run` on commit c072905, on an 8-core
+machine. `signoff run` ended SIGNOFF PASS on the core's and the tail DAC's configurations and
+SIGNOFF OPEN on the macro's, where every failed item stands in signoff/pending with its figure.
+Both analog blocks are simulated from their extracted layouts (capacitance only, the DAC's parallel
+fingers merged), so the macro rows are marked extracted. The comparator rows judge each comparator
+cut out of the extracted core. Each row gives its worst value over the three corners (tt; ss at
+-40 C and 1.62 V; ff at 85 C and 1.98 V) and over its mismatch samples, where it has them. The
+margin is the distance from the worst value to the limit, as a share of the limit.
 
 | Row | Figure | Limit | Worst | Where | Margin | Source |
 |---|---|---|---|---|---|---|
-| freq_trimmed | Free-running error at the searched code | at most 2% | 0.47% | ff_hot | 77% | extracted core |
-| freq_trimmed_mismatch | The same with mismatch, 3 samples | at most 2% | 0.43% | tt sample 2 | 78% | extracted core |
-| function_tt, function | Lock after wake with the stored code, phase span | at most 20 deg | 1.24 deg | ff_hot | 94% | extracted core |
-| lock_15p4 | Phase span locked to 15.4 MHz | at most 20 deg | 0.85 deg | ss_cold | 96% | extracted core |
-| lock_16p6 | Phase span locked to 16.6 MHz | at most 20 deg | 0.45 deg | ss_cold | 98% | extracted core |
-| lock_15p4_slips, lock_16p6_slips | Cycle slips at 15.4 and 16.6 MHz | none | none | every corner | not applicable | extracted core |
-| lock_15p4_mismatch | Phase span at 15.4 MHz, 5 samples | at most 20 deg | 0.68 deg | tt sample 2 | 97% | extracted core |
-| lock_16p6_mismatch | Phase span at 16.6 MHz, 5 samples | at most 20 deg | 1.28 deg | tt sample 4 | 94% | extracted core |
-| wake | Power-down release to the first full-swing edge, slowest of 24 releases | at most 400 ns | 335.3 ns | ss_cold | 16% | extracted core |
-| wake_pulse | Shortest pulse after wake, share of 62.5 ns, shortest of 24 releases | at least 40% | 42.3% | ff_hot | 5.7% | extracted core |
-| pd_current | Analog supply current in power-down, read after running locked | at most 500 nA | 11.4 nA | ff_hot | 98% | extracted core |
-| pd_output, pd_caps | OUT and the timing capacitors in power-down | at most 50 mV | 0.002 mV | ss_cold | 100% | extracted core |
-| pushing | Free-running change from 1.62 V to 1.98 V | at most 1.5% | 1.31% | ss_cold | 12% | extracted core |
-| ripple | Locked period deviation under supply ripple | at most 3% | 2.41% | tt | 20% | extracted core |
-| power | Supply power, locked at 16 MHz | at most 230 uW | 199.0 uW | tt | 13% | extracted core |
-| dac_step | Largest step between adjacent codes | at most 1.2% | 1.06% | ss_cold | 12% | extracted core |
-| dac_step_mismatch | The same with mismatch, 10 samples | at most 1.2% | 1.06% | tt sample 5 | 12% | extracted core |
-| dac_range_low | Free-running frequency at code 0 | at most 16 MHz | 15.46 MHz | ff_hot | 3.3% | extracted core |
-| dac_range_high | Free-running frequency at code 31 | at least 16 MHz | 16.47 MHz | ss_cold | 2.9% | extracted core |
-| untrimmed | Error at code 16 before trim, reported | none | 11.7% | ff_hot | not applicable | extracted core |
-| range_ratio | Lock range, complementary over single injection, with its bisection bounds | at least 1.8 (stretch) | 1.95 (1.84 to 2.08) | tt | 8.4% (2.1% at the lower bound) | extracted core, both oscillators |
-| model_search | Error at the code searched on the real-number model | at most 1.4% | 0.42% | ff_hot | 70% | model |
-| model_lock_edges | Model lock edges against the transistors', worse edge | at most 20% | 12.7% | tt, ff_hot | 36% | model against extracted core |
-| logic_bench | Failed checks of the logic's bench around the model | none | none, one listed miss | tt | not applicable | logic |
+| freq_trimmed | Free-running error at the searched code | at most 2% | 0.46% | tt | 77% | extracted |
+| freq_trimmed_mismatch | The same with mismatch, 3 samples | at most 2% | 0.37% | tt sample 1 | 81% | extracted |
+| function_tt, function | Lock after wake with the stored code, phase span | at most 20 deg | 1.27 deg | tt | 94% | extracted |
+| lock_15p4 | Phase span locked to 15.4 MHz | at most 20 deg | 1.20 deg | ss_cold | 94% | extracted |
+| lock_16p6 | Phase span locked to 16.6 MHz | at most 20 deg | 0.97 deg | ss_cold | 95% | extracted |
+| lock_15p4_slips, lock_16p6_slips | Cycle slips at 15.4 and 16.6 MHz | none | none | every corner | not applicable | extracted |
+| lock_15p4_mismatch | Phase span at 15.4 MHz, 5 samples | at most 20 deg | 0.91 deg | tt sample 1 | 95% | extracted |
+| lock_16p6_mismatch | Phase span at 16.6 MHz, 5 samples | at most 20 deg | 0.73 deg | tt sample 4 | 96% | extracted |
+| wake | Power-down release to the first full-swing edge, slowest of 24 releases | at most 400 ns | 382.2 ns | ss_cold | 4.5% | extracted |
+| wake_pulse | Shortest pulse after wake, share of 62.5 ns, shortest of 24 releases | at least 40% | 38.51% | ff_hot | missed by 3.7% | extracted |
+| pd_current | Analog supply current in power-down, read after running locked | at most 500 nA | 102.0 nA | ff_hot | 80% | extracted |
+| pd_output, pd_caps | OUT and the timing capacitors in power-down | at most 50 mV | 0.02 mV | ff_hot | 100% | extracted |
+| pushing | Free-running change from 1.62 V to 1.98 V | at most 1.5% | 1.644% | ss_cold | missed by 9.6% | extracted |
+| ripple | Locked period deviation under supply ripple | at most 3% | 6.01% | tt | missed by 100% | extracted |
+| power | Supply power, locked at 16 MHz | at most 230 uW | 198.9 uW | tt | 13% | extracted |
+| dac_step | Largest step between adjacent codes | at most 1.2% | 1.18% | ss_cold | 1.8% | extracted |
+| dac_step_mismatch | The same with mismatch, 10 samples | at most 1.2% | 1.04% | tt sample 4 | 13% | extracted |
+| dac_range_low | Free-running frequency at code 0 | at most 16 MHz | 15.52 MHz | ff_hot | 3.0% | extracted |
+| dac_range_high | Free-running frequency at code 31 | at least 16 MHz | 16.57 MHz | ss_cold | 3.6% | extracted |
+| untrimmed | Error at code 16 before trim, reported | none | 12.0% | ff_hot | not applicable | extracted |
+| range_ratio | Lock range, complementary over single injection, with its bisection bounds | at least 1.8 (stretch) | 1.97 (1.91 to 2.04) | tt | 9.7% (5.9% at the lower bound) | extracted core, both oscillators |
+| model_search | Error at the code searched on the real-number model, worst of 16, 15.92 and 16.08 MHz | at most 1.4% | 0.89% | ff_hot, 15.92 MHz | 37% | model |
+| model_lock_edges | Model lock edges against the transistors', worse edge, at code 16 and the searched code | at most 20% | 17.7% | ff_hot | 11% | model against extracted |
+| model_stale_parameters | Parameters of model/corners.svh that differ from the bench's own | none | none | every corner | not applicable | model |
+| logic_bench | Failed checks of the logic's bench around the model | none | 4 | tt | missed | logic |
+| logic_misses | Listed misses of the logic's bench | at most 1 | 9 | tt | missed | logic |
 | logic_reset | Unknown outputs after reset | none | none | tt | not applicable | logic |
-| flow_setup | Worst setup slack, slow and fast libraries, 5% derate | at least 0 ns | 38.64 ns | slow | not applicable | routed logic |
-| flow_hold | Worst hold slack, slow and fast libraries, 5% derate | at least 0 ns | 0.134 ns | fast | not applicable | routed logic |
+| flow_setup | Worst setup slack, three libraries, 5% derate | at least 0 ns | 38.38 ns | slow | not applicable | routed logic |
+| flow_hold | Worst hold slack, three libraries, 5% derate | at least 0 ns | 0.149 ns | fast at -40 C | not applicable | routed logic |
 | flow_route | Detailed-routing violations | none | none | routed once | not applicable | routed logic |
-| retention_leakage | Leakage of the logic holding its code, reported | none | 2.04 nW typical, 5,601 nW fast | typical and fast libraries | not applicable | routed logic |
-| core_frequency | Core alone on the tail DAC's code-16 currents | 14.0 to 18.8 MHz | 14.50 MHz | ss_cold | 3.6% | extracted core |
-| comparator_tail_low, comparator_tail_high | Comparator tail current at 1.62 and 1.98 V | 9.6 to 14.4 uA | 11.55 to 12.06 uA | every corner | 16% | schematic |
-| comparator_delay_low, comparator_delay_high | Comparator delay at 1.62 and 1.98 V | at most 5 ns | 4.07 ns | tt, 1.62 V | 19% | schematic |
-| comparator_margin_low, comparator_margin_high | First-stage high level above the inverter's trip | at least 100 mV | 708 mV | ss_cold, 1.62 V | 608% | schematic |
-| comparator_offset | Comparator offset sigma, 10 samples | at most 3 mV | 2.75 mV | tt | 8.3% | schematic |
-| tail_supply | Tail current change across the supply | at most 0.3% | 0.294% | ss_cold | 1.9% | schematic |
-| tail_unit_sigma | Code 0 to 1 current step, sigma over mean, 10 samples | at most 1% | 0.985% | tt | 1.5% | schematic |
-| tail_unit_sigma_ss_cold | The same at ss_cold | at most 1% | 1.118% | ss_cold | missed by 12% | schematic |
-| tail_unit_sigma_ff_hot | The same at ff_hot | at most 1% | 0.933% | ff_hot | 6.7% | schematic |
-| tail_ready_error | Tail current error when BIAS_READY rises, worst of codes 0, 16 and 31 | at most 1% | 1.29% (code 31) | ff_hot | missed by 29% | schematic |
-| trim_spare_high | Free-running frequency at code 29, every one of 10 samples | at least 16 MHz | 14.90 MHz (3 of 10 below) | ss_cold sample 8 | missed by 6.9% | extracted core |
-| trim_spare_low | Free-running frequency at code 2, every one of 10 samples | at most 16 MHz | 16.21 MHz (2 of 10 above) | ff_hot sample 1 | missed by 1.3% | extracted core |
+| retention_leakage | Leakage of the logic holding its code, reported | none | 2.19 nW typical, 6,012 nW fast | typical and fast libraries | not applicable | routed logic |
+| core_frequency | Core alone on the tail DAC's code-16 currents | 14.0 to 18.8 MHz | 14.59 MHz | ss_cold | 4.2% | extracted core |
+| core_vref_disturbance | VREF's largest excursion while injecting, core alone | at most 4.5 mV | 3.49 mV | ss_cold | 22% | extracted core |
+| injection_ratio | Injection over tail current, largest error from 0.2 over the codes | at most 5% | 2.49% | ff_hot | 50% | extracted DAC |
+| comparator_tail_low, comparator_tail_high | Comparator tail current at 1.62 and 1.98 V | 9.6 to 14.4 uA | 11.55 to 12.06 uA | every corner | 16% | extracted comparators |
+| comparator_delay_low, comparator_delay_high | Comparator delay at 1.62 and 1.98 V | at most 5 ns | 5.25 ns | tt, 1.62 V | missed by 5.0% | extracted comparators |
+| comparator_margin_low, comparator_margin_high | First-stage high level above the inverter's trip | at least 100 mV | 660 mV | ss_cold, 1.62 V | 560% | extracted comparators |
+| comparator_offset, comparator2_offset | Offset sigma of comparators 1 and 2, 10 samples | at most 3 mV | 2.25 and 2.34 mV | tt | 22% | extracted comparators |
+| tail_supply | Tail current change across the supply | at most 0.3% | 0.294% | ss_cold | 1.9% | extracted DAC |
+| tail_unit_sigma | Code 0 to 1 current step, sigma over mean, 10 samples | at most 1% | 0.823% | tt | 18% | extracted DAC |
+| tail_unit_sigma_ss_cold | The same at ss_cold | at most 1% | 0.904% | ss_cold | 9.6% | extracted DAC |
+| tail_unit_sigma_ff_hot | The same at ff_hot | at most 1% | 0.862% | ff_hot | 14% | extracted DAC |
+| tail_ready_error | Tail current error when BIAS_READY rises, worst of codes 0, 16 and 31 | at most 1% | 13.95% (code 31) | ff_hot | missed | extracted DAC |
+| trim_spare_high | Free-running frequency at code 29, every one of 10 samples | at least 16 MHz | 15.40 MHz (2 of 10 below) | ss_cold sample 8 | missed by 3.7% | extracted |
+| trim_spare_low | Free-running frequency at code 2, every one of 10 samples | at most 16 MHz | 16.23 MHz (3 of 10 above) | ff_hot sample 9 | missed by 1.4% | extracted |
 
 The ASSILO datasheet, under doc/, gives the same figures from the same run at each corner, with
 the ports, the operation and the trim, wake, supply and lock-range curves.
 
-The rows from core_frequency down are the project's own rows, and core_frequency is judged in the
-core's own configuration, `signoff/core.toml`, which also passes Magic's and KLayout's rules and
-netgen's LVS. The range_ratio row is a stretch row and gates nothing. Both of its oscillators are
-the extracted core, and in the single-injection one the bench feeds C2 the mean current of the
-second injection device through a mirror leg of kit devices. The model rows are described under
-Real-number model, and the logic and flow rows under Verification.
+The rows from model_stale_parameters and logic_misses and from core_frequency down are the
+project's own rows. core_frequency and core_vref_disturbance are judged in the core's own
+configuration, `signoff/core.toml`, and injection_ratio in the tail DAC's, `signoff/tail_dac.toml`,
+each of which also passes Magic's and KLayout's rules and netgen's LVS. The range_ratio row is a
+stretch row and gates nothing. Both of its oscillators are the extracted core, and in the
+single-injection one the bench feeds C2 the mean current of the second injection device through a
+mirror leg of kit devices. The model rows are described under Real-number model, and the logic and
+flow rows under Verification.
 
-Four of the project's own rows are missed and stand in signoff/pending with their figures. The
-trim_spare rows hold the two spare codes at each end of the trim range against mismatch, and miss
-because the tail DAC's 2 um by 2 um input tile spreads the frequency by about 2.5% sigma at the
-extreme corners. Three changes to the bias chain are recorded in the design notes, and none fitted
-the restart and the supply row. The tail current error when BIAS_READY rises misses at code 0 at
-tt and at code 31 at ff_hot, and the unit step's sigma misses at ss_cold. The other open aims in
-signoff/pending are the wake margin, the tail error at two crossings of the corners and the
-simulation cost. The logic_misses row, added after this run, bounds the logic bench's listed misses
-at one and reads three (see Verification), so it stands in signoff/pending as well.
+With both blocks drawn, four binding rows of the specification that the schematic DAC met are
+missed: wake_pulse, pushing, ripple and logic_bench. The drawn DAC's restart lands the tail 13 to
+16% high at ff_hot, which shortens the first pulses after wake. The ripple and pushing rows moved
+with the drawn blocks, and their cause is not yet found. With the model parameters of both
+extracted blocks, codes 15 and 16 count within the count's resolution of each other at tt, and
+four of the logic bench's checks that compare a disturbed search with an undisturbed one read the
+other code of that pair, so the planted reversed neighbour comparison can no longer show a change
+on that row either. The drawn comparators miss their 5 ns delay row by 0.25 ns after eight
+floorplans and two first stages. The spare trim codes, the tail error at bias-ready and the logic's
+listed misses remain missed as before. Each of these stands in signoff/pending with its figure,
+and the Design notes give what was tried.
 
 ## Commands
 
@@ -237,34 +244,30 @@ trial is judged over reference cycles 30 to 90 after wake. The bench also prints
 free-running frequency at code 16 against the transistors' as model_free_error_pct, and it runs at
 most two ngspice processes at once.
 
-The figures below come from `signoff sim signoff/assilo.toml model --corner CORNER --samples 0` on
-commit efc28ba, one corner at a time on the shared 8-core machine. The edges are offsets from each
-one's own free-running frequency at the code, and each transistor edge is the middle of the
-bisection's last bin, 0.4 to 0.7% of the frequency wide. At every corner the parameters equal those
-of `model/corners.svh`.
+The figures below come from the model bench in the clean-clone CI run on commit c072905, on both
+extracted blocks. The edges are offsets from each one's own free-running frequency at the code,
+and each transistor edge is the middle of the bisection's last bin, 0.4 to 0.7% of the frequency
+wide. At every corner the parameters equal those of `model/corners.svh`.
 
 | Corner | Searched code at 15.92, 16 and 16.08 MHz | Search error, worst | Model edges at code 16 | Transistor edges at code 16 | Lock edge error, worse code | Model frequency error at code 16 | Stale parameters |
 |---|---|---|---|---|---|---|---|
-| tt | 15, 16, 17 | 0.97% (15.92 MHz) | -6.20%, +9.61% | -6.67%, +9.01% | 7.1% | 0.029% | 0 |
-| ss_cold | 26, 27, 28 | 0.93% (15.92 MHz) | -6.66%, +9.68% | -7.16%, +9.75% | 7.1% | 0.023% | 0 |
-| ff_hot | 3, 4, 4 | 0.54% (16 and 16.08 MHz) | -5.69%, +10.10% | -6.52%, +9.47% | 12.7% (code 16) | 0.043% | 0 |
+| tt | 15, 15, 16 | 0.47% (15.92 and 16 MHz) | -6.15%, +9.52% | -7.05%, +8.93% | 12.7% | 0.014% | 0 |
+| ss_cold | 26, 26, 27 | 0.45% (16.08 MHz) | -6.60%, +9.59% | -7.11%, +8.99% | 7.1% | 0.005% | 0 |
+| ff_hot | 2, 3, 3 | 0.89% (15.92 MHz) | -5.67%, +10.06% | -6.89%, +9.43% | 17.7% | 0.036% | 0 |
 
 | Corner | Searched code | Model edges there | Transistor edges there | Lock edge error there |
 |---|---|---|---|---|
-| tt | 16 | as at code 16 | as at code 16 | 7.1% |
-| ss_cold | 27 | -6.57%, +9.53% | -7.07%, +9.60% | 7.1% |
-| ff_hot | 4 | -5.78%, +10.29% | -6.22%, +10.36% | 7.1% |
+| tt | 15 | -6.16%, +9.54% | -7.06%, +8.94% | 12.7% |
+| ss_cold | 26 | -6.52%, +9.45% | -7.02%, +8.86% | 7.1% |
+| ff_hot | 3 | -5.77%, +10.27% | -7.01%, +9.63% | 17.7% |
 
-| Corner | Simulated time | CPU seconds | CPU seconds per simulated us | Wall seconds |
-|---|---|---|---|---|
-| tt | 39.9 us in 9 transient runs | 385 | 9.6 | 212 |
-| ss_cold | 79.7 us in 16 transient runs | 791 | 9.9 | 408 |
-| ff_hot | 71.9 us in 16 transient runs | 614 | 8.5 | 321 |
-
-The run on commit 6a6555f, which searched against 16 MHz alone, trialled code 16 alone over
-reference cycles 22 to 34 and ran up to three processes at once, took 143 to 160 CPU seconds and
-74 to 80 s a corner. The longer trials and the second code make the bench three to five times as
-costly in CPU time.
+The searched code differs from 16 at every corner in this run, so each corner runs two codes, 16
+transient runs in all. The bench's own count of CPU time was 656, 612 and 608 CPU seconds at tt,
+ss_cold and ff_hot, in 511, 478 and 456 s of wall time with two processes at once. The run on
+commit 6a6555f, which searched against 16 MHz alone, trialled code 16 alone over reference cycles
+22 to 34 and ran up to three processes at once, took 143 to 160 CPU seconds and 74 to 80 s a
+corner. The longer trials and the second code make the bench about four times as costly in CPU
+time.
 
 The lower edge is the weaker one at every corner (see the design notes). The planted fault
 `tests/faults/msb_trim_leg_half_weight.patch` halves the MSB trim leg, and the model bench then
@@ -312,10 +315,13 @@ with READY and INJ_EN within nine windows. The OUT domain's flops are forced in 
 three OUT edges of a search with OUT running through power-down, and those ten searches must also
 keep the undisturbed code. A search that keeps the other code of the compared pair
 on counts that the window resolves no finer is printed as a listed miss and is not a failure. The
-bench prints the number of misses as the figure of the logic_misses row, at most one. It reads
-three (`signoff sim` of the logic bench on commit fcce07e): at tt at 16.6 MHz with OUT 400 ns late,
-and at tt and ss_cold at 15.92 MHz, so the row is not met (see the design notes). That run took
-15 CPU seconds and 15 s, against 4 CPU seconds and 3.5 s before the added cases. `tests/reset_test.sv` counts every unknown output bit
+bench prints the number of misses as the figure of the logic_misses row, at most one. With the
+parameters of commit fcce07e it read three, at tt at 16.6 MHz with OUT 400 ns late and at tt and
+ss_cold at 15.92 MHz. With the parameters of both extracted blocks, in the CI run on commit c072905,
+codes 15 and 16 count 254.80 and 256.95 at tt, every tt case at 16 MHz keeps 15 and the bench reads
+nine misses. Four checks that compare a disturbed search with the undisturbed one read the other
+code of that pair there and fail, so the logic_bench row reads four failures. Both rows stand in
+signoff/pending (see the design notes). The bench took 22 s in that run. `tests/reset_test.sv` counts every unknown output bit
 from the assertion of reset on.
 
 The flow bench, `flow/run.sh`, takes the logic through the kit's OpenROAD flow for sky130hd in
@@ -327,52 +333,44 @@ bench run on commit 99b4e66 the worst setup slack was 38.38 ns at the slow libra
 hold slack 0.149 ns at the fast library at -40 C, with no routing violation.
 
 The table below gives the simulation cost of each bench in the clean-clone CI run on commit
-255bf9b. It took 39 minutes on the 8-core machine and 257 CPU minutes in all, counted over every
-process of `.ci/run`, against 55 minutes and 408 CPU minutes for the run on commit 1a9466f. The
-pushing, ripple and power benches, whose decks did not change in between, took within 15% of
-their former time per run, so the two machines ran at about the same speed. A second clean-clone
-run, on commit 09fde43 about an hour later with the same benches and identical figures, took 56
-minutes and 416 CPU minutes on the same machine, with every bench 1.2 to 1.9 times slower, so the
-CPU total varies by that much between runs here. A `make demo` on a
-fresh clone ran beside this CI run, so the machine held one process more than it has cores for its
-first 27 minutes. The seconds per run are wall time, read from the run folders, and each ngspice
-process runs on one thread. The model and lockratio benches run up to three and four ngspice
-processes at once, and the flow runs OpenROAD on two threads. The model bench's CPU figure is its
-own count of each process's CPU time. The trim search that several benches run first (six trials
-of 1.6 us with the reference held still) is counted in their simulated time.
+c072905. It took 51 minutes on the 8-core machine and 348 CPU minutes in all, counted over every
+process of `.ci/run`. Earlier clean-clone runs of the same machine took 39 and 56 minutes and 257
+and 416 CPU minutes on commits 255bf9b and 09fde43, whose speed moved by up to 1.9 times between
+runs. The seconds per run are wall time, read from the run folders, and each ngspice process runs
+on one thread, so the CPU seconds per simulated microsecond are taken from the wall time. The model
+and lockratio benches run up to two and four ngspice processes at once, and the flow runs OpenROAD
+on two threads. The model bench's CPU figure is its own count of each process's CPU time. The trim
+search that several benches run first (six trials of 1.6 us with the reference held still) is
+counted in their simulated time.
 
 | Bench | Simulated time per run | Runs per CI | Seconds per run | CPU seconds per simulated us | Run minutes per CI |
 |---|---|---|---|---|---|
-| system | 121.5 us | 6 | 844 to 1,060 | 6.9 to 8.7 | 92 |
-| dac | 26.4 us | 13 | 218 to 394 | 8.3 to 14.9 | 58 |
-| wake | 60 us: the search and 24 releases of 2.1 us | 3 | 629 to 636 | 10.5 | 32 |
-| lock | 29.5 us | 8 | 159 to 234 | 5.4 to 7.9 | 26 |
-| trim_spare | 3.3 us | 20 | 31 to 48 | 9 to 15 | 13 |
-| model | about 20 us in 9 transient runs, up to 3 at once | 3 | 219 to 237, 241 to 249 of CPU | 12 | 12 |
-| tail_dac | operating points | 33 | 8 to 19 | not applicable | 6.5 |
-| pushing | 15.6 us | 3 | 114 to 138 | 7.3 to 8.8 | 6.4 |
-| flow | OpenROAD, synthesis to routing and timing | 1 | 384 | not applicable | 6.4 |
-| powerdown | 18.2 us | 3 | 110 to 117 | 6.0 to 6.4 | 5.7 |
-| lockratio | 2 free-running runs of 2.1 us and 2 rounds of 4 lock trials of 5.9 to 6.9 us, 55 us in all | 1 | 325 | about 12 | 5.4 |
-| comparator | 16.2 us, comparator alone | 13 | 13 to 20 | 0.8 to 1.2 | 3.5 |
-| ripple | 19.8 us | 1 | 197 | 9.9 | 3.3 |
-| tail_dac_wake | 8.5 us, three wakes of the tail DAC alone | 3 | 51 to 53 | 6.1 | 2.6 |
-| power | 15.6 us | 1 | 153 | 9.8 | 2.6 |
-| logic | Icarus, both logic tests | 1 | 8 | not applicable | 0.1 |
-| core (core configuration) | 1 us, core alone | 3 | a few | about 9 | under 0.5 |
+| system | 121.5 us | 6 | 1,261 to 1,314 | 10.4 to 10.8 | 128 |
+| dac | 26.4 us | 13 | 181 to 316 | 6.9 to 12.0 | 48 |
+| lock | 29.5 us | 8 | 246 to 339 | 8.3 to 11.5 | 38 |
+| wake | 60 us: the search and 24 releases of 2.1 us | 3 | 502 to 533 | 8.4 to 8.9 | 26 |
+| model | 70 to 80 us in up to 16 transient runs, two at once | 3 | 456 to 510, 608 to 656 of CPU | about 8 | 24 |
+| trim_spare | 3.3 us | 20 | 24 to 35 | 7.3 to 10.6 | 9.7 |
+| comparator | 32.4 us, both comparators cut from the extracted core | 13 | 18 to 30 | 0.6 to 0.9 | 5.8 |
+| pushing | 15.6 us | 3 | 111 to 121 | 7.1 to 7.8 | 5.8 |
+| powerdown | 18.2 us | 3 | 108 to 114 | 5.9 to 6.3 | 5.6 |
+| lockratio | 2 free-running runs of 2.1 us and 3 rounds of 4 lock trials of 5.9 to 6.9 us | 1 | 334 | not counted, up to four processes at once | 5.6 |
+| tail_dac | operating points | 33 | 5 to 13 | not applicable | 4.4 |
+| flow | OpenROAD, synthesis to routing and timing | 1 | 245 | not applicable | 4.1 |
+| ripple | 19.8 us | 1 | 164 | 8.3 | 2.7 |
+| power | 15.6 us | 1 | 122 | 7.8 | 2.0 |
+| tail_dac_wake | 8.5 us, three wakes of the tail DAC alone | 3 | 33 to 41 | 3.9 to 4.8 | 1.9 |
+| core (core configuration) | 2 us, core alone | 3 | 11 to 12 | about 6 | 0.6 |
+| tail_dac (tail DAC configuration) | operating points | 3 | 5 to 8 | not applicable | 0.3 |
+| logic | Icarus, both logic tests | 1 | 22 | not applicable | 0.4 |
 
-The six system runs and two lock runs start first, and the system runs end after about 18 minutes.
-The planted faults run after every bench has finished and took 243 seconds. They rerun the
-powerdown bench once at ff_hot, the model bench at the three corners side by side, the logic bench
-once and the core's LVS once. Every bench's time limit is at least twice its longest wall time in
-either run: 90 minutes for the system bench, whose runs took up to 31 minutes in the second run, 3
-minutes for trim_spare, 20 minutes for the flow and the default of 30 minutes for the others. The
-design notes record where the CPU time per simulated microsecond goes.
-
-The model, logic and flow benches changed after this run, and their present cost is given under
-Real-number model and Verification. The model bench now takes about 30 CPU minutes over the three
-corners on an idle machine, and the planted fault that reruns it as much again, so a CI run takes
-about 35 CPU minutes more than the table's.
+The six system runs start first and end after about 22 minutes. The planted faults run after
+every bench of the macro has finished and took 657 seconds. They rerun the powerdown bench once at
+ff_hot, the model bench at the three corners side by side, the logic bench once and each block's
+LVS once. Every bench's time limit is at least 1.5 times its longest wall time in this run: 90
+minutes for the system bench, 3 minutes for trim_spare, 20 minutes for the flow and the default of
+30 minutes for the others. The design notes record where the CPU time per simulated microsecond
+goes.
 
 Design failures met on the way are kept in the Design notes, and the findings of the plan's
 review with the test that covers each in the Design review, both under doc/.
