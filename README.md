@@ -120,8 +120,8 @@ and the Design notes give what was tried.
 
 | Command | What it does |
 |---|---|
-| `make demo` | Builds the acquisition logic for ngspice and draws the core, as `make test` does, then runs the whole circuit at the typical corner: the search against a 16 MHz reference, power-down, wake with the stored code and lock. It prints its progress every 30 seconds and, when the run ends, the searched code, the search error and the lock's phase span. On a fresh clone of commit a41f97a it took 27 minutes on the 8-core machine while a CI run shared it, and the system bench alone took 10 to 31 minutes of one core there, depending on the load. It stops with the system bench's 90-minute limit. |
-| `make test` | Builds everything from source (the logic for ngspice and the core's GDS), lints the logic, runs the measurement code's own tests, then runs `signoff run` on every configuration in signoff/ and prints the open items. `.ci/run` calls it. |
+| `make demo` | Builds the acquisition logic for ngspice and draws both analog blocks, as `make test` does, then runs the whole circuit at the typical corner: the search against a 16 MHz reference, power-down, wake with the stored code and lock. It prints its progress every 30 seconds and, when the run ends, the searched code, the search error and the lock's phase span. On a fresh clone of commit a41f97a it took 27 minutes on the 8-core machine while a CI run shared it, and the system bench alone took 10 to 31 minutes of one core there, depending on the load. It stops with the system bench's 90-minute limit. |
+| `make test` | Builds everything from source (the logic for ngspice and the GDS of the core and the tail DAC, and the DAC's merged extracted netlist), lints the logic, runs the measurement code's own tests, then runs `signoff run` on every configuration in signoff/ and prints the open items. `.ci/run` calls it. |
 
 Six longer runs are make targets outside CI. The results of the model runs are given under
 Real-number model and those of the others in doc/.
