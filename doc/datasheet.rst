@@ -65,13 +65,17 @@ Ports
      - 0.5 V from outside through 2 kOhm, decoupled by 1 pF inside the core
    * - IBIAS
      - input
-     - 2 uA sunk by the macro, from a cascoded PMOS mirror. The path opens in power-down.
+     - 2 uA sunk by the macro, from a cascoded PMOS mirror of 16/8 um devices with 8/1 um
+       cascodes on the macro's supply, with which the wake row is met. With an ideal 2 uA source
+       or a mirror of 4/2 um devices the wake at ss_cold fails the 400 ns row. The path opens in
+       power-down.
    * - REF, REFB
      - input
      - complementary reference, full swing
    * - PD
      - input
-     - power-down, active high
+     - power-down, active high. It must be high while VDD, VREF and IBIAS come up (see
+       Power-down and wake).
    * - TRIM[4:0]
      - input
      - tail trim, binary, from the acquisition logic
@@ -88,8 +92,9 @@ Ports
      - output (logic)
      - search done, code held and injection enabled
 
-The benches drive every input through 500 Ohm with 0.5 ns edges, and feed IBIAS from a cascoded
-PMOS mirror on the macro's supply.
+The benches drive every input through 500 Ohm with 0.5 ns edges, and the benches of the whole
+macro feed IBIAS from the mirror that the IBIAS row names. The tail_dac_wake bench, which wakes the
+tail DAC alone, feeds it from a mirror of 4/2 um devices with 8/1 um cascodes.
 
 Operation
 ---------
@@ -135,6 +140,15 @@ When PD falls the tail DAC restarts its reference branch with a boosted current,
 timer holds both capacitors in reset until the tail current has settled. C2 then charges first,
 so the first OUT edge is a rising, full-swing edge one ramp after BIAS_READY. With injection
 enabled the reference then pulls the oscillator into lock.
+
+This needs PD to have been high long enough to reset the timer. After a shorter power-down, such
+as 30 ns at ss_cold, and on every wake with sf transistors at -40 C and 1.62 V, BIAS_READY stays
+high and the first pulses after the wake fall far short of 40% of the period.
+
+PD must be high while VDD, VREF and IBIAS come up, and fall only once all three have settled.
+With PD low during power-up the oscillator can stop with both timing capacitors charged and OUT
+high until PD is pulsed high. This happens with a 50 us supply ramp at ff_hot, and at every
+corner when VREF arrives after the supply.
 
 Electrical characteristics
 --------------------------
@@ -570,6 +584,9 @@ what is known of each cause.
 
 - The shortest pulse after wake is 38.5% of the period at ff_hot, against at least 40%. The tail
   current is 13 to 16% high there when BIAS_READY rises, so the first periods after wake run fast.
+  The row also fails by far after a power-down too short to reset the bias-ready timer, such as
+  30 ns at ss_cold, and on every wake with sf transistors at -40 C and 1.62 V, where BIAS_READY
+  stays high through the power-down.
 - The free-running change from 1.62 V to 1.98 V is 1.64% at ss_cold, against at most 1.5%.
 - The period deviation under supply ripple is 6.01% at tt, against at most 3%, and at ss_cold OUT
   slips against REF under the ripple.

@@ -8,7 +8,8 @@ and S1 to S3 from a second reading of the plan. Findings F1 to F6 come from a re
 cut's netlists, benches and waveforms and from one clean-clone CI run, all on the schematic.
 Findings D1 to D14 come from a reading of the design with the core drawn (netlists, layout, benches,
 measurement code, model, logic and flow), with short runs and one clean-clone CI run on another
-machine of the same kind.
+machine of the same kind. Finding D15 comes from runs on both extracted blocks outside the
+project's benches.
 
 .. list-table::
    :header-rows: 1
@@ -321,3 +322,9 @@ machine of the same kind.
      - tests/test_core_layout.py, which assigns units to nets by connectivity in the GDS and checks
        the centroids of the input pairs, the mirrors and the timing capacitors and their open
        sides; Magic and KLayout DRC
+   * - D15
+     - The wake row needs the benches' IBIAS mirror. PD low at power-up can stop the oscillator,
+       and a short power-down leaves BIAS_READY high.
+     - high
+     - Stated as conditions of use in the port tables and wake sections.
+     - none in CI

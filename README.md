@@ -147,9 +147,9 @@ kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is 
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V, shared with the CPU logic |
 | VREF | in | 0.5 V from outside through 2 kOhm, decoupled by 1 pF inside the core |
-| IBIAS | in | 2 uA sunk by the macro, from a cascoded PMOS mirror; the path opens in power-down |
+| IBIAS | in | 2 uA sunk by the macro, from a cascoded PMOS mirror of 16/8 um devices with 8/1 um cascodes on the macro's supply, with which the wake row is met. With an ideal 2 uA source or a mirror of 4/2 um devices the wake at ss_cold fails the 400 ns row. The path opens in power-down. |
 | REF, REFB | in | complementary reference, full swing |
-| PD | in | power-down, active high |
+| PD | in | power-down, active high. It must be high while VDD, VREF and IBIAS come up (see Operation). |
 | TRIM[4:0] | in | tail trim, binary, from the acquisition logic |
 | INJ_EN | in | injection enable, from the acquisition logic |
 | OUT | out | full-swing clock, drives a sky130_fd_sc_hd__clkbuf_4 and 50 fF |
@@ -173,6 +173,14 @@ ground, the latch is forced to Q = 0 and OUT is low. REF and REFB meet the enabl
 of the injection pair, so a running reference toggles nothing inside the macro. On wake the bias
 restarts with a boosted reference branch, and a bias-ready timer holds both capacitors in reset
 until the tail current has settled. C2 then charges first, so the first OUT edge is a rising one.
+This needs PD to have been high long enough to reset the timer. After a shorter power-down, such
+as 30 ns at ss_cold, and on every wake with sf transistors at -40 C and 1.62 V, BIAS_READY stays
+high and the first pulses after the wake fall far short of the wake_pulse row's 40%.
+
+PD must be high while VDD, VREF and IBIAS come up, and fall only once all three have settled.
+With PD low during power-up the oscillator can stop with both timing capacitors charged and OUT
+high until PD is pulsed high. This happens with a 50 us supply ramp at ff_hot, and at every
+corner when VREF arrives after the supply.
 
 The acquisition logic runs on REF. It counts OUT cycles in windows of 256 reference cycles, each
 opened only after 16 OUT edges since the reset, the last power-down or the last code change,
@@ -294,7 +302,7 @@ settled to REF, and keeps the slowest wake and the shortest pulse of the 24. Ben
 trimmed code find it with their own period-based search (`benches/trim_search.ctl`). The trim_spare
 bench runs codes 0, 2, 29 and 31 free-running, 0.75 us a code, so that mismatch samples at the
 extreme corners stay short. Bench sources drive the macro through 500 Ohm with 0.5 ns edges, IBIAS
-comes from a cascoded PMOS mirror, and OUT drives a clkbuf_4 and 50 fF. In the system bench the logic runs inside ngspice through d_cosim,
+comes from the mirror that the IBIAS port row names, and OUT drives a clkbuf_4 and 50 fF. In the system bench the logic runs inside ngspice through d_cosim,
 built from `rtl/` by Verilator, and reaches the macro through kit buffer cells. Its XSPICE devices
 make ngspice lower trtol to 1 for the whole run, so the deck sets it back to 2 with `set xtrtol=2`
 and a 0.8 ns maximum step, which hold the period within 0.2% of a run at a 0.1 ns step. The
