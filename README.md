@@ -347,7 +347,9 @@ The table below gives the simulation cost of each bench in the clean-clone CI ru
 c072905. It took 51 minutes on the 8-core machine and 348 CPU minutes in all, counted over every
 process of `.ci/run`. Earlier clean-clone runs of the same machine took 39 and 56 minutes and 257
 and 416 CPU minutes on commits 255bf9b and 09fde43, whose speed moved by up to 1.9 times between
-runs. The seconds per run are wall time, read from the run folders, and each ngspice process runs
+runs. A clean-clone run on commit 8b8a23f, which changed documents alone, read the same figures but
+took 2 hours 20 minutes and 959 CPU minutes, on a day when the tail_dac_wake bench alone ran 78 s
+against 33 to 41 s. In that run the model bench at tt took 1,796 s against its 30-minute limit. The seconds per run are wall time, read from the run folders, and each ngspice process runs
 on one thread, so the CPU seconds per simulated microsecond are taken from the wall time. The model
 and lockratio benches run up to two and four ngspice processes at once, and the flow runs OpenROAD
 on two threads. The model bench's CPU figure is its own count of each process's CPU time. The trim
