@@ -67,8 +67,8 @@ Ports
      - input
      - 2 uA sunk by the macro, from a cascoded PMOS mirror of 16/8 um devices with 8/1 um
        cascodes on the macro's supply, with which the wake row is met. With an ideal 2 uA source
-       or a mirror of 4/2 um devices the wake at ss_cold fails the 400 ns row. The path opens in
-       power-down.
+       or a mirror of 4/2 um devices with 4/0.5 um cascodes the wake at ss_cold fails the 400 ns
+       row. The path opens in power-down.
    * - REF, REFB
      - input
      - complementary reference, full swing

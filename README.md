@@ -147,7 +147,7 @@ kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is 
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V, shared with the CPU logic |
 | VREF | in | 0.5 V from outside through 2 kOhm, decoupled by 1 pF inside the core |
-| IBIAS | in | 2 uA sunk by the macro, from a cascoded PMOS mirror of 16/8 um devices with 8/1 um cascodes on the macro's supply, with which the wake row is met. With an ideal 2 uA source or a mirror of 4/2 um devices the wake at ss_cold fails the 400 ns row. The path opens in power-down. |
+| IBIAS | in | 2 uA sunk by the macro, from a cascoded PMOS mirror of 16/8 um devices with 8/1 um cascodes on the macro's supply, with which the wake row is met. With an ideal 2 uA source or a mirror of 4/2 um devices with 4/0.5 um cascodes the wake at ss_cold fails the 400 ns row. The path opens in power-down. |
 | REF, REFB | in | complementary reference, full swing |
 | PD | in | power-down, active high. It must be high while VDD, VREF and IBIAS come up (see Operation). |
 | TRIM[4:0] | in | tail trim, binary, from the acquisition logic |
@@ -343,18 +343,19 @@ is bounded by one period of the receiving clock, the window count's bus included
 bench run on commit 99b4e66 the worst setup slack was 38.38 ns at the slow library and the worst
 hold slack 0.149 ns at the fast library at -40 C, with no routing violation.
 
-The table below gives the simulation cost of each bench in the clean-clone CI run on commit
-c072905. It took 51 minutes on the 8-core machine and 348 CPU minutes in all, counted over every
-process of `.ci/run`. Earlier clean-clone runs of the same machine took 39 and 56 minutes and 257
-and 416 CPU minutes on commits 255bf9b and 09fde43, whose speed moved by up to 1.9 times between
-runs. A clean-clone run on commit 8b8a23f, which changed documents alone, read the same figures but
-took 2 hours 20 minutes and 959 CPU minutes, on a day when the tail_dac_wake bench alone ran 78 s
-against 33 to 41 s. In that run the model bench at tt took 1,796 s against its 30-minute limit. The seconds per run are wall time, read from the run folders, and each ngspice process runs
-on one thread, so the CPU seconds per simulated microsecond are taken from the wall time. The model
-and lockratio benches run up to two and four ngspice processes at once, and the flow runs OpenROAD
-on two threads. The model bench's CPU figure is its own count of each process's CPU time. The trim
-search that several benches run first (six trials of 1.6 us with the reference held still) is
-counted in their simulated time.
+The table below gives the simulation cost of each bench in the clean-clone CI run on commit c072905.
+It took 51 minutes on the 8-core machine and 348 CPU minutes in all, counted over every process of
+`.ci/run`. Earlier clean-clone runs of the same machine took 39 and 56 minutes and 257 and 416 CPU
+minutes on commits 255bf9b and 09fde43, whose speed moved by up to 1.9 times between runs. A
+clean-clone run on commit 8b8a23f, which changed documents alone, failed the same items with the
+same figures but took 2 hours 20 minutes and 959 CPU minutes, on a day when the tail_dac_wake bench
+alone ran 78 s against 33 to 41 s. In that run the model bench at tt took 1,796 s against its
+30-minute limit. The seconds per run are wall time, read from the run folders, and each ngspice
+process runs on one thread, so the CPU seconds per simulated microsecond are taken from the wall
+time. The model and lockratio benches run up to two and four ngspice processes at once, and the flow
+runs OpenROAD on two threads. The model bench's CPU figure is its own count of each process's CPU
+time. The trim search that several benches run first (six trials of 1.6 us with the reference held
+still) is counted in their simulated time.
 
 | Bench | Simulated time per run | Runs per CI | Seconds per run | CPU seconds per simulated us | Run minutes per CI |
 |---|---|---|---|---|---|
