@@ -131,8 +131,8 @@ module model_test;
     @(posedge out);
     moment = $realtime;
     @(negedge reference);
-    // The bench's reference half period is rounded to 1 ps, which moves the lead by three times
-    // the period's error, 1.4 ps at 17 MHz.
+    // The bench's reference half period is rounded to 1 ps, which moves OUT's rise ahead of REF's
+    // fall by three times the period's error, 1.4 ps at 17 MHz.
     check_near($realtime - moment, 6.070588, 0.002, "locked OUT rise ahead of REF fall at 17 MHz");
     reference_mhz = 17.8;
     period_of_out(period_ns);
