@@ -2209,3 +2209,22 @@ sigma of 2.32%. The draws differ from the schematic's because the extracted netl
 devices, so these figures say how the drawn DAC spreads, and not how much the drawing changed the
 spread. The split of the code-16 spread by block (Frequency spread split by block) was not run
 again on the drawn DAC.
+
+Model bench at the end of a slow run
+------------------------------------
+
+A clean-clone CI run of commit 8b8a23f took 2 hours 20 minutes, past the two hours in which a CI
+run must end, on a day when single benches ran about twice as slowly as before. The model bench
+was the last to finish twice. It starts late in the spec check, because its rows come late in the
+specification's limits, and at tt it took 1,796 s against its 30-minute limit. The planted MSB
+fault then runs it again at the three corners, two of them at a time, and that phase took 29
+minutes after every bench of the macro had finished. The bench's length is its chain of lock
+trials. Up to four bisections at two codes shared two processes, so the chain held six trials.
+
+The bench now runs up to four ngspice processes at once, one for each bisection, and the chain
+holds three trials. The processes slow each other down on the shared machine, though far less
+than the chain shortens. The free-running run at code 0 took 15.6 CPU seconds alone, 19.5 to 23.8
+with four copies at once and 21.4 to 29.9 with eight. At tt the bench then took 11.5 minutes of
+wall time and 2,424 CPU seconds by its own count, against 511 s and 656 CPU seconds in the CI run
+on commit c072905, on another slow day, and it read the same figures as that run
+(`signoff sim signoff/assilo.toml model --corner tt`).

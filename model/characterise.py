@@ -59,9 +59,10 @@ REFERENCES_MHZ = (16.0, 15.92, 16.08)
 SEARCH_FIGURES = ("reference_mhz", "searched_code", "searched_mhz", "free_mhz", "lock_low_mhz", "lock_high_mhz",
                   "searched_lock_low_mhz", "searched_lock_high_mhz")
 
-# The bench runs at most two ngspice processes at once, so that the three corners of a whole run
-# share six cores.
-PROCESSES = 2
+# The bench runs the four bisections of its two codes side by side, up to four ngspice processes
+# at once. It starts late in a whole run and is the only bench of its longest planted fault, where
+# two processes at a time left its chain of lock trials as the run's last minutes.
+PROCESSES = 4
 
 # committed parameters
 CORNERS_FILE = os.path.join(HERE, "corners.svh")

@@ -252,8 +252,8 @@ the core or the tail DAC fails until `make model-corners` is run. It runs the ac
 bisects the transistors' lock edges in three trials an edge, around the model's own edges, at
 code 16 and at the code searched against 16 MHz, and model_lock_edges takes the worse code. Each
 trial is judged over reference cycles 30 to 90 after wake. The bench also prints the model's
-free-running frequency at code 16 against the transistors' as model_free_error_pct, and it runs at
-most two ngspice processes at once.
+free-running frequency at code 16 against the transistors' as model_free_error_pct, and it runs up
+to four ngspice processes at once, one for each bisection.
 
 The figures below come from the model bench in the clean-clone CI run on commit c072905, on both
 extracted blocks. The edges are offsets from each one's own free-running frequency at the code,
@@ -352,8 +352,8 @@ same figures but took 2 hours 20 minutes and 959 CPU minutes, on a day when the 
 alone ran 78 s against 33 to 41 s. In that run the model bench at tt took 1,796 s against its
 30-minute limit. The seconds per run are wall time, read from the run folders, and each ngspice
 process runs on one thread, so the CPU seconds per simulated microsecond are taken from the wall
-time. The model and lockratio benches run up to two and four ngspice processes at once, and the flow
-runs OpenROAD on two threads. The model bench's CPU figure is its own count of each process's CPU
+time. The model and lockratio benches run up to four ngspice processes at once (the model bench ran
+two at once in this run), and the flow runs OpenROAD on two threads. The model bench's CPU figure is its own count of each process's CPU
 time. The trim search that several benches run first (six trials of 1.6 us with the reference held
 still) is counted in their simulated time.
 
