@@ -2223,8 +2223,18 @@ trials. Up to four bisections at two codes shared two processes, so the chain he
 
 The bench now runs up to four ngspice processes at once, one for each bisection, and the chain
 holds three trials. The processes slow each other down on the shared machine, though far less
-than the chain shortens. The free-running run at code 0 took 15.6 CPU seconds alone, 19.5 to 23.8
-with four copies at once and 21.4 to 29.9 with eight. At tt the bench then took 11.5 minutes of
+than the chain shortens. The free-running run at code 0 took 15.6 and 17.2 CPU seconds alone,
+before and after runs of four copies at once (19.5 to 23.8) and of eight (21.4 to 29.9), and 29.7
+alone later in the same hour, so the machine's own speed moved more than the load did. At tt the bench then took 11.5 minutes of
 wall time and 2,424 CPU seconds by its own count, against 511 s and 656 CPU seconds in the CI run
 on commit c072905, on another slow day, and it read the same figures as that run
 (`signoff sim signoff/assilo.toml model --corner tt`).
+
+In the clean-clone CI run on commit bb1fd18, on a day as slow, the model bench took 26 minutes at
+each corner in the spec check and 2,362 to 2,383 CPU seconds by its own count, and the planted
+faults took 1,268 s against 1,765 s. The run as a whole again took 2 hours 20 minutes, because at
+that speed its 1,045 CPU minutes set its length on 8 cores. Read from the run folders, the system
+runs took about 351 of them, the dac bench 164 and the lock bench 100, and the model bench took 119
+by its own count in the spec check and 110 in the planted MSB fault. A run that ends within two hours on such a day needs about half the CPU
+time, which the bench chains cannot give and which lies in the per-iteration cost of the extracted
+tail DAC and in the simulated time that the rows ask for.

@@ -346,16 +346,13 @@ hold slack 0.149 ns at the fast library at -40 C, with no routing violation.
 The table below gives the simulation cost of each bench in the clean-clone CI run on commit c072905.
 It took 51 minutes on the 8-core machine and 348 CPU minutes in all, counted over every process of
 `.ci/run`. Earlier clean-clone runs of the same machine took 39 and 56 minutes and 257 and 416 CPU
-minutes on commits 255bf9b and 09fde43, whose speed moved by up to 1.9 times between runs. A
-clean-clone run on commit 8b8a23f, which changed documents alone, failed the same items with the
-same figures but took 2 hours 20 minutes and 959 CPU minutes, on a day when the tail_dac_wake bench
-alone ran 78 s against 33 to 41 s. In that run the model bench at tt took 1,796 s against its
-30-minute limit. The seconds per run are wall time, read from the run folders, and each ngspice
-process runs on one thread, so the CPU seconds per simulated microsecond are taken from the wall
-time. The model and lockratio benches run up to four ngspice processes at once (the model bench ran
-two at once in this run), and the flow runs OpenROAD on two threads. The model bench's CPU figure is its own count of each process's CPU
-time. The trim search that several benches run first (six trials of 1.6 us with the reference held
-still) is counted in their simulated time.
+minutes on commits 255bf9b and 09fde43, whose speed moved by up to 1.9 times between runs. The
+seconds per run are wall time, read from the run folders, and each ngspice process runs on one
+thread, so the CPU seconds per simulated microsecond are taken from the wall time. The lockratio
+bench runs up to four ngspice processes at once, the model bench ran two at once in this run, and
+the flow runs OpenROAD on two threads. The model bench's CPU figure is its own count of each
+process's CPU time. The trim search that several benches run first (six trials of 1.6 us with the
+reference held still) is counted in their simulated time.
 
 | Bench | Simulated time per run | Runs per CI | Seconds per run | CPU seconds per simulated us | Run minutes per CI |
 |---|---|---|---|---|---|
@@ -380,11 +377,19 @@ still) is counted in their simulated time.
 
 The six system runs start first and end after about 22 minutes. The planted faults run after
 every bench of the macro has finished and took 657 seconds. They rerun the powerdown bench once at
-ff_hot, the model bench at the three corners side by side, the logic bench once and each block's
+ff_hot, the model bench at the three corners two at a time, the logic bench once and each block's
 LVS once. Every bench's time limit is at least 1.5 times its longest wall time in this run: 90
 minutes for the system bench, 3 minutes for trim_spare, 20 minutes for the flow and the default of
 30 minutes for the others. The design notes record where the CPU time per simulated microsecond
 goes.
+
+Two later clean-clone runs read the same figures but took 2 hours 20 minutes each, on days when
+the machine ran about 2.5 times as slowly. The run on commit 8b8a23f took 959 CPU minutes, and its
+model bench at tt took 1,796 s against the bench's 30-minute limit. The model bench then began to
+run its four bisections side by side, and the run on commit bb1fd18 took 1,045 CPU minutes. Its
+system runs took 56 to 63 minutes, its model bench 26 minutes at each corner and its planted
+faults 1,268 s, against 1,765 s on commit 8b8a23f. At that speed a CI run does not end within the
+two hours allowed to it, and the CPU time stands open in signoff/pending (ci_cpu_total).
 
 Design failures met on the way are kept in the Design notes, and the findings of the plan's
 review with the test that covers each in the Design review, both under doc/.
