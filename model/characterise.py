@@ -59,9 +59,8 @@ REFERENCES_MHZ = (16.0, 15.92, 16.08)
 SEARCH_FIGURES = ("reference_mhz", "searched_code", "searched_mhz", "free_mhz", "lock_low_mhz", "lock_high_mhz",
                   "searched_lock_low_mhz", "searched_lock_high_mhz")
 
-# The bench runs the four bisections of its two codes side by side, up to four ngspice processes
-# at once. It starts late in a whole run and is the only bench of its longest planted fault, where
-# two processes at a time left its chain of lock trials as the run's last minutes.
+# One ngspice process runs for each bisection, up to four at once, because the bench starts late in
+# a whole run and is rerun by a planted fault, so its chain of lock trials sets when the run ends.
 PROCESSES = 4
 
 # committed parameters
