@@ -2213,21 +2213,21 @@ again on the drawn DAC.
 Model bench at the end of a slow run
 ------------------------------------
 
-A clean-clone CI run of commit 8b8a23f took 2 hours 20 minutes, past the two hours in which a CI
-run must end, on a day when single benches ran about twice as slowly as before. The model bench
-was the last to finish twice. It starts late in the spec check, because its rows come late in the
-specification's limits, and at tt it took 1,796 s against its 30-minute limit. The planted MSB
-fault then runs it again at the three corners, two of them at a time, and that phase took 29
-minutes after every bench of the macro had finished. The bench's length is its chain of lock
-trials. Up to four bisections at two codes shared two processes, so the chain held six trials.
+A clean-clone CI run of commit 8b8a23f took 2 hours 20 minutes, past the two hours in which a CI run
+must end, on a day when single benches ran about twice as slowly as before. The model bench was the
+last to finish twice. It starts late in the spec check, because its rows come late in the
+specification's limits, and at tt it took 1,796 s against its 30-minute limit. The planted MSB fault
+then runs it again at the three corners, two of them at a time, and that phase took 29 minutes after
+every bench of the macro had finished. The bench's length is its chain of lock trials. Up to four
+bisections at two codes shared two processes, so the chain held six trials.
 
-The bench now runs up to four ngspice processes at once, one for each bisection, and the chain
-holds three trials. The processes slow each other down on the shared machine, though far less
-than the chain shortens. The free-running run at code 0 took 15.6 and 17.2 CPU seconds alone,
-before and after runs of four copies at once (19.5 to 23.8) and of eight (21.4 to 29.9), and 29.7
-alone later in the same hour, so the machine's own speed moved more than the load did. At tt the bench then took 11.5 minutes of
-wall time and 2,424 CPU seconds by its own count, against 511 s and 656 CPU seconds in the CI run
-on commit c072905, on another slow day, and it read the same figures as that run
+The bench now runs up to four ngspice processes at once, one for each bisection, and the chain holds
+three trials. The processes slow each other down on the shared machine, though far less than the
+chain shortens. The free-running run at code 0 took 15.6 and 17.2 CPU seconds alone, before and
+after runs of four copies at once (19.5 to 23.8) and of eight (21.4 to 29.9), and 29.7 alone later
+in the same hour, so the machine's own speed moved more than the load did. At tt the bench then took
+11.5 minutes of wall time and 2,424 CPU seconds by its own count, against 511 s and 656 CPU seconds
+in the CI run on commit c072905, on another slow day, and it read the same figures as that run
 (`signoff sim signoff/assilo.toml model --corner tt`).
 
 In the clean-clone CI run on commit bb1fd18, on a day as slow, the model bench took 26 minutes at
@@ -2235,6 +2235,6 @@ each corner in the spec check and 2,362 to 2,383 CPU seconds by its own count, a
 faults took 1,268 s against 1,765 s. The run as a whole again took 2 hours 20 minutes, because at
 that speed its 1,045 CPU minutes set its length on 8 cores. Read from the run folders, the system
 runs took about 351 of them, the dac bench 164 and the lock bench 100, and the model bench took 119
-by its own count in the spec check and 110 in the planted MSB fault. A run that ends within two hours on such a day needs about half the CPU
-time, which the bench chains cannot give and which lies in the per-iteration cost of the extracted
-tail DAC and in the simulated time that the rows ask for.
+by its own count in the spec check and 110 in the planted MSB fault. A run that ends within two
+hours on such a day needs about half the CPU time, which the bench chains cannot give and which lies
+in the per-iteration cost of the extracted tail DAC and in the simulated time that the rows ask for.
